@@ -1,0 +1,64 @@
+"""Deck pieces shared by the benches that run the core with its phase buffers."""
+
+PHASES = 8
+CODE_BITS = 6
+CORE_FILES = ("cells/core.sp", "cells/wire_loads.sp", "benches/phase_loads.sp")
+
+
+def core_lines(vdd, code_sources):
+    """Core, buffers, buffer loads and supply; code_sources maps bit k to a source spec."""
+    phases = " ".join(f"ph{k}" for k in range(PHASES))
+    buffered = " ".join(f"bp{k}" for k in range(PHASES))
+    codes = " ".join(f"code{k}" for k in range(CODE_BITS))
+    lines = [f"vsupply vdd 0 {vdd}", f"xcore {phases} {codes} vdd 0 core", f"xwires {phases} 0 core_wires",
+             f"xbufwires {buffered} 0 phase_wires", f"xloads {buffered} vdd 0 phase_loads"]
+    for k in range(PHASES):
+        lines.append(f"xbuf{k} ph{k} bp{k} vdd 0 phase_buffer")
+
+    # trim lines through the output resistance of a logic driver
+    for k in range(CODE_BITS):
+        lines.append(f"vcode{k} codesrc{k} 0 {code_sources[k]}")
+        lines.append(f"rcode{k} codesrc{k} code{k} 1k")
+    return lines
+
+
+def static_code(code, vdd):
+    return {k: f"dc {vdd if (code >> k) & 1 else 0}" for k in range(CODE_BITS)}
+
+
+def initial_state(levels):
+    """.ic line for the eight phase nodes."""
+    return ".ic " + " ".join(f"v(ph{k})={level:.4g}" for k, level in enumerate(levels))
+
+
+def running_state(vdd):
+    # slot 3 of a clean differential cycle: ph0..ph3 high
+    return [vdd] * 4 + [0.0] * 4
+
+
+def core_period(corner, code, name, temp=None, tstop=7e-9, settle=2e-9):
+    """Period of the loaded core held at one code, from ph0's rising edges after settle."""
+    from rebtick import sim
+    from rebtick.measure import MeasureError, crossings
+
+    body = core_lines(corner.vdd, static_code(code, corner.vdd)) + [initial_state(running_state(corner.vdd))]
+    waves = sim.run(corner, name, "\n".join(body), CORE_FILES, ["v(ph0)"], tstop=f"{tstop:.4g}", temp=temp)
+    edges = crossings(waves["time"], waves["v(ph0)"], corner.vdd / 2, "rise")
+    edges = edges[edges > settle]
+    if len(edges) < 3:
+        raise MeasureError(f"code {code}: only {len(edges)} ph0 edges after {settle:.3g} s")
+    return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def trim_code(corner, target=500e-12, name="trim"):
+    """Successive approximation on the core, then the nearer of the result and the code above."""
+    code = 0
+    for bit in reversed(range(CODE_BITS)):
+        trial = code | (1 << bit)
+        if core_period(corner, trial, f"{name}_{trial}") <= target:
+            code = trial
+    candidates = {code: core_period(corner, code, f"{name}_{code}_final")}
+    if code < 2 ** CODE_BITS - 1:
+        candidates[code + 1] = core_period(corner, code + 1, f"{name}_{code + 1}_final")
+    best = min(candidates, key=lambda item: abs(candidates[item] - target))
+    return best, candidates[best]

@@ -1,0 +1,64 @@
+"""Start-up bench: the loaded core from eight initial states, or three in a mismatch sample."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from core_deck import CORE_FILES, core_lines, initial_state, running_state, static_code  # noqa: E402
+from rebtick import sim  # noqa: E402
+from rebtick.measure import period, startup_time  # noqa: E402
+
+CODE = 32
+LIMIT = 20e-9
+SETTLED_PERIODS = 10
+
+
+def states(vdd):
+    """Initial phase voltages, ph0..ph7."""
+    # an exact mid-rail start never leaves its equilibrium in a noiseless simulator, so it gets a
+    # seeded 5 mV spread standing in for device noise
+    spread = np.random.default_rng(11).uniform(-0.005, 0.005, 8)
+    random_a = np.random.default_rng(21).uniform(0, vdd, 8)
+    random_b = np.random.default_rng(22).uniform(0, vdd, 8)
+    high, low = vdd, 0.0
+    return {
+        "all_low": [low] * 8,
+        "all_high": [high] * 8,
+        "mid_rail": list(vdd / 2 + spread),
+        "common_alternate": [low, high, low, high, low, high, low, high],
+        "common_pairs": [high, high, low, low, high, high, low, low],
+        "harmonic": [high, low, high, low, low, high, low, high],
+        "random_a": list(random_a),
+        "random_b": list(random_b),
+    }
+
+
+STICKY = ("common_alternate", "common_pairs", "harmonic")
+
+
+def run_state(corner, name, levels, tstop):
+    body = core_lines(corner.vdd, static_code(CODE, corner.vdd)) + [initial_state(levels)]
+    return sim.run(corner, f"startup_{name}", "\n".join(body), CORE_FILES, ["v(ph0)", "v(ph4)"], tstop=f"{tstop:.4g}")
+
+
+def main():
+    corner = sim.Corner()
+    clean = run_state(corner, "clean", running_state(corner.vdd), 8e-9)
+    reference = period(clean["time"], clean["v(ph0)"] - clean["v(ph4)"], 0.0, skip=3)
+    tstop = LIMIT + SETTLED_PERIODS * reference
+
+    chosen = STICKY if corner.mismatch else tuple(states(corner.vdd))
+    figures, worst = {}, 0.0
+    for name in chosen:
+        waves = run_state(corner, name, states(corner.vdd)[name], tstop)
+        start = startup_time(waves["time"], waves["v(ph0)"], waves["v(ph4)"], corner.vdd, reference)
+        figures[f"start_{name}_ns"] = start * 1e9
+        worst = max(worst, start)
+    figures.update({"startup_ns": worst * 1e9, "period_ps": reference * 1e12, "cpu_s": sim.cpu_seconds()})
+    sim.report(figures)
+
+
+if __name__ == "__main__":
+    main()
