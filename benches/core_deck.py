@@ -2,6 +2,8 @@
 
 PHASES = 8
 CODE_BITS = 6
+STOP_HIGH = 200e-12
+STOP_EDGE = 40e-12
 CORE_FILES = ("cells/core.sp", "cells/wire_loads.sp", "benches/phase_loads.sp")
 
 
@@ -62,3 +64,15 @@ def trim_code(corner, target=500e-12, name="trim"):
         candidates[code + 1] = core_period(corner, code + 1, f"{name}_{code + 1}_final")
     best = min(candidates, key=lambda item: abs(candidates[item] - target))
     return best, candidates[best]
+
+
+def stop_pwl(times, vdd):
+    if not times:
+        return "dc 0"
+    if any(later - earlier < STOP_HIGH + STOP_EDGE for earlier, later in zip(times, times[1:])):
+        raise ValueError("stops closer than one stop pulse")
+    points = [(0.0, 0.0)]
+    for start in times:
+        points += [(start - STOP_EDGE / 2, 0.0), (start + STOP_EDGE / 2, vdd),
+                   (start + STOP_HIGH - STOP_EDGE / 2, vdd), (start + STOP_HIGH + STOP_EDGE / 2, 0.0)]
+    return "pwl(" + " ".join(f"{t:.9g} {v:.4g}" for t, v in points) + ")"

@@ -60,7 +60,9 @@ def code_pwl(windows, bit, vdd):
 
 def code_margin(periods):
     """Codes from the target to the nearer end, extrapolated by the end step past either end."""
-    periods = np.asarray(periods)
+    periods = np.asarray(periods, dtype=float)
+    if periods.shape != (CODES,) or not np.all(np.isfinite(periods)):
+        raise MeasureError(f"expected {CODES} finite periods, got shape {periods.shape}")
     target = TARGET_PS * 1e-12
     if target < periods[0]:
         position = (target - periods[0]) / (periods[1] - periods[0])

@@ -1,0 +1,204 @@
+"""Fine-code linearity bench: one mismatch sample, trimmed, with every code boundary bracketed by stops."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from core_deck import CODE_BITS, PHASES, core_period, running_state, stop_pwl  # noqa: E402
+from rebtick import sim  # noqa: E402
+from rebtick.measure import MeasureError, crossings, step_errors  # noqa: E402
+
+FIXTURE_FILES = ("cells/core.sp", "cells/saff_bank.sp", "cells/tspc_load.sp", "cells/wire_loads.sp", "benches/dnl_fixture.sp")
+TARGET = 500e-12
+COARSE_OFFSETS = np.arange(-3, 3.5, 1.0) * 1e-12
+FINE_OFFSETS = np.array([0.25, 0.5, 0.75]) * 1e-12
+SETTLE = 2e-9
+MIN_GAP = 1.0
+# outputs are read just after the next stop, before its own result can arrive
+READ_AFTER_NEXT = 100e-12
+
+
+def linear_trim(corner):
+    """Code for the target period from two short runs at the ends of the bank."""
+    low = core_period(corner, 0, "dnl_trim0", tstop=5e-9)
+    high = core_period(corner, 2 ** CODE_BITS - 1, "dnl_trim63", tstop=7e-9)
+    code = int(round((TARGET - low) / (high - low) * (2 ** CODE_BITS - 1)))
+    return min(max(code, 0), 2 ** CODE_BITS - 1)
+
+
+def fixture_lines(corner, code, stop_source):
+    vdd = corner.vdd
+    lines = [f"vsupply vdd 0 {vdd}",
+             "xfix vdd 0 stop " + " ".join(f"code{k}" for k in range(CODE_BITS)) + " "
+             + " ".join(f"q{k}" for k in range(PHASES)) + " dnl_fixture"]
+    for k in range(CODE_BITS):
+        lines += [f"vcode{k} codesrc{k} 0 dc {vdd if (code >> k) & 1 else 0}", f"rcode{k} codesrc{k} code{k} 1k"]
+    lines += [f"vstop stopsrc 0 {stop_source}", "rstop stopsrc stop 100"]
+    lines += [f"cload{k} q{k} 0 5f" for k in range(PHASES)]
+    lines.append(".ic " + " ".join(f"v(xfix.ph{k})={level:.4g}" for k, level in enumerate(running_state(vdd))))
+    return lines
+
+
+def prediction(corner, code):
+    """Ring timing and the bp(k)/bp(k+4) crossings, without stops, plus the stop-to-clock delay."""
+    probe = SETTLE + 1e-9
+    body = fixture_lines(corner, code, stop_pwl([probe], corner.vdd))
+    signals = ["v(stop)", "v(xfix.ph0)", "v(xfix.xcapture.clk0)"] + [f"v(xfix.bp{k})" for k in range(PHASES)]
+    waves = sim.run(corner, "dnl_predict", "\n".join(body), FIXTURE_FILES, signals, tstop=f"{probe + 4e-9:.6g}")
+    half = corner.vdd / 2
+    stop = crossings(waves["time"], waves["v(stop)"], half, "rise")
+    clock = crossings(waves["time"], waves["v(xfix.xcapture.clk0)"], half, "rise")
+    clock = clock[clock > stop[0]]
+    if len(stop) != 1 or not len(clock):
+        raise MeasureError("the probe stop did not reach the flip-flop clock")
+    delay = clock[0] - stop[0]
+
+    ph0 = crossings(waves["time"], waves["v(xfix.ph0)"], half, "rise")
+    ph0 = ph0[ph0 > probe + 1e-9]
+    if len(ph0) < 3:
+        raise MeasureError(f"only {len(ph0)} ring periods after the probe stop")
+    period = (ph0[-1] - ph0[0]) / (len(ph0) - 1)
+    reference = ph0[0]
+    phases = []
+    for k in range(PHASES):
+        difference = waves[f"v(xfix.bp{k})"] - waves[f"v(xfix.bp{(k + PHASES // 2) % PHASES})"]
+        edges = crossings(waves["time"], difference, 0.0, "rise")
+        edges = edges[(edges > reference) & (edges <= reference + period)]
+        if len(edges) != 1:
+            raise MeasureError(f"bp{k} crosses its complement {len(edges)} times in one period")
+        phases.append(edges[0] - reference)
+    return ph0[0], period, delay, np.array(phases)
+
+
+def run_stops(corner, code, name, start, period, wanted):
+    """One transient with a stop at each wanted phase, at least a period after the one before.
+
+    Returns (phase, q) pairs, the phase measured from the rising edge of ph0 that opens the stop's period.
+    """
+    # the output latches power up undecided, so one stop ahead of the record decides them
+    index = int(np.ceil((SETTLE - start) / period))
+    times = [start + index * period + period / 2]
+    for phase in wanted:
+        index = int(np.ceil((times[-1] + MIN_GAP * period - start - phase) / period))
+        times.append(start + index * period + phase)
+    body = fixture_lines(corner, code, stop_pwl(times, corner.vdd))
+    signals = ["v(stop)", "v(xfix.ph0)"] + [f"v(q{k})" for k in range(PHASES)]
+    waves = sim.run(corner, name, "\n".join(body), FIXTURE_FILES, signals,
+                    tstop=f"{times[-1] + period + READ_AFTER_NEXT + 50e-12:.9g}", tstep="2p")
+    half = corner.vdd / 2
+    stops = crossings(waves["time"], waves["v(stop)"], half, "rise")
+    ph0 = crossings(waves["time"], waves["v(xfix.ph0)"], half, "rise")
+    if len(stops) != len(times):
+        raise MeasureError(f"{name}: {len(stops)} stop edges for {len(times)} stops")
+    reads = list(stops[2:] + READ_AFTER_NEXT) + [stops[-1] + period + READ_AFTER_NEXT]
+    observations = []
+    for stop, read in zip(stops[1:], reads):
+        opening = ph0[ph0 <= stop + period / 4]
+        if not len(opening):
+            raise MeasureError(f"{name}: no ph0 edge before the stop at {stop:.4g} s")
+        values = [float(np.interp(read, waves["time"], waves[f"v(q{k})"])) for k in range(PHASES)]
+        # a stop that lands within a hair of a decision leaves that flip-flop still resolving;
+        # the observation says nothing about its side, so it is dropped for that flip-flop alone
+        bits = [None if 0.15 * corner.vdd < value < 0.85 * corner.vdd else int(value > half) for value in values]
+        if sum(bit is None for bit in bits) > 2:
+            raise MeasureError(f"{name}: {sum(bit is None for bit in bits)} flip-flops unresolved at {stop:.4g} s")
+        observations.append((stop - opening[-1], bits))
+    return observations
+
+
+def events(observations, period):
+    """Brackets for the sixteen decisions: flip-flop j rising (j) and falling (j + 8), by stop phase."""
+    brackets = {}
+    for event in range(2 * PHASES):
+        flop, rising = event % PHASES, event < PHASES
+        before, after = [], []
+        for phase, q in observations:
+            if q[flop] is not None:
+                (after if q[flop] == (1 if rising else 0) else before).append(phase)
+        brackets[event] = (before, after)
+    return brackets
+
+
+def bracket(before, after, centre, period):
+    """Latest 'before' and earliest 'after' stop phase within a quarter period of the centre."""
+    def near(values):
+        return [value + period * round((centre - value) / period) for value in values
+                if abs(value + period * round((centre - value) / period) - centre) < period / 4]
+    before, after = near(before), near(after)
+    if not before or not after:
+        return None
+    low, high = max(before), min(after)
+    if high < low:
+        low, high = min(after), max(before)
+    return low, high
+
+
+def step_boundaries(brackets, period):
+    """Brackets of the eight code steps from the sixteen decision brackets.
+
+    The code steps from f to f + 1 once both flip-flop f+1 has risen and flip-flop f+5 has fallen,
+    so each step lies at the later of the two decisions.
+    """
+    low, high = [], []
+    for step in range(PHASES):
+        rise = brackets[(step + 1) % PHASES]
+        fall = brackets[PHASES + (step + 5) % PHASES]
+        if rise is None or fall is None:
+            raise MeasureError(f"step {step} has an unbracketed decision")
+        shift = period * round((rise[0] - fall[0]) / period)
+        low.append(max(rise[0], fall[0] + shift))
+        high.append(max(rise[1], fall[1] + shift))
+    return low, high
+
+
+def main():
+    corner = sim.Corner()
+    code = linear_trim(corner)
+    start, period, delay, crossing = prediction(corner, code)
+
+    # flip-flop j decides high at crossing j and low at crossing j + 4
+    centres = np.array([crossing[j % PHASES] if j < PHASES else crossing[(j + PHASES // 2) % PHASES]
+                        for j in range(2 * PHASES)]) - delay
+    coarse = [c + offset for c in centres[:PHASES] for offset in COARSE_OFFSETS]
+    observations = run_stops(corner, code, "dnl_coarse", start, period, coarse)
+
+    brackets = {}
+    missing = []
+    for event, (before, after) in events(observations, period).items():
+        found = bracket(before, after, centres[event], period)
+        if found is None:
+            missing.append(event)
+        brackets[event] = found
+    if missing:
+        wide = [centres[event] + offset for event in missing for offset in np.arange(-12, 13, 2.0) * 1e-12]
+        observations += run_stops(corner, code, "dnl_wide", start, period, wide)
+        for event, (before, after) in events(observations, period).items():
+            brackets[event] = bracket(before, after, centres[event], period)
+        missing = [event for event, found in brackets.items() if found is None]
+        if missing:
+            raise MeasureError(f"decisions {missing} not bracketed within 12 ps of their prediction")
+
+    fine = [brackets[event][0] + offset for event in range(2 * PHASES) for offset in FINE_OFFSETS
+            if brackets[event][1] - brackets[event][0] > 0.3e-12]
+    if fine:
+        observations += run_stops(corner, code, "dnl_fine", start, period, fine)
+        for event, (before, after) in events(observations, period).items():
+            brackets[event] = bracket(before, after, centres[event], period)
+
+    low, high = step_boundaries(brackets, period)
+    result = step_errors(low, high, period)
+    widths = [brackets[event][1] - brackets[event][0] for event in range(2 * PHASES)]
+    sim.report({
+        "step_error_lsb": result["worst_lsb"],
+        "trim_code": code,
+        "period_ps": period * 1e12,
+        "widest_bracket_ps": max(widths) * 1e12,
+        "stops": len(observations),
+        "cpu_s": sim.cpu_seconds(),
+    })
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,63 @@
+Design notes
+============
+
+Each entry is a design failure met while building the macro, with its cause and the fix. Figures name the run that made them. All figures here are from the schematic (no layout has been extracted yet).
+
+Tuning range: the first spread run
+----------------------------------
+
+The first simulation of the project checks the tuning bank against the ring's own spread before anything else is sized. The mark is T(61) at ff_cold of at least 500 ps, T(2) at ss_hot of at most 500 ps, and a step from code 0 to 1 at ss_hot of at most 2.3%. The runs below are single transients of the core with phase buffers loaded by 15 fF (a plain ngspice sweep made while sizing, before the tune bench existed), then the tune bench itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Ring (forward / keeper, pmos over nmos)
+     - S at code 0
+     - T(2) ss_hot
+     - T(61) ff_cold
+     - Step 0 to 1, ss_hot
+   * - 1
+     - 6/3 um, 2/1 um, one switch per unit
+     - 2.39
+     - not run (step at tt already 3.8%)
+     - not run
+     - about 4.5%
+   * - 2
+     - 12/6 um, 4/2 um
+     - 2.30
+     - 472 ps
+     - 466 ps
+     - 2.74%
+   * - 3
+     - 12/6 um, 6/3 um
+     - 2.29
+     - 528 ps
+     - 495 ps
+     - 2.47%
+   * - 4
+     - 16/8 um, 11/5.5 um
+     - 2.26
+     - 546 ps
+     - 441 ps
+     - 1.76%
+   * - 5 (kept)
+     - 12/6 um, 8/4 um
+     - 2.27
+     - 574 ps
+     - 521 ps
+     - 2.30%
+
+The ring's own spread S = T(ss_hot)/T(ff_cold) at code 0 stays between 2.26 and 2.39 for every sizing tried, well above the 2.05 that the bank can cover. With a 2.3% first step at ss_hot, the ff_cold step is only about 0.77 of it (the unit loses 18% from wcs to bcs, and the transistor share of the node moves too), so the reachable ratio between code 2 at ss_hot and code 61 at ff_cold is about 2.0. The mark cannot be met with this ring and bank, and the cause is the spread, not the sizing. Attempt 5 keeps tune_step met at 2.3% and leaves tune_range open at ss_hot, where the ring at code 0 is already slower than the target. The tune bench on attempt 5 (signoff sim, tune, ss_hot, schematic) gives T(0) = 560.6 ps, a 2.24% first step, a worst step of 2.33% and a code margin of -4.8 codes. Rows tune_range stays pending with that figure.
+
+The bank's off residual is set by the switch junction in series with the unit. A small-signal run of one bank at 1 GHz, node biased at 0.6 V, tt, gives 6.64 fF at code 0 and 134.1 fF at code 63, so an off unit leaves 0.105 fF against 2.13 fF on (4.9%, under the tenth that the budget allows). This is a plain ngspice .ac run made while sizing, not a bench; it does not cover the large-signal swing of the floating plates.
+
+Simulation time of the bank
+---------------------------
+
+The first bank put a separate minimum switch behind each of the 63 units of every node, 504 switches in all. A 6 ns transient of the core then took 34 s, six times the 5.8 s of the same core with one switch per bit, and the tune bench would have needed about 45 CPU-minutes a corner. Every unit still has its own cap_cmim, and bit k now has one switch of 2^k minimum fingers whose shared drain strip is the bit's top-plate node, so each unit still sees one minimum finger on or off. The period moved by 1.7% between the two forms at code 0 (tt), from the wider junction shared along the strip.
+
+Common-mode lock of the ring
+----------------------------
+
+With keepers at a third of the forward inverters (4/2 um against 12/6 um), the start-up bench found the ring stuck from the state ph(k) = ph(k+4) with alternating pairs. That state is a fixed point of the eight-inverter single-ended loop, and a keeper weaker than the forward inverter cannot pull a node across. At half strength (6/3 um) the ring left it, but at tt it then ran in a slow mixed mode (803 ps against 578 ps) for about 22 ns before settling, and at ff_hot for more than 34 ns. At two thirds (8/4 um) every sticky state settles within 5.1 ns at tt, ss_cold, ff_hot and ff_cold. The price is a period about 12% longer at a given code, which moved the tuning balance of the previous section.

@@ -1,0 +1,56 @@
+# Rebtick
+
+Rebtick is a time-to-digital converter macro on IHP SG13G2 for the high-resolution capture timer of a microcontroller that timestamps time-of-flight echoes. A four-stage pseudo-differential ring oscillator runs open-loop near 2 GHz and gives eight phases 62.5 ps apart. A stop edge latches the phases in eight StrongARM flip-flops as a 3-bit fine code, and a divider and a kit-cell counter give the coarse count, so the timestamp is 14 bits with a 62.5 ps LSB and wraps every 1.024 us. The ring has no phase-locked loop: its period is set once in production by a 6-bit capacitor trim code.
+
+Every block is hand-written SPICE on the kit's sg13_lv devices (cells/), and the benches are Python scripts driving ngspice (benches/).
+
+## Block diagram
+
+```
+             code[5:0] (static trim)
+                  |
+   +--------------v-------------+  ph0..ph7   +--------------+  bp0..bp7  +---------------------+
+   | core: ring_core and one    |------------>| 8 x          |----------->| saff_bank           |--> q[7:0]
+   | tune_bank on each node     |  equal load | phase_buffer |  equal load| 8 phase + 4 divider |--> d[3:0]
+   +----------------------------+             +--------------+            | StrongARM FF, stop  |
+                                                     | bp0, bp4           | tree                |<-- stop
+                                                     v                    +---------------------+
+                                              +--------------+  c0 c1 c4 c5       |
+                                              | tspc_div     |----------->---------+
+                                              | /2, /2, and  |  c1                 +------------------------+
+                                              | bp4 retimes  |-------------------->| coarse_counter         |--> a_cap[8:0]
+                                              +--------------+                     | kit standard cells     |--> b_cap[8:0]
+                                                                                   +------------------------+--> cnt_clk
+```
+
+| Block | File | Job |
+|---|---|---|
+| ring_core | cells/ring_core.sp | Four inverting stages with cross-coupled keepers; ph(k+4) is the complement of ph(k) |
+| tune_bank | cells/tune_bank.sp (from cells/gen_tune_bank.py) | 6-bit bank of unit cap_cmim capacitors behind nMOS switches, one per phase node |
+| core | cells/core.sp | ring_core and its eight banks, the cell that will be drawn |
+| phase_buffer | cells/phase_buffer.sp | Two inverters between each ring node and its loads |
+| saff, saff_bank | cells/saff.sp, cells/saff_bank.sp | StrongARM flip-flops with output latches and the balanced stop tree |
+| tspc_div, tspc_load | cells/tspc_div.sp, cells/tspc_load.sp | TSPC divide-by-two stages, retimed copies, and dummy clock loads |
+| coarse_counter | cells/coarse_counter.sp | 9-bit counter A, shadow register B and their capture registers, in kit cells |
+| rebtick | cells/rebtick.sp | The macro |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The whole circuit capturing at typical, printing each capture and its decoded timestamp:
+
+    make capture
+
+The tests, as CI runs them (pytest on the measurement code, then `signoff run` on every configuration in signoff/):
+
+    make check
+
+`signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that list before the run.
+
+## Documents
+
+- doc/design_review.rst: faults found in the plan and what covers them
+- doc/design_notes.rst: design failures met so far, with cause and fix
