@@ -14,12 +14,12 @@ MACRO_FILES = ("cells/core.sp", "cells/saff_bank.sp", "cells/tspc_load.sp", "cel
 COUNT_BITS = 9
 WRAP = 2 ** 14
 # outputs are read just after the next stop, before its own result can arrive
-READ_AFTER_NEXT = 100e-12
+READ_AFTER_NEXT = 60e-12
 LAST_READ = 1e-9
 OUTPUT_LOAD = "5f"
 TIMING_STOP = 7e-9
-# A starts two counts before its major carry, and B far from A
-A_PRESET = 2 ** COUNT_BITS - 2
+# A starts three counts before its major carry, and B far from A
+A_PRESET = 2 ** COUNT_BITS - 3
 B_PRESET = 300
 
 PINS = (["stop"] + [f"code{k}" for k in range(CODE_BITS)] + [f"q{k}" for k in range(8)] + [f"d{k}" for k in range(4)]
@@ -49,36 +49,63 @@ def macro_lines(corner, code, stop_source):
 
 
 def timing_pass(corner, code):
-    """Ring phase, period and the first wrap of L, from the macro running without stops."""
+    """Ring phase and period, and the ph0 edge that opens the period of A's major carry."""
     body = macro_lines(corner, code, stop_pwl([], corner.vdd))
     waves = sim.run(corner, "capture_timing", "\n".join(body), MACRO_FILES,
-                    ["v(xmacro.ph0)", "v(xmacro.c1)"], tstop=f"{TIMING_STOP:.4g}", tstep="10p")
-    rises = crossings(waves["time"], waves["v(xmacro.ph0)"], corner.vdd / 2, "rise")
-    rises = rises[rises > 1.5e-9]
-    if len(rises) < 5:
-        raise MeasureError(f"the macro's ring gave {len(rises)} edges after 1.5 ns")
-    period = (rises[-1] - rises[0]) / (len(rises) - 1)
-    wraps = crossings(waves["time"], waves["v(xmacro.c1)"], corner.vdd / 2, "fall")
-    wraps = wraps[wraps > rises[0]]
-    if len(wraps) < 2:
-        raise MeasureError(f"c1 fell {len(wraps)} times in {TIMING_STOP:.3g} s: the divider does not count")
-    # the second wrap is A's major carry
-    start = rises[rises < wraps[1]][-1]
-    return start, period
+                    ["v(xmacro.ph0)", "v(xmacro.c1)", "v(xmacro.xcount.a8)"], tstop=f"{TIMING_STOP:.4g}", tstep="10p")
+    half = corner.vdd / 2
+    rises = crossings(waves["time"], waves["v(xmacro.ph0)"], half, "rise")
+    steady = rises[rises > 1.5e-9]
+    if len(steady) < 5:
+        raise MeasureError(f"the macro's ring gave {len(steady)} edges after 1.5 ns")
+    period = (steady[-1] - steady[0]) / (len(steady) - 1)
+    carry = crossings(waves["time"], waves["v(xmacro.xcount.a8)"], half, "fall")
+    wraps = crossings(waves["time"], waves["v(xmacro.c1)"], half, "fall")
+    if len(carry) != 1 or not len(wraps):
+        raise MeasureError(f"A's top bit fell {len(carry)} times in {TIMING_STOP:.3g} s: the counter did not carry once")
+    wrap = wraps[wraps < carry[0]]
+    opening = rises[rises < wrap[-1]] if len(wrap) else []
+    if not len(opening) or opening[-1] < 1.5e-9 + 3 * period:
+        raise MeasureError("the major carry comes too early for the first stops")
+    return opening[-1], period
 
 
-def schedule(start, period):
-    """Stops as (name, period index from the major carry, phase in LSB), split over two runs."""
-    # the output latches power up undecided, so a first stop decides them before the record
-    runs = {"a": [("warm_up", -3, 4.0), ("carry_p2", 0, 2.5), ("carry_p15", 1, 7.5), ("carry_p31", 3, 7.5)],
-            "b": [("warm_up", -3, 4.0), ("carry_p3", 0, 3.5), ("carry_p16", 2, 0.5), ("carry_p32", 4, 0.5)]}
-    margin = 10e-12 / (period / 8)
-    # one stop on each side of the slot 2/3 switch in every period of a c1 cycle (L = 2, 1, 0, 3)
-    for index in (6, 9, 12, 15):
-        runs["a"].append((f"slot2_L{index % 4}", index, 3 - margin))
-        runs["b"].append((f"slot3_L{index % 4}", index, 3 + margin))
-    for step in range(16):
-        runs["a" if step % 2 == 0 else "b"].append((f"sweep{step:02d}", 17 + 2 * (step // 2), (step + 0.5) / 2))
+def sweep_schedule(start, period):
+    """Sixteen stops half an LSB apart across one period, one every two periods after the carry."""
+    stops = [("warm_up", -3, 4.0)]
+    stops += [(f"sweep{step:02d}", 2 + 2 * step, (step + 0.25) / 2) for step in range(16)]
+    return [(name, index, phase, start + (index + phase / 8) * period) for name, index, phase in stops]
+
+
+def calibration(records):
+    """Stop phase in LSB against the code it gives, as ts - 8 n from the sweep records."""
+    sweep = sorted((r for r in records if r["name"].startswith("sweep")), key=lambda item: item["phase"])
+    if len(sweep) != 16 or any(r["timestamp"] is None for r in sweep):
+        raise MeasureError("the calibration sweep has bubbles or missing captures")
+    return [(r["phase"], int(wrapped(r["timestamp"] - 8 * r["index"]))) for r in sweep]
+
+
+def straddle(points, code):
+    """Stops (period index, phase) seen to give code and code + 1, from adjacent sweep points."""
+    extended = points + [(phase + 8, level + 8) for phase, level in points]
+    for (phase, level), (next_phase, next_level) in zip(extended, extended[1:]):
+        if level % 8 == code % 8 and next_level % 8 == (code + 1) % 8:
+            return ((code - level) // 8, phase), ((code + 1 - next_level) // 8, next_phase)
+    raise MeasureError(f"no pair of sweep stops straddles the step to code {code + 1}")
+
+
+def boundary_schedule(points, start, period):
+    """Stops on both sides of the A/B halves at the major carry and of the slot 2/3 switch in every L.
+
+    Codes count LSB from the start of the major carry's period: p = 2|3, 15|16 and 31|32 there,
+    then the 2|3 step in the periods with L = 1, 2 and 3.
+    """
+    runs = {"before": [("warm_up", -3, 4.0)], "after": [("warm_up", -3, 4.0)]}
+    for code in (2, 15, 31, 8 * 5 + 2, 8 * 10 + 2, 8 * 15 + 2):
+        before, after = straddle(points, code)
+        label = f"p{code}" if code < 32 else f"slot23_L{(code // 8) % 4}"
+        runs["before"].append((f"{label}_before", *before))
+        runs["after"].append((f"{label}_after", *after))
     return {run: [(name, index, phase, start + (index + phase / 8) * period) for name, index, phase in stops]
             for run, stops in runs.items()}
 
@@ -142,10 +169,11 @@ def wrapped(value):
 
 
 def capture_figures(records, start, lsb):
-    """Bubbles, reversals over the stop sweep, and the worst code error with its offset removed.
+    """Bubbles, reversals, and the worst code error with its offset removed.
 
     Each record holds the captured bits, the stop time and the stop's scheduled period index and
-    phase; sweep records are named sweepNN.
+    phase. Sweep records are named sweepNN and must rise with their phase once 8 LSB a period is
+    taken out; boundary records come in NAME_before and NAME_after pairs that must step up.
     """
     bubbles, errors = 0, []
     for record in records:
@@ -166,8 +194,27 @@ def capture_figures(records, start, lsb):
     else:
         unwrapped = [wrapped(r["timestamp"] - 8 * r["index"] - sweep[0]["timestamp"]) for r in sweep]
         reversals = sum(later < earlier for earlier, later in zip(unwrapped, unwrapped[1:]))
+    # each boundary pair must step up, whatever the stop times between them
+    pairs = {}
+    for record in records:
+        for side in ("_before", "_after"):
+            if record["name"].endswith(side):
+                pairs.setdefault(record["name"][:-len(side)], {})[side] = record
+    for label, pair in pairs.items():
+        if len(pair) != 2:
+            raise MeasureError(f"boundary {label} has one side only")
+        before, after = pair["_before"]["timestamp"], pair["_after"]["timestamp"]
+        if before is None or after is None or wrapped(after - before) < 0:
+            reversals += 1
     offset = float(np.median(errors))
     return {"bubbles": bubbles, "reversals": reversals, "error_lsb": max(abs(error - offset) for error in errors)}
+
+
+def decode_records(records):
+    for record in records:
+        fine = decode_fine(record["q"])
+        record["timestamp"] = None if fine is None else decode_fields(
+            record["q"], record["d"], record["a"], record["b"])["timestamp"]
 
 
 def main():
@@ -175,20 +222,27 @@ def main():
     code, core_period = trim_code(corner)
     start, period = timing_pass(corner, code)
     lsb = period / 8
-    runs = schedule(start, period)
 
-    records, power, settle = [], [], 0.0
-    for run, stops in runs.items():
+    waves, records = capture_run(corner, code, "sweep", sweep_schedule(start, period))
+    decode_records(records)
+    power = [average_power(waves["time"], waves["i(vsupply)"], corner.vdd, records[0]["stop"])]
+    settle = [settle_lsb(waves, corner.vdd, period)]
+    try:
+        points = calibration(records)
+    except MeasureError as error:
+        print(f"# boundary stops not run: {error}")
+        points = None
+    for run, stops in (boundary_schedule(points, start, period).items() if points else ()):
         waves, found = capture_run(corner, code, run, stops)
+        decode_records(found)
         records += found
-        power.append(average_power(waves["time"], waves["i(vsupply)"], corner.vdd, stops[1][3]))
-        settle = max(settle, settle_lsb(waves, corner.vdd, period))
+        power.append(average_power(waves["time"], waves["i(vsupply)"], corner.vdd, found[0]["stop"]))
+        settle.append(settle_lsb(waves, corner.vdd, period))
 
     for record in sorted(records, key=lambda item: item["stop"]):
-        fields = decode_fields(record["q"], record["d"], record["a"], record["b"]) if decode_fine(record["q"]) is not None else None
-        print(f"# {record['name']:12s} p={8 * record['index'] + record['phase']:7.2f} q={''.join(map(str, record['q']))} "
-              f"d={''.join(map(str, record['d']))} a={record['a']} b={record['b']} "
-              f"timestamp={fields['timestamp'] if fields else 'bubble'}")
+        print(f"# {record['name']:16s} n={record['index']:3d} phase={record['phase']:5.2f} "
+              f"q={''.join(map(str, record['q']))} d={''.join(map(str, record['d']))} "
+              f"a={record['a']} b={record['b']} timestamp={record['timestamp']}")
     figures = capture_figures(records, start, lsb)
     sim.report({
         **figures,
@@ -197,7 +251,7 @@ def main():
         "trim_code": code,
         "period_ps": period * 1e12,
         "core_period_ps": core_period * 1e12,
-        "c_settle_lsb": settle,
+        "c_settle_lsb": max(settle),
         "cpu_s": sim.cpu_seconds(),
     })
 

@@ -2,7 +2,8 @@
 
 PHASES = 8
 CODE_BITS = 6
-STOP_HIGH = 200e-12
+# the flip-flops need the clock high for about 450 ps at ss_hot to finish a close decision
+STOP_HIGH = 450e-12
 STOP_EDGE = 40e-12
 CORE_FILES = ("cells/core.sp", "cells/wire_loads.sp", "benches/phase_loads.sp")
 

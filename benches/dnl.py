@@ -15,9 +15,9 @@ TARGET = 500e-12
 COARSE_OFFSETS = np.arange(-3, 3.5, 1.0) * 1e-12
 FINE_OFFSETS = np.array([0.25, 0.5, 0.75]) * 1e-12
 SETTLE = 2e-9
-MIN_GAP = 1.0
+MIN_GAP = 1.3
 # outputs are read just after the next stop, before its own result can arrive
-READ_AFTER_NEXT = 100e-12
+READ_AFTER_NEXT = 60e-12
 
 
 def linear_trim(corner):

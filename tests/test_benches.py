@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import capture  # noqa: E402
 import dnl  # noqa: E402
 import tune  # noqa: E402
+from core_deck import STOP_HIGH  # noqa: E402
 from rebtick.measure import MeasureError, crossings, decode_fields, step_errors  # noqa: E402
 
 PS = 1e-12
@@ -199,12 +200,13 @@ def test_average_power_rejects_garbled(case):
 
 
 def test_stop_pwl_edges_at_stop_times():
+    assert 300 * PS < STOP_HIGH < 600 * PS
     times = [1e-9, 1.6e-9, 3.05e-9]
     time, level = pwl_points(capture.stop_pwl(times, VDD))
     assert np.all(np.diff(time) > 0)
     assert level.max() == pytest.approx(VDD)
     assert crossings(time, level, VDD / 2, "rise") == pytest.approx(times, abs=1e-16)
-    assert crossings(time, level, VDD / 2, "fall") == pytest.approx(np.array(times) + 200 * PS, abs=1e-16)
+    assert crossings(time, level, VDD / 2, "fall") == pytest.approx(np.array(times) + STOP_HIGH, abs=1e-16)
     assert capture.stop_pwl([], VDD) == "dc 0"
 
 
@@ -233,42 +235,74 @@ def test_bit_rejects_time_after_record():
         capture.bit(ramp_waves(), "q3", 5e-9, VDD)
 
 
-# capture: schedule
+# capture: sweep, calibration and boundary schedule
+
+DELAY_LSB = 2.3
+
+
+def perfect_sweep(start, period, delay=DELAY_LSB):
+    """Sweep records of an ideal macro whose sampling instant trails the stop by delay LSB."""
+    stops = [stop for stop in capture.sweep_schedule(start, period) if stop[0] != "warm_up"]
+    records = []
+    for name, index, phase, at in stops:
+        record = capture_record(name, index, phase, at, math.floor(8 * index + phase + delay))
+        record["timestamp"] = decode_fields(record["q"], record["d"], record["a"], record["b"])["timestamp"]
+        records.append(record)
+    return records
+
 
 @pytest.mark.parametrize("period", [400 * PS, 600 * PS])
-def test_schedule_spacing(period):
-    runs = capture.schedule(1.7e-9, period)
-    assert set(runs) == {"a", "b"}
-    for stops in runs.values():
+def test_sweep_schedule_spacing(period):
+    stops = capture.sweep_schedule(1.7e-9, period)
+    assert stops[0][0] == "warm_up"
+    times = np.array([stop[3] for stop in stops])
+    assert np.diff(times).min() >= 0.6 * period
+    phases = sorted(phase for name, _, phase, _ in stops if name.startswith("sweep"))
+    assert phases == pytest.approx(0.125 + 0.5 * np.arange(16))
+    for name, index, phase, at in stops:
+        assert at == pytest.approx(1.7e-9 + (index + phase / 8) * period, abs=1e-18)
+
+
+@pytest.mark.parametrize("delay", [0.4, DELAY_LSB, 5.9])
+def test_straddle_gives_both_codes(delay):
+    points = capture.calibration(perfect_sweep(1.7e-9, RING, delay))
+    for code in (2, 15, 31, 42):
+        before, after = capture.straddle(points, code)
+        assert math.floor(8 * before[0] + before[1] + delay) == code
+        assert math.floor(8 * after[0] + after[1] + delay) == code + 1
+        assert 0 < 8 * (after[0] - before[0]) + after[1] - before[1] <= 0.5 + 1e-9
+
+
+def test_straddle_rejects_a_missing_code():
+    points = [(phase, level) for phase, level in capture.calibration(perfect_sweep(1.7e-9, RING)) if level % 8 != 3]
+    with pytest.raises(MeasureError):
+        capture.straddle(points, 2)
+
+
+def test_calibration_rejects_bubble_or_short_sweep():
+    records = perfect_sweep(1.7e-9, RING)
+    with pytest.raises(MeasureError):
+        capture.calibration(records[:-1])
+    records[4]["timestamp"] = None
+    with pytest.raises(MeasureError):
+        capture.calibration(records)
+
+
+@pytest.mark.parametrize("period", [400 * PS, 600 * PS])
+def test_boundary_schedule_spacing_and_sides(period):
+    runs = capture.boundary_schedule(capture.calibration(perfect_sweep(1.7e-9, period)), 1.7e-9, period)
+    assert set(runs) == {"before", "after"}
+    for side, stops in runs.items():
         assert stops[0][0] == "warm_up"
         times = np.array([stop[3] for stop in stops])
         assert np.diff(times).min() >= 0.6 * period
-        for name, index, phase, at in stops:
-            assert at == pytest.approx(1.7e-9 + (index + phase / 8) * period, abs=1e-18)
-
-
-def test_schedule_names_and_phases():
-    runs = capture.schedule(1.7e-9, RING)
-    stops = {name: (index, phase, at) for run in runs.values() for name, index, phase, at in run}
-    for name, (index, phase, _) in stops.items():
-        if name.startswith("carry_p"):
-            assert int(name[7:]) == math.floor(8 * index + phase)
-
-    # slot 2 and slot 3 stops sit 10 ps either side of the boundary
-    for low in range(4):
-        early, late = stops[f"slot2_L{low}"], stops[f"slot3_L{low}"]
-        assert early[0] == late[0] and early[0] % 4 == low
-        assert late[2] - early[2] == pytest.approx(20 * PS, abs=1e-16)
-        assert early[1] < 3 < late[1]
-
-    sweep = {run: sorted(phase for name, _, phase, _ in entries if name.startswith("sweep")) for run, entries in runs.items()}
-    assert len(sweep["a"]) == len(sweep["b"]) == 8
-    assert sorted(sweep["a"] + sweep["b"]) == pytest.approx(0.25 + 0.5 * np.arange(16))
-
-
-def test_schedule_rejects_zero_period():
-    with pytest.raises(ZeroDivisionError):
-        capture.schedule(1.7e-9, 0.0)
+        for name, index, phase, _ in stops[1:]:
+            code = math.floor(8 * index + phase + DELAY_LSB)
+            assert name.endswith("_" + side)
+            if name.startswith("p"):
+                assert code == int(name[1:name.index("_")]) + (side == "after")
+            else:
+                assert code % 8 == (3 if side == "after" else 2) and (code // 8) % 4 == int(name[8])
 
 
 # capture: capture_figures
@@ -311,14 +345,30 @@ def test_capture_record_encodes_code():
         assert decode_fields(record["q"], record["d"], record["a"], record["b"])["timestamp"] == code
 
 
-@pytest.mark.parametrize("period, error", [(RING, 0.34), (400 * PS, 0.30)])
-def test_capture_figures_perfect_on_schedule(period, error):
+@pytest.mark.parametrize("period", [RING, 400 * PS])
+def test_capture_figures_perfect_on_schedule(period):
     start = 1.7e-9
-    stops = [stop for run in capture.schedule(start, period).values() for stop in run if stop[0] != "warm_up"]
-    figures = capture.capture_figures(perfect_records(start, period, stops), start, period / 8)
+    sweep = perfect_sweep(start, period)
+    runs = capture.boundary_schedule(capture.calibration(sweep), start, period)
+    stops = [stop for run in runs.values() for stop in run if stop[0] != "warm_up"]
+    records = sweep + [capture_record(name, index, phase, at, math.floor(8 * index + phase + DELAY_LSB))
+                       for name, index, phase, at in stops]
+    figures = capture.capture_figures(records, start, period / 8)
     assert figures["bubbles"] == 0
     assert figures["reversals"] == 0
-    assert figures["error_lsb"] == pytest.approx(error, abs=1e-6)
+    assert figures["error_lsb"] <= 0.5 + 1e-9
+
+
+def test_capture_figures_counts_a_falling_boundary_pair():
+    start = 1.7e-9
+    sweep = perfect_sweep(start, RING)
+    runs = capture.boundary_schedule(capture.calibration(sweep), start, RING)
+    stops = [stop for run in runs.values() for stop in run if stop[0] != "warm_up"]
+    # the slot 3 side of one pair reads the old L, 8 LSB low
+    records = sweep + [capture_record(name, index, phase, at, math.floor(8 * index + phase + DELAY_LSB)
+                                      - (8 if name == "slot23_L1_after" else 0))
+                       for name, index, phase, at in stops]
+    assert capture.capture_figures(records, start, RING / 8)["reversals"] == 1
 
 
 def mid_slot_stops(start=1.7e-9, period=RING):

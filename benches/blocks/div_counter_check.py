@@ -51,6 +51,11 @@ CNT_CLK_LOAD = "5f"
 CAP_LOAD = "2f"
 
 DIV_PORTS = ("c0", "c0b", "c1", "c1b", "c4", "c4b", "c5", "c5b")
+NODES = (["bp0", "bp4", "cclk", *DIV_PORTS]
+         + [f"xcc.a{i}" for i in range(BITS)] + [f"xcc.b{i}" for i in range(BITS)]
+         + [f"a_cap{i}" for i in range(BITS)] + [f"b_cap{i}" for i in range(BITS)])
+CURRENTS = {"idiv": "vdiv", "icnt": "vcnt", "iclk0": "vclk0", "iclk4": "vclk4"}
+NAMES = NODES + list(CURRENTS)
 
 
 class BenchError(Exception):
@@ -144,19 +149,12 @@ def deck(corner, period, start):
         ".control",
         "set num_threads=1",
         "run",
-        f"wrdata waves.txt {' '.join(f'v({n})' for n in VECTORS[:-2])} i(vdiv) i(vcnt) "
-        "i(vclk0) i(vclk4)",
+        "wrdata waves.txt " + " ".join([f"v({n})" for n in NODES]
+                                       + [f"i({s})" for s in CURRENTS.values()]),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-VECTORS = (["bp0", "bp4", "cclk"] + list(DIV_PORTS)
-           + [f"xcc.a{i}" for i in range(BITS)] + [f"xcc.b{i}" for i in range(BITS)]
-           + [f"a_cap{i}" for i in range(BITS)] + [f"b_cap{i}" for i in range(BITS)]
-           + ["idiv", "icnt"])
-NAMES = VECTORS + ["iclk0", "iclk4"]
 
 
 def simulate(corner, period):
@@ -166,9 +164,9 @@ def simulate(corner, period):
         shutil.copy(SPICEINIT, folder / ".spiceinit")
         (folder / "deck.sp").write_text(deck(corner, period, start))
         began = time.time()
+        env = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(PDK_ROOT)}
         run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                             text=True, env={**os.environ, "PDK": "ihp-sg13g2",
-                                  "PDK_ROOT": str(PDK_ROOT)})
+                             text=True, env=env)
         elapsed = time.time() - began
         out = folder / "waves.txt"
         if run.returncode != 0 or not out.exists():
