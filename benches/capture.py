@@ -27,6 +27,11 @@ PINS = (["stop"] + [f"code{k}" for k in range(CODE_BITS)] + [f"q{k}" for k in ra
 OUTPUTS = PINS[1 + CODE_BITS:]
 
 
+# The operating point with the ring and counter held by .ic fails at ss_hot after minutes of
+# gmin and source stepping, so the macro's transients start from .ic with uic: every other node
+# starts at ground, as at power-up.
+
+
 def counter_state(vdd):
     """.ic values that preset A and B inside the coarse counter."""
     from coarse_state import preset_lines
@@ -52,7 +57,7 @@ def timing_pass(corner, code):
     """Ring phase and period, and the ph0 edge that opens the period of A's major carry."""
     body = macro_lines(corner, code, stop_pwl([], corner.vdd))
     waves = sim.run(corner, "capture_timing", "\n".join(body), MACRO_FILES,
-                    ["v(xmacro.ph0)", "v(xmacro.c1)", "v(xmacro.xcount.a8)"], tstop=f"{TIMING_STOP:.4g}", tstep="10p")
+                    ["v(xmacro.ph0)", "v(xmacro.c1)", "v(xmacro.xcount.a8)"], tstop=f"{TIMING_STOP:.4g}", tstep="10p", uic=True)
     half = corner.vdd / 2
     rises = crossings(waves["time"], waves["v(xmacro.ph0)"], half, "rise")
     steady = rises[rises > 1.5e-9]
@@ -124,8 +129,9 @@ def capture_run(corner, code, run, stops):
     body = macro_lines(corner, code, stop_pwl(times, corner.vdd))
     signals = ["v(stop)", "v(xmacro.ph0)", "v(xmacro.bp0)", "v(xmacro.c0)", "v(xmacro.c1)", "i(vsupply)"]
     signals += [f"v({name})" for name in OUTPUTS]
+    signals += [f"v(xmacro.xcount.a{k})" for k in range(COUNT_BITS)]
     tstop = times[-1] + LAST_READ + 50e-12
-    waves = sim.run(corner, f"capture_{run}", "\n".join(body), MACRO_FILES, signals, tstop=f"{tstop:.6g}", tstep="10p")
+    waves = sim.run(corner, f"capture_{run}", "\n".join(body), MACRO_FILES, signals, tstop=f"{tstop:.6g}", tstep="10p", uic=True)
     edges = crossings(waves["time"], waves["v(stop)"], corner.vdd / 2, "rise")
     if len(edges) != len(stops):
         raise MeasureError(f"run {run}: {len(edges)} stop edges for {len(stops)} stops")
@@ -162,6 +168,24 @@ def average_power(time, current, vdd, start):
         raise MeasureError(f"no supply record after {start:.4g} s")
     span = time[window][-1] - time[window][0]
     return -float(np.trapezoid(current[window], time[window])) / span * vdd
+
+
+def a_window_lsb(waves, vdd, period):
+    """Earliest and latest change of any bit of A after each wrap, in LSB from the ph0 edge opening the period."""
+    opening = crossings(waves["time"], waves["v(xmacro.ph0)"], vdd / 2, "rise")
+    wraps = crossings(waves["time"], waves["v(xmacro.c1)"], vdd / 2, "fall")
+    changes = np.sort(np.concatenate([crossings(waves["time"], waves[f"v(xmacro.xcount.a{k})"], vdd / 2, "both")
+                                      for k in range(COUNT_BITS)]))
+    earliest, latest = [], []
+    for wrap in wraps:
+        start = opening[opening < wrap]
+        after = changes[(changes > wrap) & (changes < wrap + 2 * period)]
+        if len(start) and len(after):
+            earliest.append((after[0] - start[-1]) / (period / 8))
+            latest.append((after[-1] - start[-1]) / (period / 8))
+    if not latest:
+        raise MeasureError("no change of A after any wrap")
+    return min(earliest), max(latest)
 
 
 def wrapped(value):
@@ -227,6 +251,7 @@ def main():
     decode_records(records)
     power = [average_power(waves["time"], waves["i(vsupply)"], corner.vdd, records[0]["stop"])]
     settle = [settle_lsb(waves, corner.vdd, period)]
+    window = [a_window_lsb(waves, corner.vdd, period)]
     try:
         points = calibration(records)
     except MeasureError as error:
@@ -238,6 +263,7 @@ def main():
         records += found
         power.append(average_power(waves["time"], waves["i(vsupply)"], corner.vdd, found[0]["stop"]))
         settle.append(settle_lsb(waves, corner.vdd, period))
+        window.append(a_window_lsb(waves, corner.vdd, period))
 
     for record in sorted(records, key=lambda item: item["stop"]):
         print(f"# {record['name']:16s} n={record['index']:3d} phase={record['phase']:5.2f} "
@@ -252,6 +278,8 @@ def main():
         "period_ps": period * 1e12,
         "core_period_ps": core_period * 1e12,
         "c_settle_lsb": max(settle),
+        "a_change_first_lsb": min(item[0] for item in window),
+        "a_change_last_lsb": max(item[1] for item in window),
         "cpu_s": sim.cpu_seconds(),
     })
 

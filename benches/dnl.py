@@ -12,6 +12,7 @@ from rebtick.measure import MeasureError, crossings, step_errors  # noqa: E402
 
 FIXTURE_FILES = ("cells/core.sp", "cells/saff_bank.sp", "cells/tspc_load.sp", "cells/wire_loads.sp", "benches/dnl_fixture.sp")
 TARGET = 500e-12
+LOCATE_OFFSETS = np.arange(-100, 31, 10.0) * 1e-12
 COARSE_OFFSETS = np.arange(-3, 3.5, 1.0) * 1e-12
 FINE_OFFSETS = np.array([0.25, 0.5, 0.75]) * 1e-12
 SETTLE = 2e-9
@@ -121,11 +122,13 @@ def events(observations, period):
     return brackets
 
 
-def bracket(before, after, centre, period):
-    """Latest 'before' and earliest 'after' stop phase within a quarter period of the centre."""
+def bracket(before, after, centre, period, reach=None):
+    """Latest 'before' and earliest 'after' stop phase within reach of the centre (default half an LSB)."""
+    reach = period / 16 if reach is None else reach
+
     def near(values):
         return [value + period * round((centre - value) / period) for value in values
-                if abs(value + period * round((centre - value) / period) - centre) < period / 4]
+                if abs(value + period * round((centre - value) / period) - centre) < reach]
     before, after = near(before), near(after)
     if not before or not after:
         return None
@@ -161,8 +164,23 @@ def main():
     # flip-flop j decides high at crossing j and low at crossing j + 4
     centres = np.array([crossing[j % PHASES] if j < PHASES else crossing[(j + PHASES // 2) % PHASES]
                         for j in range(2 * PHASES)]) - delay
+
+    # The flip-flops decide some tens of ps after their clock edge, the same for all of them,
+    # so one decision pair is found first on a 10 ps grid and the rest are placed from it.
+    located = run_stops(corner, code, "dnl_locate", start, period, [centres[1] + offset for offset in LOCATE_OFFSETS])
+    found = events(located, period)
+    shifts = []
+    for event in (1, PHASES + 5):
+        edge = bracket(*found[event], centres[event] + LOCATE_OFFSETS.mean(), period, reach=float(np.ptp(LOCATE_OFFSETS)))
+        if edge is None:
+            raise MeasureError(f"decision {event} not found within {LOCATE_OFFSETS.min() * 1e12:.0f} to "
+                               f"{LOCATE_OFFSETS.max() * 1e12:.0f} ps of its crossing")
+        shifts.append((edge[0] + edge[1]) / 2 - centres[event])
+    centres = centres + float(np.mean(shifts))
+    observations = located
+
     coarse = [c + offset for c in centres[:PHASES] for offset in COARSE_OFFSETS]
-    observations = run_stops(corner, code, "dnl_coarse", start, period, coarse)
+    observations = observations + run_stops(corner, code, "dnl_coarse", start, period, coarse)
 
     brackets = {}
     missing = []
@@ -187,6 +205,10 @@ def main():
         for event, (before, after) in events(observations, period).items():
             brackets[event] = bracket(before, after, centres[event], period)
 
+    for event in range(2 * PHASES):
+        kind = "rises" if event < PHASES else "falls"
+        print(f"# flip-flop {event % PHASES} {kind}: predicted {centres[event] * 1e12:8.2f} ps, "
+              f"bracket {brackets[event][0] * 1e12:8.2f} to {brackets[event][1] * 1e12:8.2f} ps")
     low, high = step_boundaries(brackets, period)
     result = step_errors(low, high, period)
     widths = [brackets[event][1] - brackets[event][0] for event in range(2 * PHASES)]
@@ -196,6 +218,7 @@ def main():
         "period_ps": period * 1e12,
         "widest_bracket_ps": max(widths) * 1e12,
         "stops": len(observations),
+        "decision_shift_ps": float(np.mean(shifts)) * 1e12,
         "cpu_s": sim.cpu_seconds(),
     })
 

@@ -34,5 +34,6 @@ xdummy7b bp7 vdd vss tspc_load
 * divider flip-flops held at a fixed count
 xcapture bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 vdd vss vdd vss vss vdd vss vdd stop
 + q0 q1 q2 q3 q4 q5 q6 q7 d0 d1 d2 d3 cclk vdd vss saff_bank
-ccclk cclk vss 40f
+* the counter's eighteen capture clocks
+ccclk cclk vss 45f
 .ends dnl_fixture

@@ -61,3 +61,17 @@ Common-mode lock of the ring
 ----------------------------
 
 With keepers at a third of the forward inverters (4/2 um against 12/6 um), the start-up bench found the ring stuck from the state ph(k) = ph(k+4) with alternating pairs. That state is a fixed point of the eight-inverter single-ended loop, and a keeper weaker than the forward inverter cannot pull a node across. At half strength (6/3 um) the ring left it, but at tt it then ran in a slow mixed mode (803 ps against 578 ps) for about 22 ns before settling, and at ff_hot for more than 34 ns. At two thirds (8/4 um) every sticky state settles within 5.1 ns at tt, ss_cold, ff_hot and ff_cold. The price is a period about 12% longer at a given code, which moved the tuning balance of the previous section.
+
+Flip-flop speed at ss_hot
+-------------------------
+
+The StrongARM flip-flop was first given a NAND latch on its outputs, which was far too slow into 5 fF, and now drives a latch of inverters, drivers and a weak keeper. Its own block bench (benches/blocks/saff_check.py, schematic) gives clean outputs 127 ps after the clock at tt and 240 ps at ss_hot, against about 150 ps aimed for; larger devices gained only about 10%, with a kit inverter's FO4 near 120 ps there. A decision within 2 ps of a crossing takes up to 400 ps at ss_hot, because the rail-to-rail inputs reverse while the latch is still resolving.
+
+A short clock pulse cut those slow decisions off. With the stop high for 200 ps (250 ps at the flip-flop clock), precharge ended unfinished decisions at ss_hot and the outputs kept their old value, which looked like 15 to 20 ps of hysteresis. The dnl bench's first run at ss_cold showed the same thing as brackets up to 42 ps wide and a step error of 0.62 LSB. Every bench now holds stop high for 450 ps and leaves at least 1.3 periods between stops, and reads the outputs 60 ps after the next stop, before that stop's own result can arrive.
+
+Divider settling
+----------------
+
+The budget asks for c0 and c1 settled at their flip-flops within 2 LSB (125 ps) of bp0 at ss_hot. The TSPC dividers settle in 258 to 282 ps there, 162 to 172 ps at tt and 112 to 115 ps at ff_cold (benches/blocks/div_counter_check.py, schematic), because a TSPC stage plus its output inverter is more than two FO4 at ss_hot. The retimed copies c4 and c5 also failed as flip-flops on bp4 at ss 500 ps and ff 190 ps, since c0 can still be moving when bp4 rises. They are now TSPC latches that are open while bp4 is high, so a late c0 simply passes through. The settle time is checked where it matters by the capture bench, whose stops straddle the slot 2/3 switch in all four periods of a c1 cycle at every corner.
+
+The divider alone counts correctly down to a 300 ps ring period at tt, 500 ps at ss_hot and ss_cold, and 190 ps at ff_cold, which leaves little margin at ff_cold code 0 (246 ps).

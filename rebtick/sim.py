@@ -6,11 +6,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .measure import MeasureError, read_wrdata
+from .kit import PDK_ROOT, SPICEINIT
+from .measure import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 ERROR_PATTERN = re.compile(r"^(error|.*\berror\b:|.*simulation\(s\) aborted|.*timestep too small)", re.I | re.M)
 
 
@@ -52,10 +51,11 @@ def source_path(name):
     return path
 
 
-def run(corner, name, body, includes=(), signals=(), tstop=None, tstep="5p", temp=None, options=""):
+def run(corner, name, body, includes=(), signals=(), tstop=None, tstep="5p", temp=None, options="", uic=False):
     """Write deck NAME.sp in the run folder, simulate it, and return the saved signals.
 
-    body holds the circuit lines; signals are the vectors written with wrdata.
+    body holds the circuit lines; signals are the vectors written with wrdata. With uic the
+    transient starts from the .ic values and zero elsewhere, without an operating point.
     """
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
@@ -72,10 +72,10 @@ def run(corner, name, body, includes=(), signals=(), tstop=None, tstep="5p", tem
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     if signals:
         control.append("save " + " ".join(signals))
-    control += [f"tran {tstep} {tstop}", f"wrdata {data.name} " + " ".join(signals), "quit", ".endc", ".end"]
+    control += [f"tran {tstep} {tstop}" + (" uic" if uic else ""), f"wrdata {data.name} " + " ".join(signals), "quit", ".endc", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines + control) + "\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=env)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)

@@ -528,3 +528,31 @@ def test_dnl_chain_finds_wide_step():
     assert 0.30 <= result["worst_lsb"] < 0.34
     steps = np.sort(result["steps_lsb"])
     assert steps == pytest.approx([-0.30] + [0.0] * 6 + [0.30], abs=0.02)
+
+
+# capture: A's change window
+
+def counter_waves(delays_ps, wrap_ps=100.0, period=RING):
+    """ph0, c1 one divider delay after the period start, and A's bits changing delays_ps after that period start."""
+    time = np.linspace(0, 8 * period, 16001)
+    waves = {"time": time, "v(xmacro.ph0)": np.where((time % period) < period / 2, VDD, 0.0)}
+    waves["v(xmacro.c1)"] = np.where(((time - wrap_ps * PS) % (4 * period)) < 2 * period, VDD, 0.0)
+    for bit in range(capture.COUNT_BITS):
+        delay = delays_ps[bit % len(delays_ps)] * PS
+        waves[f"v(xmacro.xcount.a{bit})"] = np.where(((time - 2 * period - delay) % (4 * period)) < 2 * period, VDD, 0.0)
+    return waves
+
+
+@pytest.mark.parametrize("delays", [[250.0, 400.0], [400.0, 250.0]])
+def test_a_window_in_lsb(delays):
+    first, last = capture.a_window_lsb(counter_waves(delays), VDD, RING)
+    assert first == pytest.approx(250 / 62.5, abs=0.05)
+    assert last == pytest.approx(400 / 62.5, abs=0.05)
+
+
+def test_a_window_needs_a_change():
+    waves = counter_waves([250.0])
+    for bit in range(capture.COUNT_BITS):
+        waves[f"v(xmacro.xcount.a{bit})"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        capture.a_window_lsb(waves, VDD, RING)

@@ -14,16 +14,9 @@ from pathlib import Path
 import numpy as np
 
 REPO = Path(__file__).resolve().parents[2]
-PDK_ROOT = Path("/opt/pdk")
-MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-CORNERS = {
-    "tt": ("mos_tt", "cap_typ", 1.2, 27),
-    "ss_hot": ("mos_ss", "cap_wcs", 1.08, 85),
-    "ff_cold": ("mos_ff", "cap_bcs", 1.32, -40),
-}
+sys.path.insert(0, str(REPO))
+from rebtick.kit import CORNERS, PDK_ROOT, SPICEINIT, STDCELLS, lib_lines  # noqa: E402
+from rebtick.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 # name: corner, ring period
 CASES = {
@@ -56,6 +49,7 @@ NODES = (["bp0", "bp4", "cclk", *DIV_PORTS]
          + [f"a_cap{i}" for i in range(BITS)] + [f"b_cap{i}" for i in range(BITS)])
 CURRENTS = {"idiv": "vdiv", "icnt": "vcnt", "iclk0": "vclk0", "iclk4": "vclk4"}
 NAMES = NODES + list(CURRENTS)
+VECTORS = [f"v({n})" for n in NODES] + [f"i({s})" for s in CURRENTS.values()]
 
 
 class BenchError(Exception):
@@ -82,7 +76,7 @@ def cclk_pwl(period, start, vdd):
 
 
 def deck(corner, period, start):
-    mos, cap, vdd, temp = CORNERS[corner]
+    vdd, temp = CORNERS[corner].vdd, CORNERS[corner].temp
     stop = start + (EDGES + 0.5) * period
     a_ports = " ".join(f"a_cap{i}" for i in range(BITS))
     b_ports = " ".join(f"b_cap{i}" for i in range(BITS))
@@ -96,8 +90,7 @@ def deck(corner, period, start):
 
     lines = [
         f"* div_counter_check {corner} {period * 1e12:.0f} ps",
-        f".lib {MODELS}/cornerMOSlv.lib {mos}",
-        f".lib {MODELS}/cornerCAP.lib {cap}",
+        *lib_lines(corner),
         f".include {STDCELLS}",
         f".include {REPO}/cells/phase_buffer.sp",
         f".include {REPO}/cells/tspc_div.sp",
@@ -148,9 +141,10 @@ def deck(corner, period, start):
         f".tran {STEP} {stop:.4e}",
         ".control",
         "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
         "run",
-        "wrdata waves.txt " + " ".join([f"v({n})" for n in NODES]
-                                       + [f"i({s})" for s in CURRENTS.values()]),
+        "wrdata waves.txt " + " ".join(VECTORS),
         ".endc",
         ".end",
     ]
@@ -172,30 +166,14 @@ def simulate(corner, period):
         if run.returncode != 0 or not out.exists():
             tail = "\n".join((run.stdout + run.stderr).splitlines()[-20:])
             raise BenchError(f"{corner}: ngspice failed\n{tail}")
-        data = np.loadtxt(out)
-        if data.ndim != 2 or data.shape[1] != 2 * len(NAMES):
-            raise BenchError(f"{corner}: unexpected waveform columns")
+        try:
+            data = read_wrdata(out, VECTORS)
+        except MeasureError as error:
+            raise BenchError(f"{corner}: {error}") from None
     finally:
         shutil.rmtree(folder, ignore_errors=True)
-    time_axis = data[:, 0]
-    waves = {name: data[:, 2 * i + 1] for i, name in enumerate(NAMES)}
-    return time_axis, waves, elapsed
-
-
-def crossings(t, v, level, rising):
-    s = v - level
-    if rising:
-        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] + (t[idx + 1] - t[idx]) * (-s[idx]) / (s[idx + 1] - s[idx])
-
-
-def all_crossings(t, v, level):
-    s = v - level
-    idx = np.where(np.sign(s[:-1]) != np.sign(s[1:]))[0]
-    idx = idx[s[idx + 1] != s[idx]]
-    return t[idx] + (t[idx + 1] - t[idx]) * (-s[idx]) / (s[idx + 1] - s[idx])
+    waves = {name: data[vector] for name, vector in zip(NAMES, VECTORS)}
+    return data["time"], waves, elapsed
 
 
 def word(t, waves, prefix, at, vdd):
@@ -217,8 +195,8 @@ def pair_timing(t, waves, bit, edges, vdd):
         diff = p - n
         if np.sign(diff[0]) == np.sign(diff[-1]):
             continue
-        flips = all_crossings(tw, diff, 0.0)
-        mids = [all_crossings(tw, v, vdd / 2) for v in (p, n)]
+        flips = crossings(tw, diff, 0.0, "both")
+        mids = [crossings(tw, v, vdd / 2, "both") for v in (p, n)]
         if not len(flips) or not all(len(m) for m in mids):
             raise BenchError(f"{bit}: no clean crossing after {here * 1e9:.3f} ns")
         moving = (np.abs(p - p[-1]) > 0.1 * vdd) | (np.abs(n - n[-1]) > 0.1 * vdd)
@@ -232,13 +210,13 @@ def pair_timing(t, waves, bit, edges, vdd):
 
 
 def check(name, corner, period):
-    vdd = CORNERS[corner][2]
+    vdd = CORNERS[corner].vdd
     t, waves, elapsed = simulate(corner, period)
     figures = {}
     errors = []
 
-    edges0 = crossings(t, waves["bp0"], vdd / 2, True)
-    edges4 = crossings(t, waves["bp4"], vdd / 2, True)
+    edges0 = crossings(t, waves["bp0"], vdd / 2, "rise")
+    edges4 = crossings(t, waves["bp4"], vdd / 2, "rise")
     if len(edges0) < EDGES:
         raise BenchError(f"{name}: only {len(edges0)} bp0 edges")
     edges0 = edges0[:EDGES]
@@ -282,7 +260,7 @@ def check(name, corner, period):
                               f"expected {expected}")
 
     # captures
-    cclk_edges = crossings(t, waves["cclk"], vdd / 2, True)
+    cclk_edges = crossings(t, waves["cclk"], vdd / 2, "rise")
     if len(cclk_edges) != len(CAPTURE_EDGES):
         raise BenchError(f"{name}: {len(cclk_edges)} cclk edges")
     for k, clock in enumerate(cclk_edges):
@@ -291,7 +269,7 @@ def check(name, corner, period):
             + int(np.interp(clock, t, waves["c0"]) > np.interp(clock, t, waves["c0b"]))
         a_cap, b_cap = word(t, waves, "a_cap", read, vdd), word(t, waves, "b_cap", read, vdd)
         for prefix, got in (("xcc.a", a_cap), ("xcc.b", b_cap)):
-            nearby = np.concatenate([all_crossings(t, waves[f"{prefix}{i}"], vdd / 2)
+            nearby = np.concatenate([crossings(t, waves[f"{prefix}{i}"], vdd / 2, "both")
                                      for i in range(BITS)])
             if np.any(np.abs(nearby - clock) < 150e-12):
                 continue
@@ -320,14 +298,14 @@ def check(name, corner, period):
     # A change window after each c1 fall, at the capture flip-flop inputs, and what is left
     # of L = 0 and 1 (for A) or L = 2 and 3 (for B) once the register has settled
     def moves(prefix):
-        return np.sort(np.concatenate([all_crossings(t, waves[f"{prefix}{i}"], vdd / 2)
+        return np.sort(np.concatenate([crossings(t, waves[f"{prefix}{i}"], vdd / 2, "both")
                                        for i in range(BITS)]))
 
     a_moves, b_moves = moves("xcc.a"), moves("xcc.b")
     early, late, margins = [], [], []
     for clock, prefix, changes, spans in (("fall", "a", a_moves, edges0[1::4]),
                                           ("rise", "b", b_moves, edges0[3::4])):
-        steps = crossings(t, waves["c1"], vdd / 2, clock == "rise")
+        steps = crossings(t, waves["c1"], vdd / 2, clock)
         for step in steps[(steps > first) & (steps < t[-1] - 3 * period)]:
             after = changes[(changes > step) & (changes < step + 3 * period)] - step
             if not len(after):
@@ -382,7 +360,7 @@ def main():
         for job in jobs:
             try:
                 name, figures, errors = job.result()
-            except BenchError as error:
+            except (BenchError, MeasureError) as error:
                 print(f"error: {error}", file=sys.stderr)
                 failed = True
                 continue

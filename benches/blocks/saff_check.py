@@ -12,15 +12,9 @@ from pathlib import Path
 import numpy as np
 
 REPO = Path(__file__).resolve().parents[2]
-PDK_ROOT = Path("/opt/pdk")
-MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-CORNERS = {
-    "tt": ("mos_tt", "cap_typ", 1.2, 27),
-    "ss_hot": ("mos_ss", "cap_wcs", 1.08, 85),
-}
+sys.path.insert(0, str(REPO))
+from rebtick.kit import CORNERS, PDK_ROOT, SPICEINIT, STDCELLS, lib_lines  # noqa: E402
+from rebtick.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 PERIOD = 500e-12
 SLOT = PERIOD / 8
@@ -52,10 +46,10 @@ class BenchError(Exception):
 
 
 def header(corner):
-    mos, cap, vdd, temp = CORNERS[corner]
+    vdd, temp = CORNERS[corner].vdd, CORNERS[corner].temp
+    models = "\n".join(lib_lines(corner))
     return f"""* saff_check {corner}
-.lib {MODELS}/cornerMOSlv.lib {mos}
-.lib {MODELS}/cornerCAP.lib {cap}
+{models}
 .include {STDCELLS}
 .include {REPO}/cells/saff.sp
 .include {REPO}/cells/saff_bank.sp
@@ -119,30 +113,13 @@ def run(deck, columns, workdir, label):
     data_file = folder / "wave.txt"
     if result.returncode != 0 or not data_file.exists() or "error" in log.lower():
         raise BenchError(f"{label}: ngspice failed, see {folder}/ngspice.log")
-    data = np.loadtxt(data_file, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(columns) + 1 or len(data) < 100:
+    try:
+        waves = read_wrdata(data_file, columns)
+    except MeasureError as error:
+        raise BenchError(f"{label}: {error}") from None
+    if len(waves["time"]) < 100:
         raise BenchError(f"{label}: unexpected waveform file {data_file}")
-    waves = {"time": data[:, 0]}
-    for index, name in enumerate(columns):
-        waves[name] = data[:, index + 1]
     return waves, elapsed
-
-
-def crossings(waves, name, level, rising):
-    t, values = waves["time"], waves[name]
-    above = values > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = t[index], t[index + 1]
-    v0, v1 = values[index], values[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def difference_crossings(waves, plus, minus, rising):
-    waves = {"time": waves["time"], "diff": waves[plus] - waves[minus]}
-    return crossings(waves, "diff", 0.0, rising)
 
 
 def settle_time(waves, moment, vdd):
@@ -196,7 +173,7 @@ def clock_plan(entries):
 
 
 def single_deck(corner, entries):
-    vdd = CORNERS[corner][2]
+    vdd = CORNERS[corner].vdd
     rises = clock_plan(entries)
 
     deck = header(corner)
@@ -219,13 +196,13 @@ def single_deck(corner, entries):
 
 
 def single_samples(waves, vdd, entries):
-    clk = crossings(waves, "v(clk)", vdd / 2, True)
+    clk = crossings(waves["time"], waves["v(clk)"], vdd / 2, "rise")
     if len(clk) != 2 * len(entries):
         raise BenchError(f"found {len(clk)} clk edges, expected {2 * len(entries)}")
-    cross = {"up": difference_crossings(waves, "v(inp)", "v(inn)", True),
-             "down": difference_crossings(waves, "v(inp)", "v(inn)", False)}
-    q_moves = np.sort(np.concatenate([crossings(waves, "v(q)", vdd / 2, True),
-                                      crossings(waves, "v(q)", vdd / 2, False)]))
+    difference = waves["v(inp)"] - waves["v(inn)"]
+    cross = {"up": crossings(waves["time"], difference, 0.0, "rise"),
+             "down": crossings(waves["time"], difference, 0.0, "fall")}
+    q_moves = crossings(waves["time"], waves["v(q)"], vdd / 2, "both")
     samples = []
     for index, (kind, _, prior) in enumerate(entries):
         edge = clk[2 * index + 1]
@@ -280,7 +257,7 @@ def flip_point(group, kind):
 
 
 def check_single(corner, workdir, report):
-    vdd = CORNERS[corner][2]
+    vdd = CORNERS[corner].vdd
     kinds = (("up", "rise"), ("down", "fall"))
 
     # coarse sweep, 12 ps steps, alternating start states
@@ -338,7 +315,7 @@ def check_single(corner, workdir, report):
 # capture bank with eight phases and stops in every slot
 
 def bank_deck(corner, stop_rises):
-    vdd = CORNERS[corner][2]
+    vdd = CORNERS[corner].vdd
     deck = header(corner)
 
     deck += "\n* phases, bp(k+4) the complement of bp(k)\n"
@@ -379,20 +356,21 @@ def expected_bit(waves, plus, minus, moment, vdd):
 
 
 def check_bank(corner, offset, workdir, report):
-    vdd = CORNERS[corner][2]
+    vdd = CORNERS[corner].vdd
     stop_rises = [FIRST_STOP + n * STOP_SPACING + (n % 8) * SLOT + SLOT / 2 - STOP_LEAD[corner]
                   for n in range(STOPS)]
     deck, columns = bank_deck(corner, stop_rises)
     waves, elapsed = run(deck, columns, workdir, f"bank_{corner}")
 
-    stop_edges = crossings(waves, "v(stop)", vdd / 2, True)
+    t = waves["time"]
+    stop_edges = crossings(t, waves["v(stop)"], vdd / 2, "rise")
     if len(stop_edges) != STOPS:
         raise BenchError(f"found {len(stop_edges)} stop edges, expected {STOPS}")
     pairs = [(f"v(bp{k})", f"v(bp{(k + 4) % 8})", f"v(q{k})") for k in range(8)]
     pairs += [(f"v({c})", f"v({c}b)", f"v(d{j})") for j, c in enumerate(("c0", "c1", "c4", "c5"))]
-    clk_edges = [crossings(waves, f"v(xbank.clk{c})", vdd / 2, True) for c in range(12)]
-    cclk_edges = crossings(waves, "v(cclk)", vdd / 2, True)
-    ring_starts = crossings(waves, "v(bp0)", vdd / 2, True)
+    clk_edges = [crossings(t, waves[f"v(xbank.clk{c})"], vdd / 2, "rise") for c in range(12)]
+    cclk_edges = crossings(t, waves["v(cclk)"], vdd / 2, "rise")
+    ring_starts = crossings(t, waves["v(bp0)"], vdd / 2, "rise")
 
     delays, skews, cclk_delays, checked, unsure = [], [], [], 0, 0
     for n, stop in enumerate(stop_edges):
@@ -429,7 +407,7 @@ def check_bank(corner, offset, workdir, report):
                f"slot {position:.2f} q7..q0 {thermometer} d3..d0 {''.join(str(b) for b in reversed(bits[8:]))}")
 
     # energy per capture, idle power from the quiet periods before the first stop
-    t, current = waves["time"], -waves["i(vdut)"]
+    current = -waves["i(vdut)"]
     def charge(begin, end):
         inside = (t >= begin) & (t <= end)
         return np.trapezoid(current[inside], t[inside])
@@ -450,7 +428,7 @@ def check_bank(corner, offset, workdir, report):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), action="append",
+    parser.add_argument("--corner", choices=sorted(STOP_LEAD), action="append",
                         help="corner to run, repeatable (default tt and ss_hot)")
     parser.add_argument("--keep", action="store_true", help="keep the run folders")
     args = parser.parse_args()
@@ -467,7 +445,7 @@ def main():
         for corner in corners:
             offset = check_single(corner, workdir, report)
             check_bank(corner, offset, workdir, report)
-    except BenchError as error:
+    except (BenchError, MeasureError) as error:
         print(f"FAIL: {error}", file=sys.stderr)
         print(f"run folders kept in {workdir}", file=sys.stderr)
         return 1
