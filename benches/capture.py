@@ -127,7 +127,8 @@ def bit(waves, name, at, vdd):
 def capture_run(corner, code, run, stops):
     times = [stop[3] for stop in stops]
     body = macro_lines(corner, code, stop_pwl(times, corner.vdd))
-    signals = ["v(stop)", "v(xmacro.ph0)", "v(xmacro.bp0)", "v(xmacro.c0)", "v(xmacro.c1)", "i(vsupply)"]
+    signals = ["v(stop)", "v(xmacro.ph0)", "v(xmacro.bp0)", "v(xmacro.bp4)", "i(vsupply)"]
+    signals += [f"v(xmacro.{name})" for name in ("c0", "c0b", "c1", "c1b")]
     signals += [f"v({name})" for name in OUTPUTS]
     signals += [f"v(xmacro.xcount.a{k})" for k in range(COUNT_BITS)]
     tstop = times[-1] + LAST_READ + 50e-12
@@ -149,14 +150,21 @@ def capture_run(corner, code, run, stops):
 
 
 def settle_lsb(waves, vdd, period):
-    """Latest change of c0 and c1 after a rising edge of bp0, in LSB."""
-    clock = crossings(waves["time"], waves["v(xmacro.bp0)"], vdd / 2, "rise")
-    worst = 0.0
-    for name in ("v(xmacro.c0)", "v(xmacro.c1)"):
-        for edge in crossings(waves["time"], waves[name], vdd / 2, "both"):
+    """Latest crossing of c0 or c1 with its complement after bp0 crosses bp4, in LSB.
+
+    These are the crossings the divider flip-flops compare, against the one the phase flip-flops see.
+    """
+    clock = crossings(waves["time"], waves["v(xmacro.bp0)"] - waves["v(xmacro.bp4)"], 0.0, "rise")
+    worst = None
+    for name in ("c0", "c1"):
+        difference = waves[f"v(xmacro.{name})"] - waves[f"v(xmacro.{name}b)"]
+        for edge in crossings(waves["time"], difference, 0.0, "both"):
             before = clock[clock <= edge]
             if len(before):
-                worst = max(worst, edge - before[-1])
+                delay = edge - before[-1]
+                worst = delay if worst is None else max(worst, delay)
+    if worst is None:
+        raise MeasureError("c0 and c1 never cross their complements after bp0")
     return worst / (period / 8)
 
 

@@ -556,3 +556,35 @@ def test_a_window_needs_a_change():
         waves[f"v(xmacro.xcount.a{bit})"] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError):
         capture.a_window_lsb(waves, VDD, RING)
+
+
+# capture: divider settling
+
+def divider_waves(delay_ps, skew_ps=20.0, period=RING):
+    time = np.linspace(0, 8 * period, 16001)
+    def square(shift, length):
+        # 40 ps linear edges, so each pair crosses midway between its single-ended edges
+        phase = (time - shift) % length
+        rise = np.clip(phase / (40 * PS) + 0.5, 0, 1)
+        fall = np.clip((phase - length / 2) / (40 * PS) + 0.5, 0, 1)
+        late = np.clip((phase - length) / (40 * PS) + 0.5, 0, 1)
+        return VDD * (rise - fall + late)
+    waves = {"time": time, "v(xmacro.bp0)": square(0.0, period), "v(xmacro.bp4)": square(period / 2, period)}
+    for name, length, delay in (("c0", 2 * period, delay_ps[0]), ("c1", 4 * period, delay_ps[1])):
+        waves[f"v(xmacro.{name})"] = square(delay * PS + skew_ps * PS, length)
+        waves[f"v(xmacro.{name}b)"] = square(delay * PS - skew_ps * PS + length / 2, length)
+    return waves
+
+
+@pytest.mark.parametrize("delays", [(150.0, 190.0), (190.0, 150.0)])
+def test_settle_is_latest_differential_crossing(delays):
+    # each pair crosses midway between its two single-ended edges
+    assert capture.settle_lsb(divider_waves(delays), VDD, RING) == pytest.approx(190 / 62.5, abs=0.03)
+
+
+def test_settle_needs_divider_activity():
+    waves = divider_waves((150.0, 190.0))
+    for name in ("c0", "c0b", "c1", "c1b"):
+        waves[f"v(xmacro.{name})"] = np.full_like(waves["time"], VDD if name.endswith("b") else 0.0)
+    with pytest.raises(MeasureError):
+        capture.settle_lsb(waves, VDD, RING)
