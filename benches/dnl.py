@@ -15,8 +15,10 @@ TARGET = 500e-12
 LOCATE_OFFSETS = np.arange(-100, 31, 10.0) * 1e-12
 COARSE_OFFSETS = np.arange(-3, 3.5, 1.0) * 1e-12
 FINE_OFFSETS = np.array([0.25, 0.5, 0.75]) * 1e-12
-SETTLE = 2e-9
-MIN_GAP = 1.3
+SETTLE = 12e-9
+READ_PERIODS = 4
+LEAD = 0.5e-9
+MIN_GAP = 1.6
 # outputs are read just after the next stop, before its own result can arrive
 READ_AFTER_NEXT = 60e-12
 
@@ -29,7 +31,16 @@ def linear_trim(corner):
     return min(max(code, 0), 2 ** CODE_BITS - 1)
 
 
-def fixture_lines(corner, code, stop_source):
+def state_nodes():
+    """Nodes that hold the ring's state: phases, buffer stages and the bank plates."""
+    nodes = [f"xfix.ph{k}" for k in range(PHASES)] + [f"xfix.bp{k}" for k in range(PHASES)]
+    nodes += [f"xfix.xbuf{k}.mid" for k in range(PHASES)]
+    nodes += [f"xfix.xcore.xbank{k}.plate{bit}" for k in range(PHASES) for bit in range(CODE_BITS)]
+    return nodes
+
+
+def fixture_lines(corner, code, stop_source, state=None):
+    """The fixture with its sources; state maps nodes to start voltages (default: a clean slot 3)."""
     vdd = corner.vdd
     lines = [f"vsupply vdd 0 {vdd}",
              "xfix vdd 0 stop " + " ".join(f"code{k}" for k in range(CODE_BITS)) + " "
@@ -38,56 +49,64 @@ def fixture_lines(corner, code, stop_source):
         lines += [f"vcode{k} codesrc{k} 0 dc {vdd if (code >> k) & 1 else 0}", f"rcode{k} codesrc{k} code{k} 1k"]
     lines += [f"vstop stopsrc 0 {stop_source}", "rstop stopsrc stop 100"]
     lines += [f"cload{k} q{k} 0 5f" for k in range(PHASES)]
-    lines.append(".ic " + " ".join(f"v(xfix.ph{k})={level:.4g}" for k, level in enumerate(running_state(vdd))))
+    if state is None:
+        state = {f"xfix.ph{k}": level for k, level in enumerate(running_state(vdd))}
+    items = [f"v({node})={value:.6g}" for node, value in state.items()]
+    lines += [".ic " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
     return lines
 
 
 def prediction(corner, code):
-    """Ring timing and the bp(k)/bp(k+4) crossings, without stops, plus the stop-to-clock delay."""
-    probe = SETTLE + 1e-9
+    """The settled ring: its period, the bp(k)/bp(k+4) crossing phases, the stop-to-clock delay,
+    and the state of the ring at a rising edge of ph0, from which every stop run starts.
+    """
+    # the ring starts from a clean slot, so it runs for SETTLE before anything is read
+    probe = 2e-9
     body = fixture_lines(corner, code, stop_pwl([probe], corner.vdd))
-    signals = ["v(stop)", "v(xfix.ph0)", "v(xfix.xcapture.clk0)"] + [f"v(xfix.bp{k})" for k in range(PHASES)]
-    waves = sim.run(corner, "dnl_predict", "\n".join(body), FIXTURE_FILES, signals, tstop=f"{probe + 4e-9:.6g}")
+    signals = ["v(stop)", "v(xfix.xcapture.clk0)"] + [f"v({node})" for node in state_nodes()]
+    waves = sim.run(corner, "dnl_predict", "\n".join(body), FIXTURE_FILES, signals, tstop=f"{SETTLE:.6g}")
     half = corner.vdd / 2
     stop = crossings(waves["time"], waves["v(stop)"], half, "rise")
     clock = crossings(waves["time"], waves["v(xfix.xcapture.clk0)"], half, "rise")
-    clock = clock[clock > stop[0]]
+    clock = clock[clock > stop[0]] if len(stop) else clock[:0]
     if len(stop) != 1 or not len(clock):
         raise MeasureError("the probe stop did not reach the flip-flop clock")
     delay = clock[0] - stop[0]
 
     ph0 = crossings(waves["time"], waves["v(xfix.ph0)"], half, "rise")
-    ph0 = ph0[ph0 > probe + 1e-9]
-    if len(ph0) < 3:
-        raise MeasureError(f"only {len(ph0)} ring periods after the probe stop")
-    period = (ph0[-1] - ph0[0]) / (len(ph0) - 1)
-    reference = ph0[0]
+    ph0 = ph0[ph0 > SETTLE - READ_PERIODS * 600e-12 - 1e-9]
+    if len(ph0) < READ_PERIODS + 1:
+        raise MeasureError(f"only {len(ph0)} ring periods at the end of the settling run")
+    ph0 = ph0[-(READ_PERIODS + 1):]
+    period = (ph0[-1] - ph0[0]) / READ_PERIODS
     phases = []
     for k in range(PHASES):
         difference = waves[f"v(xfix.bp{k})"] - waves[f"v(xfix.bp{(k + PHASES // 2) % PHASES})"]
         edges = crossings(waves["time"], difference, 0.0, "rise")
-        edges = edges[(edges > reference) & (edges <= reference + period)]
-        if len(edges) != 1:
-            raise MeasureError(f"bp{k} crosses its complement {len(edges)} times in one period")
-        phases.append(edges[0] - reference)
-    return ph0[0], period, delay, np.array(phases)
+        offsets = [edges[(edges > opening) & (edges <= opening + period)] - opening for opening in ph0[:-1]]
+        if any(len(offset) != 1 for offset in offsets):
+            raise MeasureError(f"bp{k} does not cross its complement once a period")
+        phases.append(float(np.mean([offset[0] for offset in offsets])))
+    state = {node: float(np.interp(ph0[-1], waves["time"], waves[f"v({node})"])) for node in state_nodes()}
+    return period, delay, np.array(phases), state
 
 
-def run_stops(corner, code, name, start, period, wanted):
-    """One transient with a stop at each wanted phase, at least a period after the one before.
+def run_stops(corner, code, name, state, period, wanted, tstep="5p"):
+    """One transient from the settled state, a stop at each wanted phase, each at least MIN_GAP periods
+    after the one before.
 
     Returns (phase, q) pairs, the phase measured from the rising edge of ph0 that opens the stop's period.
     """
-    # the output latches power up undecided, so one stop ahead of the record decides them
-    index = int(np.ceil((SETTLE - start) / period))
-    times = [start + index * period + period / 2]
+    # the run starts on a rising edge of ph0; the output latches power up undecided, so one
+    # stop ahead of the record decides them
+    times = [LEAD]
     for phase in wanted:
-        index = int(np.ceil((times[-1] + MIN_GAP * period - start - phase) / period))
-        times.append(start + index * period + phase)
-    body = fixture_lines(corner, code, stop_pwl(times, corner.vdd))
+        index = int(np.ceil((times[-1] + MIN_GAP * period - phase) / period))
+        times.append(index * period + phase)
+    body = fixture_lines(corner, code, stop_pwl(times, corner.vdd), state)
     signals = ["v(stop)", "v(xfix.ph0)"] + [f"v(q{k})" for k in range(PHASES)]
     waves = sim.run(corner, name, "\n".join(body), FIXTURE_FILES, signals,
-                    tstop=f"{times[-1] + period + READ_AFTER_NEXT + 50e-12:.9g}", tstep="2p")
+                    tstop=f"{times[-1] + period + READ_AFTER_NEXT + 50e-12:.9g}", tstep=tstep)
     half = corner.vdd / 2
     stops = crossings(waves["time"], waves["v(stop)"], half, "rise")
     ph0 = crossings(waves["time"], waves["v(xfix.ph0)"], half, "rise")
@@ -106,6 +125,9 @@ def run_stops(corner, code, name, start, period, wanted):
         if sum(bit is None for bit in bits) > 2:
             raise MeasureError(f"{name}: {sum(bit is None for bit in bits)} flip-flops unresolved at {stop:.4g} s")
         observations.append((stop - opening[-1], bits))
+    with open(corner.folder / f"{name}.observations", "w") as record:
+        for phase, bits in observations:
+            record.write(f"{phase * 1e12:.3f} {''.join('x' if bit is None else str(bit) for bit in bits)}\n")
     return observations
 
 
@@ -159,7 +181,7 @@ def step_boundaries(brackets, period):
 def main():
     corner = sim.Corner()
     code = linear_trim(corner)
-    start, period, delay, crossing = prediction(corner, code)
+    period, delay, crossing, state = prediction(corner, code)
 
     # flip-flop j decides high at crossing j and low at crossing j + 4
     centres = np.array([crossing[j % PHASES] if j < PHASES else crossing[(j + PHASES // 2) % PHASES]
@@ -167,7 +189,7 @@ def main():
 
     # The flip-flops decide some tens of ps after their clock edge, the same for all of them,
     # so one decision pair is found first on a 10 ps grid and the rest are placed from it.
-    located = run_stops(corner, code, "dnl_locate", start, period, [centres[1] + offset for offset in LOCATE_OFFSETS])
+    located = run_stops(corner, code, "dnl_locate", state, period, [centres[1] + offset for offset in LOCATE_OFFSETS])
     found = events(located, period)
     shifts = []
     for event in (1, PHASES + 5):
@@ -180,7 +202,7 @@ def main():
     observations = located
 
     coarse = [c + offset for c in centres[:PHASES] for offset in COARSE_OFFSETS]
-    observations = observations + run_stops(corner, code, "dnl_coarse", start, period, coarse)
+    observations = observations + run_stops(corner, code, "dnl_coarse", state, period, coarse)
 
     brackets = {}
     missing = []
@@ -191,7 +213,7 @@ def main():
         brackets[event] = found
     if missing:
         wide = [centres[event] + offset for event in missing for offset in np.arange(-12, 13, 2.0) * 1e-12]
-        observations += run_stops(corner, code, "dnl_wide", start, period, wide)
+        observations += run_stops(corner, code, "dnl_wide", state, period, wide)
         for event, (before, after) in events(observations, period).items():
             brackets[event] = bracket(before, after, centres[event], period)
         missing = [event for event, found in brackets.items() if found is None]
@@ -201,7 +223,7 @@ def main():
     fine = [brackets[event][0] + offset for event in range(2 * PHASES) for offset in FINE_OFFSETS
             if brackets[event][1] - brackets[event][0] > 0.3e-12]
     if fine:
-        observations += run_stops(corner, code, "dnl_fine", start, period, fine)
+        observations += run_stops(corner, code, "dnl_fine", state, period, fine, tstep="2p")
         for event, (before, after) in events(observations, period).items():
             brackets[event] = bracket(before, after, centres[event], period)
 

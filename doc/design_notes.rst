@@ -75,3 +75,36 @@ Divider settling
 The budget asks for c0 and c1 settled at their flip-flops within 2 LSB (125 ps) of bp0 at ss_hot. The TSPC dividers settle in 258 to 282 ps there, 162 to 172 ps at tt and 112 to 115 ps at ff_cold (benches/blocks/div_counter_check.py, schematic), because a TSPC stage plus its output inverter is more than two FO4 at ss_hot. The retimed copies c4 and c5 also failed as flip-flops on bp4 at ss 500 ps and ff 190 ps, since c0 can still be moving when bp4 rises. They are now TSPC latches that are open while bp4 is high, so a late c0 simply passes through. The settle time is checked where it matters by the capture bench, whose stops straddle the slot 2/3 switch in all four periods of a c1 cycle at every corner.
 
 The divider alone counts correctly down to a 300 ps ring period at tt, 500 ps at ss_hot and ss_cold, and 190 ps at ff_cold, which leaves little margin at ff_cold code 0 (246 ps).
+
+Operating point of the whole macro
+----------------------------------
+
+With the ring phases and the counter's flip-flops preset by .ic, ngspice's operating point for the whole macro failed at ss_hot, ss_cold, ff_cold and ff_hot after about two minutes of gmin and source stepping ("timestep too small" on the ring nodes), while tt converged. The capture bench now starts its transients with uic, so the preset nodes take their .ic values and every other node starts at ground, as at power-up. The core-only benches keep their operating point.
+
+Placing stops on the decode boundaries
+--------------------------------------
+
+The first capture bench placed its boundary stops by the time of the stop pin against ph0, and at tt every "slot 2" and "slot 3" stop decoded to slot 4. The stop tree and the flip-flops' own decision time put the sampling instant about 2 LSB after the stop pin edge, and that delay moves with the corner. The bench now runs its 16-step sweep first and reads from it, for every code, the stop phase that gives it. Each boundary test is then a pair of stops at the two adjacent sweep phases, half an LSB apart, that were seen to give the codes on either side. The pair is placed in the periods that the test needs (the major carry of A, then L = 1, 2 and 3), and a pair whose code falls counts as a reversal.
+
+Divider and counter windows in the macro
+----------------------------------------
+
+The capture bench prints the latest crossing of c0 or c1 with its complement after bp0 crosses bp4, and the window in which any bit of A changes after a wrap. Schematic runs of the capture bench (signoff sim, capture, one corner each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - c0/c1 settled after bp0
+     - A changes, from the period start
+   * - ss_cold
+     - 3.07 LSB
+     - 12.9 to 14.6 LSB
+   * - ss_hot
+     - 3.2 LSB (single-ended crossings)
+     - 12.3 to 14.0 LSB
+   * - ff_cold
+     - 1.55 LSB (single-ended crossings)
+     - 6.1 to 6.9 LSB
+
+The decode switches from c4/c5 to c0/c1 at slot 3 and from B + 1 to A at 16 LSB, so at the slow corners the margins are about 0 and 1.4 LSB, against the 2 LSB that the plan budgets. The boundary pairs still decode correctly at every corner run so far, because each pair sits within half an LSB of its boundary and the comparators decide on the differential crossing. The budget miss is open, and the fix would be to clock the dividers one phase earlier (from bp7 and bp3) with the decode switch moved to match, which needs its own review.
