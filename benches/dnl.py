@@ -14,11 +14,12 @@ FIXTURE_FILES = ("cells/core.sp", "cells/saff_bank.sp", "cells/tspc_load.sp", "c
 TARGET = 500e-12
 LOCATE_OFFSETS = np.arange(-100, 31, 10.0) * 1e-12
 COARSE_OFFSETS = np.arange(-3, 3.5, 1.0) * 1e-12
-FINE_OFFSETS = np.array([0.25, 0.5, 0.75]) * 1e-12
+FINE_STEP = 0.25e-12
+FINE_MOST = 6
 SETTLE = 12e-9
-READ_PERIODS = 4
+READ_PERIODS = 10
 LEAD = 0.5e-9
-MIN_GAP = 1.6
+MIN_GAP = 1.3
 # outputs are read just after the next stop, before its own result can arrive
 READ_AFTER_NEXT = 60e-12
 
@@ -95,14 +96,15 @@ def run_stops(corner, code, name, state, period, wanted, tstep="5p"):
     """One transient from the settled state, a stop at each wanted phase, each at least MIN_GAP periods
     after the one before.
 
-    Returns (phase, q) pairs, the phase measured from the rising edge of ph0 that opens the stop's period.
+    Returns the (phase, q) pairs, the phase measured from the rising edge of ph0 that opens the stop's
+    period, and the period corrected for the slip of the stops against the ring over the run.
     """
     # the run starts on a rising edge of ph0; the output latches power up undecided, so one
     # stop ahead of the record decides them
-    times = [LEAD]
+    times, indices = [LEAD], []
     for phase in wanted:
-        index = int(np.ceil((times[-1] + MIN_GAP * period - phase) / period))
-        times.append(index * period + phase)
+        indices.append(int(np.ceil((times[-1] + MIN_GAP * period - phase) / period)))
+        times.append(indices[-1] * period + phase)
     body = fixture_lines(corner, code, stop_pwl(times, corner.vdd), state)
     signals = ["v(stop)", "v(xfix.ph0)"] + [f"v(q{k})" for k in range(PHASES)]
     waves = sim.run(corner, name, "\n".join(body), FIXTURE_FILES, signals,
@@ -128,7 +130,16 @@ def run_stops(corner, code, name, state, period, wanted, tstep="5p"):
     with open(corner.folder / f"{name}.observations", "w") as record:
         for phase, bits in observations:
             record.write(f"{phase * 1e12:.3f} {''.join('x' if bit is None else str(bit) for bit in bits)}\n")
-    return observations
+    return observations, period - slip_per_period(indices, wanted, [phase for phase, _ in observations], period)
+
+
+def slip_per_period(indices, wanted, measured, period):
+    """How far each stop lands later than wanted for every period of the run, from a straight-line fit."""
+    wanted, measured = np.asarray(wanted), np.asarray(measured)
+    if len(wanted) < 3:
+        return 0.0
+    measured = measured + period * np.round((wanted - measured) / period)
+    return float(np.polyfit(np.asarray(indices, dtype=float), measured - wanted, 1)[0])
 
 
 def events(observations, period):
@@ -189,7 +200,7 @@ def main():
 
     # The flip-flops decide some tens of ps after their clock edge, the same for all of them,
     # so one decision pair is found first on a 10 ps grid and the rest are placed from it.
-    located = run_stops(corner, code, "dnl_locate", state, period, [centres[1] + offset for offset in LOCATE_OFFSETS])
+    located, period = run_stops(corner, code, "dnl_locate", state, period, [centres[1] + offset for offset in LOCATE_OFFSETS])
     found = events(located, period)
     shifts = []
     for event in (1, PHASES + 5):
@@ -202,7 +213,8 @@ def main():
     observations = located
 
     coarse = [c + offset for c in centres[:PHASES] for offset in COARSE_OFFSETS]
-    observations = observations + run_stops(corner, code, "dnl_coarse", state, period, coarse)
+    found, period = run_stops(corner, code, "dnl_coarse", state, period, coarse)
+    observations = observations + found
 
     brackets = {}
     missing = []
@@ -213,17 +225,23 @@ def main():
         brackets[event] = found
     if missing:
         wide = [centres[event] + offset for event in missing for offset in np.arange(-12, 13, 2.0) * 1e-12]
-        observations += run_stops(corner, code, "dnl_wide", state, period, wide)
+        found, period = run_stops(corner, code, "dnl_wide", state, period, wide)
+        observations += found
         for event, (before, after) in events(observations, period).items():
             brackets[event] = bracket(before, after, centres[event], period)
         missing = [event for event, found in brackets.items() if found is None]
         if missing:
             raise MeasureError(f"decisions {missing} not bracketed within 12 ps of their prediction")
 
-    fine = [brackets[event][0] + offset for event in range(2 * PHASES) for offset in FINE_OFFSETS
-            if brackets[event][1] - brackets[event][0] > 0.3e-12]
+    # narrow every bracket wider than a quarter picosecond with up to six stops spread inside it
+    fine = []
+    for event in range(2 * PHASES):
+        low, high = brackets[event]
+        count = min(int(np.ceil((high - low) / FINE_STEP)) - 1, FINE_MOST)
+        fine += [low + (high - low) * (index + 1) / (count + 1) for index in range(count)]
     if fine:
-        observations += run_stops(corner, code, "dnl_fine", state, period, fine, tstep="2p")
+        found, period = run_stops(corner, code, "dnl_fine", state, period, fine)
+        observations += found
         for event, (before, after) in events(observations, period).items():
             brackets[event] = bracket(before, after, centres[event], period)
 
