@@ -20,8 +20,10 @@ signoff:
 	cat signoff/pending
 	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 
+# the whole macro capturing at typical, then each capture and its decoded timestamp
 capture:
 	signoff sim signoff/rebtick.toml capture --corner tt
+	grep '^#' build/signoff/rebtick.sim.capture/spec/capture/tt/command.log
 
 tune startup:
 	signoff sim signoff/rebtick.toml $@ --corner tt

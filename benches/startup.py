@@ -8,11 +8,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from core_deck import CORE_FILES, core_lines, initial_state, running_state, static_code  # noqa: E402
 from rebtick import sim  # noqa: E402
-from rebtick.measure import period, startup_time  # noqa: E402
+from rebtick.measure import MeasureError, period, startup_time  # noqa: E402
 
 CODE = 32
 LIMIT = 20e-9
 SETTLED_PERIODS = 10
+NO_START_RECORD = 30e-9
 
 
 def states(vdd):
@@ -45,15 +46,30 @@ def run_state(corner, name, levels, tstop):
 
 def main():
     corner = sim.Corner()
-    clean = run_state(corner, "clean", running_state(corner.vdd), 8e-9)
-    reference = period(clean["time"], clean["v(ph0)"] - clean["v(ph4)"], 0.0, skip=3)
+    try:
+        clean = run_state(corner, "clean", running_state(corner.vdd), 8e-9)
+        reference = period(clean["time"], clean["v(ph0)"] - clean["v(ph4)"], 0.0, skip=3)
+    except MeasureError as error:
+        # a ring that does not run even from a clean slot has not started by the end of a long record
+        clean = run_state(corner, "clean_long", running_state(corner.vdd), NO_START_RECORD)
+        try:
+            reference = period(clean["time"], clean["v(ph0)"] - clean["v(ph4)"], 0.0, skip=3)
+        except MeasureError:
+            print(f"# no oscillation from a clean differential state within {NO_START_RECORD * 1e9:.0f} ns: {error}")
+            sim.report({"startup_ns": NO_START_RECORD * 1e9, "cpu_s": sim.cpu_seconds()})
+            return
     tstop = LIMIT + SETTLED_PERIODS * reference
 
     chosen = STICKY if corner.mismatch else tuple(states(corner.vdd))
     figures, worst = {}, 0.0
     for name in chosen:
         waves = run_state(corner, name, states(corner.vdd)[name], tstop)
-        start = startup_time(waves["time"], waves["v(ph0)"], waves["v(ph4)"], corner.vdd, reference)
+        try:
+            start = startup_time(waves["time"], waves["v(ph0)"], waves["v(ph4)"], corner.vdd, reference)
+        except MeasureError as error:
+            # not started within the record, which is longer than the limit: the record length is printed
+            print(f"# {name}: no clean differential oscillation within {tstop * 1e9:.1f} ns: {error}")
+            start = tstop
         figures[f"start_{name}_ns"] = start * 1e9
         worst = max(worst, start)
     figures.update({"startup_ns": worst * 1e9, "period_ps": reference * 1e12, "cpu_s": sim.cpu_seconds()})

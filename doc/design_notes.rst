@@ -108,3 +108,19 @@ The capture bench prints the latest crossing of c0 or c1 with its complement aft
      - 6.1 to 6.9 LSB
 
 The decode switches from c4/c5 to c0/c1 at slot 3 and from B + 1 to A at 16 LSB, so at the slow corners the margins are about 0 and 1.4 LSB, against the 2 LSB that the plan budgets. The boundary pairs still decode correctly at every corner run so far, because each pair sits within half an LSB of its boundary and the comparators decide on the differential crossing. The budget miss is open, and the fix would be to clock the dividers one phase earlier (from bp7 and bp3) with the decode switch moved to match, which needs its own review.
+
+Bracketing the fine-code decisions
+----------------------------------
+
+The dnl bench predicts each flip-flop's decision from the crossing of bp(k) with bp(k+4) and the delay from the stop pin to the flip-flop clock, then brackets it with stops 1 ps apart. Three things broke that on its first runs (ss_cold, mismatch sample 3, schematic), and each showed as brackets tens of picoseconds wide and a step error of 0.33 to 0.79 LSB that came from the bench, not the circuit.
+
+- The flip-flops decide about 73 ps after their clock edge at ss, the same for all twelve, so no decision lay within the 1 ps grid. A first run now finds one decision pair on a 10 ps grid and moves every prediction by the delay it shows.
+- The ring had not settled 4 ns after its clean start, so the predicted crossings were up to 4 ps uneven. The prediction run now runs 12 ns and averages the last ten periods, and every stop run starts from the ring state it records at a rising edge of ph0 (phases, buffer stages and bank plates).
+- Stops placed from a period that was 0.2 ps off slipped 20 ps against the ring over a run of 80 periods. Each run now fits the slip of its stops against their wanted phases and hands the corrected period to the next run.
+
+After these fixes one sample gives 0.141 LSB at ss_cold and 0.101 LSB at ss_hot, with 144 and 170 stops and about 7 CPU-minutes each. The gap between stops then went from 1.6 to 1.3 periods and brackets wider than 0.25 ps get up to six stops spread inside them, to bring the 60 samples of a CI run within its time.
+
+The keeper fault
+----------------
+
+The plan's start-up fault was a keeper pair four times too strong, expected to hold the ring still. This ring runs through it. With every pair at four times (32/16 um against 12/6 um forward) it still oscillated at tt, at 2.44 ns instead of 0.61 ns, and with only the pair across ph0 and ph4 at four times it started from all eight states within 1.7 ns at tt, 5.5 ns at ss_cold and 2.0 ns at ff_hot, at periods of 1.03 to 1.37 ns (startup bench on a patched copy, schematic). Start-up cannot see that slip, and no row that is built yet can. The planted start-up fault is therefore the opposite slip, every keeper drawn with one finger in place of four, which leaves the common-mode state latched as the first sizing did (tests/faults/weak_keeper.patch).

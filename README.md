@@ -38,6 +38,8 @@ Every block is hand-written SPICE on the kit's sg13_lv devices (cells/), and the
 
 RESULTS_TABLE
 
+Rows marked extracted core in the specification still run on the schematic, since the core is not drawn yet. Every row that is not met stands in signoff/pending with its reason, together with the parts not built yet (the real-number model, the trim search and decoder in SystemVerilog, the drawn core, and two of the planted faults). The trim, logic and flow rows have no bench until those parts land.
+
 ## Running it
 
 The whole circuit capturing at typical, printing each capture and its decoded timestamp:
@@ -49,6 +51,20 @@ The tests, as CI runs them (pytest on the measurement code, then `signoff run` o
     make check
 
 `signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that list before the run.
+
+## Benches
+
+Each bench is a Python script under benches/ that writes plain ngspice decks around $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs them in the folder that signoff gives it, and prints its figures as `name = value`. The measurement code (edge times, period, fine and combined decode, step widths, start-up) is in rebtick/measure.py, and every function there and in the benches has pytest tests under tests/.
+
+| Bench | Circuit | Rows | What it does |
+|---|---|---|---|
+| tune | core, phase buffers and their loads | tune_range, tune_monotonic, tune_step | all 64 codes up and then down in one transient, worse sweep printed |
+| startup | same | startup, startup_mismatch | eight initial states at a corner, the three sticky ones in a mismatch sample |
+| drift | same | lsb_drift | trims at the corner, then holds the code at -40 and 85 C |
+| capture | the whole macro | capture_no_bubble, capture_monotonic, capture_error, power | trims on the core, then a 16-step sweep and stop pairs on every decode boundary |
+| dnl | core, buffers, flip-flops and every buffer load | step_error, step_error_fine | brackets the sixteen flip-flop decisions of one mismatch sample |
+
+benches/blocks/ holds the block benches that each block passed on its own before it joined the macro (flip-flops and capture bank, dividers and counter).
 
 ## Documents
 
