@@ -14,8 +14,10 @@ FIXTURE_FILES = ("cells/core.sp", "cells/saff_bank.sp", "cells/tspc_load.sp", "c
 TARGET = 500e-12
 LOCATE_OFFSETS = np.arange(-100, 31, 10.0) * 1e-12
 COARSE_OFFSETS = np.arange(-3, 3.5, 1.0) * 1e-12
+WIDE_OFFSETS = np.arange(-24, 25, 3.0) * 1e-12
+WIDER_OFFSETS = np.arange(-60, 61, 5.0) * 1e-12
 FINE_STEP = 0.25e-12
-FINE_MOST = 6
+FINE_MOST = 3
 SETTLE = 12e-9
 READ_PERIODS = 10
 LEAD = 0.5e-9
@@ -223,17 +225,24 @@ def main():
         if found is None:
             missing.append(event)
         brackets[event] = found
-    if missing:
-        wide = [centres[event] + offset for event in missing for offset in np.arange(-12, 13, 2.0) * 1e-12]
-        found, period = run_stops(corner, code, "dnl_wide", state, period, wide)
+    # decisions that a sample's mismatch moved further are searched on wider grids
+    for label, grid in (("dnl_wide", WIDE_OFFSETS), ("dnl_wider", WIDER_OFFSETS)):
+        if not missing:
+            break
+        wide = [centres[event] + offset for event in missing for offset in grid]
+        found, period = run_stops(corner, code, label, state, period, wide)
         observations += found
-        for event, (before, after) in events(observations, period).items():
-            brackets[event] = bracket(before, after, centres[event], period)
+        sides = events(observations, period)
+        for event in missing:
+            brackets[event] = bracket(*sides[event], centres[event], period, reach=1.2 * grid.max())
+            if brackets[event] is not None:
+                centres[event] = sum(brackets[event]) / 2
         missing = [event for event, found in brackets.items() if found is None]
-        if missing:
-            raise MeasureError(f"decisions {missing} not bracketed within 12 ps of their prediction")
+    if missing:
+        raise MeasureError(f"decisions {missing} not bracketed within {WIDER_OFFSETS.max() * 1e12:.0f} ps "
+                           "of their prediction")
 
-    # narrow every bracket wider than a quarter picosecond with up to six stops spread inside it
+    # narrow every bracket wider than a quarter picosecond with up to three stops spread inside it
     fine = []
     for event in range(2 * PHASES):
         low, high = brackets[event]

@@ -588,3 +588,19 @@ def test_settle_needs_divider_activity():
         waves[f"v(xmacro.{name})"] = np.full_like(waves["time"], VDD if name.endswith("b") else 0.0)
     with pytest.raises(MeasureError):
         capture.settle_lsb(waves, VDD, RING)
+
+
+# dnl: slip of the stops against the ring
+
+@pytest.mark.parametrize("slip_ps", [0.2, -0.35])
+def test_slip_per_period_recovers_a_known_slip(slip_ps):
+    indices = np.array([3, 5, 8, 13, 21, 34, 55])
+    wanted = np.linspace(-200, 250, len(indices)) * PS
+    measured = wanted + indices * slip_ps * PS + 1.5 * PS
+    # one stop lands a period away, as the phase of a stop near the period edge can
+    measured[2] -= RING
+    assert dnl.slip_per_period(indices, wanted, measured, RING) == pytest.approx(slip_ps * PS, rel=1e-6)
+
+
+def test_slip_per_period_needs_three_stops():
+    assert dnl.slip_per_period([1, 2], [0.0, 1e-12], [0.0, 1e-12], RING) == 0.0

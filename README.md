@@ -54,7 +54,7 @@ The tests, as CI runs them (pytest on the measurement code, then `signoff run` o
 
 ## Benches
 
-Each bench is a Python script under benches/ that writes plain ngspice decks around $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs them in the folder that signoff gives it, and prints its figures as `name = value`. The measurement code (edge times, period, fine and combined decode, step widths, start-up) is in rebtick/measure.py, and every function there and in the benches has pytest tests under tests/.
+Each bench is a Python script under benches/ that writes plain ngspice decks around $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs them in the folder that signoff gives it, and prints its figures as `name = value`. The measurement code (edge times, period, fine and combined decode, step widths, start-up) is in rebtick/measure.py, and it and the measurement functions inside the benches have pytest tests under tests/.
 
 | Bench | Circuit | Rows | What it does |
 |---|---|---|---|
