@@ -118,9 +118,6 @@ The dnl bench predicts each flip-flop's decision from the crossing of bp(k) with
 - The ring had not settled 4 ns after its clean start, so the predicted crossings were up to 4 ps uneven. The prediction run now runs 12 ns and averages the last ten periods, and every stop run starts from the ring state it records at a rising edge of ph0 (phases, buffer stages and bank plates).
 - Stops placed from a period that was 0.2 ps off slipped 20 ps against the ring over a run of 80 periods. Each run now fits the slip of its stops against their wanted phases and hands the corrected period to the next run.
 
-After these fixes one sample gives 0.141 LSB at ss_cold and 0.101 LSB at ss_hot, with 144 and 170 stops and about 7 CPU-minutes each. The gap between stops then went from 1.6 to 1.3 periods and brackets wider than 0.25 ps get up to six stops spread inside them, to bring the 60 samples of a CI run within its time.
+After these fixes one sample gives 0.141 LSB at ss_cold and 0.101 LSB at ss_hot, with 144 and 170 stops and about 7 CPU-minutes each. The gap between stops then went from 1.6 to 1.3 periods, to bring the 60 samples of a CI run within its time.
 
-The keeper fault
-----------------
-
-The plan's start-up fault was a keeper pair four times too strong, expected to hold the ring still. This ring runs through it. With every pair at four times (32/16 um against 12/6 um forward) it still oscillated at tt, at 2.44 ns instead of 0.61 ns, and with only the pair across ph0 and ph4 at four times it started from all eight states within 1.7 ns at tt, 5.5 ns at ss_cold and 2.0 ns at ff_hot, at periods of 1.03 to 1.37 ns (startup bench on a patched copy, schematic). Start-up cannot see that slip, and no row that is built yet can. The planted start-up fault is therefore the opposite slip, every keeper drawn with one finger in place of four, which leaves the common-mode state latched as the first sizing did (tests/faults/weak_keeper.patch).
+A first batch of the 30 ss_cold samples (signoff sim, dnl, schematic) gave 0.151, 0.069, 0.107 and 0.150 LSB in samples 2, 4, 5 and 6, at about 7 CPU-minutes each. Samples 1, 7 and 8 stopped with a decision more than 12 ps from its prediction, since a sample's own flip-flop offsets move single decisions that far. Run by hand with a search out to 24 ps, sample 8 gave 0.132 LSB (that run left out capacitor mismatch, so it is not the CI's sample 8). To fit 60 samples into a CI run, the bench now spends its stops where the figure is decided: a first grid of 2 ps steps out to 6 ps around every step, a 4 ps grid out to 24 ps and a 6 ps grid out to 60 ps for any decision still missing, and then two stops inside the bracket of the later decision of each step (both where the two brackets overlap), since only that one sets the step. Each figure is still an upper bound built from bracket ends.
