@@ -13,11 +13,9 @@ from rebtick.measure import MeasureError, crossings, step_errors  # noqa: E402
 FIXTURE_FILES = ("cells/core.sp", "cells/saff_bank.sp", "cells/tspc_load.sp", "cells/wire_loads.sp", "benches/dnl_fixture.sp")
 TARGET = 500e-12
 LOCATE_OFFSETS = np.arange(-110, 1, 10.0) * 1e-12
-COARSE_OFFSETS = np.arange(-6, 6.5, 2.0) * 1e-12
-WIDE_OFFSETS = np.arange(-24, 25, 4.0) * 1e-12
-WIDER_OFFSETS = np.arange(-60, 61, 6.0) * 1e-12
-FINE_STEP = 0.25e-12
-FINE_MOST = 2
+COARSE_OFFSETS = np.arange(-6, 6.5, 3.0) * 1e-12
+WIDE_OFFSETS = np.arange(-24, 25, 6.0) * 1e-12
+WIDER_OFFSETS = np.arange(-60, 61, 10.0) * 1e-12
 SETTLE = 8e-9
 READ_PERIODS = 10
 LEAD = 0.5e-9
@@ -173,21 +171,6 @@ def bracket(before, after, centre, period, reach=None):
     return low, high
 
 
-def decisive_events(brackets):
-    """Decisions that can set a step: the later of each step's pair, or both where their brackets overlap."""
-    chosen = set()
-    for step in range(PHASES):
-        rise, fall = (step + 1) % PHASES, PHASES + (step + 5) % PHASES
-        (rise_low, rise_high), (fall_low, fall_high) = brackets[rise], brackets[fall]
-        if rise_low >= fall_high:
-            chosen.add(rise)
-        elif fall_low >= rise_high:
-            chosen.add(fall)
-        else:
-            chosen.update((rise, fall))
-    return sorted(chosen)
-
-
 def step_boundaries(brackets, period):
     """Brackets of the eight code steps from the sixteen decision brackets.
 
@@ -256,18 +239,6 @@ def main():
     if missing:
         raise MeasureError(f"decisions {missing} not bracketed within {WIDER_OFFSETS.max() * 1e12:.0f} ps "
                            "of their prediction")
-
-    # narrow the bracket of each step's later decision (both where they overlap) with up to two stops
-    fine = []
-    for event in decisive_events(brackets):
-        low, high = brackets[event]
-        count = min(int(np.ceil((high - low) / FINE_STEP)) - 1, FINE_MOST)
-        fine += [low + (high - low) * (index + 1) / (count + 1) for index in range(count)]
-    if fine:
-        found, period = run_stops(corner, code, "dnl_fine", state, period, fine, tstep="5p")
-        observations += found
-        for event, (before, after) in events(observations, period).items():
-            brackets[event] = bracket(before, after, centres[event], period)
 
     for event in range(2 * PHASES):
         kind = "rises" if event < PHASES else "falls"

@@ -604,22 +604,3 @@ def test_slip_per_period_recovers_a_known_slip(slip_ps):
 
 def test_slip_per_period_needs_three_stops():
     assert dnl.slip_per_period([1, 2], [0.0, 1e-12], [0.0, 1e-12], RING) == 0.0
-
-
-# dnl: which decisions set the steps
-
-def test_decisive_events_picks_the_later_decision_or_both():
-    brackets = {}
-    for step in range(8):
-        rise, fall = (step + 1) % 8, 8 + (step + 5) % 8
-        centre = step * 62.5 * PS
-        brackets[rise] = (centre + 1 * PS, centre + 2 * PS)
-        brackets[fall] = (centre - 3 * PS, centre - 2 * PS)
-    # step 3: the fall is later; step 5: the brackets overlap
-    brackets[4], brackets[8 + 0] = (190 * PS, 191 * PS), (194 * PS, 195 * PS)
-    brackets[6], brackets[8 + 2] = (312 * PS, 314 * PS), (313 * PS, 315 * PS)
-    chosen = dnl.decisive_events(brackets)
-    assert 8 + 0 in chosen and 4 not in chosen
-    assert {6, 8 + 2} <= set(chosen)
-    assert {1, 2, 3, 5, 7, 0} <= set(chosen)
-    assert len(chosen) == 9
