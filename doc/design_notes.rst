@@ -48,7 +48,7 @@ The first simulation of the project checks the tuning bank against the ring's ow
      - 521 ps
      - 2.30%
 
-The ring's own spread S = T(ss_hot)/T(ff_cold) at code 0 stays between 2.26 and 2.39 for every sizing tried, well above the 2.05 that the bank can cover. With a 2.3% first step at ss_hot, the ff_cold step is only about 0.77 of it (the unit loses 18% from wcs to bcs, and the transistor share of the node moves too), so the reachable ratio between code 2 at ss_hot and code 61 at ff_cold is about 2.0. The mark cannot be met with this ring and bank, and the cause is the spread, not the sizing. Attempt 5 keeps tune_step met at 2.3% and leaves tune_range open at ss_hot, where the ring at code 0 is already slower than the target. The tune bench on attempt 5 (signoff sim, tune, ss_hot, schematic) gives T(0) = 560.6 ps, a 2.24% first step, a worst step of 2.33% and a code margin of -4.8 codes. Rows tune_range stays pending with that figure.
+The ring's own spread S = T(ss_hot)/T(ff_cold) at code 0 stays between 2.26 and 2.39 for every sizing tried, well above the 2.05 that the bank can cover. With a 2.3% first step at ss_hot, the ff_cold step is only about 0.77 of it (the unit loses 18% from wcs to bcs, and the transistor share of the node moves too), so the reachable ratio between code 2 at ss_hot and code 61 at ff_cold is about 2.0. The mark cannot be met with this ring and bank, and the cause is the spread, not the sizing. Attempt 5 keeps tune_step met at 2.3% and leaves tune_range open at ss_hot, where the ring at code 0 is already slower than the target. The tune bench on attempt 5, run by hand at ss_hot with 20 fF buffer loads (schematic), gives T(0) = 560.6 ps, a 2.24% first step, a worst step of 2.33% and a code margin of -4.8 codes. Rows tune_range stays pending with that figure.
 
 The bank's off residual is set by the switch junction in series with the unit. A small-signal run of one bank at 1 GHz, node biased at 0.6 V, tt, gives 6.64 fF at code 0 and 134.1 fF at code 63, so an off unit leaves 0.105 fF against 2.13 fF on (4.9%, under the tenth that the budget allows). This is a plain ngspice .ac run made while sizing, not a bench; it does not cover the large-signal swing of the floating plates.
 
@@ -89,7 +89,7 @@ The first capture bench placed its boundary stops by the time of the stop pin ag
 Divider and counter windows in the macro
 ----------------------------------------
 
-The capture bench prints the latest crossing of c0 or c1 with its complement after bp0 crosses bp4, and the window in which any bit of A changes after a wrap. Schematic runs of the capture bench (signoff sim, capture, one corner each):
+The capture bench prints the latest crossing of c0 or c1 with its complement after bp0 crosses bp4, and the window in which any bit of A changes after a wrap. The figures below are from schematic runs of benches/capture.py started by hand at one corner each, with that corner's model sections (the ss_hot and ff_cold runs came before the settling measure moved to the compared crossings):
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +118,6 @@ The dnl bench predicts each flip-flop's decision from the crossing of bp(k) with
 - The ring had not settled 4 ns after its clean start, so the predicted crossings were up to 4 ps uneven. The prediction run now runs 12 ns and averages the last ten periods, and every stop run starts from the ring state it records at a rising edge of ph0 (phases, buffer stages and bank plates).
 - Stops placed from a period that was 0.2 ps off slipped 20 ps against the ring over a run of 80 periods. Each run now fits the slip of its stops against their wanted phases and hands the corrected period to the next run.
 
-After these fixes one sample gives 0.141 LSB at ss_cold and 0.101 LSB at ss_hot, with 144 and 170 stops and about 7 CPU-minutes each. The gap between stops then went from 1.6 to 1.3 periods, to bring the 60 samples of a CI run within its time.
+After these fixes, one sample run by hand (mismatch seed 3, MOS mismatch only, schematic) gives 0.141 LSB at ss_cold and 0.101 LSB at ss_hot, with 144 and 170 stops and about 7 CPU-minutes each. The gap between stops then went from 1.6 to 1.3 periods, to bring the 60 samples of a CI run within its time.
 
 A first batch of the 30 ss_cold samples (signoff sim, dnl, schematic) gave 0.151, 0.069, 0.107 and 0.150 LSB in samples 2, 4, 5 and 6, at about 7 CPU-minutes each. Samples 1, 7 and 8 stopped with a decision more than 12 ps from its prediction, since a sample's own flip-flop offsets move single decisions that far. Run by hand with a search out to 24 ps, sample 8 gave 0.132 LSB (that run left out capacitor mismatch, so it is not the CI's sample 8). A full CI run with that bench was stopped after 16 minutes: three of its first samples gave 0.089, 0.149 and 0.413 LSB, and at 10 to 12 minutes a sample with eight running at once the 60 samples alone would have taken about 85 minutes of the 120 that CI has. The bench now brackets each decision on a 3 ps grid out to 6 ps, then 6 ps steps out to 24 ps and 10 ps steps out to 60 ps for any decision still missing, and it no longer narrows the brackets. Its figure is an upper bound up to about 0.09 LSB high (two bracket widths over the LSB), so step_error stays pending until the narrowing stage can run as a make target outside CI.
