@@ -38,7 +38,7 @@ Every block is hand-written SPICE on the kit's sg13_lv devices (cells/), and the
 
 RESULTS_TABLE
 
-Rows marked extracted core in the specification still run on the schematic, since the core is not drawn yet. Every row that is not met stands in signoff/pending with its reason, together with the parts not built yet (the real-number model, the trim search and decoder in SystemVerilog, the drawn core, and two of the planted faults). The trim, logic and flow rows have no bench until those parts land.
+Rows marked extracted core in the specification still run on the schematic, since the core is not drawn yet. Every row that is not met stands in signoff/pending with its reason, together with the parts not built yet (the real-number model, the trim search and decoder in SystemVerilog, the drawn core, and three of the four planted faults). The trim, logic and flow rows have no bench until those parts land.
 
 ## Running it
 
