@@ -89,7 +89,7 @@ The first capture bench placed its boundary stops by the time of the stop pin ag
 Divider and counter windows in the macro
 ----------------------------------------
 
-The capture bench prints the latest crossing of c0 or c1 with its complement after bp0 crosses bp4, and the window in which any bit of A changes after a wrap. The figures below are from schematic runs of benches/capture.py started by hand at one corner each, with that corner's model sections (the ss_hot and ff_cold runs came before the settling measure moved to the compared crossings):
+The capture bench prints the latest crossing of c0 or c1 with its complement after bp0 crosses bp4, and the window in which any bit of A changes after a wrap. The figures below are from schematic runs of benches/capture.py started by hand at one corner each, with that corner's model sections, and the tt one from signoff sim:
 
 .. list-table::
    :header-rows: 1
@@ -97,15 +97,21 @@ The capture bench prints the latest crossing of c0 or c1 with its complement aft
    * - Corner
      - c0/c1 settled after bp0
      - A changes, from the period start
+   * - tt
+     - 2.03 LSB
+     - 8.8 to 10.1 LSB
    * - ss_cold
      - 3.07 LSB
      - 12.9 to 14.6 LSB
    * - ss_hot
-     - 3.2 LSB (single-ended crossings)
+     - 2.77 LSB
      - 12.3 to 14.0 LSB
    * - ff_cold
-     - 1.55 LSB (single-ended crossings)
+     - 1.39 LSB
      - 6.1 to 6.9 LSB
+   * - ff_hot
+     - 1.47 LSB
+     - 6.5 to 7.2 LSB
 
 The decode switches from c4/c5 to c0/c1 at slot 3 and from B + 1 to A at 16 LSB, so at the slow corners the margins are about 0 and 1.4 LSB, against the 2 LSB that the plan budgets. The boundary pairs still decode correctly at every corner run so far, because each pair sits within half an LSB of its boundary and the comparators decide on the differential crossing. The budget miss is open, and the fix would be to clock the dividers one phase earlier (from bp7 and bp3) with the decode switch moved to match, which needs its own review.
 

@@ -36,7 +36,26 @@ Every block is hand-written SPICE on the kit's sg13_lv devices (cells/), and the
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic netlists with estimated wire loads; no layout is extracted yet. They come from three kinds of run of this version's benches: the tune and dnl benches inside a `signoff run` of the whole configuration (the CI run of commit c979b67, stopped by hand after the tune bench and 13 of the 60 dnl samples, because its full length did not fit the session), `signoff sim` of one bench (capture at tt, startup with its 30 samples at ss_cold), and the bench scripts started by hand at one corner with that corner's model sections (marked "by hand").
+
+| Row | Limit | Worst figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| tune_range | at least 2 codes | -4.82 codes | ss_hot (ss_cold -3.25, others 7.7 to 17.8) | CI run of c979b67 | not met, pending |
+| tune_monotonic | at most 0 codes | 0 | every corner | CI run of c979b67 | met |
+| tune_step | at most 2.5 % | 2.39 % | ss_cold | CI run of c979b67 | met |
+| step_error | at most 0.25 LSB | 0.438 LSB (upper bound) | ss_cold sample 4; 11 of 13 samples at or under 0.185 | CI run of c979b67, 13 of 30 samples at ss_cold | not met, pending |
+| step_error_fine (stretch) | at most 0.15 LSB | 0.438 LSB (upper bound) | same | same | not met, gates nothing |
+| capture_no_bubble | at most 0 captures | 0 | every corner | capture at tt by signoff sim, other corners by hand | met |
+| capture_monotonic | at most 0 steps | 0 | every corner | same | met |
+| capture_error | at most 1 LSB | 0.25 LSB | tt | signoff sim | met |
+| power | at most 8 mW | 7.14 mW | tt | signoff sim | met |
+| startup | at most 20 ns | 6.74 ns | ss_cold (tt 1.71, ss_hot 2.84, ff_cold 0.88, ff_hot 1.18) | by hand, one corner each; ss_cold also by signoff sim | met |
+| startup_mismatch | at most 20 ns | 1.69 ns | ss_cold sample 2 of 30 | signoff sim | met |
+| lsb_drift (stretch) | at most 10 % | 6.41 % | tt | by hand | met at tt, other corners not run |
+| lsb_trimmed, trim_search, model_agreement | | not built | | | pending |
+| logic_bench, logic_reset, logic_routed, logic_slack | | not built | | | pending |
+
+The planted fault (every keeper four times too weak) leaves the ring in the common-mode state from at least one initial state at tt, ss_cold and ff_hot, where startup then prints the record length (23 to 28 ns) and fails (by hand on a patched copy).
 
 Rows marked extracted core in the specification still run on the schematic, since the core is not drawn yet. Every row that is not met stands in signoff/pending with its reason, together with the parts not built yet (the real-number model, the trim search and decoder in SystemVerilog, the drawn core, and three of the four planted faults). The trim, logic and flow rows have no bench until those parts land.
 
@@ -49,6 +68,8 @@ The whole circuit capturing at typical, printing each capture and its decoded ti
 The tests, as CI runs them (pytest on the measurement code, then `signoff run` on every configuration in signoff/):
 
     make check
+
+On an 8-core machine the tune bench and 13 of the 60 dnl samples of that run took 20 minutes. The dnl samples take 4 to 10 CPU-minutes each and the capture runs 13 to 18, so the whole run is expected near 95 minutes; no whole run has finished yet, so its wall time is not recorded.
 
 `signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that list before the run.
 
