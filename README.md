@@ -51,7 +51,7 @@ All figures are from the schematic netlists with estimated wire loads; no layout
 | power | at most 8 mW | 7.14 mW | tt | signoff sim | met |
 | startup | at most 20 ns | 6.74 ns | ss_cold (tt 1.71, ss_hot 2.84, ff_cold 0.88, ff_hot 1.18) | by hand, one corner each; ss_cold also by signoff sim | met |
 | startup_mismatch | at most 20 ns | 1.69 ns | ss_cold sample 2 of 30 | signoff sim | met |
-| lsb_drift (stretch) | at most 10 % | 6.41 % | tt | by hand | met at tt, other corners not run |
+| lsb_drift (stretch) | at most 10 % | 9.50 % | ff_cold (tt 6.41, ff_hot 8.65, ss_cold 3.66, ss_hot 3.54) | by hand, one corner each | met |
 | lsb_trimmed, trim_search, model_agreement | | not built | | | pending |
 | logic_bench, logic_reset, logic_routed, logic_slack | | not built | | | pending |
 
