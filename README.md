@@ -55,7 +55,7 @@ All figures are from the schematic netlists with estimated wire loads; no layout
 | lsb_trimmed, trim_search, model_agreement | | not built | | | pending |
 | logic_bench, logic_reset, logic_routed, logic_slack | | not built | | | pending |
 
-The planted fault (every keeper four times too weak) leaves the ring in the common-mode state from at least one initial state at tt, ss_cold and ff_hot, where startup then prints the record length (23 to 28 ns) and fails (by hand on a patched copy).
+The planted fault (every keeper four times too weak) leaves the ring in the common-mode state from at least one initial state, so startup prints the record length and fails at all five corners (23.2 to 28.5 ns, from the patched copy that `signoff run --only faults` builds; that run was stopped before its clean reference run finished).
 
 Rows marked extracted core in the specification still run on the schematic, since the core is not drawn yet. Every row that is not met stands in signoff/pending with its reason, together with the parts not built yet (the real-number model, the trim search and decoder in SystemVerilog, the drawn core, and three of the four planted faults). The trim, logic and flow rows have no bench until those parts land.
 
