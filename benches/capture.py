@@ -6,12 +6,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core_deck import CODE_BITS, running_state, stop_pwl, trim_code  # noqa: E402
+from coarse_state import COUNT_BITS, preset_lines  # noqa: E402
+from core_deck import CODE_BITS, code_lines, running_state, static_code, stop_lines, stop_pwl, trim_code  # noqa: E402
 from rebtick import sim  # noqa: E402
 from rebtick.measure import MeasureError, crossings, decode_fields, decode_fine  # noqa: E402
 
 MACRO_FILES = ("cells/core.sp", "cells/saff_bank.sp", "cells/tspc_load.sp", "cells/wire_loads.sp", "cells/rebtick.sp")
-COUNT_BITS = 9
 WRAP = 2 ** 14
 # outputs are read just after the next stop, before its own result can arrive
 READ_AFTER_NEXT = 60e-12
@@ -32,24 +32,14 @@ OUTPUTS = PINS[1 + CODE_BITS:]
 # starts at ground, as at power-up.
 
 
-def counter_state(vdd):
-    """.ic values that preset A and B inside the coarse counter."""
-    from coarse_state import preset_lines
-    return preset_lines(A_PRESET, B_PRESET, vdd)
-
-
 def macro_lines(corner, code, stop_source):
     vdd = corner.vdd
     lines = [f"vsupply vdd 0 {vdd}", "xmacro vdd 0 " + " ".join(PINS) + " rebtick"]
-    for k in range(CODE_BITS):
-        lines += [f"vcode{k} codesrc{k} 0 dc {vdd if (code >> k) & 1 else 0}", f"rcode{k} codesrc{k} code{k} 1k"]
-
-    # stop from the bench through a 100 ohm source
-    lines += [f"vstop stopsrc 0 {stop_source}", "rstop stopsrc stop 100"]
+    lines += code_lines(static_code(code, vdd)) + stop_lines(stop_source)
     lines += [f"cload_{name} {name} 0 {OUTPUT_LOAD}" for name in OUTPUTS]
     ring = running_state(vdd)
     lines.append(".ic " + " ".join(f"v(xmacro.ph{k})={level:.4g}" for k, level in enumerate(ring)))
-    lines += counter_state(vdd)
+    lines += preset_lines(A_PRESET, B_PRESET, vdd)
     return lines
 
 

@@ -18,11 +18,21 @@ def core_lines(vdd, code_sources):
     for k in range(PHASES):
         lines.append(f"xbuf{k} ph{k} bp{k} vdd 0 phase_buffer")
 
-    # trim lines through the output resistance of a logic driver
+    return lines + code_lines(code_sources)
+
+
+def code_lines(code_sources):
+    """Trim lines through the output resistance of a logic driver; code_sources maps bit k to a source."""
+    lines = []
     for k in range(CODE_BITS):
         lines.append(f"vcode{k} codesrc{k} 0 {code_sources[k]}")
         lines.append(f"rcode{k} codesrc{k} code{k} 1k")
     return lines
+
+
+def stop_lines(stop_source):
+    """The stop edge from the bench through a 100 ohm source."""
+    return [f"vstop stopsrc 0 {stop_source}", "rstop stopsrc stop 100"]
 
 
 def static_code(code, vdd):

@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core_deck import CODE_BITS, PHASES, core_period, running_state, stop_pwl  # noqa: E402
+from core_deck import CODE_BITS, PHASES, code_lines, core_period, running_state, static_code, stop_lines, stop_pwl  # noqa: E402
 from rebtick import sim  # noqa: E402
 from rebtick.measure import MeasureError, crossings, step_errors  # noqa: E402
 
@@ -46,9 +46,7 @@ def fixture_lines(corner, code, stop_source, state=None):
     lines = [f"vsupply vdd 0 {vdd}",
              "xfix vdd 0 stop " + " ".join(f"code{k}" for k in range(CODE_BITS)) + " "
              + " ".join(f"q{k}" for k in range(PHASES)) + " dnl_fixture"]
-    for k in range(CODE_BITS):
-        lines += [f"vcode{k} codesrc{k} 0 dc {vdd if (code >> k) & 1 else 0}", f"rcode{k} codesrc{k} code{k} 1k"]
-    lines += [f"vstop stopsrc 0 {stop_source}", "rstop stopsrc stop 100"]
+    lines += code_lines(static_code(code, vdd)) + stop_lines(stop_source)
     lines += [f"cload{k} q{k} 0 5f" for k in range(PHASES)]
     if state is None:
         state = {f"xfix.ph{k}": level for k, level in enumerate(running_state(vdd))}

@@ -55,12 +55,12 @@ The bank's off residual is set by the switch junction in series with the unit. A
 Simulation time of the bank
 ---------------------------
 
-The first bank put a separate minimum switch behind each of the 63 units of every node, 504 switches in all. A 6 ns transient of the core then took 34 s, six times the 5.8 s of the same core with one switch per bit, and the tune bench would have needed about 45 CPU-minutes a corner. Every unit still has its own cap_cmim, and bit k now has one switch of 2^k minimum fingers whose shared drain strip is the bit's top-plate node, so each unit still sees one minimum finger on or off. The period moved by 1.7% between the two forms at code 0 (tt), from the wider junction shared along the strip.
+The first bank put a separate minimum switch behind each of the 63 units of every node, 504 switches in all. A 6 ns transient of the core at tt (plain ngspice, schematic) then took 34 s, six times the 5.8 s of the same core with one switch per bit, and the tune bench would have needed about 45 CPU-minutes a corner. Every unit still has its own cap_cmim, and bit k now has one switch of 2^k minimum fingers whose shared drain strip is the bit's top-plate node, so each unit still sees one minimum finger on or off. The period moved by 1.7% between the two forms at code 0 (tt), from the wider junction shared along the strip.
 
 Common-mode lock of the ring
 ----------------------------
 
-With keepers at a third of the forward inverters (4/2 um against 12/6 um), the start-up bench found the ring stuck from the state ph(k) = ph(k+4) with alternating pairs. That state is a fixed point of the eight-inverter single-ended loop, and a keeper weaker than the forward inverter cannot pull a node across. At half strength (6/3 um) the ring left it, but at tt it then ran in a slow mixed mode (803 ps against 578 ps) for about 22 ns before settling, and at ff_hot for more than 34 ns. At two thirds (8/4 um) every sticky state settles within 5.1 ns at tt, ss_cold, ff_hot and ff_cold. The price is a period about 12% longer at a given code, which moved the tuning balance of the previous section.
+With keepers at a third of the forward inverters (4/2 um against 12/6 um), the start-up bench found the ring stuck from the state ph(k) = ph(k+4) with alternating pairs. That state is a fixed point of the eight-inverter single-ended loop, and a keeper weaker than the forward inverter cannot pull a node across. At half strength (6/3 um) the ring left it, but at tt it then ran in a slow mixed mode (803 ps against 578 ps) for about 22 ns before settling, and at ff_hot for more than 34 ns. At two thirds (8/4 um) every sticky state settles within 5.1 ns at tt, ss_cold, ff_hot and ff_cold. These keeper figures come from plain ngspice runs of the loaded core at code 32 (schematic). The price is a period about 12% longer at a given code, which moved the tuning balance of the previous section.
 
 Flip-flop speed at ss_hot
 -------------------------
