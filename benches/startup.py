@@ -14,6 +14,7 @@ CODE = 32
 LIMIT = 20e-9
 SETTLED_PERIODS = 10
 NO_START_RECORD = 30e-9
+SHORT_RECORD = 3e-9
 
 
 def states(vdd):
@@ -58,18 +59,26 @@ def main():
             print(f"# no oscillation from a clean differential state within {NO_START_RECORD * 1e9:.0f} ns: {error}")
             sim.report({"startup_ns": NO_START_RECORD * 1e9, "cpu_s": sim.cpu_seconds()})
             return
+    short = SHORT_RECORD + SETTLED_PERIODS * reference
     tstop = LIMIT + SETTLED_PERIODS * reference
 
     chosen = STICKY if corner.mismatch else tuple(states(corner.vdd))
     figures, worst = {}, 0.0
     for name in chosen:
-        waves = run_state(corner, name, states(corner.vdd)[name], tstop)
+        levels = states(corner.vdd)[name]
+
+        # short record first, the full one only for a ring that has not settled in it
         try:
+            waves = run_state(corner, name, levels, short)
             start = startup_time(waves["time"], waves["v(ph0)"], waves["v(ph4)"], corner.vdd, reference)
-        except MeasureError as error:
-            # not started within the record, which is longer than the limit: the record length is printed
-            print(f"# {name}: no clean differential oscillation within {tstop * 1e9:.1f} ns: {error}")
-            start = tstop
+        except MeasureError:
+            waves = run_state(corner, f"{name}_long", levels, tstop)
+            try:
+                start = startup_time(waves["time"], waves["v(ph0)"], waves["v(ph4)"], corner.vdd, reference)
+            except MeasureError as error:
+                # not started within the record, which is longer than the limit: the record length is printed
+                print(f"# {name}: no clean differential oscillation within {tstop * 1e9:.1f} ns: {error}")
+                start = tstop
         figures[f"start_{name}_ns"] = start * 1e9
         worst = max(worst, start)
     figures.update({"startup_ns": worst * 1e9, "period_ps": reference * 1e12, "cpu_s": sim.cpu_seconds()})

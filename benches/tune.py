@@ -124,6 +124,8 @@ def main():
         "max_step_pct": worst_steps,
         "step_code0_pct": float((up[1] - up[0]) / up[0] * 100),
         "period_code0_ps": up[0] * 1e12,
+        "period_code2_ps": up[2] * 1e12,
+        "period_code61_ps": up[-3] * 1e12,
         "period_code63_ps": up[-1] * 1e12,
         "skew_code32_ps": skew_ps(waves, mid, corner.vdd),
         "cpu_s": sim.cpu_seconds(),
