@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff cells capture tune startup clean
+.PHONY: check test signoff cells capture tune startup crossed clean
 
 check: cells test signoff
 
@@ -27,6 +27,14 @@ capture:
 
 tune startup:
 	signoff sim signoff/rebtick.toml $@ --corner tt
+
+# each block's shortest bench at the corners beyond the locked ones, outside CI
+CROSSED_CORE := ss_high_supply_cold ff_low_supply_hot ss_bcs_hot ff_wcs_cold
+crossed:
+	@set -e; for corner in $(CROSSED_CORE); do \
+	  signoff sim benches/crossed.toml tune --corner $$corner; \
+	  signoff sim benches/crossed.toml startup --corner $$corner; \
+	done
 
 clean:
 	rm -rf build

@@ -83,8 +83,10 @@ The plan was reviewed before any circuit existed, by readers who had only the sp
      - A second run narrows each bracket to 0.25 ps.
      - step_errors unit test; dnl bench
 
-Cases from the second review
-----------------------------
+Second review: the first circuit
+--------------------------------
+
+The first circuit was read as netlists, together with the logs and figures of a clean-clone CI run, and the revised plan was then read once more by a reader who had no part in it. Cases 15 to 21 and 26 come from the circuit and its run, 22 to 25 from the revision. Case 27 was raised separately against the trim bench.
 
 .. list-table::
    :header-rows: 1
@@ -96,12 +98,67 @@ Cases from the second review
      - Fix
      - Covered by
    * - 15
-     - The timestamp wraps every 1.024 us and nothing outside the macro shows the wrap, so stops at 0 and 0.4 us and at 0 and 1.424 us give the same difference.
+     - The capture bench put the c0/c1 crossing 3.07 LSB after bp0 at ss_cold while the decoder read them from slot 3 on, which is -0.07 LSB by slot arithmetic. A sweep 0.01 LSB fine still decoded, so the bench's crossing and the slot boundaries were not measured from the same instant.
      - serious
-     - A's top bit becomes a free-running pin whose falls the microcontroller counts; a stop whose captured top bit is 1 while the live top bit reads 0 belongs to the previous count.
-     - not built yet (pending row wrap_extension)
+     - c4 and c5 are read in slots 0 to 3 and c0 and c1 in slots 4 to 7. Margins are measured from the instant at which the phase flip-flops change slot and held at 0.75 LSB.
+     - capture bench prints every source's margin at every corner, project row source_margin; boundary stops 0.1 LSB either side of each switch
    * - 16
-     - The model's period is one fixed function per corner, so 200 seeds of the trim search follow one path and test about five codes.
+     - The ring's own spread (T(0) of 560.5 ps at ss_hot against 246.2 ps at ff_cold) is wider than the bank can span, so the target sits 4.8 codes below code 0 at ss_hot and the trimmed LSB there is about 12% long.
+     - serious
+     - Best balance at no extra power (keeper ratio and fixed node load). tune_range is recorded as out of reach from the sizing attempts and the fit, and lsb_trimmed at ss follows once measured.
+     - tune bench at every corner; the attempts in the design notes
+   * - 17
+     - The dnl bench bracketed decisions on a 3 ps grid around their predictions, so a decision that mismatch moved 8 ps gave a 24 ps bracket and a printed 0.438 LSB that belonged to the bench.
+     - serious
+     - Every decision is narrowed to at most 1 ps around where it was found.
+     - dnl bench prints its widest bracket; step_errors unit tests
+   * - 18
+     - The two flip-flops that judge one crossing decided 9 ps apart in one ss_cold sample, against 1.2 ps allowed to flip-flop and stop tree together.
+     - serious
+     - The source is found with a short run and fixed at its cause.
+     - dnl bench, 30 samples at ss_cold and at ss_hot
+   * - 19
+     - CI took 50.5 minutes on 8 cores with the drawn core and three faults still to come, and a later machine may have fewer cores.
+     - serious
+     - A CPU budget per bench (300 CPU-minutes in all) and time-outs of at least three times each bench's own run.
+     - every bench prints cpu_s; the README records the CI wall time
+   * - 20
+     - With no wrap output the microcontroller cannot extend the 14-bit count, so stops at 0 and 0.4 us and at 0 and 1.424 us give the same difference.
+     - serious
+     - A wrap pin (A's live top bit through a kit buffer) and the extension rule in the decoder.
+     - capture bench shows the wrap falling at the major carry; decode unit tests on both sides of a wrap
+   * - 21
+     - A ring made 17% faster by width costs about four times the width and 18 to 20 mW at tt, because the ring is mostly self-loaded.
+     - serious
+     - The faster ring and the range group were dropped. Only keeper ratio and fixed node load are traded.
+     - the attempts in the design notes; capture bench power
+   * - 22
+     - The dividers counted down to 500 ps at ss against a code-0 period of 540 ps, so a dropped count during trim would read as a slow ring.
+     - serious
+     - The dividers count at 0.85 of each corner's code-0 period.
+     - divider bench at ss_cold, ss_hot and ff_cold, project row divider_speed
+   * - 23
+     - The band rule of the range group picked the wrong band at tt.
+     - minor
+     - Moot, the range group was dropped.
+     - none needed
+   * - 24
+     - Eight dnl samples at once each ran 1.5 times slower than alone, so the CI time was understated.
+     - minor
+     - CPU is budgeted one run at a time, with the slowdown stated.
+     - every bench prints cpu_s; the README records the CI wall time
+   * - 25
+     - The wrap pin moves 0.8 to 0.9 ns after the timestamp crosses 8192 or 0 at ss_cold, so a read within 0.6 ns places a stop 1.024 us early.
+     - minor
+     - The capture and the pin are read between 4 ns and 512 ns after the stop.
+     - decode unit tests with reads at both bounds; the SystemVerilog decoder's bench is not built yet
+   * - 26
+     - The dnl bench printed nothing for 14 of 60 samples, because bp6's crossing fell one period after the ph0 edge that opened its window.
+     - serious
+     - Each crossing is looked for in a window centred on its expected phase.
+     - dnl bench, every sample prints a figure
+   * - 27
+     - The model's period is one fixed function per corner, so 200 seeds of the trim search would follow one path and test about five codes.
      - serious
      - Each seed draws T0 across the tunable range, the bit weights with mismatch, and the reference phase.
      - not built yet (pending row trim_search)
