@@ -52,6 +52,61 @@ The ring's own spread S = T(ss_hot)/T(ff_cold) at code 0 stays between 2.26 and 
 
 The bank's off residual is set by the switch junction in series with the unit. A small-signal run of one bank at 1 GHz, node biased at 0.6 V, tt, gives 6.64 fF at code 0 and 134.1 fF at code 63, so an off unit leaves 0.105 fF against 2.13 fF on (4.9%, under the tenth that the budget allows). This is a plain ngspice .ac run made while sizing, not a bench; it does not cover the large-signal swing of the floating plates.
 
+Ring balance: attempts 6 to 8
+-----------------------------
+
+The tune bench of the first circuit left the target 4.8 codes below code 0 at ss_hot and 3.3 below at ss_cold, with 7.7 codes to spare at the top at ff_cold. The ring is mostly self-loaded, so width buys almost nothing. A fit of T = a + b/w through attempts 4 and 5 (T(2) at ss_hot of 546 ps at 1.33 times the width and 574 ps at the width kept) gives a = 462 ps and b = 112 ps, and reaching 490 ps at code 2 by width alone would take about four times the width and 18 to 20 mW at tt. The levers that cost no power are the keeper ratio and the fixed load on each node, and both slide the whole range rather than widen it. What fixes the reach is the ratio of the bank's span to the ring's spread. With attempt 6 the bank spans T(61)/T(0) = 2.19 at ff_cold and T(2)/T(0) = 1.048 at ss_hot, so it covers a spread of 2.19 / 1.048 = 2.09, while the ring's own spread T(0, ss_hot)/T(0, ff_cold) is 532.2 / 233.0 = 2.28. The slow end can only come within about 9% of the target, whatever the keeper.
+
+Attempts 6 to 8 change only the keepers (forward inverters stay 12/6 um). Every figure below is from `signoff sim signoff/rebtick.toml BENCH --corner C` on the schematic with the estimated wire loads. Power is the core, its buffers and the buffer loads at the tt code nearest 500 ps, from a plain ngspice run of the start-up bench's deck (the whole macro adds about 2.3 mW to this). Start is the slowest of the eight start states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Keepers (pmos/nmos)
+     - T(2) ss_hot
+     - T(61) ff_cold
+     - Margin ss_hot / ss_cold / ff_cold
+     - Largest step tt / ss_cold / ss_hot / ff_cold / ff_hot
+     - Power at tt
+     - Slowest start
+   * - 5 (first circuit)
+     - 8/4 um
+     - 586.4 ps
+     - 526.7 ps
+     - -4.82 / -3.25 / 7.73 codes
+     - 2.07 / 2.39 / 2.33 / 1.76 / 1.75 % (tt, ss_cold and ff_hot from the CI run of commit 683e067)
+     - 4.84 mW (code 18, 501.6 ps)
+     - 6.74 ns at ss_cold
+   * - 6 (kept)
+     - 7/3.5 um
+     - 557.8 ps
+     - 511.1 ps
+     - -2.59 / -1.18 / 4.41 codes
+     - 2.16 / 2.50 / 2.43 / 1.86 / 1.83 %
+     - 4.78 mW (code 20, 497.1 ps)
+     - 6.86 ns at ss_cold (tt 3.32, ss_hot 3.67, ff_cold 2.38, ff_hot 3.21)
+   * - 7
+     - 6.4/3.2 um
+     - 541.2 ps
+     - 502.1 ps
+     - -1.27 / not run / 2.47 codes
+     - not run / not run / 2.50 / 1.92 / not run %
+     - 4.73 mW (code 22, 500.8 ps)
+     - 14.8 ns at ff_hot (tt 7.57; other corners not run)
+   * - 8
+     - 7.5/3.75 um
+     - not run
+     - not run
+     - not run / -2.21 / not run codes
+     - not run / 2.44 / not run / not run / not run %
+     - not run
+     - not run
+
+Attempt 7 was stopped once its ss_hot step reached 2.497% against the 2.5% of tune_step and its start from the alternating common-mode state took 14.8 ns at ff_hot, three quarters of the start-up limit. Attempt 8 was run at ss_cold only, to see how much of the step the keeper sets there.
+
+Attempt 6 was kept for the schematic because it roughly halves the shortfall at both slow corners, keeps 4.4 codes at the top at ff_cold and starts within 7 ns everywhere. Its largest step at ss_cold, 2.495%, leaves nothing to the 2.5% limit and is over the plan's 2.4% budget. The drawn core changes this balance (see the drawn core's section), because its wiring adds fixed load to every node, which lengthens every period and shrinks every step.
+
 Simulation time of the bank
 ---------------------------
 
