@@ -1,17 +1,34 @@
 # Rebtick build and checks
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff cells capture tune startup clean
+.PHONY: check test signoff cells layout extract plot capture tune startup clean
 
-check: cells test signoff
+check: cells layout extract test signoff
 
 cells: cells/tune_bank.sp
 
 cells/tune_bank.sp: cells/gen_tune_bank.py rebtick/junctions.py
 	$(PYTHON) cells/gen_tune_bank.py
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	$(KLAYOUT) layout/core.py
+
+# Magic's extraction of the core, with its parallel fingers merged for simulation speed
+extract: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds layout/merge_fingers.py cells/core.sp cells/ring_core.sp cells/tune_bank.sp
+	signoff extract -D merged= signoff/core.toml core
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
+
+plot: build/layout/core.gds
+	$(KLAYOUT) layout/plot.py
 
 test:
 	$(PYTHON) -m pytest -q tests

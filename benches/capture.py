@@ -11,7 +11,7 @@ from core_deck import CODE_BITS, code_lines, running_state, static_code, stop_li
 from rebtick import sim  # noqa: E402
 from rebtick.measure import MeasureError, crossings, decode_fields, decode_fine  # noqa: E402
 
-MACRO_FILES = ("cells/core.sp", "cells/saff_bank.sp", "cells/tspc_load.sp", "cells/wire_loads.sp", "cells/rebtick.sp")
+MACRO_FILES = ("cells/saff_bank.sp", "cells/tspc_load.sp", "cells/wire_loads.sp", "cells/rebtick.sp")
 WRAP = 2 ** 14
 # outputs are read just after the next stop, before its own result can arrive
 READ_AFTER_NEXT = 60e-12

@@ -5,7 +5,7 @@ CODE_BITS = 6
 # the flip-flops need the clock high for about 450 ps at ss_hot to finish a close decision
 STOP_HIGH = 450e-12
 STOP_EDGE = 40e-12
-CORE_FILES = ("cells/core.sp", "cells/wire_loads.sp", "benches/phase_loads.sp")
+CORE_FILES = ("cells/wire_loads.sp", "benches/phase_loads.sp")
 
 
 def core_lines(vdd, code_sources):
@@ -13,7 +13,7 @@ def core_lines(vdd, code_sources):
     phases = " ".join(f"ph{k}" for k in range(PHASES))
     buffered = " ".join(f"bp{k}" for k in range(PHASES))
     codes = " ".join(f"code{k}" for k in range(CODE_BITS))
-    lines = [f"vsupply vdd 0 {vdd}", f"xcore {phases} {codes} vdd 0 core", f"xwires {phases} 0 core_wires",
+    lines = [f"vsupply vdd 0 {vdd}", f"xcore {phases} {codes} vdd 0 core",
              f"xbufwires {buffered} 0 phase_wires", f"xloads {buffered} vdd 0 phase_loads"]
     for k in range(PHASES):
         lines.append(f"xbuf{k} ph{k} bp{k} vdd 0 phase_buffer")

@@ -10,7 +10,7 @@ from core_deck import CODE_BITS, PHASES, code_lines, core_period, running_state,
 from rebtick import sim  # noqa: E402
 from rebtick.measure import MeasureError, crossings, step_errors  # noqa: E402
 
-FIXTURE_FILES = ("cells/core.sp", "cells/saff_bank.sp", "cells/tspc_load.sp", "cells/wire_loads.sp", "benches/dnl_fixture.sp")
+FIXTURE_FILES = ("cells/saff_bank.sp", "cells/tspc_load.sp", "cells/wire_loads.sp", "benches/dnl_fixture.sp")
 TARGET = 500e-12
 LOCATE_OFFSETS = np.arange(-110, 1, 10.0) * 1e-12
 COARSE_OFFSETS = np.arange(-6, 6.5, 3.0) * 1e-12

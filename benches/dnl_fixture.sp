@@ -4,7 +4,6 @@
 
 .subckt dnl_fixture vdd vss stop code0 code1 code2 code3 code4 code5 q0 q1 q2 q3 q4 q5 q6 q7
 xcore ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 code0 code1 code2 code3 code4 code5 vdd vss core
-xcorewires ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss core_wires
 xbuf0 ph0 bp0 vdd vss phase_buffer
 xbuf1 ph1 bp1 vdd vss phase_buffer
 xbuf2 ph2 bp2 vdd vss phase_buffer

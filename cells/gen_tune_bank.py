@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from rebtick.junctions import junctions  # noqa: E402
 
 UNITS_PER_LSB = 1
-SIDE = "1.14u"
+SIDE = "1.15u"
 FINGER_UM = 0.15
 
 

@@ -7,7 +7,6 @@
 
 * ring and banks
 xcore ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 code0 code1 code2 code3 code4 code5 vdd vss core
-xcorewires ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vss core_wires
 
 * phase buffers
 xbuf0 ph0 bp0 vdd vss phase_buffer
