@@ -212,6 +212,7 @@ def switch(bit):
 
 SWITCH_RAIL = (0.6, 0.9)
 SWITCH_DRAIN = -0.6
+SPINE_OVER_NODE_FROM = 3
 
 
 def bit_rows():
@@ -245,7 +246,14 @@ def bank_column():
             place(cell, unit, cap_left + UNIT_PITCH * slot, y)
         strip_left = cap_left + UNIT_PITCH * (UNITS_PER_ROW - units) - 0.25
         box(cell, "topmetal1", strip_left, y - 0.25, spine[1], y + CAP_SIDE + 0.25)
-    box(cell, "metal5", sheet_left, first_row - 0.6, sheet_right, top + 0.6)
+
+    # The bottom plates run on under the spines of bits 3 to 5, so most plate wiring
+    # couples to its own node rather than to ground. Bits 0 to 2 stop short, because
+    # their wiring is a larger share of each unit and would make those bits heavy.
+    sheet = pya.Region(pya.DBox(sheet_left, first_row - 0.6, sheet_right, top + 0.6).to_itype(layout.dbu))
+    heavy_top = max(index for index, (bit, _) in enumerate(rows) if bit >= SPINE_OVER_NODE_FROM)
+    extension = pya.DBox(sheet_right, first_row - 0.6, spine[1], first_row + ROW_PITCH * heavy_top + CAP_SIDE + 0.82)
+    sheet += pya.Region(extension.to_itype(layout.dbu))
 
     # each bit: spine, via stack and switch
     origin_x = plate_x + SWITCH_DRAIN
@@ -256,6 +264,8 @@ def bank_column():
         high = first_row + ROW_PITCH * members[-1] + CAP_SIDE
         box(cell, "topmetal1", spine[0], low - 0.25, spine[1], high + 0.25)
         centre = (low + high) / 2
+        if bit >= SPINE_OVER_NODE_FROM:
+            sheet -= pya.Region(pya.DBox(plate_x - 0.61, centre - 0.61, plate_x + 0.61, centre + 0.61).to_itype(layout.dbu))
         stack(cell, plate_x, centre, 1, 5)
         pad(cell, "metal5", plate_x, centre, 0.31)
         cut(cell, "topvia1", plate_x, centre, TOP_CUT)
@@ -265,6 +275,8 @@ def bank_column():
         code_y = origin_y - 0.45
         box(cell, "metal2", 0, code_y - 0.15, COLUMN_WIDTH, code_y + 0.15)
         code_lines[bit] = code_y
+
+    cell.shapes(layout.layer(*LAYERS["metal5"])).insert(sheet)
 
     # vss: the switches' rail, the bottom rail and substrate ties
     rail = (origin_x - SWITCH_RAIL[1], origin_x - SWITCH_RAIL[0])
@@ -276,11 +288,6 @@ def bank_column():
         place(cell, ptap, rail[0] - 0.85, tie_y)
         box(cell, "metal1", rail[0] - 0.71, tie_y + 0.14, rail[0] + 0.05, tie_y + 0.64)
         tie_y += 8.0
-
-    # A grounded Metal5 strip keeps this column's plates off the next column's node.
-    shield = (COLUMN_WIDTH - 1.0, COLUMN_WIDTH - 0.2)
-    box(cell, "metal5", shield[0], 0, shield[1], top + 0.6)
-    stack(cell, sum(shield) / 2, 0.3, 1, 5)
 
     node_y = first_row - 0.3
     stack(cell, output_tap_x(), node_y, 3, 5)
@@ -309,16 +316,18 @@ def half_core():
             end = bank_y + node_y if role == "output" else stage_y - y
             box(cell, "metal3", x0 + x - TAP_WIDTH / 2, 0, x0 + x + TAP_WIDTH / 2, end + 0.15)
 
-    # Column 0 gets the neighbour every other column has: a grounded Metal5
-    # strip and a grounded TopMetal1 strip where the previous spine would be.
+    # The end columns get the neighbours that inner columns have: grounded
+    # Metal5 where the next column's plates would be, and at the left also
+    # grounded TopMetal1 where the previous column's spine would be.
     dummy = (spine[0] - COLUMN_WIDTH, spine[1] - COLUMN_WIDTH)
-    box(cell, "metal5", dummy[0] + 0.15, bank_y, -0.2, bank_y + column_height)
-    box(cell, "topmetal1", dummy[0], bank_y, dummy[1], bank_y + column_height)
-    box(cell, "metal1", dummy[0] + 0.15, bank_y, 0, bank_y + 0.6)
-    middle = sum(dummy) / 2
-    stack(cell, dummy[0] + 0.45, bank_y + 0.3, 1, 5)
-    for y in (bank_y + 1.2, bank_y + column_height - 1.2):
-        cut(cell, "topvia1", middle, y, TOP_CUT)
+    for x0, x1 in (dummy, (right + 0.3, right + 0.3 + spine[1] - spine[0])):
+        box(cell, "metal5", x0, bank_y + 0.9, x1, bank_y + column_height)
+        middle = (x0 + x1) / 2
+        box(cell, "metal1", min(x0, 0.0), bank_y, max(x1, right), bank_y + 0.6)
+        box(cell, "metal1", middle - 0.2, bank_y, middle + 0.2, bank_y + 1.45)
+        stack(cell, middle, bank_y + 1.2, 1, 5)
+    box(cell, "topmetal1", dummy[0], bank_y + 0.6, dummy[1], bank_y + column_height)
+    cut(cell, "topvia1", sum(dummy) / 2, bank_y + 1.6, TOP_CUT)
 
     ports = {"vdd": (stage_y - vdd_rail[1], stage_y - vdd_rail[0]), "vss": (stage_y - vss_rail[1], stage_y - vss_rail[0]),
              "codes": {bit: bank_y + y for bit, y in code_lines.items()}, "width": right, "dummy": dummy[0]}
