@@ -212,7 +212,6 @@ def switch(bit):
 
 SWITCH_RAIL = (0.6, 0.9)
 SWITCH_DRAIN = -0.6
-SPINE_OVER_NODE_FROM = 3
 
 
 def bit_rows():
@@ -247,13 +246,7 @@ def bank_column():
         strip_left = cap_left + UNIT_PITCH * (UNITS_PER_ROW - units) - 0.25
         box(cell, "topmetal1", strip_left, y - 0.25, spine[1], y + CAP_SIDE + 0.25)
 
-    # The bottom plates run on under the spines of bits 3 to 5, so most plate wiring
-    # couples to its own node rather than to ground. Bits 0 to 2 stop short, because
-    # their wiring is a larger share of each unit and would make those bits heavy.
-    sheet = pya.Region(pya.DBox(sheet_left, first_row - 0.6, sheet_right, top + 0.6).to_itype(layout.dbu))
-    heavy_top = max(index for index, (bit, _) in enumerate(rows) if bit >= SPINE_OVER_NODE_FROM)
-    extension = pya.DBox(sheet_right, first_row - 0.6, spine[1], first_row + ROW_PITCH * heavy_top + CAP_SIDE + 0.82)
-    sheet += pya.Region(extension.to_itype(layout.dbu))
+    box(cell, "metal5", sheet_left, first_row - 0.6, sheet_right, top + 0.6)
 
     # each bit: spine, via stack and switch
     origin_x = plate_x + SWITCH_DRAIN
@@ -264,8 +257,6 @@ def bank_column():
         high = first_row + ROW_PITCH * members[-1] + CAP_SIDE
         box(cell, "topmetal1", spine[0], low - 0.25, spine[1], high + 0.25)
         centre = (low + high) / 2
-        if bit >= SPINE_OVER_NODE_FROM:
-            sheet -= pya.Region(pya.DBox(plate_x - 0.61, centre - 0.61, plate_x + 0.61, centre + 0.61).to_itype(layout.dbu))
         stack(cell, plate_x, centre, 1, 5)
         pad(cell, "metal5", plate_x, centre, 0.31)
         cut(cell, "topvia1", plate_x, centre, TOP_CUT)
@@ -275,8 +266,6 @@ def bank_column():
         code_y = origin_y - 0.45
         box(cell, "metal2", 0, code_y - 0.15, COLUMN_WIDTH, code_y + 0.15)
         code_lines[bit] = code_y
-
-    cell.shapes(layout.layer(*LAYERS["metal5"])).insert(sheet)
 
     # vss: the switches' rail, the bottom rail and substrate ties
     rail = (origin_x - SWITCH_RAIL[1], origin_x - SWITCH_RAIL[0])
@@ -291,7 +280,7 @@ def bank_column():
 
     node_y = first_row - 0.3
     stack(cell, output_tap_x(), node_y, 3, 5)
-    return cell, code_lines, node_y, top + 0.6, spine
+    return cell, code_lines, node_y, top + 0.6, spine, (sheet_left, sheet_right)
 
 
 # Half core
@@ -301,7 +290,7 @@ def bank_column():
 def half_core():
     cell = layout.create_cell("half_core")
     stage, stage_taps, vdd_rail, vss_rail = ring_stage()
-    column, code_lines, node_y, column_height, spine = bank_column()
+    column, code_lines, node_y, column_height, spine, sheet = bank_column()
     stage_y = vdd_rail[1] + 0.42
     bank_y = stage_y - vss_rail[1]
     right = COLUMNS * COLUMN_WIDTH
@@ -316,18 +305,22 @@ def half_core():
             end = bank_y + node_y if role == "output" else stage_y - y
             box(cell, "metal3", x0 + x - TAP_WIDTH / 2, 0, x0 + x + TAP_WIDTH / 2, end + 0.15)
 
-    # The end columns get the neighbours that inner columns have: grounded
-    # Metal5 where the next column's plates would be, and at the left also
-    # grounded TopMetal1 where the previous column's spine would be.
+    # The end columns get the neighbours that inner columns have, grounded: at
+    # the left a TopMetal1 spine and a Metal5 edge where the previous column's
+    # would be, at the right a Metal5 strip where the next column's sheet starts.
     dummy = (spine[0] - COLUMN_WIDTH, spine[1] - COLUMN_WIDTH)
-    for x0, x1 in (dummy, (right + 0.3, right + 0.3 + spine[1] - spine[0])):
-        box(cell, "metal5", x0, bank_y + 0.9, x1, bank_y + column_height)
-        middle = (x0 + x1) / 2
-        box(cell, "metal1", min(x0, 0.0), bank_y, max(x1, right), bank_y + 0.6)
-        box(cell, "metal1", middle - 0.2, bank_y, middle + 0.2, bank_y + 1.45)
-        stack(cell, middle, bank_y + 1.2, 1, 5)
+    middle = sum(dummy) / 2
     box(cell, "topmetal1", dummy[0], bank_y + 0.6, dummy[1], bank_y + column_height)
-    cut(cell, "topvia1", sum(dummy) / 2, bank_y + 1.6, TOP_CUT)
+    box(cell, "metal5", dummy[0], bank_y + 0.9, sheet[1] - COLUMN_WIDTH, bank_y + column_height)
+    box(cell, "metal5", dummy[0], bank_y + 0.9, middle + 0.31, bank_y + 1.91)
+    cut(cell, "topvia1", middle, bank_y + 1.6, TOP_CUT)
+    edge = (right + sheet[0], right + sheet[0] + spine[1] - spine[0])
+    box(cell, "metal5", edge[0], bank_y + 0.9, edge[1], bank_y + column_height)
+    box(cell, "metal1", dummy[0], bank_y, 0.0, bank_y + 0.6)
+    box(cell, "metal1", right, bank_y, edge[1], bank_y + 0.6)
+    for x in (middle, sum(edge) / 2):
+        box(cell, "metal1", x - 0.2, bank_y, x + 0.2, bank_y + 1.45)
+        stack(cell, x, bank_y + 1.2, 1, 5)
 
     ports = {"vdd": (stage_y - vdd_rail[1], stage_y - vdd_rail[0]), "vss": (stage_y - vss_rail[1], stage_y - vss_rail[0]),
              "codes": {bit: bank_y + y for bit, y in code_lines.items()}, "width": right, "dummy": dummy[0]}
