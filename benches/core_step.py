@@ -1,4 +1,4 @@
-"""Core-alone bench: period steps at the bank's first code and across its major carry."""
+"""Core-alone bench: period steps at the bank's first code and across each of its carries."""
 import sys
 from pathlib import Path
 
@@ -9,9 +9,9 @@ from rebtick import sim  # noqa: E402
 from rebtick.measure import MeasureError, crossings  # noqa: E402
 from tune import period_between  # noqa: E402
 
-# code pairs whose steps are printed; the first step is the largest share of the
-# period, and the major carry is where the bit weights must agree
-PAIRS = {"first": (0, 1), "carry": (31, 32)}
+# The first step is the largest share of the period, and a carry is where one
+# bit's weight meets the sum of those below it, so the largest step is among these.
+PAIRS = {f"from{2 ** bit - 1}": (2 ** bit - 1, 2 ** bit) for bit in range(CODE_BITS)}
 SETTLE = 2e-9
 TSTOP = 6e-9
 # each node carries what one phase buffer input presents
@@ -53,7 +53,8 @@ def step_figures(periods):
 
 def main():
     corner = sim.Corner()
-    periods = {code: core_alone_period(corner, code) for pair in PAIRS.values() for code in pair}
+    codes = sorted({code for pair in PAIRS.values() for code in pair})
+    periods = {code: core_alone_period(corner, code) for code in codes}
     figures = step_figures(periods)
     figures["cpu_s"] = sim.cpu_seconds()
     sim.report(figures)
