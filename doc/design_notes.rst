@@ -127,3 +127,205 @@ The dnl bench predicts each flip-flop's decision from the crossing of bp(k) with
 After these fixes, one sample run by hand (mismatch seed 3, MOS mismatch only, schematic) gives 0.141 LSB at ss_cold and 0.101 LSB at ss_hot, with 144 and 170 stops and about 7 CPU-minutes each. The gap between stops then went from 1.6 to 1.3 periods, to bring the 60 samples of a CI run within its time.
 
 A first batch of the 30 ss_cold samples (signoff sim, dnl, schematic) gave 0.151, 0.069, 0.107 and 0.150 LSB in samples 2, 4, 5 and 6, at about 7 CPU-minutes each. Samples 1, 7 and 8 stopped with a decision more than 12 ps from its prediction, since a sample's own flip-flop offsets move single decisions that far. Run by hand with a search out to 24 ps, sample 8 gave 0.132 LSB (that run left out capacitor mismatch, so it is not the CI's sample 8). A full CI run with that bench was stopped after 16 minutes: three of its first samples gave 0.089, 0.149 and 0.413 LSB, and at 10 to 12 minutes a sample with eight running at once the 60 samples alone would have taken about 85 minutes of the 120 that CI has. The bench now brackets each decision on a 3 ps grid out to 6 ps, then 6 ps steps out to 24 ps and 10 ps steps out to 60 ps for any decision still missing, and it no longer narrows the brackets. Its figure is an upper bound up to about 0.09 LSB high (two bracket widths over the LSB), so step_error stays pending until the narrowing stage can run as a make target outside CI.
+
+Drawn core
+----------
+
+The ring and its eight banks are drawn as one cell, core, by layout/core.py from the kit's PCells (nmos, pmos, cmim, ntap1, ptap1). ``make layout`` writes build/layout/core.gds and ``make plot`` renders doc/core_layout.png. Device sizes are constants at the top of the script and must follow cells/ring_core.sp and cells/gen_tune_bank.py.
+
+.. image:: core_layout.png
+   :width: 35%
+
+The cell is two halves around a bus of phase rails. The upper half holds the stages and bank columns of ph0 to ph3, left to right. The lower half is the same cell turned by 180 degrees, so it holds ph7 to ph4 in cell order and ph4 to ph7 left to right. Each column is 10.4 um wide: a ring stage next to the bus (forward and keeper inverters, pmos on the bus side) and beyond it the bank of that stage's own node. One bank column is drawn once and placed eight times.
+
+The bus has nineteen Metal4 lines, 0.3 um wide on a 1 um pitch: a grounded dummy, then a vss shield on either side of every phase rail, and a dummy at the far end. Every rail runs the full 47 um. Each stage sends three Metal3 taps into the bus (its output, its forward gate and its keeper gate). Every tap crosses the whole bus and ends in one Via3 on its own rail, so each rail has three Via3s and is crossed by the same 21 taps of other phases. The lower half's taps fall midway between the upper half's, 1.73 um apart, and the turn by 180 degrees gives every rail the same kinds of tap neighbour (its complement, and the phases three ahead and three behind). The output tap carries on through the stage to the bank's bottom plates.
+
+In a bank column the 63 units sit in 17 rows of at most four: eight rows for bit 5, four for bit 4, two for bit 3 and one each for bits 2, 1 and 0. The bottom plates of a column are one Metal5 sheet, which is the node. The units of a row share a TopMetal1 strip, the strips of a bit meet in a TopMetal1 spine beside the sheet, and a via stack from the spine drops to the bit's switch. The switches stand turned by 90 degrees beside their own rows, so bit 5's 32 fingers sit along its eight rows. Each switch's drains are joined in Metal1 on the gate side, away from its source strips. The code lines run in Metal2 across all four columns of a half, and Metal3 straps at the right join the two halves' lines. The end columns get grounded Metal5 and TopMetal1 where an inner column has its neighbour's sheet and spine, so the end nodes see nearly what the inner ones see.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - ph0 to ph7
+     - Metal4
+     - left end of each phase rail
+   * - code0 to code5
+     - Metal2
+     - left end of the upper half's code lines
+   * - vdd, vss
+     - Metal1
+     - left end of the upper half's rails
+
+The figures below come from ``signoff run signoff/core.toml --only drc,lvs,pex,faults`` on the layout of commit 2efc031 (extracted, capacitance only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area (core.area_um2)
+     - 7,758.5 um2 (52.46 by 147.88 um), against 8,000 budgeted
+   * - DRC, kit deck, one thread
+     - no error
+   * - LVS (Magic and netgen)
+     - match, 584 devices and 16 ports
+   * - Wiring capacitance of the whole core (core.wiring_fF)
+     - 669 fF
+
+The capacitance on each phase node comes from ``python3 layout/node_caps.py build/extracted/core_merged.spice`` on the same layout. "Bank plates" is the wiring between a node and the top plates of its own bank (mostly TopMetal1 strips over the sheet), which adds to each unit when it is switched on. It does not include the MIM capacitors themselves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Total (fF)
+     - vss
+     - vdd
+     - Other phases
+     - Bank plates
+     - Code lines
+   * - ph0
+     - 48.29
+     - 19.65
+     - 4.17
+     - 6.33
+     - 16.85
+     - 1.29
+   * - ph1
+     - 48.30
+     - 17.22
+     - 4.20
+     - 7.44
+     - 18.07
+     - 1.37
+   * - ph2
+     - 48.37
+     - 17.97
+     - 4.15
+     - 6.80
+     - 18.07
+     - 1.38
+   * - ph3
+     - 48.37
+     - 18.96
+     - 4.14
+     - 5.80
+     - 18.07
+     - 1.39
+   * - ph4
+     - 48.07
+     - 18.21
+     - 4.18
+     - 6.23
+     - 18.07
+     - 1.37
+   * - ph5
+     - 48.09
+     - 17.22
+     - 4.19
+     - 7.24
+     - 18.07
+     - 1.37
+   * - ph6
+     - 48.10
+     - 17.22
+     - 4.20
+     - 7.24
+     - 18.07
+     - 1.37
+   * - ph7
+     - 48.57
+     - 19.64
+     - 4.17
+     - 6.33
+     - 16.85
+     - 1.58
+
+The nodes agree within 0.5 fF. The estimate that the schematic carried was 6 fF a node (subckt core_wires, now removed). The wiring that is not switched is about 30 fF a node: the bus rails and their shields, the taps, and the sheet over the substrate.
+
+Period of the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tune bench was run at each corner on the extraction (``signoff sim signoff/rebtick.toml tune --corner C``) and on the schematic (the same with ``--schematic``). The schematic runs have no wire estimate on the phase nodes, since core_wires is gone, and use the 1.15 um unit. The phase buffers are schematic in both. CPU is per run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T(0) schematic
+     - T(0) extracted
+     - T(63) schematic
+     - T(63) extracted
+     - Largest step, sch. / ext.
+     - Code margin, sch. / ext.
+     - Skew at code 32, ext.
+     - CPU s, sch. / ext.
+   * - tt
+     - 339.5 ps
+     - 419.2 ps
+     - 843.0 ps
+     - 941.8 ps
+     - 2.22 / 2.27%
+     - 20.6 / 9.6
+     - 0.56 ps
+     - 318 / 350
+   * - ss_cold
+     - 503.3 ps
+     - 641.3 ps
+     - 1371.9 ps
+     - 1540.1 ps
+     - 2.58 / 2.54%
+     - -0.3 / -10.4
+     - 0.75 ps
+     - 495 / 557
+   * - ss_hot
+     - 521.9 ps
+     - 664.2 ps
+     - 1413.0 ps
+     - 1585.2 ps
+     - 2.51 / 2.49%
+     - -1.7 / -12.2
+     - 1.00 ps
+     - 457 / 513
+   * - ff_cold
+     - 230.5 ps
+     - 276.7 ps
+     - 525.3 ps
+     - 583.7 ps
+     - 1.92 / 2.08%
+     - 5.4 / 17.5
+     - 0.43 ps
+     - 329 / 287
+   * - ff_hot
+     - 253.6 ps
+     - 304.9 ps
+     - 575.0 ps
+     - 638.9 ps
+     - 1.89 / 2.01%
+     - 14.4 / 26.1
+     - 0.45 ps
+     - 273 / 271
+
+The extracted core is 20 to 27% slower at code 0 and 11 to 12% slower at code 63. At ss the period at code 0 is already 28 to 33% above the 500 ps target, 10 to 12 codes short, while the fast corners gained margin at the top. The largest step exceeds 2.5% at ss_cold on both views and at ss_hot on the schematic, and is 2.49% at ss_hot extracted. The core bench below finds the largest steps at the carries from codes 1 and 3, not at the first step.
+
+The core alone, with 4 fF on each node for a buffer input, is held by row core_step of signoff/core.toml (benches/core_step.py, the first step and every carry, at most 2.5%). ``signoff sim signoff/core.toml step`` (extracted, 44 to 67 CPU-s a corner) gives a largest step of 2.25% at tt (from code 3), 2.52% at ss_cold (from code 3), 2.46% at ss_hot, 2.03% at ff_cold and 1.99% at ff_hot, so the row misses at ss_cold. The step across the major carry (31 to 32) is the smallest, 1.0 to 1.2%, because the small bits carry more plate wiring for each unit than bit 5 does.
+
+Layout failures and fixes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The kit's DRC deck needs 1.30 um2 of MIM per device (MIM.f), and a 1.14 um square is 1.2996 um2. The unit is now a 1.15 um square (cells/gen_tune_bank.py), 1.8% more capacitance. The switch fingers stay at 0.15 um, which the PCell draws with contacts.
+- The first floorplan put all eight columns in one row with an 87 um bus and shields 0.3 um from each rail. Its extraction carried 69 to 71 fF on each node, about 28 fF of it the Metal4 sidewall to the shields by Magic's sidewall coefficient. The core is now two halves around a 47 um bus with the shields 0.7 um away.
+- With both halves the same way round, the taps of phases 0 to 3 ran next to the phase one behind and those of 4 to 7 did not, so the halves differed by 1.1 fF a node. Turning the lower half by 180 degrees gives every rail the same neighbours.
+- Grounded Metal5 strips between the columns, meant to keep one column's plates off the next column's node, added 4.3 to 4.6 fF to every node to save 0.8 fF of coupling (extractions with and without). They were removed, and the end columns have grounded neighbours in their place.
+- Running the bottom plates on under the spines moved plate wiring from ground to the node, but gave a 2.6% step at tt at the carry where the plates changed side, and no shorter period (T(0) of the core alone 423.7 ps against 420.9 ps, plain ngspice runs at tt). It was taken out.
+- Magic writes every finger as its own transistor (632 against 80 in the schematic), and 8 ns of the loaded core took 45 s against 7 s. layout/merge_fingers.py joins the fingers of each device back into one (same nets and parameters, widths, junctions and finger counts summed) and the unit capacitors of a bit into one instance with m. ``make extract`` writes build/extracted/core_merged.spice, which both configurations give as the core's extracted netlist, and signoff checks that it matches the schematic and keeps Magic's capacitance. Note that the kit's PSP model does not treat four single-finger devices like one four-finger device with the same junctions. A bare ring of cells/ring_core.sp with 60 fF on each node ran 9.5% slower at tt with every device split into its fingers, and the drawn core alone (4 fF a node, tt, code 0) gives 476.7 ps from Magic's netlist against 420.5 ps merged (plain ngspice runs, not a bench). We simulate the merged form, which is how the PCells, the schematic and the kit's own device models describe a multi-finger transistor.
+- The planted fault weak_keeper changed only cells/ring_core.sp, which the benches no longer simulate. Its patch now changes the keeper constants in layout/core.py as well, and its build remakes the layout and the extraction.
+
+The bank's off residual is likely above its budget in the layout. Extraction gives each top plate 0.16 fF of wiring to ground and other nodes for each unit of bits 3 to 5, 0.23 fF for bit 1 and 0.54 fF for bit 0, plus 0.09 to 0.44 fF to the neighbouring bits' plates. With about 0.1 fF of switch junction in series with a 2.4 fF unit, that estimates the residual of an off unit at roughly 0.27 fF for the large bits and 0.7 fF for bit 0, against 0.24 fF budgeted. This is arithmetic on the extracted capacitances, not a simulation.
+
+Layout fault
+~~~~~~~~~~~~
+
+tests/faults/missing_via.patch leaves out the Via1 between bit 0's switch drains and its plate stack. ``signoff run signoff/core.toml --only faults`` caught it by LVS: the layout has 72 nets against 64 in the schematic, with each bank's bit 0 plate and switch drain apart.

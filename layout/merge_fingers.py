@@ -1,12 +1,5 @@
 """Merges the parallel fingers and unit capacitors in Magic's extraction of the core.
 
-Magic writes every finger as its own transistor (632 in the core against 80 in the
-schematic), which makes each ngspice run five to seven times slower. Fingers that share
-all four nets, the model and every other parameter (l, pre_layout=0) become one device
-with their widths, junctions and finger count summed. Unit capacitors between the same
-nets become one instance with m. Every other line, the wiring capacitance included, is
-copied unchanged.
-
 usage: merge_fingers.py EXTRACTED MERGED
 """
 import re
@@ -39,6 +32,9 @@ def parameters(tokens):
 
 def merge(lines):
     """The merged netlist lines, and the device counts before and after."""
+    # Magic writes every finger as a transistor of its own, which makes each run five to
+    # seven times slower. Fingers with the same nets and parameters (pre_layout=0 too)
+    # become one device; the wiring capacitors are copied unchanged.
     transistors, capacitors, others = OrderedDict(), OrderedDict(), []
     before = 0
     for line in lines:
