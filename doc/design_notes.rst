@@ -136,9 +136,11 @@ The ring and its eight banks are drawn as one cell, core, by layout/core.py from
 .. image:: core_layout.png
    :width: 35%
 
+The picture is the drawn layout of commit 2efc031, rendered by ``make plot`` (bus in the middle, Metal5 sheets in orange, TopMetal1 in grey).
+
 The cell is two halves around a bus of phase rails. The upper half holds the stages and bank columns of ph0 to ph3, left to right. The lower half is the same cell turned by 180 degrees, so it holds ph7 to ph4 in cell order and ph4 to ph7 left to right. Each column is 10.4 um wide: a ring stage next to the bus (forward and keeper inverters, pmos on the bus side) and beyond it the bank of that stage's own node. One bank column is drawn once and placed eight times.
 
-The bus has nineteen Metal4 lines, 0.3 um wide on a 1 um pitch: a grounded dummy, then a vss shield on either side of every phase rail, and a dummy at the far end. Every rail runs the full 47 um. Each stage sends three Metal3 taps into the bus (its output, its forward gate and its keeper gate). Every tap crosses the whole bus and ends in one Via3 on its own rail, so each rail has three Via3s and is crossed by the same 21 taps of other phases. The lower half's taps fall midway between the upper half's, 1.73 um apart, and the turn by 180 degrees gives every rail the same kinds of tap neighbour (its complement, and the phases three ahead and three behind). The output tap carries on through the stage to the bank's bottom plates.
+The bus has nineteen Metal4 lines, 0.3 um wide on a 1 um pitch: a grounded dummy, then a vss shield on either side of every phase rail, and a dummy at the far end. Every rail runs the full 47 um. Each stage sends three Metal3 taps into the bus (its output, its forward gate and its keeper gate). Every tap crosses the whole bus and ends in one Via3 on its own rail, so each rail has three Via3s and is crossed by the same 21 taps of other phases. The lower half's taps fall midway between the upper half's, 1.73 um apart, and the turn by 180 degrees gives every rail the same kinds of tap neighbour (its complement, and the phases three ahead and three behind). The output tap carries on through the stage to the bank's bottom plates. Metal3 straps at both ends of the bus join the two halves' vdd and vss rails and ground the shields and dummies.
 
 In a bank column the 63 units sit in 17 rows of at most four: eight rows for bit 5, four for bit 4, two for bit 3 and one each for bits 2, 1 and 0. The bottom plates of a column are one Metal5 sheet, which is the node. The units of a row share a TopMetal1 strip, the strips of a bit meet in a TopMetal1 spine beside the sheet, and a via stack from the spine drops to the bit's switch. The switches stand turned by 90 degrees beside their own rows, so bit 5's 32 fingers sit along its eight rows. Each switch's drains are joined in Metal1 on the gate side, away from its source strips. The code lines run in Metal2 across all four columns of a half, and Metal3 straps at the right join the two halves' lines. The end columns get grounded Metal5 and TopMetal1 where an inner column has its neighbour's sheet and spine, so the end nodes see nearly what the inner ones see.
 
