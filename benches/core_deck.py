@@ -77,13 +77,13 @@ def trim_code(corner, target=500e-12, name="trim"):
     return best, candidates[best]
 
 
-def stop_pwl(times, vdd):
+def stop_pwl(times, vdd, high=STOP_HIGH):
     if not times:
         return "dc 0"
-    if any(later - earlier < STOP_HIGH + STOP_EDGE for earlier, later in zip(times, times[1:])):
+    if any(later - earlier < high + STOP_EDGE for earlier, later in zip(times, times[1:])):
         raise ValueError("stops closer than one stop pulse")
     points = [(0.0, 0.0)]
     for start in times:
         points += [(start - STOP_EDGE / 2, 0.0), (start + STOP_EDGE / 2, vdd),
-                   (start + STOP_HIGH - STOP_EDGE / 2, vdd), (start + STOP_HIGH + STOP_EDGE / 2, 0.0)]
+                   (start + high - STOP_EDGE / 2, vdd), (start + high + STOP_EDGE / 2, 0.0)]
     return "pwl(" + " ".join(f"{t:.9g} {v:.4g}" for t, v in points) + ")"

@@ -1,4 +1,4 @@
-"""Fine-code linearity bench: one mismatch sample, trimmed, with every code boundary bracketed by stops."""
+"""Fine-code linearity bench: one mismatch sample, trimmed, with every decision narrowed by rounds of stops."""
 import sys
 from pathlib import Path
 
@@ -6,22 +6,30 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core_deck import CODE_BITS, PHASES, code_lines, core_period, running_state, static_code, stop_lines, stop_pwl  # noqa: E402
+from core_deck import CODE_BITS, PHASES, STOP_EDGE, code_lines, core_period, running_state, static_code, stop_lines, stop_pwl  # noqa: E402
 from rebtick import sim  # noqa: E402
 from rebtick.measure import MeasureError, crossings, step_errors  # noqa: E402
 
 FIXTURE_FILES = ("cells/core.sp", "cells/saff_bank.sp", "cells/tspc_load.sp", "cells/wire_loads.sp", "benches/dnl_fixture.sp")
 TARGET = 500e-12
-LOCATE_OFFSETS = np.arange(-110, 1, 10.0) * 1e-12
-COARSE_OFFSETS = np.arange(-6, 6.5, 3.0) * 1e-12
-WIDE_OFFSETS = np.arange(-24, 25, 6.0) * 1e-12
-WIDER_OFFSETS = np.arange(-60, 61, 10.0) * 1e-12
 SETTLE = 8e-9
 READ_PERIODS = 10
-LEAD = 0.5e-9
-MIN_GAP = 1.3
-# outputs are read just after the next stop, before its own result can arrive
-READ_AFTER_NEXT = 60e-12
+PROBES = 7
+PROBE_START = 0.8e-9
+# The stop is held high longer than in the other benches. A stop within a picosecond of a decision
+# takes over 450 ps to resolve at ss_cold, and the bracket needs stops that close on both sides.
+HOLD = 600e-12
+PRECHARGE = 150e-12
+MIN_GAP = HOLD + STOP_EDGE + PRECHARGE
+START = 1e-9
+# each flip-flop is read inside its own StrongARM just before the clock falls
+READ_BEFORE_FALL = 15e-12
+# first step away from a prediction, and the bracket every decision must reach
+WINDOW = 8e-12
+GOAL = 0.95e-12
+ROUNDS = 9
+# observations further than this from a decision belong to the flip-flop's other decision
+REACH = 0.2
 
 
 def linear_trim(corner):
@@ -29,7 +37,8 @@ def linear_trim(corner):
     low = core_period(corner, 0, "dnl_trim0", tstop=5e-9)
     high = core_period(corner, 2 ** CODE_BITS - 1, "dnl_trim63", tstop=7e-9)
     code = int(round((TARGET - low) / (high - low) * (2 ** CODE_BITS - 1)))
-    return min(max(code, 0), 2 ** CODE_BITS - 1)
+    code = min(max(code, 0), 2 ** CODE_BITS - 1)
+    return code, low + (high - low) * code / (2 ** CODE_BITS - 1)
 
 
 def state_nodes():
@@ -55,118 +64,258 @@ def fixture_lines(corner, code, stop_source, state=None):
     return lines
 
 
-def prediction(corner, code):
-    """The settled ring: its period, the bp(k)/bp(k+4) crossing phases, the stop-to-clock delay,
-    and the state of the ring at a rising edge of ph0, from which every stop run starts.
-    """
-    # the ring starts from a clean slot, so it runs for SETTLE before anything is read
-    probe = 2e-9
-    body = fixture_lines(corner, code, stop_pwl([probe], corner.vdd))
-    signals = ["v(stop)", "v(xfix.xcapture.clk0)"] + [f"v({node})" for node in state_nodes()]
-    waves = sim.run(corner, "dnl_predict", "\n".join(body), FIXTURE_FILES, signals, tstop=f"{SETTLE:.6g}")
-    half = corner.vdd / 2
-    stop = crossings(waves["time"], waves["v(stop)"], half, "rise")
-    clock = crossings(waves["time"], waves["v(xfix.xcapture.clk0)"], half, "rise")
-    clock = clock[clock > stop[0]] if len(stop) else clock[:0]
-    if len(stop) != 1 or not len(clock):
-        raise MeasureError("the probe stop did not reach the flip-flop clock")
-    delay = clock[0] - stop[0]
+def decision_nodes():
+    return [f"v(xfix.xcapture.xff{k}.{side})" for k in range(PHASES) for side in ("oa", "ob")]
 
-    ph0 = crossings(waves["time"], waves["v(xfix.ph0)"], half, "rise")
-    ph0 = ph0[ph0 > SETTLE - READ_PERIODS * 600e-12 - 1e-9]
+
+def decisions(waves, stops, vdd):
+    """The eight decisions of each stop, read from the StrongARM nodes just before its clock falls.
+
+    The output latch keeps its old value when a decision is still unresolved as the clock falls, so
+    the latch cannot tell a late decision from a stale one. The regeneration nodes can: a flip-flop
+    whose oa and ob are less than half the supply apart reads None.
+    """
+    time = waves["time"]
+    rises = crossings(time, waves["v(xfix.xcapture.clk)"], vdd / 2, "rise")
+    falls = crossings(time, waves["v(xfix.xcapture.clk)"], vdd / 2, "fall")
+    result = []
+    for stop in stops:
+        # the clock of the stop before can still be high when this stop reaches the pin
+        rise = rises[rises > stop]
+        later = falls[falls > rise[0]] if len(rise) else rise
+        if not len(later):
+            raise MeasureError(f"no flip-flop clock pulse after the stop at {stop:.4g} s")
+        read = later[0] - READ_BEFORE_FALL
+        bits = []
+        for k in range(PHASES):
+            difference = float(np.interp(read, time, waves[f"v(xfix.xcapture.xff{k}.oa)"])
+                               - np.interp(read, time, waves[f"v(xfix.xcapture.xff{k}.ob)"]))
+            bits.append(None if abs(difference) < vdd / 2 else int(difference < 0))
+        result.append(bits)
+    return result
+
+
+def crossing_phase(edges, openings, period, expected):
+    """Mean phase of one crossing after the ph0 edges in openings, each looked for within half a
+    period of its expected phase, so a crossing that falls a period after its ph0 edge is still found.
+    """
+    phases = []
+    for opening in openings:
+        found = edges[np.abs(edges - opening - expected) < period / 2]
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} crossings within half a period of {expected * 1e12:.1f} ps "
+                               f"after the ph0 edge at {opening * 1e9:.4f} ns")
+        phases.append(found[0] - opening)
+    return float(np.mean(phases))
+
+
+def decision_delay(probes, time, differences, period, step=0.25e-12):
+    """Delay from a stop to the instant its flip-flops sample, from probe stops.
+
+    probes holds (stop time, bits); differences[k] is bp(k) - bp(k+4). Flip-flop k should read the
+    sign of its difference at stop + delay. The delay is the middle of the longest run of trial
+    delays that disagree with the fewest decided bits.
+    """
+    trials = np.arange(0.0, period, step)
+    misses = np.zeros(len(trials), dtype=int)
+    for stop, bits in probes:
+        for flop, bit in enumerate(bits):
+            if bit is not None:
+                sampled = np.interp(stop + trials, time, differences[flop]) > 0
+                misses += sampled != bool(bit)
+    best = misses == misses.min()
+    if best.all():
+        raise MeasureError("the probe stops do not place the flip-flops' sampling instant")
+    first, size = longest_run(best)
+    return float((trials[first] + (size - 1) * step / 2) % period), int(misses.min())
+
+
+def longest_run(flags):
+    """Start and length of the longest run of true flags, taken round the end of the array."""
+    flags = np.asarray(flags, dtype=bool)
+    if flags.all() or not flags.any():
+        raise MeasureError("a run needs both true and false flags")
+    start = int(np.argmin(flags))
+    best_start, best_length, length = 0, 0, 0
+    for offset in range(1, len(flags) + 1):
+        index = (start + offset) % len(flags)
+        length = length + 1 if flags[index] else 0
+        if length > best_length:
+            best_start, best_length = (index - length + 1) % len(flags), length
+    return best_start, best_length
+
+
+def prediction(corner, code, period_guess):
+    """The settled ring: its period, the bp(k)/bp(k+4) crossing phases after ph0, the stop-to-sample
+    delay from a few probe stops, and the ring state at a rising edge of ph0.
+    """
+    # probes spread over one slot in phase, some whole slots further on each time
+    gap = (np.ceil(MIN_GAP / period_guess * PHASES + 1) + 1 / PROBES) * period_guess / PHASES
+    probes = [PROBE_START + index * gap for index in range(PROBES)]
+    body = fixture_lines(corner, code, stop_pwl(probes, corner.vdd, HOLD))
+    signals = ["v(stop)", "v(xfix.xcapture.clk)"] + decision_nodes() + [f"v({node})" for node in state_nodes()]
+    waves = sim.run(corner, "dnl_predict", "\n".join(body), FIXTURE_FILES, signals, tstop=f"{SETTLE:.6g}")
+    time, half = waves["time"], corner.vdd / 2
+
+    ph0 = crossings(time, waves["v(xfix.ph0)"], half, "rise")
+    ph0 = ph0[ph0 > SETTLE - (READ_PERIODS + 2) * period_guess]
     if len(ph0) < READ_PERIODS + 1:
         raise MeasureError(f"only {len(ph0)} ring periods at the end of the settling run")
     ph0 = ph0[-(READ_PERIODS + 1):]
     period = (ph0[-1] - ph0[0]) / READ_PERIODS
-    phases = []
-    for k in range(PHASES):
-        difference = waves[f"v(xfix.bp{k})"] - waves[f"v(xfix.bp{(k + PHASES // 2) % PHASES})"]
-        edges = crossings(waves["time"], difference, 0.0, "rise")
-        offsets = [edges[(edges > opening) & (edges <= opening + period)] - opening for opening in ph0[:-1]]
-        if any(len(offset) != 1 for offset in offsets):
-            raise MeasureError(f"bp{k} does not cross its complement once a period")
-        phases.append(float(np.mean([offset[0] for offset in offsets])))
-    state = {node: float(np.interp(ph0[-1], waves["time"], waves[f"v({node})"])) for node in state_nodes()}
-    return period, delay, np.array(phases), state
+
+    differences = [waves[f"v(xfix.bp{k})"] - waves[f"v(xfix.bp{(k + PHASES // 2) % PHASES})"] for k in range(PHASES)]
+    edges0 = crossings(time, differences[0], 0.0, "rise")
+    buffer = crossing_phase(edges0, ph0[:-2], period, period / 4)
+    phases = [crossing_phase(crossings(time, differences[k], 0.0, "rise"), ph0[:-2], period, buffer + k * period / PHASES)
+              for k in range(PHASES)]
+
+    stops = crossings(time, waves["v(stop)"], half, "rise")
+    if len(stops) != PROBES:
+        raise MeasureError(f"{len(stops)} probe stops seen for {PROBES}")
+    observed = list(zip(stops, decisions(waves, stops, corner.vdd)))
+    delay, misses = decision_delay(observed, time, differences, period)
+
+    state = {node: float(np.interp(ph0[-1], time, waves[f"v({node})"])) for node in state_nodes()}
+    print(f"# settled period {period * 1e12:.2f} ps, stop to sampling instant {delay * 1e12:.1f} ps "
+          f"({misses} probe bits disagree)")
+    print("# crossings after ph0: " + " ".join(f"{phase * 1e12:.1f}" for phase in phases) + " ps")
+    return period, np.array(phases), delay, misses, state
 
 
-def run_stops(corner, code, name, state, period, wanted, tstep="10p"):
-    """One transient from the settled state, a stop at each wanted phase, each at least MIN_GAP periods
-    after the one before.
+def schedule(phases, period, start, edges=()):
+    """Stop times for the wanted phases, the first at or after start and each at least MIN_GAP after
+    the one before.
 
-    Returns the (phase, q) pairs, the phase measured from the rising edge of ph0 that opens the stop's
-    period, and the period corrected for the slip of the stops against the ring over the run.
+    edges are the rising ph0 edges of an earlier run from the same state, starting with the one at
+    time zero. Every run starts from that state, so its ring keeps the same edges and each stop is
+    placed on the edge that opens its period. Beyond them, edges are extrapolated by the period.
+    Stops are taken in the order that wastes least time: from each stop, the next is the wanted
+    phase that can come soonest. Returns the times and the wanted phases in stop order.
     """
-    # the run starts on a rising edge of ph0; the output latches power up undecided, so one
-    # stop ahead of the record decides them
-    times, indices = [LEAD], []
-    for phase in wanted:
-        indices.append(int(np.ceil((times[-1] + MIN_GAP * period - phase) / period)))
-        times.append(indices[-1] * period + phase)
-    body = fixture_lines(corner, code, stop_pwl(times, corner.vdd), state)
-    signals = ["v(stop)", "v(xfix.ph0)"] + [f"v(q{k})" for k in range(PHASES)]
+    edges = list(edges) or [0.0]
+
+    def opening(index):
+        return edges[index] if index < len(edges) else edges[-1] + (index - len(edges) + 1) * period
+
+    def soonest(phase, earliest):
+        index = max(0, int(np.floor((earliest - phase - edges[0]) / period)) - 2)
+        while opening(index) + phase < earliest:
+            index += 1
+        return opening(index) + phase
+
+    left = list(phases)
+    times, order, earliest = [], [], start
+    while left:
+        when, index = min((soonest(phase, earliest), index) for index, phase in enumerate(left))
+        times.append(float(when))
+        order.append(left.pop(index))
+        earliest = when + MIN_GAP
+    return times, order
+
+
+def run_stops(corner, code, name, state, period, wanted, edges=(), tstep="10p"):
+    """One transient from the settled state with a stop at each wanted phase.
+
+    Returns the (phase, bits) pairs, the phase measured from the rising edge of ph0 that opens the
+    stop's period, the mean period over the run and its ph0 edges from time zero.
+    """
+    # the run starts on a rising edge of ph0 and gives the ring a few periods before the first stop
+    times, wanted = schedule(wanted, period, START, edges)
+    body = fixture_lines(corner, code, stop_pwl(times, corner.vdd, HOLD), state)
+    signals = ["v(stop)", "v(xfix.ph0)", "v(xfix.xcapture.clk)"] + decision_nodes()
     waves = sim.run(corner, name, "\n".join(body), FIXTURE_FILES, signals,
-                    tstop=f"{times[-1] + period + READ_AFTER_NEXT + 50e-12:.9g}", tstep=tstep)
+                    tstop=f"{times[-1] + HOLD + period / 2:.9g}", tstep=tstep)
     half = corner.vdd / 2
     stops = crossings(waves["time"], waves["v(stop)"], half, "rise")
     ph0 = crossings(waves["time"], waves["v(xfix.ph0)"], half, "rise")
     if len(stops) != len(times):
         raise MeasureError(f"{name}: {len(stops)} stop edges for {len(times)} stops")
-    reads = list(stops[2:] + READ_AFTER_NEXT) + [stops[-1] + period + READ_AFTER_NEXT]
+    if len(ph0) < 3:
+        raise MeasureError(f"{name}: only {len(ph0)} ph0 edges")
+    ph0 = np.concatenate([[0.0], ph0]) if ph0[0] > period / 2 else ph0
     observations = []
-    for stop, read in zip(stops[1:], reads):
+    # a stop that lands within a hair of a decision leaves that flip-flop unresolved; the
+    # observation says nothing about its side, so it is dropped for that flip-flop alone
+    for stop, bits in zip(stops, decisions(waves, stops, corner.vdd)):
         opening = ph0[ph0 <= stop + period / 4]
-        if not len(opening):
-            raise MeasureError(f"{name}: no ph0 edge before the stop at {stop:.4g} s")
-        values = [float(np.interp(read, waves["time"], waves[f"v(q{k})"])) for k in range(PHASES)]
-        # a stop that lands within a hair of a decision leaves that flip-flop still resolving;
-        # the observation says nothing about its side, so it is dropped for that flip-flop alone
-        bits = [None if 0.15 * corner.vdd < value < 0.85 * corner.vdd else int(value > half) for value in values]
         if sum(bit is None for bit in bits) > 2:
             raise MeasureError(f"{name}: {sum(bit is None for bit in bits)} flip-flops unresolved at {stop:.4g} s")
         observations.append((stop - opening[-1], bits))
     with open(corner.folder / f"{name}.observations", "w") as record:
-        for phase, bits in observations:
-            record.write(f"{phase * 1e12:.3f} {''.join('x' if bit is None else str(bit) for bit in bits)}\n")
-    return observations, period - slip_per_period(indices, wanted, [phase for phase, _ in observations], period)
+        record.write("# wanted_ps phase_ps q0..q7\n")
+        for phase, (measured, bits) in zip(wanted, observations):
+            record.write(f"{phase * 1e12:.3f} {measured * 1e12:.3f} {''.join('x' if bit is None else str(bit) for bit in bits)}\n")
+    return observations, float(np.mean(np.diff(ph0[1:]))), ph0
 
 
-def slip_per_period(indices, wanted, measured, period):
-    """How far each stop lands later than wanted for every period of the run, from a straight-line fit."""
-    wanted, measured = np.asarray(wanted), np.asarray(measured)
-    if len(wanted) < 3:
-        return 0.0
-    measured = measured + period * np.round((wanted - measured) / period)
-    return float(np.polyfit(np.asarray(indices, dtype=float), measured - wanted, 1)[0])
+def sides(observations, event, centre, period):
+    """Stop phases before and after decision event (flip-flop j rising is j, falling is j + 8),
+    unwrapped to lie within REACH periods of centre.
+    """
+    flop, rising = event % PHASES, event < PHASES
+    before, after = [], []
+    for phase, bits in observations:
+        if not np.isfinite(phase):
+            raise MeasureError(f"stop phase {phase!r}")
+        phase = phase + period * round((centre - phase) / period)
+        if bits[flop] is not None and abs(phase - centre) < REACH * period:
+            (after if bits[flop] == int(rising) else before).append(phase)
+    return sorted(before), sorted(after)
 
 
-def events(observations, period):
-    """Brackets for the sixteen decisions: flip-flop j rising (j) and falling (j + 8), by stop phase."""
-    brackets = {}
-    for event in range(2 * PHASES):
-        flop, rising = event % PHASES, event < PHASES
-        before, after = [], []
-        for phase, q in observations:
-            if q[flop] is not None:
-                (after if q[flop] == (1 if rising else 0) else before).append(phase)
-        brackets[event] = (before, after)
-    return brackets
+def bracket(before, after):
+    """Latest stop before and earliest stop after a decision, or None until both sides are seen.
 
-
-def bracket(before, after, centre, period, reach=None):
-    """Latest 'before' and earliest 'after' stop phase within reach of the centre (default half an LSB)."""
-    reach = period / 16 if reach is None else reach
-
-    def near(values):
-        return [value + period * round((centre - value) / period) for value in values
-                if abs(value + period * round((centre - value) / period) - centre) < reach]
-    before, after = near(before), near(after)
+    Stops that disagree (a 'before' later than an 'after') widen the bracket to the whole
+    disagreement, so a flip-flop that is not repeatable shows as a wide bracket.
+    """
     if not before or not after:
         return None
     low, high = max(before), min(after)
     if high < low:
         low, high = min(after), max(before)
     return low, high
+
+
+def next_stops(before, after, centre):
+    """Where the next stops for one decision go and the span they split, or None once the bracket
+    is at most GOAL wide or the stops disagree.
+
+    A bracket is halved until it is near GOAL and then split in three, so that a stop landing a
+    little off its phase does not cost another round.
+    """
+    found = bracket(before, after)
+    if found is None:
+        if after:
+            return [min(after) - WINDOW], (min(after) - 2 * WINDOW, min(after))
+        if before:
+            return [max(before) + WINDOW], (max(before), max(before) + 2 * WINDOW)
+        return [centre], (centre - WINDOW, centre + WINDOW)
+    low, high = found
+    if high - low <= GOAL or max(before) > min(after):
+        return None
+    if high - low > 2 * WINDOW:
+        # a neighbouring crossing's stop closes a wide bracket, so step from the near end instead
+        phase = low + WINDOW if centre - low < high - centre else high - WINDOW
+        return [phase], (phase - WINDOW, phase + WINDOW)
+    if high - low > 2.4 * GOAL:
+        return [(low + high) / 2], (low, high)
+    return [low + (high - low) / 3, low + 2 * (high - low) / 3], (low, high)
+
+
+def plan_round(wanted):
+    """Stop phases for the open decisions, shared where another decision's stop already lies
+    close enough to one that is wanted. wanted maps decision to (phases, span).
+    """
+    chosen = []
+    for event in sorted(wanted, key=lambda item: wanted[item][1][1] - wanted[item][1][0]):
+        phases, (low, high) = wanted[event]
+        slack = (high - low) / (4 * len(phases))
+        for phase in phases:
+            if not any(abs(other - phase) <= slack for other in chosen):
+                chosen.append(phase)
+    return chosen
 
 
 def step_boundaries(brackets, period):
@@ -187,71 +336,69 @@ def step_boundaries(brackets, period):
     return low, high
 
 
+def narrow(observe, centres, period):
+    """Rounds of stops until every decision is bracketed within GOAL.
+
+    Each round is one call observe(round, phases, period), one transient from the saved state with
+    a stop in the middle of every bracket still wider than GOAL, returning the observations and the
+    corrected period. A decision still missing a side steps out by WINDOW from its last stop.
+    Returns the sixteen brackets and the period.
+    """
+    centres = np.array(centres, dtype=float)
+    observations = []
+    for round_index in range(ROUNDS):
+        wanted = {}
+        for event in range(2 * PHASES):
+            found = next_stops(*sides(observations, event, centres[event], period), centres[event])
+            if found is not None:
+                wanted[event] = found
+                centres[event] = float(np.mean(found[0]))
+        if not wanted:
+            break
+        found, period = observe(round_index, plan_round(wanted), period)
+        observations += found
+    brackets = {}
+    for event in range(2 * PHASES):
+        brackets[event] = bracket(*sides(observations, event, centres[event], period))
+        if brackets[event] is None:
+            raise MeasureError(f"decision {event} not bracketed in {ROUNDS} rounds")
+    return brackets, period, len(observations)
+
+
 def main():
     corner = sim.Corner()
-    code = linear_trim(corner)
-    period, delay, crossing, state = prediction(corner, code)
+    code, period_guess = linear_trim(corner)
+    period, crossing, delay, misses, state = prediction(corner, code, period_guess)
 
     # flip-flop j decides high at crossing j and low at crossing j + 4
-    centres = np.array([crossing[j % PHASES] if j < PHASES else crossing[(j + PHASES // 2) % PHASES]
-                        for j in range(2 * PHASES)]) - delay
+    centres = np.array([crossing[event % PHASES] if event < PHASES else crossing[(event + PHASES // 2) % PHASES]
+                        for event in range(2 * PHASES)]) - delay
 
-    # The flip-flops decide some tens of ps after their clock edge, the same for all of them,
-    # so one decision pair is found first on a 10 ps grid and the rest are placed from it.
-    located, period = run_stops(corner, code, "dnl_locate", state, period, [centres[1] + offset for offset in LOCATE_OFFSETS])
-    found = events(located, period)
-    shifts = []
-    for event in (1, PHASES + 5):
-        edge = bracket(*found[event], centres[event] + LOCATE_OFFSETS.mean(), period, reach=float(np.ptp(LOCATE_OFFSETS)))
-        if edge is None:
-            raise MeasureError(f"decision {event} not found within {LOCATE_OFFSETS.min() * 1e12:.0f} to "
-                               f"{LOCATE_OFFSETS.max() * 1e12:.0f} ps of its crossing")
-        shifts.append((edge[0] + edge[1]) / 2 - centres[event])
-    centres = centres + float(np.mean(shifts))
-    observations = located
+    edges = []
 
-    coarse = [c + offset for c in centres[:PHASES] for offset in COARSE_OFFSETS]
-    found, period = run_stops(corner, code, "dnl_coarse", state, period, coarse)
-    observations = observations + found
+    def observe(round_index, phases, period):
+        # each run keeps the ph0 edges of the longest run so far
+        found, period, ring = run_stops(corner, code, f"dnl_round{round_index}", state, period, phases, edges)
+        if len(ring) > len(edges):
+            edges[:] = ring
+        return found, period
 
-    brackets = {}
-    missing = []
-    for event, (before, after) in events(observations, period).items():
-        found = bracket(before, after, centres[event], period)
-        if found is None:
-            missing.append(event)
-        brackets[event] = found
-    # decisions that a sample's mismatch moved further are searched on wider grids
-    for label, grid in (("dnl_wide", WIDE_OFFSETS), ("dnl_wider", WIDER_OFFSETS)):
-        if not missing:
-            break
-        wide = [centres[event] + offset for event in missing for offset in grid]
-        found, period = run_stops(corner, code, label, state, period, wide)
-        observations += found
-        sides = events(observations, period)
-        for event in missing:
-            brackets[event] = bracket(*sides[event], centres[event], period, reach=1.2 * grid.max())
-            if brackets[event] is not None:
-                centres[event] = sum(brackets[event]) / 2
-        missing = [event for event, found in brackets.items() if found is None]
-    if missing:
-        raise MeasureError(f"decisions {missing} not bracketed within {WIDER_OFFSETS.max() * 1e12:.0f} ps "
-                           "of their prediction")
-
+    brackets, period, stops = narrow(observe, centres, period)
     for event in range(2 * PHASES):
         kind = "rises" if event < PHASES else "falls"
+        low, high = brackets[event]
         print(f"# flip-flop {event % PHASES} {kind}: predicted {centres[event] * 1e12:8.2f} ps, "
-              f"bracket {brackets[event][0] * 1e12:8.2f} to {brackets[event][1] * 1e12:8.2f} ps")
+              f"bracket {low * 1e12:8.2f} to {high * 1e12:8.2f} ps")
+    widths = [high - low for low, high in brackets.values()]
     low, high = step_boundaries(brackets, period)
     result = step_errors(low, high, period)
-    widths = [brackets[event][1] - brackets[event][0] for event in range(2 * PHASES)]
     sim.report({
         "step_error_lsb": result["worst_lsb"],
         "trim_code": code,
         "period_ps": period * 1e12,
         "widest_bracket_ps": max(widths) * 1e12,
-        "stops": len(observations),
-        "decision_shift_ps": float(np.mean(shifts)) * 1e12,
+        "stops": stops,
+        "probe_misses": misses,
         "cpu_s": sim.cpu_seconds(),
     })
 

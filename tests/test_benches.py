@@ -426,43 +426,182 @@ def test_capture_figures_rejects_garbled(case):
         capture.capture_figures(records, 1.7e-9, LSB)
 
 
-# dnl: events, bracket, step_boundaries
+# dnl: crossings, probes, rounds
 
-def test_events_split_by_decision():
-    observations = [(10 * PS, [1, 0, None, 1, 0, 0, 0, 0]), (20 * PS, [1, 1, 0, 1, 0, 0, 0, 1])]
-    found = dnl.events(observations, RING)
-    assert len(found) == 16
-    assert found[0] == ([], [10 * PS, 20 * PS])
-    assert found[1] == ([10 * PS], [20 * PS])
-    assert found[2] == ([20 * PS], [])
-    assert found[8] == ([10 * PS, 20 * PS], [])
-    assert found[9] == ([20 * PS], [10 * PS])
-    assert found[15] == ([20 * PS], [10 * PS])
+def test_crossing_phase_a_period_after_its_edge():
+    # bp6 against bp2 crosses 1.02 periods after the ph0 edge that opens its window
+    openings = np.arange(10) * RING
+    edges = np.arange(-1, 11) * RING + 0.02 * RING
+    assert dnl.crossing_phase(edges, openings, RING, 1.0 * RING) == pytest.approx(1.02 * RING)
+    assert dnl.crossing_phase(edges, openings, RING, 0.1 * RING) == pytest.approx(0.02 * RING)
 
 
-def test_events_rejects_short_capture():
-    with pytest.raises(IndexError):
-        dnl.events([(10 * PS, [1, 0, 1, 1, 0, 0, 0])], RING)
+def test_crossing_phase_rejects_a_double_crossing():
+    openings = np.arange(4) * RING
+    edges = np.sort(np.append(np.arange(-1, 6) * RING + 0.3 * RING, 2.35 * RING))
+    with pytest.raises(MeasureError, match="2 crossings"):
+        dnl.crossing_phase(edges, openings, RING, 0.3 * RING)
 
 
-@pytest.mark.parametrize("before, after, centre, expected", [
-    ([60, 598, 95, 300, 98], [110, -395, 102, -50], 100, (98, 102)),
-    ([497], [506, 7], 5, (-3, 6)),
-    ([98, 104, 90], [110, 102], 100, (102, 104)),
-], ids=["nearest", "wrap", "conflict"])
-def test_bracket(before, after, centre, expected):
-    found = dnl.bracket([v * PS for v in before], [v * PS for v in after], centre * PS, RING)
+def ring_differences(time, sites_ps):
+    """bp(k) - bp(k+4) as clipped triangles rising through zero at sites_ps[k] in every period."""
+    return [np.clip(np.sin(2 * np.pi * (time - site * PS) / RING) * 8, -1, 1) for site in sites_ps]
+
+
+@pytest.mark.parametrize("delay_ps", [180.0, 40.0])
+def test_decision_delay_from_probes(delay_ps):
+    time = np.arange(0, 8e-9, 0.5 * PS)
+    sites = [30 + k * 62.5 for k in range(8)]
+    differences = ring_differences(time, sites)
+    stops = [0.8e-9 + index * (1.4 + 1 / 64) * RING for index in range(8)]
+    probes = [(stop, [int(np.interp(stop + delay_ps * PS, time, wave) > 0) for wave in differences]) for stop in stops]
+    delay, misses = dnl.decision_delay(probes, time, differences, RING)
+    assert misses == 0
+    assert delay == pytest.approx(delay_ps * PS, abs=RING / 64)
+
+
+def test_decision_delay_needs_decided_probes():
+    time = np.arange(0, 4e-9, 1 * PS)
+    differences = ring_differences(time, [30 + k * 62.5 for k in range(8)])
+    with pytest.raises(MeasureError, match="sampling instant"):
+        dnl.decision_delay([(1e-9, [None] * 8)], time, differences, RING)
+
+
+@pytest.mark.parametrize("flags, expected", [
+    ([1, 1, 0, 0, 1, 1, 1, 0], (4, 3)),
+    ([1, 0, 0, 1, 1], (3, 3)),
+    ([0, 1, 1, 0, 1], (1, 2)),
+], ids=["middle", "round the end", "first"])
+def test_longest_run(flags, expected):
+    assert dnl.longest_run(flags) == expected
+
+
+def strongarm_waves(resolve_ps, stops_ns=(1.0, 2.0), fall_ps=800.0):
+    """Clock and regeneration nodes of the eight flip-flops for stops at stops_ns; flip-flop k
+    resolves resolve_ps[k] after each clock edge (None: never), oa falling for odd k.
+    """
+    time = np.arange(0, 3e-9, 1 * PS)
+    clock = np.zeros_like(time)
+    for stop in stops_ns:
+        clock[(time >= stop * 1e-9 + 200 * PS) & (time < stop * 1e-9 + fall_ps * PS)] = VDD
+    waves = {"time": time, "v(xfix.xcapture.clk)": clock}
+    for k in range(8):
+        oa, ob = np.full_like(time, VDD), np.full_like(time, VDD)
+        for stop in stops_ns:
+            if resolve_ps[k] is not None:
+                window = (time >= stop * 1e-9 + 200 * PS + resolve_ps[k] * PS) & (time < stop * 1e-9 + fall_ps * PS)
+                (oa if k % 2 else ob)[window] = 0.0
+            else:
+                window = (time >= stop * 1e-9 + 200 * PS) & (time < stop * 1e-9 + fall_ps * PS)
+                oa[window], ob[window] = 0.5, 0.45
+        waves[f"v(xfix.xcapture.xff{k}.oa)"], waves[f"v(xfix.xcapture.xff{k}.ob)"] = oa, ob
+    return waves
+
+
+def test_decisions_read_the_strongarm_before_the_clock_falls():
+    # flip-flop 2 resolves only after its clock has fallen, flip-flop 5 never
+    waves = strongarm_waves([100, 150, 650, 300, 100, None, 100, 100])
+    found = dnl.decisions(waves, [1e-9, 2e-9], VDD)
+    assert found == [[0, 1, None, 1, 0, None, 0, 1]] * 2
+
+
+def test_decisions_wait_for_their_own_clock():
+    # the first clock is still high when the second stop reaches the pin; flip-flop 0 decides
+    # only on the second clock
+    waves = strongarm_waves([100] * 8, stops_ns=(1.0, 1.7), fall_ps=750.0)
+    waves["v(xfix.xcapture.xff0.ob)"][waves["time"] < 1.8e-9] = VDD
+    assert dnl.decisions(waves, [1.0e-9, 1.7e-9], VDD) == [[None, 1, 0, 1, 0, 1, 0, 1], [0, 1, 0, 1, 0, 1, 0, 1]]
+
+
+def test_decisions_need_a_clock_fall():
+    waves = strongarm_waves([100] * 8)
+    with pytest.raises(MeasureError, match="clock pulse"):
+        dnl.decisions(waves, [2.9e-9], VDD)
+
+
+def test_longest_run_rejects_uniform_flags():
+    with pytest.raises(MeasureError):
+        dnl.longest_run([1, 1, 1])
+
+
+def test_schedule_keeps_the_gap_and_every_phase():
+    phases = [0.0, 10 * PS, 60 * PS, 300 * PS, 305 * PS]
+    times, order = dnl.schedule(phases, RING, 0.5e-9)
+    assert sorted(order) == sorted(phases)
+    assert 0.5e-9 <= times[0] < 0.5e-9 + RING
+    assert np.all(np.diff(times) >= dnl.MIN_GAP - 1e-18)
+    assert np.diff(times).max() < dnl.MIN_GAP + RING
+    for when, phase in zip(times, order):
+        assert (when - phase) / RING == pytest.approx(round((when - phase) / RING), abs=1e-9)
+
+
+def test_schedule_places_stops_on_recorded_edges():
+    # a ring recorded 0.2 ps a period slower than the period given
+    edges = np.arange(12) * (RING + 0.2 * PS)
+    phases = [20 * PS, 145 * PS, 330 * PS, -60 * PS]
+    times, order = dnl.schedule(phases, RING, 1e-9, edges)
+    for when, phase in zip(times, order):
+        opening = edges[np.argmin(np.abs(edges + phase - when))]
+        assert when - opening == pytest.approx(phase, abs=1e-18)
+    # past the record the last edge is extended by the period
+    late, _ = dnl.schedule([0.0], RING, 20 * RING, edges)
+    assert late[0] == pytest.approx(20 * RING + 11 * 0.2 * PS, abs=0.01 * PS)
+
+
+def test_sides_split_by_decision_and_reach():
+    observations = [(10 * PS, [1, 0, None, 1, 0, 0, 0, 0]), (20 * PS, [1, 1, 0, 1, 0, 0, 0, 1]),
+                    (20 * PS + RING / 2, [0, 0, 0, 0, 0, 0, 0, 0]), (15 * PS - RING, [1, 0, 0, 0, 0, 0, 0, 1])]
+    expected = {1: ([10, 15], [20]), 9: ([20], [10, 15]), 2: ([15, 20], []), 15: ([15, 20], [10])}
+    for event, (before, after) in expected.items():
+        found = dnl.sides(observations, event, 12 * PS, RING)
+        assert found[0] == pytest.approx([value * PS for value in before], abs=1e-18)
+        assert found[1] == pytest.approx([value * PS for value in after], abs=1e-18)
+
+
+def test_sides_reject_nan():
+    with pytest.raises(MeasureError):
+        dnl.sides([(float("nan"), [0] * 8)], 0, 0.0, RING)
+
+
+@pytest.mark.parametrize("before, after, expected", [
+    ([60, 95, 98], [102, 110], (98, 102)),
+    ([98, 104, 90], [110, 102], (102, 104)),
+], ids=["nearest", "disagreeing"])
+def test_bracket(before, after, expected):
+    found = dnl.bracket([v * PS for v in before], [v * PS for v in after])
     assert found == pytest.approx((expected[0] * PS, expected[1] * PS), abs=1e-18)
 
 
-@pytest.mark.parametrize("before, after", [([98], []), ([], [102]), ([98], [300, -100])])
+@pytest.mark.parametrize("before, after", [([98], []), ([], [102])])
 def test_bracket_missing_side(before, after):
-    assert dnl.bracket([v * PS for v in before], [v * PS for v in after], 100 * PS, RING) is None
+    assert dnl.bracket([v * PS for v in before], [v * PS for v in after]) is None
 
 
-def test_bracket_rejects_nan():
-    with pytest.raises(ValueError):
-        dnl.bracket([float("nan")], [102 * PS], 100 * PS, RING)
+@pytest.mark.parametrize("before, after, expected", [
+    ([90 * PS], [100 * PS], [95 * PS]),
+    ([98 * PS], [100 * PS], [98.667 * PS, 99.333 * PS]),
+    ([], [100 * PS], [100 * PS - dnl.WINDOW]),
+    ([90 * PS], [], [90 * PS + dnl.WINDOW]),
+    ([], [], [50 * PS]),
+], ids=["halve", "thirds", "step back", "step on", "centre"])
+def test_next_stops(before, after, expected):
+    phases, (low, high) = dnl.next_stops(before, after, 50 * PS)
+    assert phases == pytest.approx(expected, abs=0.001 * PS)
+    assert all(low < phase < high for phase in phases)
+
+
+@pytest.mark.parametrize("before, after", [([99.5 * PS], [100.4 * PS]), ([99 * PS, 104 * PS], [102 * PS])],
+                         ids=["narrow", "disagreeing"])
+def test_next_stops_end(before, after):
+    assert dnl.next_stops(before, after, 100 * PS) is None
+
+
+def test_plan_round_shares_only_a_close_stop():
+    wanted = {1: ([100 * PS], (92 * PS, 108 * PS)), 13: ([101 * PS], (96 * PS, 106 * PS)),
+              2: ([170 * PS], (169 * PS, 171 * PS)), 14: ([160 * PS], (152 * PS, 168 * PS)),
+              6: ([200 * PS, 201 * PS], (199.5 * PS, 201.5 * PS))}
+    chosen = dnl.plan_round(wanted)
+    assert sorted(chosen) == pytest.approx([101 * PS, 160 * PS, 170 * PS, 200 * PS, 201 * PS])
 
 
 def decision_brackets(rise, fall, below=0.25 * PS, above=0.75 * PS):
@@ -497,37 +636,83 @@ def test_step_boundaries_need_every_decision():
         dnl.step_boundaries(brackets, RING)
 
 
-def test_dnl_chain_finds_wide_step():
-    # the later decision of each step sits on the ideal boundary, the other one well ahead of it
-    boundary = (20 * PS + np.arange(1, 9) * LSB) % RING
+def decisions_with_wide_step(offset_ps=20.0):
+    """Rise and fall instants of the eight flip-flops with one step 0.30 LSB wide; each step's later
+    decision sits on the boundary, and flip-flop 1 rises 9 ps ahead of flip-flop 5 falling.
+    """
+    boundary = (offset_ps * PS + np.arange(1, 9) * LSB) % RING
     rise, fall = np.zeros(8), np.zeros(8)
     for step in range(8):
         up, down = (step + 1) % 8, (step + 5) % 8
         if step % 2 == 0:
-            rise[up], fall[down] = boundary[step], boundary[step] - 12 * PS
+            rise[up], fall[down] = boundary[step], boundary[step] - 1.3 * PS
         else:
-            rise[up], fall[down] = boundary[step] - 4 * PS, boundary[step]
+            rise[up], fall[down] = boundary[step] - 0.7 * PS, boundary[step]
+    fall[5] = rise[1] + 9 * PS
     rise[3] += 0.30 * LSB
+    fall[7] += 0.30 * LSB
+    return rise, fall
 
-    observations = []
-    for phase in np.arange(0, RING, 0.5 * PS) + 0.13 * PS:
-        high = (phase - rise) % RING < (fall - rise) % RING
-        bits = [int(value) for value in high]
-        for flop in range(8):
-            for edge in (rise[flop], fall[flop]):
-                if abs((phase - edge + RING / 2) % RING - RING / 2) < 0.2 * PS:
-                    bits[flop] = None
-        observations.append((phase, bits))
 
-    centres = [(20 * PS + (j if j < 8 else j + 4) * LSB) % RING for j in range(16)]
-    brackets = {event: dnl.bracket(before, after, centres[event], RING)
-                for event, (before, after) in dnl.events(observations, RING).items()}
+class FakeBank:
+    """Flip-flops with known decisions; every stop lands a little off its wanted phase."""
+
+    def __init__(self, rise, fall, miss_ps=0.15):
+        self.rise, self.fall, self.miss, self.calls, self.stops = rise, fall, miss_ps * PS, 0, 0
+
+    def __call__(self, round_index, phases, period):
+        assert round_index == self.calls
+        self.calls += 1
+        observations = []
+        for index, wanted in enumerate(phases):
+            phase = wanted + self.miss * (-1) ** index
+            high = (phase - self.rise) % RING < (self.fall - self.rise) % RING
+            bits = [int(value) for value in high]
+            for flop in range(8):
+                for edge in (self.rise[flop], self.fall[flop]):
+                    if abs((phase - edge + RING / 2) % RING - RING / 2) < 0.05 * PS:
+                        bits[flop] = None
+            observations.append((phase % RING - (RING if phase % RING > 0.75 * RING else 0), bits))
+        self.stops += len(phases)
+        return observations, period
+
+
+@pytest.mark.parametrize("error_ps", [0.0, 7.0, -7.0])
+def test_narrow_brackets_every_decision_within_goal(error_ps):
+    rise, fall = decisions_with_wide_step()
+    bank = FakeBank(rise, fall)
+    # predictions from the crossings, off by the sample's own error
+    centres = np.concatenate([rise, fall]) + error_ps * PS
+    centres[1] -= 9 * PS
+    brackets, period, stops = dnl.narrow(bank, centres, RING)
+    assert period == RING
+    assert stops == bank.stops < 100
+    truth = np.concatenate([rise, fall])
+    for event, (low, high) in brackets.items():
+        assert high - low <= 1.0 * PS
+        shift = RING * round((truth[event] - low) / RING)
+        assert low + shift <= truth[event] <= high + shift
+
+
+def test_narrow_then_step_error_reads_the_wide_step():
+    rise, fall = decisions_with_wide_step()
+    brackets, period, _ = dnl.narrow(FakeBank(rise, fall), np.concatenate([rise, fall]) + 3 * PS, RING)
     low, high = dnl.step_boundaries(brackets, RING)
     result = step_errors(low, high, RING)
+    exact = dnl.step_boundaries({event: (value, value) for event, value in enumerate(np.concatenate([rise, fall]))}, RING)
+    truth = step_errors(*exact, RING)
+    assert truth["worst_lsb"] == pytest.approx(0.30, abs=1e-9)
+    assert 0.30 <= result["worst_lsb"] <= 0.30 + 2 * PS / LSB
+    assert np.sort(truth["steps_lsb"]) == pytest.approx([-0.30, -9 * PS / LSB, 0, 0, 0, 0, 9 * PS / LSB, 0.30], abs=1e-9)
+    assert result["steps_lsb"] == pytest.approx(truth["steps_lsb"], abs=1 * PS / LSB)
 
-    assert 0.30 <= result["worst_lsb"] < 0.34
-    steps = np.sort(result["steps_lsb"])
-    assert steps == pytest.approx([-0.30] + [0.0] * 6 + [0.30], abs=0.02)
+
+def test_narrow_fails_without_decisions():
+    def silent(round_index, phases, period):
+        return [(phase, [None] * 8) for phase in phases], period
+
+    with pytest.raises(MeasureError, match="not bracketed"):
+        dnl.narrow(silent, np.arange(16) * LSB, RING)
 
 
 # capture: A's change window
@@ -588,19 +773,3 @@ def test_settle_needs_divider_activity():
         waves[f"v(xmacro.{name})"] = np.full_like(waves["time"], VDD if name.endswith("b") else 0.0)
     with pytest.raises(MeasureError):
         capture.settle_lsb(waves, VDD, RING)
-
-
-# dnl: slip of the stops against the ring
-
-@pytest.mark.parametrize("slip_ps", [0.2, -0.35])
-def test_slip_per_period_recovers_a_known_slip(slip_ps):
-    indices = np.array([3, 5, 8, 13, 21, 34, 55])
-    wanted = np.linspace(-200, 250, len(indices)) * PS
-    measured = wanted + indices * slip_ps * PS + 1.5 * PS
-    # one stop lands a period away, as the phase of a stop near the period edge can
-    measured[2] -= RING
-    assert dnl.slip_per_period(indices, wanted, measured, RING) == pytest.approx(slip_ps * PS, rel=1e-6)
-
-
-def test_slip_per_period_needs_three_stops():
-    assert dnl.slip_per_period([1, 2], [0.0, 1e-12], [0.0, 1e-12], RING) == 0.0
