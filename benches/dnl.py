@@ -14,11 +14,11 @@ FIXTURE_FILES = ("cells/core.sp", "cells/saff_bank.sp", "cells/tspc_load.sp", "c
 TARGET = 500e-12
 SETTLE = 8e-9
 READ_PERIODS = 10
-PROBES = 7
-PROBE_START = 0.8e-9
+PROBES = 6
+PROBE_START = 0.5e-9
 # The stop is held high longer than in the other benches. A stop within a picosecond of a decision
-# takes over 450 ps to resolve at ss_cold, and the bracket needs stops that close on both sides.
-HOLD = 600e-12
+# takes over 500 ps to resolve at ss_cold, and the bracket needs stops that close on both sides.
+HOLD = 800e-12
 PRECHARGE = 150e-12
 MIN_GAP = HOLD + STOP_EDGE + PRECHARGE
 START = 1e-9
@@ -27,7 +27,7 @@ READ_BEFORE_FALL = 15e-12
 # first step away from a prediction, and the bracket every decision must reach
 WINDOW = 8e-12
 GOAL = 0.95e-12
-ROUNDS = 9
+ROUNDS = 10
 # observations further than this from a decision belong to the flip-flop's other decision
 REACH = 0.2
 
@@ -73,7 +73,9 @@ def decisions(waves, stops, vdd):
 
     The output latch keeps its old value when a decision is still unresolved as the clock falls, so
     the latch cannot tell a late decision from a stale one. The regeneration nodes can: a flip-flop
-    whose oa and ob are less than half the supply apart reads None.
+    whose oa and ob are less than half the supply apart reads None. A smaller difference is no
+    decision yet, because the inputs keep pushing against the latch after they cross and can still
+    turn it over.
     """
     time = waves["time"]
     rises = crossings(time, waves["v(xfix.xcapture.clk)"], vdd / 2, "rise")
@@ -152,6 +154,8 @@ def prediction(corner, code, period_guess):
     # probes spread over one slot in phase, some whole slots further on each time
     gap = (np.ceil(MIN_GAP / period_guess * PHASES + 1) + 1 / PROBES) * period_guess / PHASES
     probes = [PROBE_START + index * gap for index in range(PROBES)]
+    if probes[-1] + HOLD + period_guess > SETTLE:
+        raise MeasureError(f"the last probe stop at {probes[-1] * 1e9:.2f} ns does not finish within the settling run")
     body = fixture_lines(corner, code, stop_pwl(probes, corner.vdd, HOLD))
     signals = ["v(stop)", "v(xfix.xcapture.clk)"] + decision_nodes() + [f"v({node})" for node in state_nodes()]
     waves = sim.run(corner, "dnl_predict", "\n".join(body), FIXTURE_FILES, signals, tstop=f"{SETTLE:.6g}")
@@ -249,9 +253,10 @@ def run_stops(corner, code, name, state, period, wanted, edges=(), tstep="10p"):
     return observations, float(np.mean(np.diff(ph0[1:]))), ph0
 
 
-def sides(observations, event, centre, period):
+def sides(observations, event, centre, period, unresolved=None):
     """Stop phases before and after decision event (flip-flop j rising is j, falling is j + 8),
-    unwrapped to lie within REACH periods of centre.
+    unwrapped to lie within REACH periods of centre. Phases at which the flip-flop did not resolve
+    are added to the list unresolved, if one is given.
     """
     flop, rising = event % PHASES, event < PHASES
     before, after = [], []
@@ -259,8 +264,12 @@ def sides(observations, event, centre, period):
         if not np.isfinite(phase):
             raise MeasureError(f"stop phase {phase!r}")
         phase = phase + period * round((centre - phase) / period)
-        if bits[flop] is not None and abs(phase - centre) < REACH * period:
+        if abs(phase - centre) >= REACH * period:
+            continue
+        if bits[flop] is not None:
             (after if bits[flop] == int(rising) else before).append(phase)
+        elif unresolved is not None:
+            unresolved.append(phase)
     return sorted(before), sorted(after)
 
 
@@ -278,26 +287,30 @@ def bracket(before, after):
     return low, high
 
 
-def next_stops(before, after, centre):
+def next_stops(before, after, centre, unresolved=()):
     """Where the next stops for one decision go and the span they split, or None once the bracket
     is at most GOAL wide or the stops disagree.
 
     A bracket is halved until it is near GOAL and then split in three, so that a stop landing a
-    little off its phase does not cost another round.
+    little off its phase does not cost another round. A stop that left the flip-flop unresolved
+    lies within a fraction of a picosecond of the decision, so once there is one inside the
+    bracket the next two stops go either side of it.
     """
     found = bracket(before, after)
-    if found is None:
-        if after:
-            return [min(after) - WINDOW], (min(after) - 2 * WINDOW, min(after))
-        if before:
-            return [max(before) + WINDOW], (max(before), max(before) + 2 * WINDOW)
-        return [centre], (centre - WINDOW, centre + WINDOW)
-    low, high = found
-    if high - low <= GOAL or max(before) > min(after):
+    low = max(before) if before else -np.inf
+    high = min(after) if after else np.inf
+    if found is not None and (high - low <= GOAL or low > high):
         return None
+    inside = [phase for phase in unresolved if low < phase < high]
+    if inside:
+        middle = float(np.mean(inside))
+        margin = min(high - low, 2 * WINDOW) / 20
+        phases = [max(middle - 0.45 * GOAL, low + margin), min(middle + 0.45 * GOAL, high - margin)]
+        return phases, (phases[0] - 0.45 * GOAL, phases[1] + 0.45 * GOAL)
     if high - low > 2 * WINDOW:
-        # a neighbouring crossing's stop closes a wide bracket, so step from the near end instead
-        phase = low + WINDOW if centre - low < high - centre else high - WINDOW
+        # A side may be set by a stop meant for a neighbouring crossing, far from this one, so the
+        # search steps from the prediction and never comes closer than WINDOW to a known side.
+        phase = min(max(centre, low + WINDOW), high - WINDOW)
         return [phase], (phase - WINDOW, phase + WINDOW)
     if high - low > 2.4 * GOAL:
         return [(low + high) / 2], (low, high)
@@ -349,7 +362,8 @@ def narrow(observe, centres, period):
     for round_index in range(ROUNDS):
         wanted = {}
         for event in range(2 * PHASES):
-            found = next_stops(*sides(observations, event, centres[event], period), centres[event])
+            unresolved = []
+            found = next_stops(*sides(observations, event, centres[event], period, unresolved), centres[event], unresolved)
             if found is not None:
                 wanted[event] = found
                 centres[event] = float(np.mean(found[0]))

@@ -558,6 +558,23 @@ def test_sides_split_by_decision_and_reach():
         assert found[1] == pytest.approx([value * PS for value in after], abs=1e-18)
 
 
+def test_sides_collect_unresolved_phases():
+    observations = [(10 * PS, [1, None, 0, 0, 0, 0, 0, 0]), (14 * PS, [1, 1, 0, 0, 0, 0, 0, 0]),
+                    (10 * PS + RING / 2, [1, None, 0, 0, 0, 0, 0, 0])]
+    unresolved = []
+    assert dnl.sides(observations, 1, 12 * PS, RING, unresolved) == ([], [14 * PS])
+    assert unresolved == pytest.approx([10 * PS], abs=1e-18)
+
+
+def test_next_stops_straddle_an_unresolved_stop():
+    phases, span = dnl.next_stops([90 * PS], [93 * PS], 91 * PS, [91.2 * PS, 80 * PS])
+    assert phases == pytest.approx([91.2 * PS - 0.45 * dnl.GOAL, 91.2 * PS + 0.45 * dnl.GOAL], abs=1e-18)
+    # too close to the bracket's end for a full step
+    phases, span = dnl.next_stops([90 * PS], [92 * PS], 91 * PS, [91.8 * PS])
+    assert phases[1] == pytest.approx(92 * PS - 0.1 * PS, abs=1e-18)
+    assert span[0] < phases[0] < phases[1] < span[1] < 93 * PS
+
+
 def test_sides_reject_nan():
     with pytest.raises(MeasureError):
         dnl.sides([(float("nan"), [0] * 8)], 0, 0.0, RING)
@@ -580,10 +597,11 @@ def test_bracket_missing_side(before, after):
 @pytest.mark.parametrize("before, after, expected", [
     ([90 * PS], [100 * PS], [95 * PS]),
     ([98 * PS], [100 * PS], [98.667 * PS, 99.333 * PS]),
-    ([], [100 * PS], [100 * PS - dnl.WINDOW]),
-    ([90 * PS], [], [90 * PS + dnl.WINDOW]),
+    ([], [52 * PS], [52 * PS - dnl.WINDOW]),
+    ([48 * PS], [], [48 * PS + dnl.WINDOW]),
+    ([10 * PS], [100 * PS], [50 * PS]),
     ([], [], [50 * PS]),
-], ids=["halve", "thirds", "step back", "step on", "centre"])
+], ids=["halve", "thirds", "step back", "step on", "far sides", "centre"])
 def test_next_stops(before, after, expected):
     phases, (low, high) = dnl.next_stops(before, after, 50 * PS)
     assert phases == pytest.approx(expected, abs=0.001 * PS)
