@@ -19,7 +19,7 @@ PROBE_START = 0.5e-9
 # The stop is held high longer than in the other benches. A stop within a picosecond of a decision
 # takes over 500 ps to resolve at ss_cold, and the bracket needs stops that close on both sides.
 HOLD = 800e-12
-PRECHARGE = 150e-12
+PRECHARGE = 450e-12
 MIN_GAP = HOLD + STOP_EDGE + PRECHARGE
 START = 1e-9
 # each flip-flop is read inside its own StrongARM just before the clock falls

@@ -127,3 +127,17 @@ The dnl bench predicts each flip-flop's decision from the crossing of bp(k) with
 After these fixes, one sample run by hand (mismatch seed 3, MOS mismatch only, schematic) gives 0.141 LSB at ss_cold and 0.101 LSB at ss_hot, with 144 and 170 stops and about 7 CPU-minutes each. The gap between stops then went from 1.6 to 1.3 periods, to bring the 60 samples of a CI run within its time.
 
 A first batch of the 30 ss_cold samples (signoff sim, dnl, schematic) gave 0.151, 0.069, 0.107 and 0.150 LSB in samples 2, 4, 5 and 6, at about 7 CPU-minutes each. Samples 1, 7 and 8 stopped with a decision more than 12 ps from its prediction, since a sample's own flip-flop offsets move single decisions that far. Run by hand with a search out to 24 ps, sample 8 gave 0.132 LSB (that run left out capacitor mismatch, so it is not the CI's sample 8). A full CI run with that bench was stopped after 16 minutes: three of its first samples gave 0.089, 0.149 and 0.413 LSB, and at 10 to 12 minutes a sample with eight running at once the 60 samples alone would have taken about 85 minutes of the 120 that CI has. The bench now brackets each decision on a 3 ps grid out to 6 ps, then 6 ps steps out to 24 ps and 10 ps steps out to 60 ps for any decision still missing, and it no longer narrows the brackets. Its figure is an upper bound up to about 0.09 LSB high (two bracket widths over the LSB), so step_error stays pending until the narrowing stage can run as a make target outside CI.
+
+Narrowing every decision to a picosecond
+----------------------------------------
+
+The dnl bench now narrows each of the sixteen decisions until a stop on either side of it lies at most 1 ps from the other. It trims on the two short core runs as before, then runs the fixture for 8 ns from a clean slot. That run records the crossings of bp(k) with bp(k+4), the ring state at the last rising edge of ph0, and six probe stops spread over one slot in phase. Each flip-flop should read the sign of its own input difference at the instant it samples, so the probes give the delay from the stop pin to that instant (about 290 ps at ss_cold) without a search. From there the bench works in rounds. A round is one transient from the saved state with a stop for every decision still open: at the prediction first, then 8 ps steps from the nearest side seen, then halving, then thirds once a bracket is near 1 ps. Where the two decisions of one crossing still share a bracket, they share the stop. The bench prints each bracket, the widest one (dnl.widest_bracket_ps), the number of stops and its CPU time.
+
+Several things had to change before the brackets could be trusted:
+
+- Each crossing is looked for within half a period of its expected phase (k/8 of a period after the bp0 crossing), so bp6 against bp2, which falls about a period after the ph0 edge that opens its window, is found in every sample. This failure had left 14 of the 60 samples of the last CI run without a figure.
+- A stop within about a picosecond of a decision leaves the StrongARM unresolved for more than 450 ps at ss_cold, because the inputs keep pushing against the latch after they cross. The output latch then keeps its last value, and the old bench read that stale value as a decision. The bench now reads oa and ob inside each flip-flop 15 ps before its clock falls, and counts a flip-flop as decided only when they are half the supply apart. The stop is held high for 800 ps, so that unresolved stops are rare beyond a few tenths of a picosecond. Reading at a tenth of the supply was tried and gave decisions that disagreed by 2 ps between runs, because a small difference can still turn over.
+- An unresolved stop lies within a few tenths of a picosecond of its decision, so the next two stops straddle it.
+- A stop moves the ring by about 1.5 ps on average, and by -0.1 to +2 ps depending on where it falls in the cycle. Stops placed from a period therefore drifted by up to 14 ps over a round. Every run starts from the same state, so each round now places its stops on the ph0 edges recorded in the longest round so far, which leaves about 0.5 to 1 ps of scatter from the kicks that differ between rounds.
+
+The CI run had found the two flip-flops that judge one crossing deciding 9 ps apart in ss_cold sample 7 (flip-flop 1 rising against flip-flop 5 falling). A short run of the fixture with that sample's mismatch (schematic, stops stepped 3 ps across the crossing) put 4.7 ps of it in the stop tree, with clk1 arriving 225.1 ps after the stop pin and clk5 220.4 ps after it. The twelve leaves spread from 220.4 to 226.9 ps and the four branches from 171.2 to 174.7 ps, while the same run without mismatch kept every clock within 0.1 ps. Each tree stage takes about 60 ps at ss_cold, so a few millivolts of threshold mismatch in one branch or leaf moves its clock by a picosecond or more. The four branches now drive one net and the twelve leaves drive one clock net together, with unchanged sizes, so their mismatch moves every clock alike. Rerun with the same seed, the pair decides 2.5 ps apart (flip-flop 1 rising between -91.15 and -90.51 ps, flip-flop 5 falling between -88.47 and -88.29 ps). The rest of the gap is the flip-flops' own offset, which at ss_cold acts over a slow regeneration (the time to resolve grows by about 100 ps for each factor e closer to the decision).
