@@ -151,8 +151,9 @@ def prediction(corner, code, period_guess):
     """The settled ring: its period, the bp(k)/bp(k+4) crossing phases after ph0, the stop-to-sample
     delay from a few probe stops, and the ring state at a rising edge of ph0.
     """
-    # probes spread over one slot in phase, some whole slots further on each time
-    gap = (np.ceil(MIN_GAP / period_guess * PHASES + 1) + 1 / PROBES) * period_guess / PHASES
+    # Probes are spread over one slot in phase, some whole slots further on each time. They only
+    # place the sampling instant within a few picoseconds, so they can come closer than MIN_GAP.
+    gap = (np.ceil((HOLD + STOP_EDGE + PRECHARGE / 3) / period_guess * PHASES + 1) + 1 / PROBES) * period_guess / PHASES
     probes = [PROBE_START + index * gap for index in range(PROBES)]
     if probes[-1] + HOLD + period_guess > SETTLE:
         raise MeasureError(f"the last probe stop at {probes[-1] * 1e9:.2f} ns does not finish within the settling run")

@@ -131,13 +131,14 @@ A first batch of the 30 ss_cold samples (signoff sim, dnl, schematic) gave 0.151
 Narrowing every decision to a picosecond
 ----------------------------------------
 
-The dnl bench now narrows each of the sixteen decisions until a stop on either side of it lies at most 1 ps from the other. It trims on the two short core runs as before, then runs the fixture for 8 ns from a clean slot. That run records the crossings of bp(k) with bp(k+4), the ring state at the last rising edge of ph0, and six probe stops spread over one slot in phase. Each flip-flop should read the sign of its own input difference at the instant it samples, so the probes give the delay from the stop pin to that instant (about 290 ps at ss_cold) without a search. From there the bench works in rounds. A round is one transient from the saved state with a stop for every decision still open: at the prediction first, then 8 ps steps from the nearest side seen, then halving, then thirds once a bracket is near 1 ps. Where the two decisions of one crossing still share a bracket, they share the stop. The bench prints each bracket, the widest one (dnl.widest_bracket_ps), the number of stops and its CPU time.
+The dnl bench now narrows each of the sixteen decisions until a stop on either side of it lies at most 1 ps from the other. It trims on the two short core runs as before, then runs the fixture for 8 ns from a clean slot. That run records the crossings of bp(k) with bp(k+4), the ring state at the last rising edge of ph0, and six probe stops spread over one slot in phase. Each flip-flop should read the sign of its own input difference at the instant it samples, so the probes give the delay from the stop pin to that instant (285 to 300 ps at ss_cold and ss_hot) without a search. From there the bench works in rounds. A round is one transient from the saved state with a stop for every decision still open: at the prediction first, then 8 ps steps from the nearest side seen, then halving, then thirds once a bracket is near 1 ps. Where the two decisions of one crossing still share a bracket, they share the stop. The bench prints each bracket, the widest one (dnl.widest_bracket_ps), the number of stops and its CPU time.
 
 Several things had to change before the brackets could be trusted:
 
 - Each crossing is looked for within half a period of its expected phase (k/8 of a period after the bp0 crossing), so bp6 against bp2, which falls about a period after the ph0 edge that opens its window, is found in every sample. This failure had left 14 of the 60 samples of the last CI run without a figure.
-- A stop within about a picosecond of a decision leaves the StrongARM unresolved for more than 450 ps at ss_cold, because the inputs keep pushing against the latch after they cross. The output latch then keeps its last value, and the old bench read that stale value as a decision. The bench now reads oa and ob inside each flip-flop 15 ps before its clock falls, and counts a flip-flop as decided only when they are half the supply apart. The stop is held high for 800 ps, so that unresolved stops are rare beyond a few tenths of a picosecond. Reading at a tenth of the supply was tried and gave decisions that disagreed by 2 ps between runs, because a small difference can still turn over.
+- A stop within about a picosecond of a decision leaves the StrongARM unresolved for more than 450 ps at ss_cold, because the inputs keep pushing against the latch after they cross. The output latch then keeps its last value, and the old bench read that stale value as a decision. The bench now reads oa and ob inside each flip-flop 15 ps before its clock falls, and counts a flip-flop as decided only when they are half the supply apart. The stop is held high for 800 ps, so that few stops are left unresolved. Reading at a tenth of the supply was tried and gave decisions 2 ps away from those read at half the supply in the same sample, because a small difference can still turn over.
 - An unresolved stop lies within a few tenths of a picosecond of its decision, so the next two stops straddle it.
-- A stop moves the ring by about 1.5 ps on average, and by -0.1 to +2 ps depending on where it falls in the cycle. Stops placed from a period therefore drifted by up to 14 ps over a round. Every run starts from the same state, so each round now places its stops on the ph0 edges recorded in the longest round so far, which leaves about 0.5 to 1 ps of scatter from the kicks that differ between rounds.
+- A stop moves the ring by about 1.5 ps on average, by an amount that depends on where it falls in the cycle. Stops placed from a period therefore drifted by up to 14 ps over a round. Every run starts from the same state, so each round now places its stops on the ph0 edges recorded in the longest round so far. That leaves 0.5 to 1 ps of scatter from the kicks that differ between rounds, and a stop's phase is always measured, never assumed.
+- With stops 990 ps apart the flip-flops saw only 234 ps of clock low time. The side that had won the last decision had not recharged through its 0.6 um precharge device by the next clock edge (da at 1.017 V against db at 1.207 V, ss_cold sample 2), and the next decision leaned toward the last one. In that sample flip-flop 3 read 1 at 46.7 ps after a stop that left it at 1, and 0 at 52.4 ps after one that left it at 0. With 595 ps of low time, da and db started within 50 mV of each other and oa and ob within 5 mV. The bench now leaves 450 ps between the end of one stop and the next. A wider da/db precharge in saff would let the flip-flop forget within a short low time, for the capture bench too, but it is not changed here.
 
-The CI run had found the two flip-flops that judge one crossing deciding 9 ps apart in ss_cold sample 7 (flip-flop 1 rising against flip-flop 5 falling). A short run of the fixture with that sample's mismatch (schematic, stops stepped 3 ps across the crossing) put 4.7 ps of it in the stop tree, with clk1 arriving 225.1 ps after the stop pin and clk5 220.4 ps after it. The twelve leaves spread from 220.4 to 226.9 ps and the four branches from 171.2 to 174.7 ps, while the same run without mismatch kept every clock within 0.1 ps. Each tree stage takes about 60 ps at ss_cold, so a few millivolts of threshold mismatch in one branch or leaf moves its clock by a picosecond or more. The four branches now drive one net and the twelve leaves drive one clock net together, with unchanged sizes, so their mismatch moves every clock alike. Rerun with the same seed, the pair decides 2.5 ps apart (flip-flop 1 rising between -91.15 and -90.51 ps, flip-flop 5 falling between -88.47 and -88.29 ps). The rest of the gap is the flip-flops' own offset, which at ss_cold acts over a slow regeneration (the time to resolve grows by about 100 ps for each factor e closer to the decision).
+The CI run had found the two flip-flops that judge one crossing deciding 9 ps apart in ss_cold sample 7 (flip-flop 1 rising against flip-flop 5 falling). A short run of the fixture with that sample's mismatch (schematic, stops stepped 3 ps across the crossing) put 4.7 ps of it in the stop tree, with clk1 arriving 225.1 ps after the stop pin and clk5 220.4 ps after it. The twelve leaves spread from 220.4 to 226.9 ps and the four branches from 171.2 to 174.7 ps, while the same run without mismatch kept every clock within 0.1 ps. Each tree stage takes about 60 ps at ss_cold, so a few millivolts of threshold mismatch in one branch or leaf moves its clock by a picosecond or more. The four branches now drive one net and the twelve leaves drive one clock net together, with unchanged sizes, so their mismatch moves every clock alike. Most of the rest of the gap was the memory described above.
