@@ -193,7 +193,7 @@ def schedule(phases, period, start, edges=()):
     the one before.
 
     edges are the rising ph0 edges of an earlier run from the same state, starting with the one at
-    time zero. Every run starts from that state, so its ring keeps the same edges and each stop is
+    time zero. Every run starts from that state, so its ring keeps nearly the same edges and each stop is
     placed on the edge that opens its period. Beyond them, edges are extrapolated by the period.
     Stops are taken in the order that wastes least time: from each stop, the next is the wanted
     phase that can come soonest. Returns the times and the wanted phases in stop order.
