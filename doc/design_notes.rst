@@ -139,7 +139,7 @@ Several things had to change before the brackets could be trusted:
 - A stop within about a picosecond of a decision leaves the StrongARM unresolved for more than 450 ps at ss_cold, because the inputs keep pushing against the latch after they cross. The output latch then keeps its last value, and the old bench read that stale value as a decision. The bench now reads oa and ob inside each flip-flop 15 ps before its clock falls, and counts a flip-flop as decided only when they are half the supply apart. The stop is held high for 800 ps, so that few stops are left unresolved. Reading at a tenth of the supply was tried and gave decisions 2 ps away from those read at half the supply in the same sample, because a small difference can still turn over.
 - An unresolved stop lies within a few tenths of a picosecond of its decision, so the next two stops straddle it.
 - A stop moves the ring by about 1.5 ps on average, by an amount that depends on where it falls in the cycle. Stops placed from a period therefore drifted by up to 14 ps over a round. Every run starts from the same state, so each round now places its stops on the ph0 edges recorded in the longest round so far. That leaves 0.5 to 1 ps of scatter from the kicks that differ between rounds, and a stop's phase is always measured, never assumed.
-- With stops 990 ps apart the flip-flops saw only 234 ps of clock low time. The side that had won the last decision had not recharged through its 0.6 um precharge device by the next clock edge (da at 1.017 V against db at 1.207 V, ss_cold sample 2), and the next decision leaned toward the last one. In that sample flip-flop 3 read 1 at 46.7 ps after a stop that left it at 1, and 0 at 52.4 ps after one that left it at 0. With 595 ps of low time, da and db started within 50 mV of each other and oa and ob within 5 mV. The bench now leaves 450 ps between the end of one stop and the next. A wider da/db precharge in saff would let the flip-flop forget within a short low time, for the capture bench too, but it is not changed here.
+- With stops 990 ps apart the flip-flops saw only 234 ps of clock low time. The side that had won the last decision had not recharged through its 0.6 um precharge device by the next clock edge (da at 1.017 V against db at 1.207 V, ss_cold sample 2), and the next decision leaned toward the last one. In that sample flip-flop 3 read 1 at 46.7 ps after a stop that left it at 1, and 0 at 52.4 ps after one that left it at 0. oa and ob then started the next evaluation 44 mV apart. The bench now leaves 450 ps between the end of one stop and the next, which gives 485 ps of low time at the flip-flops, and oa and ob then start within 6 mV of each other (da and db still differ by up to 190 mV where an input edge couples in during the clock edge, as it would in use). A wider da/db precharge in saff would let the flip-flop forget within a short low time, for the capture bench too, but it is not changed here.
 
 The CI run had found the two flip-flops that judge one crossing deciding 9 ps apart in ss_cold sample 7 (flip-flop 1 rising against flip-flop 5 falling). A short run of the fixture with that sample's mismatch (schematic, stops stepped 3 ps across the crossing) put 4.7 ps of it in the stop tree, with clk1 arriving 225.1 ps after the stop pin and clk5 220.4 ps after it. The twelve leaves spread from 220.4 to 226.9 ps and the four branches from 171.2 to 174.7 ps, while the same run without mismatch kept every clock within 0.1 ps. Each tree stage takes about 60 ps at ss_cold, so a few millivolts of threshold mismatch in one branch or leaf moves its clock by a picosecond or more. The four branches now drive one net and the twelve leaves drive one clock net together, with unchanged sizes, so their mismatch moves every clock alike. The flip-flops' own offsets remain. In the last runs below, the pairs of sample 2 still decide 3 to 6 ps apart (flip-flop 0 rising between -151.96 and -150.65 ps against flip-flop 4 falling between -148.55 and -147.25 ps), which is well beyond the 1.2 ps that the budget gives a flip-flop and its stop path. The StrongARM at ss_cold samples its moving inputs over a slow evaluation, so a few millivolts of offset become picoseconds. That is open.
 
@@ -156,4 +156,4 @@ B      ss_cold    2       0.117            5.00                  186    1247
 B      ss_cold    7       0.143            14.33                 200    1299
 =====  =========  ======  ===============  ====================  =====  =====
 
-Neither bench yet brings every decision within 1 ps in its ten rounds, so these step errors are bounds up to a few picoseconds high, and the row stays pending. The brackets that stay wide are those whose stops keep landing in the unresolved zone or on one side of it, because the ring's kicks scatter each stop by 0.5 to 1 ps. Each sample also costs 7 to 22 CPU-minutes against the 2.5 that the plan gives it. Most of that is the fixture itself (about 5 CPU-seconds for each nanosecond simulated, nearly all of it in the PSP model evaluation of some 500 devices) multiplied by a stop every 1.3 ns. The dnl bench's time-out is set to 70 minutes, three times the slowest run.
+Neither bench yet brings every decision within 1 ps in its ten rounds, so these step errors are bounds up to a few picoseconds high, and the row stays pending. The brackets that stay wide are those whose stops keep landing in the unresolved zone or on one side of it, because the ring's kicks scatter each stop by 0.5 to 1 ps. Each sample also costs 7 to 22 CPU-minutes against the 2.5 that the plan gives it. Most of that is the fixture itself (about 5 CPU-seconds for each nanosecond simulated, nearly all of it in the PSP model evaluation of some 500 devices) multiplied by a stop every 1.3 ns or more. The dnl bench's time-out is set to 70 minutes, three times the slowest run.
