@@ -27,9 +27,9 @@ xptrunk trunk stopb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=8 as=2.73p ad=2.28p ps
 xntrunk trunk stopb vss vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
 
 * Branches and leaves each drive one shared net rather than a leaf per flip-flop. With separate
-* leaves, device mismatch alone skewed the twelve clocks by up to 6.4 ps at ss_cold (2 to 3 ps per
-* branch and leaf stage), far beyond the 1.2 ps that a phase flip-flop and its stop path may add.
-* In parallel the stages share one edge, so their mismatch moves every clock together.
+* leaves, device mismatch alone spread the twelve clocks over 6.4 ps at ss_cold (3.5 ps of it in
+* the branches), far beyond the 1.2 ps that a phase flip-flop and its stop path may add. In
+* parallel the stages share one edge, so their mismatch moves every clock together.
 
 * branches, four in parallel onto the leaf inputs
 xpbr0 branch trunk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
