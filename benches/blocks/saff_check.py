@@ -343,7 +343,7 @@ def bank_deck(corner, stop_rises):
     columns = ([f"v(bp{k})" for k in range(8)]
                + [f"v({name})" for name in ("c0", "c0b", "c1", "c1b", "c4", "c4b", "c5", "c5b")]
                + ["v(stop)", "v(cclk)"] + [f"v({name})" for name in outputs]
-               + [f"v(xbank.clk{c})" for c in range(12)] + ["i(vdut)"])
+               + ["v(xbank.clk)", "i(vdut)"])
     deck += control(columns, stop_rises[-1] + STOP_SPACING)
     return deck, columns
 
@@ -368,7 +368,8 @@ def check_bank(corner, offset, workdir, report):
         raise BenchError(f"found {len(stop_edges)} stop edges, expected {STOPS}")
     pairs = [(f"v(bp{k})", f"v(bp{(k + 4) % 8})", f"v(q{k})") for k in range(8)]
     pairs += [(f"v({c})", f"v({c}b)", f"v(d{j})") for j, c in enumerate(("c0", "c1", "c4", "c5"))]
-    clk_edges = [crossings(t, waves[f"v(xbank.clk{c})"], vdd / 2, "rise") for c in range(12)]
+    # the twelve flip-flops share one clock net
+    clk_edges = [crossings(t, waves["v(xbank.clk)"], vdd / 2, "rise")] * 12
     cclk_edges = crossings(t, waves["v(cclk)"], vdd / 2, "rise")
     ring_starts = crossings(t, waves["v(bp0)"], vdd / 2, "rise")
 
