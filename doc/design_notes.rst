@@ -388,3 +388,33 @@ Layout fault
 tests/faults/missing_via.patch leaves out the Via1 between bit 0's switch drains and its plate stack. ``signoff run signoff/core.toml --only faults`` caught it by LVS: the layout has 72 nets against 64 in the schematic, with each bank's bit 0 plate and switch drain apart.
 
 The planted fault weak_keeper now draws the keepers at one finger in the layout as well. In ``signoff run signoff/rebtick.toml --only faults`` (extracted) the faulty copy started in 25.97 ns at tt, 29.90 ns at ss_cold, 30.03 ns at ss_hot, 23.72 ns at ff_cold and 24.01 ns at ff_hot, against the 20 ns of row startup. That run was stopped during signoff's own clean run of every spec row, which takes far longer, so signoff did not print a verdict on the fault. The clean core, from ``signoff sim signoff/rebtick.toml startup --samples 0`` (extracted, 139 to 203 CPU-s a corner), starts within 0.87 ns at tt, 2.22 ns at ss_cold, 1.23 ns at ss_hot, 0.53 ns at ff_cold and 0.93 ns at ff_hot. The mismatch row startup_mismatch was not run on the extraction.
+
+Narrowing every decision to a picosecond
+----------------------------------------
+
+The dnl bench now narrows each of the sixteen decisions until a stop on either side of it lies at most 1 ps from the other. It trims on the two short core runs as before, then runs the fixture for 8 ns from a clean slot. That run records the crossings of bp(k) with bp(k+4), the ring state at the last rising edge of ph0, and six probe stops spread over one slot in phase. Each flip-flop should read the sign of its own input difference at the instant it samples, so the probes give the delay from the stop pin to that instant (285 to 300 ps at ss_cold and ss_hot) without a search. From there the bench works in rounds. A round is one transient from the saved state with a stop for every decision still open: at the prediction first, then 8 ps steps from the nearest side seen, then halving, then thirds once a bracket is near 1 ps. Where the two decisions of one crossing still share a bracket, they share the stop. The bench prints each bracket, the widest one (dnl.widest_bracket_ps), the number of stops and its CPU time.
+
+Several things had to change before the brackets could be trusted:
+
+- Each crossing is looked for within half a period of its expected phase (k/8 of a period after the bp0 crossing), so bp6 against bp2, which falls about a period after the ph0 edge that opens its window, is found in every sample. This failure had left 14 of the 60 samples of the last CI run without a figure.
+- A stop within about a picosecond of a decision leaves the StrongARM unresolved for more than 450 ps at ss_cold, because the inputs keep pushing against the latch after they cross. The output latch then keeps its last value, and the old bench read that stale value as a decision. The bench now reads oa and ob inside each flip-flop 15 ps before its clock falls, and counts a flip-flop as decided only when they are half the supply apart. The stop is held high for 800 ps, so that few stops are left unresolved. Reading at a tenth of the supply was tried and gave decisions 2 ps away from those read at half the supply in the same sample, because a small difference can still turn over.
+- An unresolved stop lies within a few tenths of a picosecond of its decision, so the next two stops straddle it.
+- A stop moves the ring by about 1.5 ps on average, by an amount that depends on where it falls in the cycle. Stops placed from a period therefore drifted by up to 14 ps over a round. Every run starts from the same state, so each round now places its stops on the ph0 edges recorded in the longest round so far. That leaves 0.5 to 1 ps of scatter from the kicks that differ between rounds, and a stop's phase is always measured, never assumed.
+- With stops 990 ps apart the flip-flops saw only 234 ps of clock low time. The side that had won the last decision had not recharged through its 0.6 um precharge device by the next clock edge (da at 1.017 V against db at 1.207 V, ss_cold sample 2), and the next decision leaned toward the last one. In that sample flip-flop 3 read 1 at 46.7 ps after a stop that left it at 1, and 0 at 52.4 ps after one that left it at 0. oa and ob then started the next evaluation 44 mV apart. The bench now leaves 450 ps between the end of one stop and the next, which gives 485 ps of low time at the flip-flops, and oa and ob then start within 6 mV of each other (da and db still differ by up to 190 mV where an input edge couples in during the clock edge, as it would in use). A wider da/db precharge in saff would let the flip-flop forget within a short low time, for the capture bench too, but it is not changed here.
+
+The CI run had found the two flip-flops that judge one crossing deciding 9 ps apart in ss_cold sample 7 (flip-flop 1 rising against flip-flop 5 falling). A short run of the fixture with that sample's mismatch (schematic, stops stepped 3 ps across the crossing) put 4.7 ps of it in the stop tree, with clk1 arriving 225.1 ps after the stop pin and clk5 220.4 ps after it. The twelve leaves spread from 220.4 to 226.9 ps and the four branches from 171.2 to 174.7 ps, while the same run without mismatch kept every clock within 0.1 ps. Each tree stage takes about 60 ps at ss_cold, so a few millivolts of threshold mismatch in one branch or leaf moves its clock by a picosecond or more. The four branches now drive one net and the twelve leaves drive one clock net together, with unchanged sizes, so their mismatch moves every clock alike. The flip-flops' own offsets remain. In the last runs below, the pairs of sample 2 still decide 3 to 6 ps apart (flip-flop 0 rising between -151.96 and -150.65 ps against flip-flop 4 falling between -148.55 and -147.25 ps), which is well beyond the 1.2 ps that the budget gives a flip-flop and its stop path. The StrongARM at ss_cold samples its moving inputs over a slow evaluation, so a few millivolts of offset become picoseconds. That is open.
+
+The runs of the new bench so far are all schematic, at one corner and one mismatch sample each. Bench A leaves 150 ps between stops (commit d47bbeb, run by signoff sim with two samples at each slow corner). Bench B leaves 450 ps (the current bench, run by hand from the same header with the seed set, one sample at a time beside one other run).
+
+=====  =========  ======  ===============  ====================  =====  =====
+Bench  Corner     Sample  Step error, LSB  Widest bracket, ps    Stops  CPU, s
+=====  =========  ======  ===============  ====================  =====  =====
+A      ss_cold    1       0.168            2.26                  108    698
+A      ss_cold    2       0.146            5.72                  92     622
+A      ss_hot     1       0.113            2.18                  85     487
+A      ss_hot     2       0.179            2.24                  71     415
+B      ss_cold    2       0.117            5.00                  186    1247
+B      ss_cold    7       0.143            14.33                 200    1299
+=====  =========  ======  ===============  ====================  =====  =====
+
+Neither bench yet brings every decision within 1 ps in its ten rounds, so these step errors are bounds up to a few picoseconds high, and the row stays pending. The brackets that stay wide are those whose stops keep landing in the unresolved zone or on one side of it, because the ring's kicks scatter each stop by 0.5 to 1 ps. Each sample also costs 7 to 22 CPU-minutes against the 2.5 that the plan gives it. Most of that is the fixture itself (about 5 CPU-seconds for each nanosecond simulated, nearly all of it in the PSP model evaluation of some 500 devices) multiplied by a stop every 1.3 ns or more. The dnl bench's time-out is set to 70 minutes, three times the slowest run.
