@@ -1,4 +1,4 @@
-"""Capture bench: the whole macro in transistors, trimmed on the core, stopped across its decode boundaries."""
+"""Capture bench: the whole macro in transistors, trimmed on the core, stopped across its decode switches."""
 import sys
 from pathlib import Path
 
@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from coarse_state import COUNT_BITS, preset_lines  # noqa: E402
 from core_deck import CODE_BITS, code_lines, running_state, static_code, stop_lines, stop_pwl, trim_code  # noqa: E402
 from rebtick import sim  # noqa: E402
-from rebtick.measure import MeasureError, crossings, decode_fields, decode_fine  # noqa: E402
+from rebtick.kit import flop_constraints  # noqa: E402
+from rebtick.measure import MeasureError, crossings, decode_fields, decode_fine, extend_timestamp  # noqa: E402
 
 MACRO_FILES = ("cells/core.sp", "cells/saff_bank.sp", "cells/tspc_load.sp", "cells/wire_loads.sp", "cells/rebtick.sp")
 WRAP = 2 ** 14
@@ -17,14 +18,28 @@ WRAP = 2 ** 14
 READ_AFTER_NEXT = 60e-12
 LAST_READ = 1e-9
 OUTPUT_LOAD = "5f"
-TIMING_STOP = 7e-9
-# A starts three counts before its major carry, and B far from A
+# A carries on the third c1 fall, with B far from A
 A_PRESET = 2 ** COUNT_BITS - 3
 B_PRESET = 300
+CARRY_PERIOD = 10
+SOURCE_MARGIN = 0.75
+SIDE_LSB = 0.1
+# stops at least 1.5 periods apart, so the flip-flops precharge fully at ss_hot
+SPACING_LSB = 12
+# the microcontroller reads the capture and the wrap pin this long after the stop
+WRAP_READ = 4e-9
+
+# Decode switches, in LSB from the start of the carry period (p = 0). The slot 4 switches
+# (c4/c5 to c0/c1) and slot 0 switches (back to c4/c5) fall in all four periods of a c1
+# cycle, and p = 0, 16 and 32 are the B + 1/A halves at the major carry.
+SWITCHES = (("L3_slot4", -36), ("L1_slot0", -24), ("L2_slot4", -12), ("p0", 0), ("p16", 16), ("p32", 32),
+            ("L1_slot4", 44), ("L3_slot0", 56), ("L0_slot4", 68))
+WARM_UP_LSB = -52
 
 PINS = (["stop"] + [f"code{k}" for k in range(CODE_BITS)] + [f"q{k}" for k in range(8)] + [f"d{k}" for k in range(4)]
-        + [f"a_cap{k}" for k in range(COUNT_BITS)] + [f"b_cap{k}" for k in range(COUNT_BITS)] + ["cnt_clk"])
+        + [f"a_cap{k}" for k in range(COUNT_BITS)] + [f"b_cap{k}" for k in range(COUNT_BITS)] + ["cnt_clk", "wrap"])
 OUTPUTS = PINS[1 + CODE_BITS:]
+SOURCES = ("c0", "c1", "c4", "c5")
 
 
 # The operating point with the ring and counter held by .ic fails at ss_hot after minutes of
@@ -39,71 +54,135 @@ def macro_lines(corner, code, stop_source):
     lines += [f"cload_{name} {name} 0 {OUTPUT_LOAD}" for name in OUTPUTS]
     ring = running_state(vdd)
     lines.append(".ic " + " ".join(f"v(xmacro.ph{k})={level:.4g}" for k, level in enumerate(ring)))
+    # dividers at L = 0 with their copies settled
+    low = [f"v(xmacro.{name})=0" for name in ("c0", "c1", "c4", "c5")]
+    high = [f"v(xmacro.{name})={vdd:g}" for name in ("c0b", "c1b", "c4b", "c5b", "xdiv.l4", "xdiv.l5")]
+    lines.append(".ic " + " ".join(low + high))
     lines += preset_lines(A_PRESET, B_PRESET, vdd)
     return lines
 
 
-def timing_pass(corner, code):
-    """Ring phase and period, and the ph0 edge that opens the period of A's major carry."""
-    body = macro_lines(corner, code, stop_pwl([], corner.vdd))
-    waves = sim.run(corner, "capture_timing", "\n".join(body), MACRO_FILES,
-                    ["v(xmacro.ph0)", "v(xmacro.c1)", "v(xmacro.xcount.a8)"], tstop=f"{TIMING_STOP:.4g}", tstep="10p", uic=True)
-    half = corner.vdd / 2
-    rises = crossings(waves["time"], waves["v(xmacro.ph0)"], half, "rise")
-    steady = rises[rises > 1.5e-9]
-    if len(steady) < 5:
-        raise MeasureError(f"the macro's ring gave {len(steady)} edges after 1.5 ns")
-    period = (steady[-1] - steady[0]) / (len(steady) - 1)
-    carry = crossings(waves["time"], waves["v(xmacro.xcount.a8)"], half, "fall")
-    wraps = crossings(waves["time"], waves["v(xmacro.c1)"], half, "fall")
-    if len(carry) != 1 or not len(wraps):
-        raise MeasureError(f"A's top bit fell {len(carry)} times in {TIMING_STOP:.3g} s: the counter did not carry once")
-    wrap = wraps[wraps < carry[0]]
-    opening = rises[rises < wrap[-1]] if len(wrap) else []
-    if not len(opening) or opening[-1] < 1.5e-9 + 3 * period:
-        raise MeasureError("the major carry comes too early for the first stops")
-    return opening[-1], period
+def signals():
+    names = ["v(stop)", "v(xmacro.cclk)", "i(vsupply)"]
+    names += [f"v(xmacro.bp{k})" for k in range(8)]
+    names += [f"v(xmacro.{name})" for source in SOURCES for name in (source, source + "b")]
+    names += [f"v(xmacro.xcount.{bank}{k})" for bank in "ab" for k in range(COUNT_BITS)]
+    return names + [f"v({name})" for name in OUTPUTS]
 
 
-def sweep_schedule(start, period):
-    """Sixteen stops half an LSB apart across one period, one every two periods after the carry."""
-    stops = [("warm_up", -3, 4.0)]
-    stops += [(f"sweep{step:02d}", 2 + 2 * step, (step + 0.25) / 2) for step in range(16)]
-    return [(name, index, phase, start + (index + phase / 8) * period) for name, index, phase in stops]
+# slots and schedules
+
+def slot_starts(waves):
+    """Rising crossings of bp(k) against bp(k + 4), where the phase flip-flops enter slot k."""
+    starts = {}
+    for k in range(8):
+        difference = waves[f"v(xmacro.bp{k})"] - waves[f"v(xmacro.bp{(k + 4) % 8})"]
+        starts[k] = crossings(waves["time"], difference, 0.0, "rise")
+        if len(starts[k]) < 3:
+            raise MeasureError(f"slot {k} starts {len(starts[k])} times: the ring is not running")
+    return starts
 
 
-def calibration(records):
-    """Stop phase in LSB against the code it gives, as ts - 8 n from the sweep records."""
-    sweep = sorted((r for r in records if r["name"].startswith("sweep")), key=lambda item: item["phase"])
-    if len(sweep) != 16 or any(r["timestamp"] is None for r in sweep):
-        raise MeasureError("the calibration sweep has bubbles or missing captures")
-    return [(r["phase"], int(wrapped(r["timestamp"] - 8 * r["index"]))) for r in sweep]
+def ring_period(starts, after=0.0):
+    edges = starts[0][starts[0] > after]
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} periods of the ring after {after:.3g} s")
+    return float((edges[-1] - edges[0]) / (len(edges) - 1))
 
 
-def straddle(points, code):
-    """Stops (period index, phase) seen to give code and code + 1, from adjacent sweep points."""
-    extended = points + [(phase + 8, level + 8) for phase, level in points]
-    for (phase, level), (next_phase, next_level) in zip(extended, extended[1:]):
-        if level % 8 == code % 8 and next_level % 8 == (code + 1) % 8:
-            return ((code - level) // 8, phase), ((code + 1 - next_level) // 8, next_phase)
-    raise MeasureError(f"no pair of sweep stops straddles the step to code {code + 1}")
+def sweep_phases():
+    """Sixteen stop phases across one period in LSB, whose fractions are every sixteenth of an LSB."""
+    return [step / 2 + (step // 2) / 16 for step in range(16)]
 
 
-def boundary_schedule(points, start, period):
-    """Stops on both sides of the A/B halves at the major carry and of the slot 2/3 switch in every L.
+def sweep_schedule(origin, period):
+    """Warm-up and sixteen sweep stops, SPACING_LSB or more apart; origin is an estimated period start."""
+    lsb = period / 8
+    order = [step for pair in zip(range(8), range(8, 16)) for step in pair]
+    phases = sweep_phases()
+    at = WARM_UP_LSB + 8 * CARRY_PERIOD
+    stops = [("warm_up", origin + at * lsb)]
+    for step in order:
+        target = at + SPACING_LSB
+        at = phases[step] + 8 * np.ceil((target - phases[step]) / 8)
+        stops.append((f"sweep{step:02d}", origin + at * lsb))
+    return stops
 
-    Codes count LSB from the start of the major carry's period: p = 2|3, 15|16 and 31|32 there,
-    then the 2|3 step in the periods with L = 1, 2 and 3.
+
+def sampling_delay(records, starts):
+    """Interval of delays from the stop to the phase flip-flops' decision that fits every capture.
+
+    Each record's fine code places its decision inside one slot, between two measured slot starts.
     """
-    runs = {"before": [("warm_up", -3, 4.0)], "after": [("warm_up", -3, 4.0)]}
-    for code in (2, 15, 31, 8 * 5 + 2, 8 * 10 + 2, 8 * 15 + 2):
-        before, after = straddle(points, code)
-        label = f"p{code}" if code < 32 else f"slot23_L{(code // 8) % 4}"
-        runs["before"].append((f"{label}_before", *before))
-        runs["after"].append((f"{label}_after", *after))
-    return {run: [(name, index, phase, start + (index + phase / 8) * period) for name, index, phase in stops]
-            for run, stops in runs.items()}
+    period = ring_period(starts)
+    candidates = [(0.0, period)]
+    decoded = 0
+    for record in records:
+        fine = decode_fine(record["q"])
+        if fine is None:
+            continue
+        decoded += 1
+        stop = record["stop"]
+        following = starts[(fine + 1) % 8]
+        fits = []
+        for entered in starts[fine][(starts[fine] > stop - period) & (starts[fine] < stop + 1.2 * period)]:
+            later = following[following > entered]
+            if len(later):
+                fits.append((entered - stop, later[0] - stop))
+        candidates = [(max(low, fit_low), min(high, fit_high)) for low, high in candidates for fit_low, fit_high in fits
+                      if min(high, fit_high) > max(low, fit_low)]
+        if not candidates:
+            raise MeasureError(f"{record['name']}: no sampling delay fits slot {fine} and the captures before it")
+    if not decoded:
+        raise MeasureError("no capture decoded, so the sampling delay is unknown")
+    if len(candidates) != 1:
+        raise MeasureError(f"{len(candidates)} separate sampling delays fit the captures")
+    return candidates[0]
 
+
+def carry_start(waves, starts):
+    """Start of slot 0 in the period where A carries, found from the fall of the wrap pin."""
+    falls = crossings(waves["time"], waves["v(wrap)"], float(np.max(waves["v(wrap)"])) / 2, "fall")
+    if len(falls) != 1:
+        raise MeasureError(f"the wrap pin fell {len(falls)} times: A did not carry once")
+    wraps = crossings(waves["time"], waves["v(xmacro.c1)"] - waves["v(xmacro.c1b)"], 0.0, "fall")
+    wraps = wraps[wraps < falls[0]]
+    if not len(wraps):
+        raise MeasureError("the wrap pin fell with no fall of c1 before it")
+    opening = starts[0][starts[0] <= wraps[-1]]
+    if not len(opening):
+        raise MeasureError("c1 fell before the first period start")
+    return float(opening[-1]), float(falls[0])
+
+
+def switch_time(starts, origin, position):
+    """Measured slot start position LSB after the period start origin (slots 0 and 4 only)."""
+    period = ring_period(starts)
+    slot = position % 8
+    if slot not in (0, 4):
+        raise ValueError(f"no decode switch at p = {position}")
+    periods = position // 8
+    expected = origin + periods * period + slot * period / 8
+    near = starts[slot][np.abs(starts[slot] - expected) < period / 4]
+    if len(near) != 1:
+        raise MeasureError(f"p = {position}: {len(near)} slot {slot} starts near {expected:.4g} s")
+    return float(near[0])
+
+
+def boundary_schedule(starts, origin, delay, period, side, warm_up):
+    """The warm-up stop, then one stop SIDE_LSB before or after every decode switch."""
+    lsb = period / 8
+    shift = -SIDE_LSB if side == "before" else SIDE_LSB
+    stops = [("warm_up", warm_up)]
+    for name, position in SWITCHES:
+        stops.append((f"{name}_{side}", switch_time(starts, origin, position) - delay + shift * lsb))
+    times = [at for _, at in stops]
+    if min(np.diff(times)) < (SPACING_LSB - 1) * lsb:
+        raise MeasureError("boundary stops closer than the flip-flops allow")
+    return stops
+
+
+# reading captures
 
 def bit(waves, name, at, vdd):
     if not waves["time"][0] <= at <= waves["time"][-1]:
@@ -114,48 +193,156 @@ def bit(waves, name, at, vdd):
     return int(value > vdd / 2)
 
 
-def capture_run(corner, code, run, stops):
-    times = [stop[3] for stop in stops]
-    body = macro_lines(corner, code, stop_pwl(times, corner.vdd))
-    signals = ["v(stop)", "v(xmacro.ph0)", "v(xmacro.bp0)", "v(xmacro.bp4)", "i(vsupply)"]
-    signals += [f"v(xmacro.{name})" for name in ("c0", "c0b", "c1", "c1b")]
-    signals += [f"v({name})" for name in OUTPUTS]
-    signals += [f"v(xmacro.xcount.a{k})" for k in range(COUNT_BITS)]
-    tstop = times[-1] + LAST_READ + 50e-12
-    waves = sim.run(corner, f"capture_{run}", "\n".join(body), MACRO_FILES, signals, tstop=f"{tstop:.6g}", tstep="10p", uic=True)
-    edges = crossings(waves["time"], waves["v(stop)"], corner.vdd / 2, "rise")
+def read_captures(waves, stops, vdd):
+    edges = crossings(waves["time"], waves["v(stop)"], vdd / 2, "rise")
     if len(edges) != len(stops):
-        raise MeasureError(f"run {run}: {len(edges)} stop edges for {len(stops)} stops")
+        raise MeasureError(f"{len(edges)} stop edges for {len(stops)} stops")
     records = []
     reads = list(edges[1:] + READ_AFTER_NEXT) + [edges[-1] + LAST_READ]
-    for (name, index, phase, _), edge, at in zip(stops, edges, reads):
-        if name == "warm_up":
-            continue
-        q = [bit(waves, f"q{k}", at, corner.vdd) for k in range(8)]
-        d = [bit(waves, f"d{k}", at, corner.vdd) for k in range(4)]
-        a = sum(bit(waves, f"a_cap{k}", at, corner.vdd) << k for k in range(COUNT_BITS))
-        b = sum(bit(waves, f"b_cap{k}", at, corner.vdd) << k for k in range(COUNT_BITS))
-        records.append({"name": name, "index": index, "phase": phase, "stop": edge, "q": q, "d": d, "a": a, "b": b})
-    return waves, records
+    for (name, _), edge, at in zip(stops, edges, reads):
+        records.append({
+            "name": name, "stop": float(edge),
+            "q": [bit(waves, f"q{k}", at, vdd) for k in range(8)],
+            "d": [bit(waves, f"d{k}", at, vdd) for k in range(4)],
+            "a": sum(bit(waves, f"a_cap{k}", at, vdd) << k for k in range(COUNT_BITS)),
+            "b": sum(bit(waves, f"b_cap{k}", at, vdd) << k for k in range(COUNT_BITS)),
+        })
+    return records
 
 
-def settle_lsb(waves, vdd, period):
-    """Latest crossing of c0 or c1 with its complement after bp0 crosses bp4, in LSB.
+def capture_run(corner, code, run, stops):
+    body = macro_lines(corner, code, stop_pwl([at for _, at in stops], corner.vdd))
+    tstop = stops[-1][1] + LAST_READ + 50e-12
+    waves = sim.run(corner, f"capture_{run}", "\n".join(body), MACRO_FILES, signals(), tstop=f"{tstop:.6g}",
+                    tstep="10p", uic=True)
+    return waves, read_captures(waves, stops, corner.vdd)
 
-    These are the crossings the divider flip-flops compare, against the one the phase flip-flops see.
+
+def decode_records(records):
+    for record in records:
+        fine = decode_fine(record["q"])
+        record["timestamp"] = None if fine is None else decode_fields(
+            record["q"], record["d"], record["a"], record["b"])["timestamp"]
+
+
+# margins
+
+def counter_changes(waves, bank, vdd):
+    return np.sort(np.concatenate([crossings(waves["time"], waves[f"v(xmacro.xcount.{bank}{k})"], vdd / 2, "both")
+                                   for k in range(COUNT_BITS)]))
+
+
+def read_margin(edge, begins, ends):
+    """Time from edge to the nearest end of a read window, negative when the edge falls inside one."""
+    opened = begins[begins <= edge]
+    if not len(opened):
+        return None
+    closed = ends[ends > opened[-1]]
+    if not len(closed):
+        return None
+    if edge < closed[0]:
+        return -min(edge - opened[-1], closed[0] - edge)
+    following = begins[begins > edge]
+    if not len(following):
+        return None
+    return min(edge - closed[0], following[0] - edge)
+
+
+def divider_margins(waves, starts, lsb, after):
+    """Margins in LSB of c0/c1 (read in slots 4..7) and c4/c5 (read in slots 0..3) at their switches.
+
+    Each crossing of a pair is measured from the slot starts around it, where the phase
+    flip-flops switch the decoder to the pair and away from it.
     """
-    clock = crossings(waves["time"], waves["v(xmacro.bp0)"] - waves["v(xmacro.bp4)"], 0.0, "rise")
+    margins = {}
+    for source in SOURCES:
+        edges = crossings(waves["time"], waves[f"v(xmacro.{source})"] - waves[f"v(xmacro.{source}b)"], 0.0, "both")
+        begin, end = (4, 0) if source in ("c0", "c1") else (0, 4)
+        found = [read_margin(edge, starts[begin], starts[end]) for edge in edges[edges > after]]
+        found = [margin for margin in found if margin is not None]
+        if not found:
+            raise MeasureError(f"{source} never crosses its complement inside the record")
+        margins[source] = min(found) / lsb
+    return margins
+
+
+def latch_clearance(waves, vdd, lsb, after):
+    """Least time in LSB between an edge of c0, c0b, c1 or c1b and a window in which bp4 is high."""
+    time = waves["time"]
+    opens = crossings(time, waves["v(xmacro.bp4)"], vdd / 2, "rise")
+    closes = crossings(time, waves["v(xmacro.bp4)"], vdd / 2, "fall")
     worst = None
-    for name in ("c0", "c1"):
-        difference = waves[f"v(xmacro.{name})"] - waves[f"v(xmacro.{name}b)"]
-        for edge in crossings(waves["time"], difference, 0.0, "both"):
-            before = clock[clock <= edge]
-            if len(before):
-                delay = edge - before[-1]
-                worst = delay if worst is None else max(worst, delay)
+    for name in ("c0", "c0b", "c1", "c1b"):
+        for edge in crossings(time, waves[f"v(xmacro.{name})"], vdd / 2, "both"):
+            if edge <= after:
+                continue
+            opened = opens[opens <= edge]
+            if not len(opened):
+                continue
+            shut = closes[closes > opened[-1]]
+            if len(shut) and shut[0] > edge:
+                clearance = -min(edge - opened[-1], shut[0] - edge)
+            else:
+                clearance = edge - (shut[0] if len(shut) else opened[-1])
+                following = opens[opens > edge]
+                if len(following):
+                    clearance = min(clearance, following[0] - edge)
+            worst = clearance / lsb if worst is None else min(worst, clearance / lsb)
     if worst is None:
-        raise MeasureError("c0 and c1 never cross their complements after bp0")
-    return worst / (period / 8)
+        raise MeasureError("no divider edge after the warm-up")
+    return worst
+
+
+def counter_margins(waves, starts, lsb, sample_offset, setup, hold, vdd, after):
+    """Margins in LSB of A (read in L = 2, 3) and B (read in L = 0, 1) at the capture registers.
+
+    A stop at a switch samples the counter sample_offset after the phase flip-flops decide. The
+    register needs its input still for setup before that and hold after it.
+    """
+    time = waves["time"]
+    falls = crossings(time, waves["v(xmacro.c1)"] - waves["v(xmacro.c1b)"], 0.0, "fall")
+    rises = crossings(time, waves["v(xmacro.c1)"] - waves["v(xmacro.c1b)"], 0.0, "rise")
+    margins = {}
+    for bank, steps in (("a", falls), ("b", rises)):
+        changes = counter_changes(waves, bank, vdd)
+        worst = None
+        for step in steps[steps > after]:
+            # the bank settles before the period two after its clock's and changes after this one's
+            opening = starts[0][starts[0] <= step]
+            if not len(opening):
+                continue
+            read_from = starts[0][starts[0] > opening[-1]]
+            if len(read_from) < 2:
+                continue
+            moved = changes[(changes > opening[-1]) & (changes < read_from[1])]
+            if not len(moved):
+                raise MeasureError(f"{bank.upper()} did not change after c1 at {step:.4g} s")
+            settle = (read_from[1] + sample_offset - setup - moved[-1]) / lsb
+            release = (moved[0] - (opening[-1] + sample_offset) - hold) / lsb
+            margin = min(settle, release)
+            worst = margin if worst is None else min(worst, margin)
+        if worst is None:
+            raise MeasureError(f"no complete change of {bank.upper()} in the record")
+        margins[bank.upper()] = worst
+    return margins
+
+
+def capture_offset(waves, records, delay, vdd):
+    """Mean time from the phase flip-flops' decision to the capture clock's rising edge."""
+    rises = crossings(waves["time"], waves["v(xmacro.cclk)"], vdd / 2, "rise")
+    offsets = []
+    for record in records:
+        after = rises[rises > record["stop"]]
+        if not len(after):
+            raise MeasureError(f"{record['name']}: no capture clock after the stop")
+        offsets.append(after[0] - record["stop"] - delay)
+    return float(np.mean(offsets))
+
+
+# figures
+
+def wrapped(value):
+    return (value + WRAP / 2) % WRAP - WRAP / 2
 
 
 def average_power(time, current, vdd, start):
@@ -168,34 +355,21 @@ def average_power(time, current, vdd, start):
     return -float(np.trapezoid(current[window], time[window])) / span * vdd
 
 
-def a_window_lsb(waves, vdd, period):
-    """Earliest and latest change of any bit of A after each wrap, in LSB from the ph0 edge opening the period."""
-    opening = crossings(waves["time"], waves["v(xmacro.ph0)"], vdd / 2, "rise")
-    wraps = crossings(waves["time"], waves["v(xmacro.c1)"], vdd / 2, "fall")
-    changes = np.sort(np.concatenate([crossings(waves["time"], waves[f"v(xmacro.xcount.a{k})"], vdd / 2, "both")
-                                      for k in range(COUNT_BITS)]))
-    earliest, latest = [], []
-    for wrap in wraps:
-        start = opening[opening < wrap]
-        after = changes[(changes > wrap) & (changes < wrap + 2 * period)]
-        if len(start) and len(after):
-            earliest.append((after[0] - start[-1]) / (period / 8))
-            latest.append((after[-1] - start[-1]) / (period / 8))
-    if not latest:
-        raise MeasureError("no change of A after any wrap")
-    return min(earliest), max(latest)
-
-
-def wrapped(value):
-    return (value + WRAP / 2) % WRAP - WRAP / 2
+def place(records, starts, origin, lsb):
+    """Period index from origin and phase in LSB of each stop, against the slot 0 starts."""
+    for record in records:
+        opening = starts[0][starts[0] <= record["stop"]]
+        if not len(opening):
+            raise MeasureError(f"{record['name']}: stop before the first period")
+        record["phase"] = (record["stop"] - opening[-1]) / lsb
+        record["index"] = int(round((opening[-1] - origin) / (8 * lsb)))
 
 
 def capture_figures(records, start, lsb):
     """Bubbles, reversals, and the worst code error with its offset removed.
 
-    Each record holds the captured bits, the stop time and the stop's scheduled period index and
-    phase. Sweep records are named sweepNN and must rise with their phase once 8 LSB a period is
-    taken out; boundary records come in NAME_before and NAME_after pairs that must step up.
+    Sweep records are named sweepNN and must rise with their phase once 8 LSB a period is taken
+    out; boundary records come in NAME_before and NAME_after pairs that must step up.
     """
     bubbles, errors = 0, []
     for record in records:
@@ -232,52 +406,85 @@ def capture_figures(records, start, lsb):
     return {"bubbles": bubbles, "reversals": reversals, "error_lsb": max(abs(error - offset) for error in errors)}
 
 
-def decode_records(records):
-    for record in records:
-        fine = decode_fine(record["q"])
-        record["timestamp"] = None if fine is None else decode_fields(
-            record["q"], record["d"], record["a"], record["b"])["timestamp"]
+def wrap_extension(waves, record, vdd):
+    """Capture extended by the wrap falls seen WRAP_READ after its stop, as the microcontroller would."""
+    read = record["stop"] + WRAP_READ
+    if read > waves["time"][-1]:
+        raise MeasureError(f"{record['name']}: the record ends before the wrap pin is read")
+    falls = crossings(waves["time"], waves["v(wrap)"], vdd / 2, "fall")
+    level = bit(waves, "wrap", read, vdd)
+    return extend_timestamp(record["timestamp"], int(np.sum(falls < read)), level, WRAP_READ)[1]
 
 
 def main():
     corner = sim.Corner()
+    vdd = corner.vdd
     code, core_period = trim_code(corner)
-    start, period = timing_pass(corner, code)
+
+    # sweep: placed on the core's period from an estimated start, then measured
+    origin = (0.5 + 1 / 16) * core_period
+    stops = sweep_schedule(origin, core_period)
+    waves, records = capture_run(corner, code, "sweep", stops)
+    starts = slot_starts(waves)
+    period = ring_period(starts, after=1e-9)
     lsb = period / 8
+    start, wrap_fall = carry_start(waves, starts)
+    delay = sampling_delay(records[1:], starts)
+    warm_up = records[1]["stop"] - period
+    print(f"# sweep run: period {period * 1e12:.2f} ps, sampling delay {delay[0] * 1e12:.2f} to {delay[1] * 1e12:.2f} ps")
 
-    waves, records = capture_run(corner, code, "sweep", sweep_schedule(start, period))
+    setup, hold = flop_constraints(corner.process, "sg13g2_dfrbpq_1")
+    runs = [(waves, records)]
+    for side in ("before", "after"):
+        side_stops = boundary_schedule(starts, start, sum(delay) / 2, period, side, stops[0][1])
+        runs.append(capture_run(corner, code, side, side_stops))
+
+    # margins and power over every run, after its warm-up stop
+    every = [record for _, found in runs for record in found[1:]]
+    delay = sampling_delay(every, starts)
+    middle = sum(delay) / 2
+    margins, clearance, power = {}, [], []
+    for run_waves, found in runs:
+        run_starts = slot_starts(run_waves)
+        for source, margin in divider_margins(run_waves, run_starts, lsb, warm_up).items():
+            margins[source] = min(margin, margins.get(source, margin))
+        offset = capture_offset(run_waves, found, middle, vdd)
+        counted = counter_margins(run_waves, run_starts, lsb, offset, setup, hold, vdd, warm_up)
+        for bank, margin in counted.items():
+            margins[bank] = min(margin, margins.get(bank, margin))
+        clearance.append(latch_clearance(run_waves, vdd, lsb, warm_up))
+        power.append(average_power(run_waves["time"], run_waves["i(vsupply)"], vdd, found[1]["stop"]))
+
+    records = [record for _, found in runs for record in found[1:]]
+    place(records, starts, start, lsb)
     decode_records(records)
-    power = [average_power(waves["time"], waves["i(vsupply)"], corner.vdd, records[0]["stop"])]
-    settle = [settle_lsb(waves, corner.vdd, period)]
-    window = [a_window_lsb(waves, corner.vdd, period)]
-    try:
-        points = calibration(records)
-    except MeasureError as error:
-        print(f"# boundary stops not run: {error}")
-        points = None
-    for run, stops in (boundary_schedule(points, start, period).items() if points else ()):
-        waves, found = capture_run(corner, code, run, stops)
-        decode_records(found)
-        records += found
-        power.append(average_power(waves["time"], waves["i(vsupply)"], corner.vdd, found[0]["stop"]))
-        settle.append(settle_lsb(waves, corner.vdd, period))
-        window.append(a_window_lsb(waves, corner.vdd, period))
-
     for record in sorted(records, key=lambda item: item["stop"]):
         print(f"# {record['name']:16s} n={record['index']:3d} phase={record['phase']:5.2f} "
               f"q={''.join(map(str, record['q']))} d={''.join(map(str, record['d']))} "
               f"a={record['a']} b={record['b']} timestamp={record['timestamp']}")
+
+    # extension across the wrap, read as the microcontroller would
+    wrap_records = {record["name"]: (run_waves, record) for run_waves, found in runs[1:] for record in found}
+    before = wrap_extension(*wrap_records["p0_before"], vdd)
+    after = wrap_extension(*wrap_records["p0_after"], vdd)
+
     figures = capture_figures(records, start, lsb)
+    for source in ("c0", "c1", "c4", "c5", "A", "B"):
+        print(f"# margin of {source}: {margins[source]:.3f} LSB")
     sim.report({
         **figures,
+        "min_source_margin_lsb": min(margins.values()),
+        **{f"margin_{source.lower()}_lsb": value for source, value in margins.items()},
+        "latch_clearance_lsb": min(clearance),
+        "wrap_step_lsb": after - before,
+        "wrap_fall_ns": (wrap_fall - start) * 1e9,
         "power_mw": float(np.mean(power)) * 1e3,
         "captures": len(records),
         "trim_code": code,
         "period_ps": period * 1e12,
         "core_period_ps": core_period * 1e12,
-        "c_settle_lsb": max(settle),
-        "a_change_first_lsb": min(item[0] for item in window),
-        "a_change_last_lsb": max(item[1] for item in window),
+        "sampling_delay_ps": middle * 1e12,
+        "setup_ps": setup * 1e12,
         "cpu_s": sim.cpu_seconds(),
     })
 

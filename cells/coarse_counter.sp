@@ -1,7 +1,7 @@
 * coarse_counter: 9-bit count of c1 cycles (A), its shadow (B) and their capture registers
 
 .subckt coarse_counter c1 cclk a_cap0 a_cap1 a_cap2 a_cap3 a_cap4 a_cap5 a_cap6 a_cap7 a_cap8
-+ b_cap0 b_cap1 b_cap2 b_cap3 b_cap4 b_cap5 b_cap6 b_cap7 b_cap8 cnt_clk vdd vss
++ b_cap0 b_cap1 b_cap2 b_cap3 b_cap4 b_cap5 b_cap6 b_cap7 b_cap8 cnt_clk wrap vdd vss
 
 * clocks
 * inv_1 keeps the load on the divider output to one small gate
@@ -79,5 +79,8 @@ xcb8 b_cap8 cclk b8 tie1 vdd vss sg13g2_dfrbpq_1
 
 * ring/16 for the slow logic
 xcnt cnt_clk a1 vdd vss sg13g2_buf_2
+
+* live top bit of A, whose falls the microcontroller counts
+xwrap wrap a8 vdd vss sg13g2_buf_2
 
 .ends coarse_counter

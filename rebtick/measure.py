@@ -215,8 +215,17 @@ def decode_fine(q):
     return None
 
 
+def gray_count(high, low):
+    """Count 0..3 of a Gray pair: (high, low) runs 00, 01, 11, 10."""
+    return 2 * high + (high ^ low)
+
+
 def decode_fields(q, d, a_cap, b_cap):
-    """Decode one capture into its fields f, L, U, N and timestamp."""
+    """Decode one capture into its fields f, L, U, N and timestamp.
+
+    d holds the captured c0, c1, c4 and c5, a Gray count of the ring periods and its copy
+    retimed on bp4.
+    """
     d0, d1, d2, d3 = _bits(d, 4, "d")
     a_cap = _counter(a_cap, "a_cap")
     b_cap = _counter(b_cap, "b_cap")
@@ -224,11 +233,11 @@ def decode_fields(q, d, a_cap, b_cap):
     if fine is None:
         raise MeasureError(f"bubble in fine code q={list(q)}")
 
-    # c4/c5 were retimed half a period early, so they lag by one period in slots 0..2
-    if fine >= 3:
-        low = 2 * d1 + d0
+    # c4/c5 take the count half a period late, so in slots 0..3 they still hold the last period
+    if fine >= 4:
+        low = gray_count(d1, d0)
     else:
-        low = (2 * d3 + d2 + 1) % 4
+        low = (gray_count(d3, d2) + 1) % 4
 
     # B was captured one count behind A in the first half of the count
     if low < 2:
@@ -249,6 +258,42 @@ def decode_fields(q, d, a_cap, b_cap):
 def decode_timestamp(q, d, a_cap, b_cap):
     """Combined 14-bit timestamp of one capture."""
     return decode_fields(q, d, a_cap, b_cap)["timestamp"]
+
+
+# extension over the timestamp wrap
+
+WRAP_READ_EARLIEST = 4e-9
+WRAP_READ_LATEST = 512e-9
+
+
+def extend_timestamp(timestamp, extension, wrap_level, read_delay):
+    """Timestamp extended by the count of wrap-pin falls, as (extension, full count).
+
+    extension is the number of falls of the wrap pin counted up to the read, wrap_level the pin
+    as read together with the capture, and read_delay the time from the stop to that read.
+    A capture with its top bit set while the pin already reads 0 was taken before the last
+    fall, so it belongs to the previous extension.
+    """
+    if isinstance(timestamp, (bool, np.bool_)) or not isinstance(timestamp, numbers.Integral) \
+            or not 0 <= timestamp < TIMESTAMP_SIZE:
+        raise MeasureError(f"timestamp must be an integer 0..{TIMESTAMP_SIZE - 1}, got {timestamp!r}")
+    if isinstance(extension, (bool, np.bool_)) or not isinstance(extension, numbers.Integral) or extension < 0:
+        raise MeasureError(f"extension must be a count of wrap falls, got {extension!r}")
+    if isinstance(wrap_level, (bool, np.bool_)):
+        wrap_level = int(wrap_level)
+    if not isinstance(wrap_level, numbers.Integral) or wrap_level not in (0, 1):
+        raise MeasureError(f"wrap_level must be 0 or 1, got {wrap_level!r}")
+    if not (isinstance(read_delay, numbers.Real) and math.isfinite(read_delay)):
+        raise MeasureError(f"read_delay must be a time in seconds, got {read_delay!r}")
+    if not WRAP_READ_EARLIEST <= read_delay <= WRAP_READ_LATEST:
+        raise MeasureError(f"capture read {read_delay * 1e9:.3g} ns after the stop, outside "
+                           f"{WRAP_READ_EARLIEST * 1e9:.0f} to {WRAP_READ_LATEST * 1e9:.0f} ns")
+    top = (int(timestamp) >> 13) & 1
+    if top and not wrap_level:
+        if extension == 0:
+            raise MeasureError("capture before the first counted wrap fall")
+        extension -= 1
+    return int(extension), int(extension) * TIMESTAMP_SIZE + int(timestamp)
 
 
 # linearity

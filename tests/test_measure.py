@@ -12,6 +12,8 @@ from rebtick.measure import (  # noqa: E402
     decode_fields,
     decode_fine,
     decode_timestamp,
+    extend_timestamp,
+    gray_count,
     period,
     read_wrdata,
     startup_time,
@@ -251,49 +253,59 @@ def test_fine_rejects_garbled(bits):
 
 # decode_timestamp
 
+# (c0, c1) of each count L: a Gray code, 00, 01, 11, 10 as (c1, c0)
+GRAY = {0: [0, 0], 1: [1, 0], 2: [1, 1], 3: [0, 1]}
+
+
+def test_gray_count_order():
+    assert [gray_count(high, low) for high, low in ((0, 0), (0, 1), (1, 1), (1, 0))] == [0, 1, 2, 3]
+
+
 def test_timestamp_reads_a_in_upper_half():
-    # slot 5, c1 c0 = 1 0
-    fields = decode_fields(run(2, 4), [0, 1, 1, 1], 100, 99)
+    # slot 5 reads c0/c1
+    fields = decode_fields(run(2, 4), GRAY[2] + GRAY[0], 100, 99)
     assert fields == {"f": 5, "L": 2, "U": 100, "N": 402, "timestamp": 3221}
-    assert decode_timestamp(run(2, 4), [1, 1, 0, 0], 100, 99) == 8 * (4 * 100 + 3) + 5
+    assert decode_timestamp(run(2, 4), GRAY[3] + GRAY[0], 100, 99) == 8 * (4 * 100 + 3) + 5
 
 
 def test_timestamp_reads_b_plus_one_in_lower_half():
     # B = A - 1 must give the same upper count as A
-    assert decode_fields(run(2, 4), [0, 0, 1, 1], 100, 99)["U"] == 100
-    assert decode_timestamp(run(2, 4), [0, 0, 1, 1], 100, 99) == 8 * 400 + 5
-    assert decode_timestamp(run(2, 4), [1, 0, 1, 1], 100, 99) == 8 * 401 + 5
+    assert decode_fields(run(2, 4), GRAY[0] + GRAY[2], 100, 99)["U"] == 100
+    assert decode_timestamp(run(2, 4), GRAY[0] + GRAY[2], 100, 99) == 8 * 400 + 5
+    assert decode_timestamp(run(2, 4), GRAY[1] + GRAY[2], 100, 99) == 8 * 401 + 5
     # A is ignored there
-    assert decode_timestamp(run(2, 4), [1, 0, 1, 1], 7, 99) == 8 * 401 + 5
+    assert decode_timestamp(run(2, 4), GRAY[1] + GRAY[2], 7, 99) == 8 * 401 + 5
 
 
-def test_timestamp_early_slots_use_c4_c5():
-    # slot 1: c5 c4 = 0 1 plus one period gives L = 2, while c1 c0 would give 0
-    fields = decode_fields(run(6, 4), [0, 0, 1, 0], 300, 299)
-    assert fields["f"] == 1
-    assert fields["L"] == 2
-    assert fields["U"] == 300
+def test_timestamp_early_slots_use_c4_c5_plus_one():
+    # slot 1: c4/c5 hold L = 1 of the last period, so L = 2, while c0/c1 would give 0
+    fields = decode_fields(run(6, 4), GRAY[0] + GRAY[1], 300, 299)
+    assert (fields["f"], fields["L"], fields["U"]) == (1, 2, 300)
     assert fields["timestamp"] == 8 * (4 * 300 + 2) + 1
-    # c5 c4 = 1 1 wraps to L = 0, which reads B
-    fields = decode_fields(run(7, 4), [1, 1, 1, 1], 300, 299)
+    # c4/c5 at 3 wrap to L = 0, which reads B
+    fields = decode_fields(run(7, 4), GRAY[2] + GRAY[3], 300, 299)
     assert (fields["f"], fields["L"], fields["U"]) == (2, 0, 300)
-    # slot 3 is the first to use c1 c0 again
-    assert decode_fields(run(0, 4), [1, 1, 0, 0], 300, 299)["L"] == 3
+    # slot 3 is the last to read c4/c5, slot 4 the first to read c0/c1
+    assert decode_fields(run(0, 4), GRAY[0] + GRAY[1], 300, 299)["L"] == 2
+    assert decode_fields(run(1, 4), GRAY[3] + GRAY[1], 300, 299)["L"] == 3
+    assert decode_fields(run(5, 4), GRAY[3] + GRAY[1], 300, 299)["L"] == 2
 
 
 def test_timestamp_near_boundary_code():
     # run of five ones from 2 is slot 5, run of three from 3 is slot 5 too
-    assert decode_timestamp(run(2, 5), [0, 1, 0, 0], 10, 9) == 8 * 42 + 5
-    assert decode_timestamp(run(3, 3), [0, 1, 0, 0], 10, 9) == 8 * 42 + 5
+    assert decode_timestamp(run(2, 5), GRAY[1] + GRAY[3], 10, 9) == 8 * 41 + 5
+    assert decode_timestamp(run(3, 3), GRAY[1] + GRAY[3], 10, 9) == 8 * 41 + 5
 
 
 def test_timestamp_counter_carry():
     # A has already wrapped to 0 while B still holds 511
-    fields = decode_fields(run(1, 4), [1, 0, 0, 0], 0, 511)
+    fields = decode_fields(run(1, 4), GRAY[1] + GRAY[0], 0, 511)
     assert fields == {"f": 4, "L": 1, "U": 0, "N": 1, "timestamp": 12}
     # just before the carry
-    assert decode_timestamp(run(4, 4), [1, 1, 0, 0], 511, 510) == 16383
-    assert decode_timestamp(run(4, 4), [0, 0, 0, 0], 511, 510) == 8 * (4 * 511) + 7
+    assert decode_timestamp(run(4, 4), GRAY[3] + GRAY[2], 511, 510) == 16383
+    assert decode_timestamp(run(4, 4), GRAY[0] + GRAY[3], 511, 510) == 8 * (4 * 511) + 7
+    # just after it, in slot 0, c4/c5 still hold L = 3
+    assert decode_timestamp(run(5, 4), GRAY[0] + GRAY[3], 0, 511) == 0
 
 
 @pytest.mark.parametrize(
@@ -313,6 +325,52 @@ def test_timestamp_counter_carry():
 def test_timestamp_rejects_garbled(q, d, a_cap, b_cap):
     with pytest.raises(MeasureError):
         decode_timestamp(q, d, a_cap, b_cap)
+
+
+# extend_timestamp
+
+def test_extension_stop_just_before_a_wrap():
+    # captured at 16380, the pin fell before the read and was counted as the fifth fall
+    assert extend_timestamp(16380, 5, 0, 4e-9) == (4, 4 * 16384 + 16380)
+
+
+def test_extension_stop_just_after_a_wrap():
+    before = extend_timestamp(16380, 5, 0, 4e-9)[1]
+    after = extend_timestamp(3, 5, 0, 4e-9)[1]
+    assert after - before == 7
+
+
+def test_extension_top_bit_with_pin_still_high():
+    assert extend_timestamp(9000, 4, 1, 100e-9) == (4, 4 * 16384 + 9000)
+    assert extend_timestamp(100, 4, 1, 512e-9) == (4, 4 * 16384 + 100)
+
+
+@pytest.mark.parametrize("delay", [4e-9, 512e-9])
+def test_extension_reads_at_both_bounds(delay):
+    assert extend_timestamp(8195, 2, 0, delay) == (1, 16384 + 8195)
+
+
+@pytest.mark.parametrize("delay", [3.9e-9, 0.6e-9, 513e-9, 1e-6, -4e-9])
+def test_extension_refuses_reads_out_of_bounds(delay):
+    with pytest.raises(MeasureError):
+        extend_timestamp(8195, 2, 0, delay)
+
+
+@pytest.mark.parametrize("timestamp, extension, level, delay", [
+    (16384, 1, 0, 4e-9),
+    (-1, 1, 0, 4e-9),
+    (100.5, 1, 0, 4e-9),
+    (None, 1, 0, 4e-9),
+    (100, -1, 0, 4e-9),
+    (100, 1.5, 0, 4e-9),
+    (100, 1, 2, 4e-9),
+    (100, 1, 0, float("nan")),
+    (100, 1, 0, None),
+    (9000, 0, 0, 4e-9),
+])
+def test_extension_rejects_garbled(timestamp, extension, level, delay):
+    with pytest.raises(MeasureError):
+        extend_timestamp(timestamp, extension, level, delay)
 
 
 # step_errors

@@ -1,0 +1,428 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import capture  # noqa: E402
+from core_deck import STOP_HIGH  # noqa: E402
+from rebtick.measure import MeasureError, crossings, decode_fields  # noqa: E402
+
+PS = 1e-12
+VDD = 1.2
+RING = 500 * PS
+LSB = RING / 8
+FIRST = 130 * PS
+GRAY = {0: (0, 0), 1: (1, 0), 2: (1, 1), 3: (0, 1)}
+
+
+def pwl_points(text):
+    assert text.startswith("pwl(") and text.endswith(")")
+    values = [float(token) for token in text[4:-1].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def square(time, shift, length, edge=30 * PS):
+    """High for the first half of each length from shift, with linear edges centred on the switch times."""
+    phase = (time - shift) % length
+    rise = np.clip(phase / edge + 0.5, 0, 1)
+    fall = np.clip((phase - length / 2) / edge + 0.5, 0, 1)
+    late = np.clip((phase - length) / edge + 0.5, 0, 1)
+    return VDD * (rise - fall + late)
+
+
+def ring_waves(period=RING, stop=20e-9):
+    time = np.arange(0, stop, 1 * PS)
+    waves = {"time": time}
+    for k in range(8):
+        waves[f"v(xmacro.bp{k})"] = square(time, FIRST + k * period / 8, period)
+    return waves
+
+
+def add_pair(waves, name, shift, length):
+    waves[f"v(xmacro.{name})"] = square(waves["time"], shift, length)
+    waves[f"v(xmacro.{name}b)"] = square(waves["time"], shift + length / 2, length)
+
+
+def sampled(stop, delay, period=RING):
+    """Fine code of an ideal capture whose phase flip-flops decide delay after the stop."""
+    return int(((stop + delay - FIRST) % period) // (period / 8))
+
+
+def run(start, length):
+    return [1 if (k - start) % 8 < length else 0 for k in range(8)]
+
+
+# capture: wrapped, average_power, stop_pwl, bit
+
+@pytest.mark.parametrize("value, expected", [
+    (0.5, 0.5), (-0.5, -0.5), (16383, -1), (8191, 8191), (8192, -8192), (-8193, 8191), (16384 + 3.25, 3.25),
+])
+def test_wrapped(value, expected):
+    assert capture.wrapped(value) == expected
+
+
+def test_wrapped_rejects_garbled():
+    with pytest.raises(TypeError):
+        capture.wrapped(None)
+
+
+def test_average_power_integrates_after_start():
+    # the grid is denser at the start of the window, so a plain mean would be wrong
+    before = np.linspace(0, 2e-9, 40, endpoint=False)
+    after = 2e-9 + 8e-9 * np.linspace(0, 1, 200) ** 2
+    time = np.concatenate([before, after])
+    current = np.where(time < 2e-9, -10e-3, -1e-3 - 2e-3 * (time - 2e-9) / 8e-9)
+    assert capture.average_power(time, current, VDD, 2e-9) == pytest.approx(2.4e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["late_start", "one_sample", "length"])
+def test_average_power_rejects_garbled(case):
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full_like(time, -2e-3)
+    start = 2e-9
+    if case == "late_start":
+        start = 12e-9
+    elif case == "one_sample":
+        start = 10e-9
+    else:
+        current = current[:-10]
+    with pytest.raises((MeasureError, IndexError)):
+        capture.average_power(time, current, VDD, start)
+
+
+def test_stop_pwl_edges_at_stop_times():
+    assert 300 * PS < STOP_HIGH < 600 * PS
+    times = [1e-9, 1.6e-9, 3.05e-9]
+    time, level = pwl_points(capture.stop_pwl(times, VDD))
+    assert np.all(np.diff(time) > 0)
+    assert level.max() == pytest.approx(VDD)
+    assert crossings(time, level, VDD / 2, "rise") == pytest.approx(times, abs=1e-16)
+    assert crossings(time, level, VDD / 2, "fall") == pytest.approx(np.array(times) + STOP_HIGH, abs=1e-16)
+    assert capture.stop_pwl([], VDD) == "dc 0"
+
+
+def test_stop_pwl_rejects_overlapping_stops():
+    with pytest.raises(ValueError):
+        capture.stop_pwl([1e-9, 1.1e-9], VDD)
+
+
+def ramp_waves():
+    return {"time": np.array([0.0, 1e-9, 2e-9]), "v(q3)": np.array([0.0, VDD, VDD])}
+
+
+@pytest.mark.parametrize("at, expected", [(0.14e-9, 0), (0.86e-9, 1), (1.5e-9, 1), (0.0, 0)])
+def test_bit_reads_logic_levels(at, expected):
+    assert capture.bit(ramp_waves(), "q3", at, VDD) == expected
+
+
+@pytest.mark.parametrize("name, at", [("q3", 0.16e-9), ("q3", 0.5e-9), ("q3", 0.84e-9), ("q4", 1.5e-9)])
+def test_bit_rejects_undecided_or_missing(name, at):
+    with pytest.raises((MeasureError, KeyError)):
+        capture.bit(ramp_waves(), name, at, VDD)
+
+
+def test_bit_rejects_time_after_record():
+    with pytest.raises(MeasureError):
+        capture.bit(ramp_waves(), "q3", 5e-9, VDD)
+
+
+# capture: slots, sampling delay and schedules
+
+def test_slot_starts_follow_the_phases():
+    starts = capture.slot_starts(ring_waves())
+    for k in range(8):
+        found = starts[k][starts[k] > 0.1e-9][:3]
+        assert found == pytest.approx(FIRST + k * LSB + RING * np.arange(3), abs=0.01 * PS)
+    assert capture.ring_period(starts) == pytest.approx(RING, rel=1e-6)
+
+
+def test_slot_starts_need_a_running_ring():
+    waves = ring_waves()
+    waves["v(xmacro.bp6)"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        capture.slot_starts(waves)
+
+
+def test_sweep_phases_cover_one_period_on_a_vernier():
+    phases = np.array(capture.sweep_phases())
+    assert len(phases) == 16 and phases.min() == 0 and phases.max() < 8
+    assert np.all(np.diff(phases) > 0.45) and np.all(np.diff(phases) < 0.6)
+    assert sorted(np.round(phases % 1 * 16).astype(int)) == list(range(16))
+
+
+@pytest.mark.parametrize("period", [400 * PS, 560 * PS])
+def test_sweep_schedule_spacing(period):
+    stops = capture.sweep_schedule(FIRST, period)
+    assert stops[0][0] == "warm_up" and len(stops) == 17
+    times = np.array([at for _, at in stops])
+    assert np.diff(times).min() >= capture.SPACING_LSB * period / 8 - 1e-18
+    phases = sorted(((at - FIRST) / (period / 8)) % 8 for name, at in stops[1:])
+    assert phases == pytest.approx(capture.sweep_phases(), abs=1e-9)
+
+
+def sweep_records(delay, period=RING):
+    records = []
+    for name, at in capture.sweep_schedule(FIRST, period)[1:]:
+        fine = sampled(at, delay, period)
+        records.append({"name": name, "stop": at, "q": run(fine - 3, 4)})
+    return records
+
+
+@pytest.mark.parametrize("delay_lsb", [0.3, 2.3, 6.9])
+def test_sampling_delay_brackets_a_known_delay(delay_lsb):
+    starts = capture.slot_starts(ring_waves())
+    low, high = capture.sampling_delay(sweep_records(delay_lsb * LSB), starts)
+    assert low <= delay_lsb * LSB < high
+    assert high - low <= LSB / 16 + 0.02 * PS
+
+
+def test_sampling_delay_skips_bubbles_and_rejects_a_wrong_slot():
+    starts = capture.slot_starts(ring_waves())
+    records = sweep_records(2.3 * LSB)
+    records[3]["q"] = [1, 0, 1, 1, 0, 0, 0, 0]
+    assert capture.sampling_delay(records, starts)[0] <= 2.3 * LSB
+    records[5]["q"] = run(sampled(records[5]["stop"], 2.3 * LSB) - 1, 4)
+    with pytest.raises(MeasureError):
+        capture.sampling_delay(records, starts)
+
+
+def test_sampling_delay_needs_a_capture():
+    starts = capture.slot_starts(ring_waves())
+    with pytest.raises(MeasureError):
+        capture.sampling_delay([{"name": "x", "stop": 2e-9, "q": [0] * 8}], starts)
+
+
+@pytest.mark.parametrize("side, shift", [("before", -0.1), ("after", 0.1)])
+def test_boundary_schedule_sits_on_each_switch(side, shift):
+    waves = ring_waves(stop=16e-9)
+    starts = capture.slot_starts(waves)
+    origin = FIRST + 12 * RING
+    delay = 2.3 * LSB
+    stops = capture.boundary_schedule(starts, origin, delay, RING, side, FIRST + 3 * RING)
+    assert stops[0] == ("warm_up", FIRST + 3 * RING)
+    assert [name for name, _ in stops[1:]] == [f"{name}_{side}" for name, _ in capture.SWITCHES]
+    for (name, at), (_, position) in zip(stops[1:], capture.SWITCHES):
+        assert at + delay == pytest.approx(origin + (position + shift) * LSB, abs=0.01 * PS)
+        fine = sampled(at, delay)
+        assert fine == (position - (side == "before")) % 8
+
+
+def test_boundary_schedule_rejects_a_switch_outside_the_record():
+    starts = capture.slot_starts(ring_waves(stop=8e-9))
+    with pytest.raises(MeasureError):
+        capture.boundary_schedule(starts, FIRST + 12 * RING, 2.3 * LSB, RING, "after", FIRST)
+
+
+# capture: margins
+
+def divider_waves(c0, c1, c4, c5):
+    """Gray pairs crossing at the given LSB after slot 0 (c0, c1) or slot 4 (c4, c5) starts."""
+    waves = ring_waves()
+    add_pair(waves, "c0", FIRST + c0 * LSB, 4 * RING)
+    add_pair(waves, "c1", FIRST + RING + c1 * LSB, 4 * RING)
+    add_pair(waves, "c4", FIRST + (4 + c4) * LSB, 4 * RING)
+    add_pair(waves, "c5", FIRST + RING + (4 + c5) * LSB, 4 * RING)
+    return waves
+
+
+@pytest.mark.parametrize("late", ["c0", "c1"])
+def test_divider_margins_from_the_slot_switches(late):
+    c0, c1 = (3.1, 1.2) if late == "c0" else (1.2, 3.1)
+    waves = divider_waves(c0, c1, 1.0, 3.4)
+    margins = capture.divider_margins(waves, capture.slot_starts(waves), LSB, 1e-9)
+    assert margins[late] == pytest.approx(0.9, abs=0.01)
+    assert margins["c1" if late == "c0" else "c0"] == pytest.approx(1.2, abs=0.01)
+    assert margins["c4"] == pytest.approx(1.0, abs=0.01)
+    assert margins["c5"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_divider_margin_goes_negative_inside_the_read_slots():
+    waves = divider_waves(4.3, 1.5, 1.0, 1.0)
+    margins = capture.divider_margins(waves, capture.slot_starts(waves), LSB, 1e-9)
+    assert margins["c0"] == pytest.approx(-0.3, abs=0.01)
+
+
+def test_divider_margins_need_crossings():
+    waves = divider_waves(1.5, 1.5, 1.0, 1.0)
+    waves["v(xmacro.c5)"] = np.zeros_like(waves["time"])
+    waves["v(xmacro.c5b)"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(MeasureError):
+        capture.divider_margins(waves, capture.slot_starts(waves), LSB, 1e-9)
+
+
+def counter_waves(a_window, b_window):
+    """c1 falling 2 LSB into every fourth period; A's bits change across a_window LSB from that
+    period's start and B's across b_window LSB from the start of the period where c1 rises."""
+    waves = ring_waves()
+    add_pair(waves, "c1", FIRST + 2 * RING + 2 * LSB, 4 * RING)
+    for bank, (first, last), offset in (("a", a_window, 0), ("b", b_window, 2 * RING)):
+        for k in range(capture.COUNT_BITS):
+            delay = (first + (last - first) * k / (capture.COUNT_BITS - 1)) * LSB
+            waves[f"v(xmacro.xcount.{bank}{k})"] = square(waves["time"], FIRST + offset + delay, 8 * RING)
+    return waves
+
+
+@pytest.mark.parametrize("a_window, b_window, a_margin, b_margin", [
+    ((6.0, 12.0), (7.0, 13.5), 2.5, 1.0),
+    ((7.0, 13.5), (6.0, 12.0), 1.0, 2.5),
+    ((1.0, 9.0), (6.0, 12.0), 1.0, 2.5),
+])
+def test_counter_margins(a_window, b_window, a_margin, b_margin):
+    waves = counter_waves(a_window, b_window)
+    starts = capture.slot_starts(waves)
+    margins = capture.counter_margins(waves, starts, LSB, 0.5 * LSB, 2 * LSB, -0.5 * LSB, VDD, 1e-9)
+    assert margins["A"] == pytest.approx(a_margin, abs=0.01)
+    assert margins["B"] == pytest.approx(b_margin, abs=0.01)
+
+
+def test_counter_margins_need_a_change():
+    waves = counter_waves((6.0, 12.0), (7.0, 13.5))
+    for k in range(capture.COUNT_BITS):
+        waves[f"v(xmacro.xcount.a{k})"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        capture.counter_margins(waves, capture.slot_starts(waves), LSB, 0.5 * LSB, 2 * LSB, 0.0, VDD, 1e-9)
+
+
+def test_latch_clearance_signs():
+    waves = divider_waves(1.5, 2.5, 1.0, 1.0)
+    # bp4 rises 4 LSB into each period, c0b and c1b 1.5 and 2.5 LSB into theirs
+    assert capture.latch_clearance(waves, VDD, LSB, 1e-9) == pytest.approx(1.5, abs=0.05)
+    waves = divider_waves(5.0, 2.5, 1.0, 1.0)
+    assert capture.latch_clearance(waves, VDD, LSB, 1e-9) < 0
+
+
+# capture: carry and wrap
+
+def wrap_waves():
+    waves = ring_waves()
+    add_pair(waves, "c1", FIRST + 2 * RING + 2 * LSB, 4 * RING)
+    waves["v(wrap)"] = np.where(waves["time"] < FIRST + 8 * RING + 14 * LSB, VDD, 0.0)
+    return waves
+
+
+def test_carry_start_is_the_period_of_the_wrap():
+    start, fall = capture.carry_start(wrap_waves(), capture.slot_starts(wrap_waves()))
+    assert start == pytest.approx(FIRST + 8 * RING, abs=0.01 * PS)
+    assert fall == pytest.approx(FIRST + 8 * RING + 14 * LSB, abs=1 * PS)
+
+
+def test_carry_start_needs_one_fall():
+    waves = wrap_waves()
+    waves["v(wrap)"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(MeasureError):
+        capture.carry_start(waves, capture.slot_starts(waves))
+
+
+def test_wrap_extension_steps_up_across_the_wrap():
+    waves = wrap_waves()
+    fall = FIRST + 8 * RING + 14 * LSB
+    before = capture.wrap_extension(waves, {"name": "p0_before", "stop": fall - 16 * LSB, "timestamp": 16383}, VDD)
+    after = capture.wrap_extension(waves, {"name": "p0_after", "stop": fall - 15 * LSB, "timestamp": 0}, VDD)
+    assert (before, after) == (16383, 16384)
+
+
+def test_wrap_extension_needs_the_read_inside_the_record():
+    with pytest.raises(MeasureError):
+        capture.wrap_extension(wrap_waves(), {"name": "late", "stop": 17e-9, "timestamp": 0}, VDD)
+
+
+# capture: capture_figures
+
+OFFSET = 16384 - 100
+BUBBLE = [1, 0, 1, 1, 0, 0, 0, 0]
+
+
+def capture_record(name, index, phase, stop, code):
+    """Bits of a capture whose timestamp is code; the pair the decoder must skip holds a wrong count."""
+    code %= 16384
+    fine, low, upper = code % 8, (code // 8) % 4, code // 32
+    q = [1 if (k - fine + 3) % 8 < 4 else 0 for k in range(8)]
+    wrong = (low + 2) % 4
+    now, last = GRAY[low], GRAY[(low - 1) % 4]
+    d = list(now) + list(GRAY[(wrong - 1) % 4]) if fine >= 4 else list(GRAY[wrong]) + list(last)
+    if low >= 2:
+        a, b = upper, (upper + 200) % 512
+    else:
+        a, b = (upper + 300) % 512, (upper - 1) % 512
+    return {"name": name, "index": index, "phase": phase, "stop": stop, "q": q, "d": d, "a": a, "b": b}
+
+
+def perfect_records(start, period, stops, errors=None):
+    errors = errors or {}
+    lsb = period / 8
+    records = []
+    for name, index, phase, at in stops:
+        code = math.floor((at - start) / lsb) + OFFSET + errors.get(name, 0)
+        records.append(capture_record(name, index, phase, at, code))
+    return records
+
+
+def test_capture_record_encodes_code():
+    for code in [16284, 16383, 0, 3, 4, 5, 10, 17, 26, 42, 16300]:
+        record = capture_record("x", 0, 0.0, 0.0, code)
+        assert decode_fields(record["q"], record["d"], record["a"], record["b"])["timestamp"] == code
+
+
+def mid_slot_stops(start=1.7e-9, period=RING):
+    # sweep indices fall as the phase rises, so a missing 8 * index term shows up as reversals
+    stops = [(f"carry{k}", k, 2.5, 0) for k in range(4)]
+    stops += [(f"sweep{k:02d}", 31 - 2 * k, k + 0.5, 0) for k in range(8)]
+    stops += [("p16_before", 40, 7.5, 0), ("p16_after", 41, 0.5, 0)]
+    return [(name, index, phase, start + (index + phase / 8) * period) for name, index, phase, _ in stops]
+
+
+def test_capture_figures_ideal_mid_slot():
+    stops = mid_slot_stops()
+    figures = capture.capture_figures(perfect_records(1.7e-9, RING, stops[::-1]), 1.7e-9, LSB)
+    assert figures == {"bubbles": 0, "reversals": 0, "error_lsb": pytest.approx(0.0, abs=1e-9)}
+
+
+@pytest.mark.parametrize("errors", [{"carry1": 2, "carry3": -3}, {"carry1": -3, "carry3": 2}])
+def test_capture_figures_worst_error(errors):
+    records = perfect_records(1.7e-9, RING, mid_slot_stops(), errors)
+    figures = capture.capture_figures(records, 1.7e-9, LSB)
+    assert figures["error_lsb"] == pytest.approx(3.0, abs=1e-9)
+    assert figures["reversals"] == 0
+
+
+@pytest.mark.parametrize("errors, reversals", [
+    ({"sweep03": -2}, 1),
+    ({"sweep03": -2, "sweep06": -3}, 2),
+    ({"sweep00": 3}, 1),
+    ({"p16_after": -8}, 1),
+])
+def test_capture_figures_counts_reversals(errors, reversals):
+    records = perfect_records(1.7e-9, RING, mid_slot_stops(), errors)
+    assert capture.capture_figures(records[::-1], 1.7e-9, LSB)["reversals"] == reversals
+
+
+@pytest.mark.parametrize("name, reversals", [("carry2", 0), ("sweep05", 1)])
+def test_capture_figures_counts_bubbles(name, reversals):
+    records = perfect_records(1.7e-9, RING, mid_slot_stops())
+    next(r for r in records if r["name"] == name)["q"] = list(BUBBLE)
+    figures = capture.capture_figures(records, 1.7e-9, LSB)
+    assert figures == {"bubbles": 1, "reversals": reversals, "error_lsb": pytest.approx(0.0, abs=1e-9)}
+
+
+@pytest.mark.parametrize("case", ["empty", "all_bubbles", "one_sweep", "short_d", "one_side"])
+def test_capture_figures_rejects_garbled(case):
+    records = perfect_records(1.7e-9, RING, mid_slot_stops())
+    if case == "empty":
+        records = []
+    elif case == "all_bubbles":
+        for record in records:
+            record["q"] = list(BUBBLE)
+    elif case == "one_sweep":
+        records = [r for r in records if not r["name"].startswith("sweep")] + records[4:5]
+    elif case == "short_d":
+        records[0]["d"] = [0, 0, 0]
+    else:
+        records = [r for r in records if r["name"] != "p16_after"]
+    with pytest.raises(MeasureError):
+        capture.capture_figures(records, 1.7e-9, LSB)
