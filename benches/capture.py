@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from coarse_state import COUNT_BITS, preset_lines  # noqa: E402
-from core_deck import CODE_BITS, code_lines, running_state, static_code, stop_lines, stop_pwl, trim_code  # noqa: E402
+from core_deck import CODE_BITS, STOP_HIGH, code_lines, running_state, static_code, stop_lines, stop_pwl, trim_code  # noqa: E402
 from rebtick import sim  # noqa: E402
 from rebtick.kit import flop_constraints  # noqa: E402
 from rebtick.measure import MeasureError, crossings, decode_fields, decode_fine, extend_timestamp  # noqa: E402
@@ -18,14 +18,14 @@ WRAP = 2 ** 14
 READ_AFTER_NEXT = 60e-12
 LAST_READ = 1e-9
 OUTPUT_LOAD = "5f"
-# A carries on the third c1 fall, with B far from A
-A_PRESET = 2 ** COUNT_BITS - 3
+# A carries on the second c1 fall, seven periods in, with B far from A
+A_PRESET = 2 ** COUNT_BITS - 2
 B_PRESET = 300
-CARRY_PERIOD = 10
+CARRY_PERIOD = 7
 SOURCE_MARGIN = 0.75
 SIDE_LSB = 0.1
-# stops at least 1.5 periods apart, so the flip-flops precharge fully at ss_hot
-SPACING_LSB = 12
+# stops at least 1.3 periods apart, so the flip-flops precharge fully at ss_hot
+SPACING_LSB = 10.5
 # the microcontroller reads the capture and the wrap pin this long after the stop
 WRAP_READ = 4e-9
 
@@ -34,7 +34,10 @@ WRAP_READ = 4e-9
 # cycle, and p = 0, 16 and 32 are the B + 1/A halves at the major carry.
 SWITCHES = (("L3_slot4", -36), ("L1_slot0", -24), ("L2_slot4", -12), ("p0", 0), ("p16", 16), ("p32", 32),
             ("L1_slot4", 44), ("L3_slot0", 56), ("L0_slot4", 68))
-WARM_UP_LSB = -52
+WARM_UP_LSB = -58
+# supply power is taken over whole ring periods with no stop, once start-up has passed
+POWER_FROM = 1.2e-9
+POWER_PERIODS = 4
 
 PINS = (["stop"] + [f"code{k}" for k in range(CODE_BITS)] + [f"q{k}" for k in range(8)] + [f"d{k}" for k in range(4)]
         + [f"a_cap{k}" for k in range(COUNT_BITS)] + [f"b_cap{k}" for k in range(COUNT_BITS)] + ["cnt_clk", "wrap"])
@@ -47,9 +50,10 @@ SOURCES = ("c0", "c1", "c4", "c5")
 # starts at ground, as at power-up.
 
 
-def macro_lines(corner, code, stop_source):
+def macro_lines(corner, code, stop_source, counter=True):
     vdd = corner.vdd
-    lines = [f"vsupply vdd 0 {vdd}", "xmacro vdd 0 " + " ".join(PINS) + " rebtick"]
+    lines = [] if counter else [phase_macro()]
+    lines += [f"vsupply vdd 0 {vdd}", "xmacro vdd 0 " + " ".join(PINS) + (" rebtick" if counter else " rebtick_phases")]
     lines += code_lines(static_code(code, vdd)) + stop_lines(stop_source)
     lines += [f"cload_{name} {name} 0 {OUTPUT_LOAD}" for name in OUTPUTS]
     ring = running_state(vdd)
@@ -58,8 +62,28 @@ def macro_lines(corner, code, stop_source):
     low = [f"v(xmacro.{name})=0" for name in ("c0", "c1", "c4", "c5")]
     high = [f"v(xmacro.{name})={vdd:g}" for name in ("c0b", "c1b", "c4b", "c5b", "xdiv.l4", "xdiv.l5")]
     lines.append(".ic " + " ".join(low + high))
-    lines += preset_lines(A_PRESET, B_PRESET, vdd)
+    if counter:
+        lines += preset_lines(A_PRESET, B_PRESET, vdd)
     return lines
+
+
+def phase_macro():
+    """The macro without its counter, as subcircuit rebtick_phases.
+
+    The counter loads only c1 and the capture clock, so the ring and the phase flip-flops
+    run exactly as in the macro at a quarter of the cost.
+    """
+    lines, inside = [], False
+    for line in sim.source_path("cells/rebtick.sp").read_text().splitlines():
+        if line.startswith("xcount"):
+            inside = True
+            continue
+        if inside and line.startswith("+"):
+            continue
+        inside = False
+        lines.append(line)
+    text = "\n".join(lines)
+    return text.replace(".subckt rebtick ", ".subckt rebtick_phases ").replace(".ends rebtick", ".ends rebtick_phases")
 
 
 def signals():
@@ -96,14 +120,18 @@ def sweep_phases():
 
 
 def sweep_schedule(origin, period):
-    """Warm-up and sixteen sweep stops, SPACING_LSB or more apart; origin is an estimated period start."""
+    """Warm-up and sixteen sweep stops, SPACING_LSB or more apart; origin is an estimated period start.
+
+    The sweep leaves the power window free of stops.
+    """
     lsb = period / 8
     order = [step for pair in zip(range(8), range(8, 16)) for step in pair]
     phases = sweep_phases()
     at = WARM_UP_LSB + 8 * CARRY_PERIOD
     stops = [("warm_up", origin + at * lsb)]
-    for step in order:
-        target = at + SPACING_LSB
+    idle = (POWER_FROM - origin) / lsb + 8 * (POWER_PERIODS + 1)
+    for index, step in enumerate(order):
+        target = at + SPACING_LSB if index else max(at + SPACING_LSB, idle)
         at = phases[step] + 8 * np.ceil((target - phases[step]) / 8)
         stops.append((f"sweep{step:02d}", origin + at * lsb))
     return stops
@@ -177,9 +205,28 @@ def boundary_schedule(starts, origin, delay, period, side, warm_up):
     for name, position in SWITCHES:
         stops.append((f"{name}_{side}", switch_time(starts, origin, position) - delay + shift * lsb))
     times = [at for _, at in stops]
-    if min(np.diff(times)) < (SPACING_LSB - 1) * lsb:
+    if min(np.diff(times)) < (SPACING_LSB - 0.5) * lsb:
         raise MeasureError("boundary stops closer than the flip-flops allow")
     return stops
+
+
+def placement(records, starts, origin, delay, lsb):
+    """Offset in LSB of each boundary stop's decision from its switch, and the stops on the wrong side.
+
+    A stop NAME_before must decode to the slot before its switch and NAME_after to the slot after.
+    """
+    switches = dict(SWITCHES)
+    offsets, misses = [], []
+    for record in records:
+        name, _, side = record["name"].rpartition("_")
+        if side not in ("before", "after") or name not in switches:
+            continue
+        position = switches[name]
+        offsets.append((record["stop"] + delay - switch_time(starts, origin, position)) / lsb)
+        wanted = (position - (side == "before")) % 8
+        if decode_fine(record["q"]) != wanted:
+            misses.append(record["name"])
+    return offsets, misses
 
 
 # reading captures
@@ -216,6 +263,17 @@ def capture_run(corner, code, run, stops):
     waves = sim.run(corner, f"capture_{run}", "\n".join(body), MACRO_FILES, signals(), tstop=f"{tstop:.6g}",
                     tstep="10p", uic=True)
     return waves, read_captures(waves, stops, corner.vdd)
+
+
+def placement_run(corner, code, stops):
+    """Slot starts of the ring under the stops of a boundary run, from the macro without its counter."""
+    body = macro_lines(corner, code, stop_pwl([at for _, at in stops], corner.vdd), counter=False)
+    files = [name for name in MACRO_FILES if not name.endswith("rebtick.sp")]
+    names = [f"v(xmacro.bp{k})" for k in range(8)]
+    tstop = stops[-1][1] + 0.5e-9
+    waves = sim.run(corner, "capture_placement", "\n".join(body), files, names, tstop=f"{tstop:.6g}",
+                    tstep="10p", uic=True)
+    return slot_starts(waves)
 
 
 def decode_records(records):
@@ -355,6 +413,20 @@ def average_power(time, current, vdd, start):
     return -float(np.trapezoid(current[window], time[window])) / span * vdd
 
 
+def idle_power(waves, starts, stops, vdd):
+    """Supply power over POWER_PERIODS whole periods from POWER_FROM, which no stop may touch."""
+    opening = starts[0][starts[0] >= POWER_FROM]
+    if len(opening) < POWER_PERIODS + 1:
+        raise MeasureError("the record ends inside the power window")
+    begin, end = opening[0], opening[POWER_PERIODS]
+    for name, at in stops:
+        if at - 0.1e-9 < end and at + STOP_HIGH + 0.3e-9 > begin:
+            raise MeasureError(f"stop {name} falls inside the power window")
+    time, current = np.asarray(waves["time"]), np.asarray(waves["i(vsupply)"])
+    window = (time >= begin) & (time <= end)
+    return -float(np.trapezoid(current[window], time[window])) / (time[window][-1] - time[window][0]) * vdd
+
+
 def place(records, starts, origin, lsb):
     """Period index from origin and phase in LSB of each stop, against the slot 0 starts."""
     for record in records:
@@ -420,6 +492,7 @@ def main():
     corner = sim.Corner()
     vdd = corner.vdd
     code, core_period = trim_code(corner)
+    setup, hold = flop_constraints(corner.process, "sg13g2_dfrbpq_1")
 
     # sweep: placed on the core's period from an estimated start, then measured
     origin = (0.5 + 1 / 16) * core_period
@@ -428,35 +501,50 @@ def main():
     starts = slot_starts(waves)
     period = ring_period(starts, after=1e-9)
     lsb = period / 8
-    start, wrap_fall = carry_start(waves, starts)
+    start, _ = carry_start(waves, starts)
     delay = sampling_delay(records[1:], starts)
-    warm_up = records[1]["stop"] - period
+    middle = sum(delay) / 2
+    settled = POWER_FROM
+    running = idle_power(waves, starts, stops, vdd)
     print(f"# sweep run: period {period * 1e12:.2f} ps, sampling delay {delay[0] * 1e12:.2f} to {delay[1] * 1e12:.2f} ps")
 
-    setup, hold = flop_constraints(corner.process, "sg13g2_dfrbpq_1")
-    runs = [(waves, records)]
+    # Each boundary run is placed on the slot starts of the run before it. Every stop kicks
+    # the ring by a picosecond or two, and the before and after runs share their stop history.
+    runs = [(waves, records, starts, start)]
+    trial = boundary_schedule(starts, start, middle, period, "before", stops[0][1])
+    guide = (None, None, placement_run(corner, code, trial), start)
     for side in ("before", "after"):
-        side_stops = boundary_schedule(starts, start, sum(delay) / 2, period, side, stops[0][1])
-        runs.append(capture_run(corner, code, side, side_stops))
+        source = guide if side == "before" else runs[-1]
+        side_stops = boundary_schedule(source[2], source[3], middle, period, side, stops[0][1])
+        side_waves, found = capture_run(corner, code, side, side_stops)
+        side_starts = slot_starts(side_waves)
+        runs.append((side_waves, found, side_starts, carry_start(side_waves, side_starts)[0]))
 
-    # margins and power over every run, after its warm-up stop
-    every = [record for _, found in runs for record in found[1:]]
-    delay = sampling_delay(every, starts)
-    middle = sum(delay) / 2
-    margins, clearance, power = {}, [], []
-    for run_waves, found in runs:
-        run_starts = slot_starts(run_waves)
-        for source, margin in divider_margins(run_waves, run_starts, lsb, warm_up).items():
+    # margins, placement and power over every run, after its warm-up stop
+    margins, clearance, power, offsets, misses = {}, [], [], [], []
+    for run_waves, found, run_starts, run_start in runs:
+        for source, margin in divider_margins(run_waves, run_starts, lsb, settled).items():
             margins[source] = min(margin, margins.get(source, margin))
-        offset = capture_offset(run_waves, found, middle, vdd)
-        counted = counter_margins(run_waves, run_starts, lsb, offset, setup, hold, vdd, warm_up)
+        offset = capture_offset(run_waves, found[1:], middle, vdd)
+        counted = counter_margins(run_waves, run_starts, lsb, offset, setup, hold, vdd, settled)
         for bank, margin in counted.items():
             margins[bank] = min(margin, margins.get(bank, margin))
-        clearance.append(latch_clearance(run_waves, vdd, lsb, warm_up))
+        clearance.append(latch_clearance(run_waves, vdd, lsb, settled))
         power.append(average_power(run_waves["time"], run_waves["i(vsupply)"], vdd, found[1]["stop"]))
+        placed, missed = placement(found[1:], run_starts, run_start, middle, lsb)
+        offsets += placed
+        misses += missed
+        try:
+            low, high = sampling_delay(found[1:], run_starts)
+            print(f"# sampling delay of this run {low * 1e12:.2f} to {high * 1e12:.2f} ps")
+        except MeasureError as error:
+            print(f"# sampling delay of this run: {error}")
+    print(f"# boundary stops on the wrong side: {', '.join(misses) or 'none'}")
 
-    records = [record for _, found in runs for record in found[1:]]
-    place(records, starts, start, lsb)
+    records = []
+    for run_waves, found, run_starts, run_start in runs:
+        place(found[1:], run_starts, run_start, lsb)
+        records += found[1:]
     decode_records(records)
     for record in sorted(records, key=lambda item: item["stop"]):
         print(f"# {record['name']:16s} n={record['index']:3d} phase={record['phase']:5.2f} "
@@ -464,9 +552,10 @@ def main():
               f"a={record['a']} b={record['b']} timestamp={record['timestamp']}")
 
     # extension across the wrap, read as the microcontroller would
-    wrap_records = {record["name"]: (run_waves, record) for run_waves, found in runs[1:] for record in found}
+    wrap_records = {record["name"]: (run_waves, record) for run_waves, found, _, _ in runs[1:] for record in found}
     before = wrap_extension(*wrap_records["p0_before"], vdd)
     after = wrap_extension(*wrap_records["p0_after"], vdd)
+    wrap_falls = [carry_start(run_waves, run_starts) for run_waves, _, run_starts, _ in runs]
 
     figures = capture_figures(records, start, lsb)
     for source in ("c0", "c1", "c4", "c5", "A", "B"):
@@ -476,9 +565,13 @@ def main():
         "min_source_margin_lsb": min(margins.values()),
         **{f"margin_{source.lower()}_lsb": value for source, value in margins.items()},
         "latch_clearance_lsb": min(clearance),
+        "boundary_offset_min_lsb": min(abs(value) for value in offsets),
+        "boundary_offset_max_lsb": max(abs(value) for value in offsets),
+        "boundary_wrong_side": len(misses),
         "wrap_step_lsb": after - before,
-        "wrap_fall_ns": (wrap_fall - start) * 1e9,
-        "power_mw": float(np.mean(power)) * 1e3,
+        "wrap_fall_ns": max(fall - opening for opening, fall in wrap_falls) * 1e9,
+        "power_mw": running * 1e3,
+        "power_with_stops_mw": float(np.mean(power)) * 1e3,
         "captures": len(records),
         "trim_code": code,
         "period_ps": period * 1e12,

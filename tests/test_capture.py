@@ -166,6 +166,22 @@ def test_sweep_schedule_spacing(period):
     assert phases == pytest.approx(capture.sweep_phases(), abs=1e-9)
 
 
+def test_sweep_schedule_leaves_the_power_window_free():
+    origin = 0.5625 * RING
+    stops = capture.sweep_schedule(origin, RING)
+    assert stops[0][1] + STOP_HIGH + 0.3e-9 < capture.POWER_FROM
+    assert min(at for _, at in stops[1:]) > capture.POWER_FROM + capture.POWER_PERIODS * RING
+
+
+def test_idle_power_over_whole_periods():
+    waves = ring_waves()
+    waves["i(vsupply)"] = np.where(waves["time"] < 1e-9, -20e-3, -5e-3)
+    starts = capture.slot_starts(waves)
+    assert capture.idle_power(waves, starts, [("warm_up", 0.2e-9), ("s", 4e-9)], VDD) == pytest.approx(6e-3, rel=1e-6)
+    with pytest.raises(MeasureError):
+        capture.idle_power(waves, starts, [("warm_up", 0.2e-9), ("s", 2e-9)], VDD)
+
+
 def sweep_records(delay, period=RING):
     records = []
     for name, at in capture.sweep_schedule(FIRST, period)[1:]:
