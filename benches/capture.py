@@ -198,19 +198,51 @@ def switch_time(starts, origin, position):
 
 
 def boundary_schedule(starts, origin, delay, period, side, warm_up):
-    """The warm-up stop, then one stop SIDE_LSB before or after every decode switch."""
+    """The warm-up stop, then one stop SIDE_LSB before or after every decode switch.
+
+    delay maps the switch slot (0 or 4) to the time from a stop to the phase flip-flops'
+    decision there, or to a list with one such time for each switch of that slot in turn.
+    """
     lsb = period / 8
-    shift = -SIDE_LSB if side == "before" else SIDE_LSB
+    shift = {"before": -SIDE_LSB, "after": SIDE_LSB, "on": 0.0}[side]
     stops = [("warm_up", warm_up)]
+    used = {0: 0, 4: 0}
     for name, position in SWITCHES:
-        stops.append((f"{name}_{side}", switch_time(starts, origin, position) - delay + shift * lsb))
+        slot = position % 8
+        assumed = delay[slot]
+        if isinstance(assumed, (list, tuple)):
+            assumed = assumed[used[slot]]
+        used[slot] += 1
+        stops.append((f"{name}_{side}", switch_time(starts, origin, position) - assumed + shift * lsb))
     times = [at for _, at in stops]
     if min(np.diff(times)) < (SPACING_LSB - 0.5) * lsb:
         raise MeasureError("boundary stops closer than the flip-flops allow")
     return stops
 
 
-def placement(records, starts, origin, delay, lsb):
+def switch_delays(records, starts, origin, bounds):
+    """Narrow the stop-to-decision time of each switch slot from stops placed across bounds.
+
+    A stop that decodes to the slot after its switch decided later than the switch, so the
+    decision time is at least the switch time less the stop time, and at most that otherwise.
+    """
+    switches = dict(SWITCHES)
+    narrowed = {slot: list(bounds) for slot in (0, 4)}
+    for record in records:
+        name = record["name"].rpartition("_")[0]
+        if name not in switches or decode_fine(record["q"]) is None:
+            continue
+        position = switches[name]
+        slot = position % 8
+        gap = switch_time(starts, origin, position) - record["stop"]
+        if decode_fine(record["q"]) == slot:
+            narrowed[slot][0] = max(narrowed[slot][0], gap)
+        else:
+            narrowed[slot][1] = min(narrowed[slot][1], gap)
+    return {slot: (low, high) if high > low else tuple(bounds) for slot, (low, high) in narrowed.items()}
+
+
+def placement(records, starts, origin, delays, lsb):
     """Offset in LSB of each boundary stop's decision from its switch, and the stops on the wrong side.
 
     A stop NAME_before must decode to the slot before its switch and NAME_after to the slot after.
@@ -222,7 +254,7 @@ def placement(records, starts, origin, delay, lsb):
         if side not in ("before", "after") or name not in switches:
             continue
         position = switches[name]
-        offsets.append((record["stop"] + delay - switch_time(starts, origin, position)) / lsb)
+        offsets.append((record["stop"] + delays[position % 8] - switch_time(starts, origin, position)) / lsb)
         wanted = (position - (side == "before")) % 8
         if decode_fine(record["q"]) != wanted:
             misses.append(record["name"])
@@ -266,14 +298,20 @@ def capture_run(corner, code, run, stops):
 
 
 def placement_run(corner, code, stops):
-    """Slot starts of the ring under the stops of a boundary run, from the macro without its counter."""
+    """Slot starts and fine codes under the stops of a boundary run, from the macro without its counter."""
     body = macro_lines(corner, code, stop_pwl([at for _, at in stops], corner.vdd), counter=False)
     files = [name for name in MACRO_FILES if not name.endswith("rebtick.sp")]
-    names = [f"v(xmacro.bp{k})" for k in range(8)]
-    tstop = stops[-1][1] + 0.5e-9
+    names = ["v(stop)"] + [f"v(xmacro.bp{k})" for k in range(8)] + [f"v(q{k})" for k in range(8)]
+    tstop = stops[-1][1] + LAST_READ + 50e-12
     waves = sim.run(corner, "capture_placement", "\n".join(body), files, names, tstop=f"{tstop:.6g}",
                     tstep="10p", uic=True)
-    return slot_starts(waves)
+    edges = crossings(waves["time"], waves["v(stop)"], corner.vdd / 2, "rise")
+    if len(edges) != len(stops):
+        raise MeasureError(f"{len(edges)} stop edges for {len(stops)} stops in the placement run")
+    reads = list(edges[1:] + READ_AFTER_NEXT) + [edges[-1] + LAST_READ]
+    records = [{"name": name, "stop": float(edge), "q": [bit(waves, f"q{k}", at, corner.vdd) for k in range(8)]}
+               for (name, _), edge, at in zip(stops, edges, reads)]
+    return slot_starts(waves), records
 
 
 def decode_records(records):
@@ -288,6 +326,16 @@ def decode_records(records):
 def counter_changes(waves, bank, vdd):
     return np.sort(np.concatenate([crossings(waves["time"], waves[f"v(xmacro.xcount.{bank}{k})"], vdd / 2, "both")
                                    for k in range(COUNT_BITS)]))
+
+
+def transitions(time, value, level, guard):
+    """Crossings of level after which value stays on its new side: value guard before and after
+    each crossing must lie on opposite sides. Kick-back from a deciding flip-flop can dip a
+    pair through zero for a few tens of picoseconds, and that is no transition."""
+    edges = crossings(time, value, level, "both")
+    before = np.interp(edges - guard, time, value) - level
+    after = np.interp(edges + guard, time, value) - level
+    return edges[before * after < 0]
 
 
 def read_margin(edge, begins, ends):
@@ -314,7 +362,7 @@ def divider_margins(waves, starts, lsb, after):
     """
     margins = {}
     for source in SOURCES:
-        edges = crossings(waves["time"], waves[f"v(xmacro.{source})"] - waves[f"v(xmacro.{source}b)"], 0.0, "both")
+        edges = transitions(waves["time"], waves[f"v(xmacro.{source})"] - waves[f"v(xmacro.{source}b)"], 0.0, lsb)
         begin, end = (4, 0) if source in ("c0", "c1") else (0, 4)
         found = [read_margin(edge, starts[begin], starts[end]) for edge in edges[edges > after]]
         found = [margin for margin in found if margin is not None]
@@ -331,7 +379,7 @@ def latch_clearance(waves, vdd, lsb, after):
     closes = crossings(time, waves["v(xmacro.bp4)"], vdd / 2, "fall")
     worst = None
     for name in ("c0", "c0b", "c1", "c1b"):
-        for edge in crossings(time, waves[f"v(xmacro.{name})"], vdd / 2, "both"):
+        for edge in transitions(time, waves[f"v(xmacro.{name})"], vdd / 2, lsb):
             if edge <= after:
                 continue
             opened = opens[opens <= edge]
@@ -508,17 +556,26 @@ def main():
     running = idle_power(waves, starts, stops, vdd)
     print(f"# sweep run: period {period * 1e12:.2f} ps, sampling delay {delay[0] * 1e12:.2f} to {delay[1] * 1e12:.2f} ps")
 
-    # Each boundary run is placed on the slot starts of the run before it. Every stop kicks
-    # the ring by a picosecond or two, and the before and after runs share their stop history.
+    # Every stop kicks the ring by a picosecond or two, so each boundary run is placed on slot
+    # starts measured under nearly the same stops: the before-run on a run of the macro without
+    # its counter, the after-run on the before-run. The counter-free run's stops are spread
+    # across the sweep's decision times, which gives each switch slot its own.
     runs = [(waves, records, starts, start)]
-    trial = boundary_schedule(starts, start, middle, period, "before", stops[0][1])
-    guide = (None, None, placement_run(corner, code, trial), start)
+    spread = {slot: [delay[0] + (delay[1] - delay[0]) * (k + 0.5) / count for k in range(count)]
+              for slot, count in ((0, 5), (4, 4))}
+    trial = boundary_schedule(starts, start, spread, period, "on", stops[0][1])
+    guide_starts, guide_records = placement_run(corner, code, trial)
+    delays = switch_delays(guide_records[1:], guide_starts, start, delay)
+    chosen = {slot: sum(bounds) / 2 for slot, bounds in delays.items()}
+    for slot, (low, high) in delays.items():
+        print(f"# slot {slot} switch: decision {low * 1e12:.2f} to {high * 1e12:.2f} ps after the stop")
+    source = (guide_starts, start)
     for side in ("before", "after"):
-        source = guide if side == "before" else runs[-1]
-        side_stops = boundary_schedule(source[2], source[3], middle, period, side, stops[0][1])
+        side_stops = boundary_schedule(source[0], source[1], chosen, period, side, stops[0][1])
         side_waves, found = capture_run(corner, code, side, side_stops)
         side_starts = slot_starts(side_waves)
         runs.append((side_waves, found, side_starts, carry_start(side_waves, side_starts)[0]))
+        source = runs[-1][2:]
 
     # margins, placement and power over every run, after its warm-up stop
     margins, clearance, power, offsets, misses = {}, [], [], [], []
@@ -531,7 +588,7 @@ def main():
             margins[bank] = min(margin, margins.get(bank, margin))
         clearance.append(latch_clearance(run_waves, vdd, lsb, settled))
         power.append(average_power(run_waves["time"], run_waves["i(vsupply)"], vdd, found[1]["stop"]))
-        placed, missed = placement(found[1:], run_starts, run_start, middle, lsb)
+        placed, missed = placement(found[1:], run_starts, run_start, chosen, lsb)
         offsets += placed
         misses += missed
         try:

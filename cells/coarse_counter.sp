@@ -1,15 +1,14 @@
 * coarse_counter: 9-bit count of c1 cycles (A), its shadow (B) and their capture registers
 
-.subckt coarse_counter c1 cclk a_cap0 a_cap1 a_cap2 a_cap3 a_cap4 a_cap5 a_cap6 a_cap7 a_cap8
+.subckt coarse_counter c1b cclk a_cap0 a_cap1 a_cap2 a_cap3 a_cap4 a_cap5 a_cap6 a_cap7 a_cap8
 + b_cap0 b_cap1 b_cap2 b_cap3 b_cap4 b_cap5 b_cap6 b_cap7 b_cap8 cnt_clk wrap vdd vss
 
 * clocks
-* inv_1 keeps the load on the divider output to one small gate
-xclkin c1n c1 vdd vss sg13g2_inv_1
-* a_clk rises when c1 falls and drives nine flip-flop clocks
-* b_clk only has to settle within half a c1 cycle, so inv_2 does
-xclka a_clk c1n vdd vss sg13g2_buf_4
-xclkb b_clk c1n vdd vss sg13g2_inv_2
+* a_clk rises when c1 falls and drives nine flip-flop clocks. It takes c1b, the early side of
+* the pair, through one buf_4, so A settles about two gate delays sooner than through c1.
+* b_clk only has to settle within half a c1 cycle, so inv_2 on a_clk does.
+xclka a_clk c1b vdd vss sg13g2_buf_4
+xclkb b_clk a_clk vdd vss sg13g2_inv_2
 
 * reset pins held inactive
 xtie0 tie0 vdd vss sg13g2_tiehi

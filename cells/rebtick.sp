@@ -39,7 +39,7 @@ xdummy7b bp7 vdd vss tspc_load
 * capture
 xcapture bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 c0 c0b c1 c1b c4 c4b c5 c5b stop
 + q0 q1 q2 q3 q4 q5 q6 q7 d0 d1 d2 d3 cclk vdd vss saff_bank
-xcount c1 cclk a_cap0 a_cap1 a_cap2 a_cap3 a_cap4 a_cap5 a_cap6 a_cap7 a_cap8
+xcount c1b cclk a_cap0 a_cap1 a_cap2 a_cap3 a_cap4 a_cap5 a_cap6 a_cap7 a_cap8
 + b_cap0 b_cap1 b_cap2 b_cap3 b_cap4 b_cap5 b_cap6 b_cap7 b_cap8 cnt_clk wrap vdd vss coarse_counter
 
 .ends rebtick

@@ -220,7 +220,7 @@ def test_boundary_schedule_sits_on_each_switch(side, shift):
     starts = capture.slot_starts(waves)
     origin = FIRST + 12 * RING
     delay = 2.3 * LSB
-    stops = capture.boundary_schedule(starts, origin, delay, RING, side, FIRST + 3 * RING)
+    stops = capture.boundary_schedule(starts, origin, {0: delay, 4: delay}, RING, side, FIRST + 3 * RING)
     assert stops[0] == ("warm_up", FIRST + 3 * RING)
     assert [name for name, _ in stops[1:]] == [f"{name}_{side}" for name, _ in capture.SWITCHES]
     for (name, at), (_, position) in zip(stops[1:], capture.SWITCHES):
@@ -232,7 +232,35 @@ def test_boundary_schedule_sits_on_each_switch(side, shift):
 def test_boundary_schedule_rejects_a_switch_outside_the_record():
     starts = capture.slot_starts(ring_waves(stop=8e-9))
     with pytest.raises(MeasureError):
-        capture.boundary_schedule(starts, FIRST + 12 * RING, 2.3 * LSB, RING, "after", FIRST)
+        capture.boundary_schedule(starts, FIRST + 12 * RING, {0: 2.3 * LSB, 4: 2.3 * LSB}, RING, "after", FIRST)
+
+
+@pytest.mark.parametrize("late_slot", [0, 4])
+def test_switch_delays_narrow_each_slot(late_slot):
+    waves = ring_waves(stop=16e-9)
+    starts = capture.slot_starts(waves)
+    origin = FIRST + 12 * RING
+    true = {0: 2.3 * LSB, 4: 2.3 * LSB}
+    true[late_slot] = 2.45 * LSB
+    bounds = (2.1 * LSB, 2.6 * LSB)
+    spread = {slot: [bounds[0] + (bounds[1] - bounds[0]) * (k + 0.5) / 5 for k in range(5)] for slot in (0, 4)}
+    records = []
+    for name, at in capture.boundary_schedule(starts, origin, spread, RING, "on", FIRST + 3 * RING)[1:]:
+        slot = dict(capture.SWITCHES)[name[:-3]] % 8
+        fine = sampled(at, true[slot])
+        records.append({"name": name, "stop": at, "q": run(fine - 3, 4)})
+    found = capture.switch_delays(records, starts, origin, bounds)
+    for slot in (0, 4):
+        low, high = found[slot]
+        assert low <= true[slot] < high
+        assert high - low < 0.25 * LSB
+
+
+def test_transitions_skip_a_kick():
+    time = np.arange(0, 2e-9, 1 * PS)
+    value = np.where(time < 0.5e-9, -0.5, 0.5) + np.where(np.abs(time - 1.2e-9) < 15 * PS, -0.8, 0.0)
+    assert capture.transitions(time, value, 0.0, LSB) == pytest.approx([0.5e-9], abs=1 * PS)
+    assert len(crossings(time, value, 0.0, "both")) == 3
 
 
 # capture: margins
