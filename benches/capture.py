@@ -146,7 +146,7 @@ def sampling_delay(records, starts):
     candidates = [(0.0, period)]
     decoded = 0
     for record in records:
-        fine = decode_fine(record["q"])
+        fine = None if record["q"] is None else decode_fine(record["q"])
         if fine is None:
             continue
         decoded += 1
@@ -230,7 +230,7 @@ def switch_delays(records, starts, origin, bounds):
     narrowed = {slot: list(bounds) for slot in (0, 4)}
     for record in records:
         name = record["name"].rpartition("_")[0]
-        if name not in switches or decode_fine(record["q"]) is None:
+        if name not in switches or record["q"] is None or decode_fine(record["q"]) is None:
             continue
         position = switches[name]
         slot = position % 8
@@ -256,7 +256,7 @@ def placement(records, starts, origin, delays, lsb):
         position = switches[name]
         offsets.append((record["stop"] + delays[position % 8] - switch_time(starts, origin, position)) / lsb)
         wanted = (position - (side == "before")) % 8
-        if decode_fine(record["q"]) != wanted:
+        if record["q"] is None or decode_fine(record["q"]) != wanted:
             misses.append(record["name"])
     return offsets, misses
 
@@ -273,19 +273,27 @@ def bit(waves, name, at, vdd):
 
 
 def read_captures(waves, stops, vdd):
+    """Captured outputs of each stop; a capture with any output between the rails has q None."""
     edges = crossings(waves["time"], waves["v(stop)"], vdd / 2, "rise")
     if len(edges) != len(stops):
         raise MeasureError(f"{len(edges)} stop edges for {len(stops)} stops")
     records = []
     reads = list(edges[1:] + READ_AFTER_NEXT) + [edges[-1] + LAST_READ]
     for (name, _), edge, at in zip(stops, edges, reads):
-        records.append({
-            "name": name, "stop": float(edge),
-            "q": [bit(waves, f"q{k}", at, vdd) for k in range(8)],
-            "d": [bit(waves, f"d{k}", at, vdd) for k in range(4)],
-            "a": sum(bit(waves, f"a_cap{k}", at, vdd) << k for k in range(COUNT_BITS)),
-            "b": sum(bit(waves, f"b_cap{k}", at, vdd) << k for k in range(COUNT_BITS)),
-        })
+        record = {"name": name, "stop": float(edge)}
+        try:
+            record.update({
+                "q": [bit(waves, f"q{k}", at, vdd) for k in range(8)],
+                "d": [bit(waves, f"d{k}", at, vdd) for k in range(4)],
+                "a": sum(bit(waves, f"a_cap{k}", at, vdd) << k for k in range(COUNT_BITS)),
+                "b": sum(bit(waves, f"b_cap{k}", at, vdd) << k for k in range(COUNT_BITS)),
+            })
+        except MeasureError as error:
+            if "outside the record" in str(error):
+                raise
+            print(f"# {name}: undecided, {error}")
+            record.update({"q": None, "d": None, "a": None, "b": None})
+        records.append(record)
     return records
 
 
@@ -309,14 +317,19 @@ def placement_run(corner, code, stops):
     if len(edges) != len(stops):
         raise MeasureError(f"{len(edges)} stop edges for {len(stops)} stops in the placement run")
     reads = list(edges[1:] + READ_AFTER_NEXT) + [edges[-1] + LAST_READ]
-    records = [{"name": name, "stop": float(edge), "q": [bit(waves, f"q{k}", at, corner.vdd) for k in range(8)]}
-               for (name, _), edge, at in zip(stops, edges, reads)]
+    records = []
+    for (name, _), edge, at in zip(stops, edges, reads):
+        try:
+            q = [bit(waves, f"q{k}", at, corner.vdd) for k in range(8)]
+        except MeasureError:
+            q = None
+        records.append({"name": name, "stop": float(edge), "q": q})
     return slot_starts(waves), records
 
 
 def decode_records(records):
     for record in records:
-        fine = decode_fine(record["q"])
+        fine = None if record["q"] is None else decode_fine(record["q"])
         record["timestamp"] = None if fine is None else decode_fields(
             record["q"], record["d"], record["a"], record["b"])["timestamp"]
 
@@ -493,7 +506,7 @@ def capture_figures(records, start, lsb):
     """
     bubbles, errors = 0, []
     for record in records:
-        if decode_fine(record["q"]) is None:
+        if record["q"] is None or decode_fine(record["q"]) is None:
             bubbles += 1
             record["timestamp"] = None
             continue
@@ -557,19 +570,22 @@ def main():
     print(f"# sweep run: period {period * 1e12:.2f} ps, sampling delay {delay[0] * 1e12:.2f} to {delay[1] * 1e12:.2f} ps")
 
     # Every stop kicks the ring by a picosecond or two, so each boundary run is placed on slot
-    # starts measured under nearly the same stops: the before-run on a run of the macro without
-    # its counter, the after-run on the before-run. The counter-free run's stops are spread
-    # across the sweep's decision times, which gives each switch slot its own.
+    # starts measured under nearly the same stops: the before-run on the sweep run, whose stops
+    # wait until after the first boundary stops, and the after-run on the before-run. A run of
+    # the macro without its counter, with stops spread across the sweep's decision times, gives
+    # each switch slot its own decision time. Its ring runs a few picoseconds off the macro's,
+    # so only its own slot starts are used with it.
     runs = [(waves, records, starts, start)]
-    spread = {slot: [delay[0] + (delay[1] - delay[0]) * (k + 0.5) / count for k in range(count)]
+    wide = (delay[0] - SIDE_LSB * lsb, delay[1] + SIDE_LSB * lsb)
+    spread = {slot: [wide[0] + (wide[1] - wide[0]) * (k + 0.5) / count for k in range(count)]
               for slot, count in ((0, 5), (4, 4))}
     trial = boundary_schedule(starts, start, spread, period, "on", stops[0][1])
     guide_starts, guide_records = placement_run(corner, code, trial)
-    delays = switch_delays(guide_records[1:], guide_starts, start, delay)
+    delays = switch_delays(guide_records[1:], guide_starts, start, wide)
     chosen = {slot: sum(bounds) / 2 for slot, bounds in delays.items()}
     for slot, (low, high) in delays.items():
         print(f"# slot {slot} switch: decision {low * 1e12:.2f} to {high * 1e12:.2f} ps after the stop")
-    source = (guide_starts, start)
+    source = (starts, start)
     for side in ("before", "after"):
         side_stops = boundary_schedule(source[0], source[1], chosen, period, side, stops[0][1])
         side_waves, found = capture_run(corner, code, side, side_stops)
@@ -605,13 +621,17 @@ def main():
     decode_records(records)
     for record in sorted(records, key=lambda item: item["stop"]):
         print(f"# {record['name']:16s} n={record['index']:3d} phase={record['phase']:5.2f} "
-              f"q={''.join(map(str, record['q']))} d={''.join(map(str, record['d']))} "
+              f"q={''.join(map(str, record['q'] or '-'))} d={''.join(map(str, record['d'] or '-'))} "
               f"a={record['a']} b={record['b']} timestamp={record['timestamp']}")
 
     # extension across the wrap, read as the microcontroller would
     wrap_records = {record["name"]: (run_waves, record) for run_waves, found, _, _ in runs[1:] for record in found}
-    before = wrap_extension(*wrap_records["p0_before"], vdd)
-    after = wrap_extension(*wrap_records["p0_after"], vdd)
+    wrap_step = {}
+    if wrap_records["p0_before"][1]["timestamp"] is None or wrap_records["p0_after"][1]["timestamp"] is None:
+        print("# wrap step not measured: a stop next to the wrap did not decode")
+    else:
+        wrap_step["wrap_step_lsb"] = (wrap_extension(*wrap_records["p0_after"], vdd)
+                                      - wrap_extension(*wrap_records["p0_before"], vdd))
     wrap_falls = [carry_start(run_waves, run_starts) for run_waves, _, run_starts, _ in runs]
 
     figures = capture_figures(records, start, lsb)
@@ -625,7 +645,7 @@ def main():
         "boundary_offset_min_lsb": min(abs(value) for value in offsets),
         "boundary_offset_max_lsb": max(abs(value) for value in offsets),
         "boundary_wrong_side": len(misses),
-        "wrap_step_lsb": after - before,
+        **wrap_step,
         "wrap_fall_ns": max(fall - opening for opening, fall in wrap_falls) * 1e9,
         "power_mw": running * 1e3,
         "power_with_stops_mw": float(np.mean(power)) * 1e3,
