@@ -127,3 +127,144 @@ The dnl bench predicts each flip-flop's decision from the crossing of bp(k) with
 After these fixes, one sample run by hand (mismatch seed 3, MOS mismatch only, schematic) gives 0.141 LSB at ss_cold and 0.101 LSB at ss_hot, with 144 and 170 stops and about 7 CPU-minutes each. The gap between stops then went from 1.6 to 1.3 periods, to bring the 60 samples of a CI run within its time.
 
 A first batch of the 30 ss_cold samples (signoff sim, dnl, schematic) gave 0.151, 0.069, 0.107 and 0.150 LSB in samples 2, 4, 5 and 6, at about 7 CPU-minutes each. Samples 1, 7 and 8 stopped with a decision more than 12 ps from its prediction, since a sample's own flip-flop offsets move single decisions that far. Run by hand with a search out to 24 ps, sample 8 gave 0.132 LSB (that run left out capacitor mismatch, so it is not the CI's sample 8). A full CI run with that bench was stopped after 16 minutes: three of its first samples gave 0.089, 0.149 and 0.413 LSB, and at 10 to 12 minutes a sample with eight running at once the 60 samples alone would have taken about 85 minutes of the 120 that CI has. The bench now brackets each decision on a 3 ps grid out to 6 ps, then 6 ps steps out to 24 ps and 10 ps steps out to 60 ps for any decision still missing, and it no longer narrows the brackets. Its figure is an upper bound up to about 0.09 LSB high (two bracket widths over the LSB), so step_error stays pending until the narrowing stage can run as a make target outside CI.
+
+Divider speed at 0.85 of the code-0 period
+------------------------------------------
+
+The trim search counts cnt_clk, so the dividers must count at every period the ring can run, with margin. The first dividers were a TSPC toggle for c0 and a second TSPC stage for c1 with D = c1 xor c0. At ss_cold with a 460 ps clock (0.85 of the 540.7 ps code-0 period) c1 stalled. A plain ngspice run of the divider alone (schematic, phase buffers and flip-flop loads, made while sizing) showed why: c0b crossed mid-rail 1.9 to 2.4 LSB after bp0, c0 3.4 to 4.0 LSB, the xor output 5.2 to 5.7 LSB and the first stage of flop 1 7.0 to 7.9 LSB, which is the whole 8 LSB period. An inverter, a two-high xor and a stacked first stage all sat in the one path that had to settle within a period.
+
+The two flops now form a twisted ring (c0 takes c1b, c1 takes c0), so (c1, c0) runs 00, 01, 11, 10 and L is Gray coded. The only gate between the flops is the c0 inverter. c1 still falls when L goes from 3 to 0 and rises from 1 to 2, so A and B are clocked as before, and the decoder turns the Gray pair back into L. Only one of c0 and c1 moves in a period, so a capture that catches a pair as it moves reads either the old or the new count, never a third one. Widening the stage 3 pull-up to 3.5 um was tried first and made things worse (c1 stalled every other period), since it loads stage 2.
+
+The divider bench (benches/blocks/div_counter_check.py) measures the corner's own code-0 period on the loaded core and then clocks the dividers through 1 kohm, a kit inverter and the real phase buffer at 0.85 of it, with wires, both phase flip-flops, the four count flip-flops and the counter's clock buffer as loads. Row divider_speed counts the periods in which (c1, c0) fails to step by one. The copy c4/c5 is checked in the same periods and printed as copy_errors, which no row holds, because the copy only has to keep its margins at the ring's own period (see the capture bench below).
+
+.. list-table:: Divider bench, signoff sim divider, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Code-0 period
+     - Clock (0.85)
+     - count_errors
+     - copy_errors
+     - c0/c1 crossing after bp0
+     - Divider power
+     - CPU
+   * - ss_cold
+     - 540.75 ps
+     - 459.6 ps
+     - 0
+     - 11
+     - 3.95 LSB of the clock
+     - 163 uW
+     - 37 s
+   * - ss_hot
+     - 560.59 ps
+     - 476.5 ps
+     - 0
+     - 4
+     - 3.22 LSB
+     - 155 uW
+     - 42 s
+   * - ff_cold
+     - 246.19 ps
+     - 209.3 ps
+     - 0
+     - 0
+     - 3.16 LSB
+     - 567 uW
+     - 26 s
+
+At the ss corners and 0.85 of T(0) the latches do not always move c4/c5 within the shorter bp4 high phase, so c4/c5 lag a period there. The runs above load c1b with the counter's clock buffer as it is now (see below). The bench does not find the fastest clock at which the count fails, so the margin below 0.85 is not known.
+
+Retime latches and the decode slots
+-----------------------------------
+
+The decoder now reads c0/c1 in slots 4 to 7 and the retimed c4/c5 in slots 0 to 3, where c4/c5 still hold the previous period's L, so it adds one to them modulo 4. c0/c1 must therefore cross after slot 0 starts and before slot 4 starts, and c4/c5 after slot 4 starts and before the next slot 0, each with 0.75 LSB to spare. The latches that make c4 and c5 are open while bp4 is high. They used to take c0 and c1, the late side of each pair, which was still moving when bp4 rose at ss. They now take c0b and c1b, which cross about 2 LSB after bp0 at ss, so a latch never opens on a moving input.
+
+With one inverter after the latch, c4 crossed only 0.83 to 0.92 LSB after slot 4 at ff_cold with a 500 ps clock, which leaves a few picoseconds over the 0.75 LSB. Both c4 and c4b now come from inverters after the latch node, which moved the crossing to 1.15 to 1.20 LSB at ff_cold and to 6.6 to 6.9 LSB after bp0 (1.1 LSB before the next slot 0) at ss_cold with a 540 ps clock. These are plain ngspice runs of the divider alone made while sizing (schematic). The capture bench measures the margins in the macro.
+
+Placing stops 0.1 LSB from a switch
+-----------------------------------
+
+The boundary stops sit 0.1 LSB (about 6 ps) either side of each decode switch, so each must be placed to a picosecond or two. Two things made the first placement miss. The phase flip-flops decide a fixed time after the stop edge, which the bench finds from the 16-step sweep: each capture's fine code puts its decision between two measured slot starts, and the stops sit on a vernier so the intersection is about a sixteenth of an LSB wide. The harder part is that every stop kicks the ring. Two runs of the macro without its counter, one with three stops and one with none, put the next bp0 crossing 2.2 ps apart and later ones 0.5 to 1.5 ps apart (plain ngspice, tt, schematic). A before-run placed on the sweep run's crossings, whose stops came at other times, had its first stop decode on the wrong side.
+
+The bench now runs the macro without its counter under the before-run's stops, places the before-run on the crossings that run measured, and places the after-run on the before-run's own crossings. The counter loads only c1 and the capture clock, so it does not move the ring, and the counter-free run costs about a quarter as much. The bench prints the offset of every boundary stop from its switch and the number that decoded on the wrong side.
+
+CPU of the capture bench
+------------------------
+
+The kit-cell counter is most of the cost of a macro transient. A 2 ns run of the macro at tt took 39.4 CPU-seconds with the counter and 11.2 without it. A coarser time step (25 ps against 10 ps) changed nothing, since the ring's edges set the step. reltol of 1e-3 in place of 1e-4 ran in 22 s but moved the ring's crossings by 10 ps in 3 ns (0.3% on the period), so it was not taken. These are plain ngspice runs (schematic). The bench now trims, runs the 16-step sweep on the macro, places the boundary stops with one run of the macro without its counter, and runs the two boundary runs, with the carry seven periods in, stops 1.3 periods apart and only the nodes it reads saved.
+
+Clocking A from the early side of c1
+------------------------------------
+
+A's margin at the p = 16 switch is the time from A's last change to the instant at which its capture registers sample, which is the capture clock edge less the kit's setup time. The bench takes the setup from the kit's Liberty for sg13g2_dfrbpq_1 at the smallest slews, the larger of rise and fall (191 ps from the slow library at 1.08 V and 125 C, 112 ps typical, 76 ps fast), so at ss_cold it is a bound rather than an estimate. With a_clk made from c1 through inv_1 and buf_4, the capture bench (schematic, ss_cold, run before this change) gave A a margin of -0.15 LSB: A settled 2.7 LSB before the sampling instant, against 2.8 LSB of setup. a_clk now comes from c1b, the early side of the pair, through the buf_4 alone, and b_clk from a_clk through inv_2, which removes the c1 inverter and inv_1 from both clocks. c1b carries 3.5 fF more and c1 2.7 fF less.
+
+Kick-back on the divider pairs
+------------------------------
+
+The same ss_cold run gave c4 and c5 margins of 0.47 and 0.27 LSB and c0/c1 edges 0.34 LSB from an open latch, while a run of the macro without its counter and with no stops (plain ngspice, schematic, ss_cold) put c0/c1 at 2.52 to 2.68 LSB after slot 0 and c4/c5 at 6.80 to 6.86 LSB. The difference was kick-back: a flip-flop deciding on a pair pulls it through zero for a few tens of picoseconds, and the bench counted each dip as a crossing. Such a dip cannot mislead the flip-flop that makes it, because that flip-flop has already decided, and no other stop can arrive during it. The bench now counts a crossing only when the pair lies on opposite sides one LSB before and after it.
+
+Power figure
+------------
+
+Each stop costs the stop tree, twelve StrongARM flip-flops and eighteen kit capture registers, so the average supply power of a capture run grows with the stop rate. With stops every 1.3 periods the whole macro drew 8.05 mW at tt (capture bench, signoff sim, schematic), against 7.14 mW for the first circuit, whose stops came every 1.5 to 2 periods. The bench now prints power_mw from four whole ring periods that no stop touches, after start-up, and the average with its stops as power_with_stops_mw. At tt these are 5.42 mW and 8.05 mW. The row power reads power_mw, so it judges the macro with its ring, dividers and counter running and no capture in progress.
+
+Wrap pin
+--------
+
+wrap is A's bit 8 through a kit buf_2, a pin of coarse_counter and of the macro. The microcontroller counts its falls as the extension E of the 14-bit timestamp. A capture whose bit 13 is set while the pin already reads 0 was taken before the last fall and belongs to E - 1. The rule holds when the capture and the pin are read between 4 ns and 512 ns after the stop, and rebtick.measure.extend_timestamp refuses a read outside those bounds. The capture bench applies the rule to its two stops 0.1 LSB either side of the major carry, reading the pin and counting its falls 4 ns after each stop, and prints the step between the two extended timestamps (wrap_step_lsb, 1 at tt) and the time from the carry period's start to the pin's fall (wrap_fall_ns).
+
+Capture bench at every corner
+-----------------------------
+
+The table gives the margin of each decode source at its switch slots, the captures that decoded to no valid code (Bubbles, which include captures with an output still between the rails when read), the boundary pairs whose code fell or did not decode (Reversals), the boundary stops that decoded on the wrong side of their switch, and the CPU of the run. Every figure comes from signoff sim of the capture bench at one corner (schematic). The tt run was made with the bench of the commit before its last change, which moved the before-run's placement onto the sweep run and counts undecided captures; the circuit was the same.
+
+.. list-table:: Capture bench, signoff sim capture, schematic (margins in LSB)
+   :header-rows: 1
+
+   * - Corner
+     - c0
+     - c1
+     - c4
+     - c5
+     - A
+     - B
+     - Bubbles
+     - Reversals
+     - Stops off side
+     - CPU
+   * - tt
+     - 1.48
+     - 1.63
+     - 1.74
+     - 1.71
+     - 6.17
+     - 6.05
+     - 0
+     - 0
+     - 0
+     - 14.5 min
+   * - ss_cold
+     - 0.91
+     - 0.62
+     - 0.50
+     - -1.38
+     - 1.34
+     - -0.63
+     - 0
+     - 0
+     - 4
+     - 12.6 min
+   * - ss_hot
+     - 1.28
+     - 1.01
+     - 1.05
+     - 0.79
+     - 2.00
+     - 1.50
+     - 2
+     - 2
+     - 5
+     - 11.1 min
+
+At tt every source keeps at least 1.48 LSB. At ss_hot the least margin is c5's 0.79 LSB, A keeps 2.00 LSB and B 1.50 LSB, but two stops placed just after the slot 4 switch left q4 at 0.80 V and q0 at 0.89 V when read 60 ps after the next stop, about 0.7 ns later, and they count as bubbles and reversals. At ss_cold the bench reports c5 at -1.38 LSB, B at -0.63 LSB, c1 at 0.62 LSB and c4 at 0.50 LSB, so row source_margin is missed there. Every capture at ss_cold still decoded to the expected code, and a run of the macro without its counter (so also without the clock buffer on c1b) and with no stops put c4/c5 1.14 LSB clear of their switches at ss_cold. So the divider figures most likely come from kick-back dips that outlast the one-LSB filter at ss_cold, but no run has shown this yet, and B's figure is not explained by it. If c1's 0.62 LSB is real, c1 crosses about 3.38 LSB after slot 0 at ss_cold, past the 3.25 LSB at which the count stages would have to move one phase earlier. That change has not been made. The placement of the slot 4 stops is off at both ss corners: the spread run narrowed that switch's decision time only from one side, so four or five before-stops landed after their switch. The sides at the slot 0 switches and at the A/B halves straddle as they should.

@@ -454,6 +454,22 @@ def test_capture_figures_counts_bubbles(name, reversals):
     assert figures == {"bubbles": 1, "reversals": reversals, "error_lsb": pytest.approx(0.0, abs=1e-9)}
 
 
+def test_capture_figures_count_an_undecided_capture_as_a_bubble():
+    records = perfect_records(1.7e-9, RING, mid_slot_stops())
+    records[2].update({"q": None, "d": None, "a": None, "b": None})
+    assert capture.capture_figures(records, 1.7e-9, LSB)["bubbles"] == 1
+
+
+def test_read_captures_marks_an_output_between_the_rails():
+    time = np.linspace(0, 4e-9, 4001)
+    waves = {"time": time, "v(stop)": np.where((time > 1e-9) & (time < 1.4e-9), VDD, 0.0)}
+    for name in capture.OUTPUTS:
+        waves[f"v({name})"] = np.zeros_like(time)
+    waves["v(q3)"] = np.full_like(time, 0.5 * VDD)
+    records = capture.read_captures(waves, [("one", 1e-9)], VDD)
+    assert records[0]["q"] is None and records[0]["stop"] == pytest.approx(1e-9, abs=2 * PS)
+
+
 @pytest.mark.parametrize("case", ["empty", "all_bubbles", "one_sweep", "short_d", "one_side"])
 def test_capture_figures_rejects_garbled(case):
     records = perfect_records(1.7e-9, RING, mid_slot_stops())
