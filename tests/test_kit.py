@@ -45,3 +45,25 @@ def test_pdk_root_from_environment(monkeypatch):
     finally:
         monkeypatch.undo()
         importlib.reload(kit)
+
+
+# flop_constraints
+
+def test_flop_constraints_from_the_slow_library():
+    setup, hold = kit.flop_constraints("ss", "sg13g2_dfrbpq_1")
+    assert setup == pytest.approx(190.725e-12, rel=1e-6)
+    assert hold == pytest.approx(-48.9038e-12, rel=1e-6)
+    assert kit.flop_constraints("ff", "sg13g2_dfrbpq_1")[0] < kit.flop_constraints("tt", "sg13g2_dfrbpq_1")[0] < setup
+
+
+@pytest.mark.parametrize("process, cell", [("sf", "sg13g2_dfrbpq_1"), ("ss", "sg13g2_nope_1"), ("ss", "sg13g2_inv_1")])
+def test_flop_constraints_reject_unknown(process, cell):
+    with pytest.raises(ValueError):
+        kit.flop_constraints(process, cell)
+
+
+def test_flop_constraints_reject_a_garbled_library(tmp_path):
+    library = tmp_path / "garbled.lib"
+    library.write_text('cell ("sg13g2_dfrbpq_1") {\n pin (D) {\n timing () {\n timing_type : setup_rising;\n }\n }\n}\n')
+    with pytest.raises(ValueError):
+        kit.flop_constraints("ss", "sg13g2_dfrbpq_1", library)
