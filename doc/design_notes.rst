@@ -192,7 +192,7 @@ The bench now runs the macro without its counter under the before-run's stops, p
 CPU of the capture bench
 ------------------------
 
-The kit-cell counter is most of the cost of a macro transient. A 2 ns run of the macro at tt took 39.4 CPU-seconds with the counter and 11.2 without it. A coarser time step (25 ps against 10 ps) changed nothing, since the ring's edges set the step. reltol of 1e-3 in place of 1e-4 ran in 22 s but moved the ring's crossings by 10 ps in 3 ns (0.3% on the period), so it was not taken. These are plain ngspice runs (schematic). The bench now trims, runs the 16-step sweep on the macro, places the boundary stops with one run of the macro without its counter, and runs the two boundary runs, with the carry seven periods in, stops 1.3 periods apart and only the nodes it reads saved.
+The kit-cell counter is most of the cost of a macro transient. A 2 ns run of the macro at tt took 39.4 CPU-seconds with the counter and 11.2 without it. A coarser time step (25 ps against 10 ps) changed nothing, since the ring's edges set the step. reltol of 1e-3 in place of 1e-4 ran in 22 s but moved the ring's crossings by 10 ps in 3 ns (0.3% on the period), so it was not taken. These are plain ngspice runs (schematic). The bench now trims, runs the 16-step sweep on the macro, runs the macro once without its counter to time the switches, and runs the two boundary runs, with the carry seven periods in, stops 1.3 periods apart and only the nodes it reads saved. That still takes 11 to 17 CPU-minutes a corner (table below), against the 14 to 22 of the first bench and the 6 that the plan budgets. The three macro runs add up to about 30 ns of the whole circuit, and at 20 to 30 CPU-seconds a nanosecond the counter's cells set the cost. The bench's time-out is 60 minutes.
 
 Clocking A from the early side of c1
 ------------------------------------
@@ -266,5 +266,27 @@ The table gives the margin of each decode source at its switch slots, the captur
      - 2
      - 5
      - 11.1 min
+   * - ff_cold
+     - 0.97
+     - 1.11
+     - 1.15
+     - 1.13
+     - 5.18
+     - 5.43
+     - 0
+     - 0
+     - 0
+     - 16.7 min
+   * - ff_hot
+     - 0.98
+     - 1.15
+     - 1.21
+     - 1.18
+     - 5.49
+     - 5.64
+     - 0
+     - 0
+     - 0
+     - 15.3 min
 
-At tt every source keeps at least 1.48 LSB. At ss_hot the least margin is c5's 0.79 LSB, A keeps 2.00 LSB and B 1.50 LSB, but two stops placed just after the slot 4 switch left q4 at 0.80 V and q0 at 0.89 V when read 60 ps after the next stop, about 0.7 ns later, and they count as bubbles and reversals. At ss_cold the bench reports c5 at -1.38 LSB, B at -0.63 LSB, c1 at 0.62 LSB and c4 at 0.50 LSB, so row source_margin is missed there. Every capture at ss_cold still decoded to the expected code, and a run of the macro without its counter (so also without the clock buffer on c1b) and with no stops put c4/c5 1.14 LSB clear of their switches at ss_cold. So the divider figures most likely come from kick-back dips that outlast the one-LSB filter at ss_cold, but no run has shown this yet, and B's figure is not explained by it. If c1's 0.62 LSB is real, c1 crosses about 3.38 LSB after slot 0 at ss_cold, past the 3.25 LSB at which the count stages would have to move one phase earlier. That change has not been made. The placement of the slot 4 stops is off at both ss corners: the spread run narrowed that switch's decision time only from one side, so four or five before-stops landed after their switch. The sides at the slot 0 switches and at the A/B halves straddle as they should.
+At tt every source keeps at least 1.48 LSB, and at ff_cold and ff_hot at least 0.97 LSB, with no bubble, reversal or stop on the wrong side at any of the three. At ss_hot the least margin is c5's 0.79 LSB, A keeps 2.00 LSB and B 1.50 LSB, but two stops placed just after the slot 4 switch left q4 at 0.80 V and q0 at 0.89 V when read 60 ps after the next stop, about 0.7 ns later, and they count as bubbles and reversals. At ss_cold the bench reports c5 at -1.38 LSB, B at -0.63 LSB, c1 at 0.62 LSB and c4 at 0.50 LSB, so row source_margin is missed there. Every capture at ss_cold still decoded to the expected code, and a run of the macro without its counter (so also without the clock buffer on c1b) and with no stops put c4/c5 1.14 LSB clear of their switches at ss_cold. So the divider figures most likely come from kick-back dips that outlast the one-LSB filter at ss_cold, but no run has shown this yet, and B's figure is not explained by it. If c1's 0.62 LSB is real, c1 crosses about 3.38 LSB after slot 0 at ss_cold, past the 3.25 LSB at which the count stages would have to move one phase earlier. That change has not been made. The placement of the slot 4 stops is off at both ss corners: the spread run narrowed that switch's decision time only from one side, so four or five before-stops landed after their switch. The sides at the slot 0 switches and at the A/B halves straddle as they should.
