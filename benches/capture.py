@@ -351,6 +351,17 @@ def transitions(time, value, level, guard):
     return edges[before * after < 0]
 
 
+def settled_after(waves):
+    """Start of the margin records: the second rise of c1 after start-up. Before it the latches
+    make their first copy and B its first load from a power-up state, which the decoder never
+    reads."""
+    rises = crossings(waves["time"], waves["v(xmacro.c1)"] - waves["v(xmacro.c1b)"], 0.0, "rise")
+    rises = rises[rises > POWER_FROM]
+    if len(rises) < 2:
+        raise MeasureError(f"c1 rose {len(rises)} times after start-up")
+    return float(rises[1])
+
+
 def read_margin(edge, begins, ends):
     """Time from edge to the nearest end of a read window, negative when the edge falls inside one."""
     opened = begins[begins <= edge]
@@ -565,7 +576,6 @@ def main():
     start, _ = carry_start(waves, starts)
     delay = sampling_delay(records[1:], starts)
     middle = sum(delay) / 2
-    settled = POWER_FROM
     running = idle_power(waves, starts, stops, vdd)
     print(f"# sweep run: period {period * 1e12:.2f} ps, sampling delay {delay[0] * 1e12:.2f} to {delay[1] * 1e12:.2f} ps")
 
@@ -596,6 +606,7 @@ def main():
     # margins, placement and power over every run, after its warm-up stop
     margins, clearance, power, offsets, misses = {}, [], [], [], []
     for run_waves, found, run_starts, run_start in runs:
+        settled = settled_after(run_waves)
         for source, margin in divider_margins(run_waves, run_starts, lsb, settled).items():
             margins[source] = min(margin, margins.get(source, margin))
         offset = capture_offset(run_waves, found[1:], middle, vdd)

@@ -333,6 +333,16 @@ def test_counter_margins_need_a_change():
         capture.counter_margins(waves, capture.slot_starts(waves), LSB, 0.5 * LSB, 2 * LSB, 0.0, VDD, 1e-9)
 
 
+def test_settled_after_the_second_rise_of_c1():
+    waves = counter_waves((6.0, 12.0), (7.0, 13.5))
+    rises = crossings(waves["time"], waves["v(xmacro.c1)"] - waves["v(xmacro.c1b)"], 0.0, "rise")
+    assert capture.settled_after(waves) == pytest.approx(rises[rises > capture.POWER_FROM][1])
+    waves["v(xmacro.c1)"] = np.zeros_like(waves["time"])
+    waves["v(xmacro.c1b)"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(MeasureError):
+        capture.settled_after(waves)
+
+
 def test_latch_clearance_signs():
     waves = divider_waves(1.5, 2.5, 1.0, 1.0)
     # bp4 rises 4 LSB into each period, c0b and c1b 1.5 and 2.5 LSB into theirs
