@@ -217,7 +217,7 @@ wrap is A's bit 8 through a kit buf_2, a pin of coarse_counter and of the macro.
 Capture bench at every corner
 -----------------------------
 
-The table gives the margin of each decode source at its switch slots, the captures that decoded to no valid code (Bubbles, which include captures with an output still between the rails when read), the boundary pairs whose code fell or did not decode (Reversals), the boundary stops that decoded on the wrong side of their switch, and the CPU of the run. Every figure comes from signoff sim of the capture bench at one corner (schematic). The tt run was made with the bench of the commit before its last change, which moved the before-run's placement onto the sweep run and counts undecided captures; the circuit was the same.
+The table gives the margin of each decode source at its switch slots, the captures that decoded to no valid code (Bubbles, which include captures with an output still between the rails when read), the boundary pairs whose code fell or did not decode (Reversals), the boundary stops that decoded on the wrong side of their switch, and the CPU of the run. Every figure comes from signoff sim of the capture bench at one corner (schematic), with the bench as it was before margins started at the second rise of c1.
 
 .. list-table:: Capture bench, signoff sim capture, schematic (margins in LSB)
    :header-rows: 1
@@ -238,11 +238,11 @@ The table gives the margin of each decode source at its switch slots, the captur
      - 1.63
      - 1.74
      - 1.71
-     - 6.17
+     - 6.18
      - 6.05
      - 0
      - 0
-     - 0
+     - 4
      - 14.5 min
    * - ss_cold
      - 0.91
@@ -289,6 +289,6 @@ The table gives the margin of each decode source at its switch slots, the captur
      - 0
      - 15.3 min
 
-At tt every source keeps at least 1.48 LSB, and at ff_cold and ff_hot at least 0.97 LSB, with no bubble, reversal or stop on the wrong side at any of the three. At ss_hot the least margin is c5's 0.79 LSB, A keeps 2.00 LSB and B 1.50 LSB, but two stops placed just after the slot 4 switch left q4 at 0.80 V and q0 at 0.89 V when read 60 ps after the next stop, about 0.7 ns later, and they count as bubbles and reversals. At ss_cold the bench reports c5 at -1.38 LSB, B at -0.63 LSB, c1 at 0.62 LSB and c4 at 0.50 LSB, so row source_margin is missed there, although every capture at ss_cold decoded to the expected code. The after-run's deck was rerun by hand (ngspice, schematic, ss_cold) and measured with the bench's own functions. The -1.38 and -0.63 come from start-up: the latches' first copy (c5 at 1.68 ns, 1.38 LSB into slot 0) and B's first load from its preset 300 (12.8 LSB after its period starts). The bench now measures margins only from the second rise of c1 after start-up. Measured that way the same run gives c0 0.95, c1 0.90, c4 0.56, c5 0.06, A 1.34 and B 0.56 LSB, so the miss at ss_cold is real. c4 and c5 cross anywhere from 6.7 to 7.95 LSB after slot 0 in that run, against 6.80 to 6.86 LSB in a run of the macro without its counter and with no stops, and the latest c5 crossing came 0.55 ns after a stop. With stops 1.3 periods apart, each stop's kick-back on the pairs and on bp4 moves the retimed copies by up to a LSB at ss_cold. B's single-bit loads settle 11.6 to 12.0 LSB after their period starts, which against the slow library's 191 ps of setup leaves 0.56 LSB. The other corners were measured from 1.2 ns, before this change, which can only have lowered their figures. In the rerun c1 crosses at most 3.18 LSB after slot 0 once started, inside the 3.25 LSB beyond which the count stages would move one phase earlier. The 0.62 LSB that the bench printed for c1 came from the sweep or before-run, which were not rerun, so whether c1 ever crosses later than 3.25 LSB at ss_cold is not settled.
+At tt every source keeps at least 1.48 LSB, and at ff_cold and ff_hot at least 0.97 LSB, with no bubble or reversal. At tt four slot 4 stops decoded on the wrong side of their switch, within 0.12 LSB of it. At ss_hot the least margin is c5's 0.79 LSB, A keeps 2.00 LSB and B 1.50 LSB, but two stops placed just after the slot 4 switch left q4 at 0.80 V and q0 at 0.89 V when read 60 ps after the next stop, about 0.7 ns later, and they count as bubbles and reversals. At ss_cold the bench reports c5 at -1.38 LSB, B at -0.63 LSB, c1 at 0.62 LSB and c4 at 0.50 LSB, so row source_margin is missed there, although every capture at ss_cold decoded to the expected code. The after-run's deck was rerun by hand (ngspice, schematic, ss_cold) and measured with the bench's own functions. The -1.38 and -0.63 come from start-up: the latches' first copy (c5 at 1.68 ns, 1.38 LSB into slot 0) and B's first load from its preset 300 (12.8 LSB after its period starts). The bench now measures margins only from the second rise of c1 after start-up. Measured that way the same run gives c0 0.95, c1 0.90, c4 0.56, c5 0.06, A 1.34 and B 0.56 LSB, so the miss at ss_cold is real. c4 and c5 cross anywhere from 6.7 to 7.95 LSB after slot 0 in that run, against 6.80 to 6.86 LSB in a run of the macro without its counter and with no stops, and the latest c5 crossing came 0.55 ns after a stop. With stops 1.3 periods apart, each stop's kick-back on the pairs and on bp4 moves the retimed copies by up to a LSB at ss_cold. B's single-bit loads settle 11.6 to 12.0 LSB after their period starts, which against the slow library's 191 ps of setup leaves 0.56 LSB. The other corners were measured from 1.2 ns, before this change, which can only have lowered their figures. In the rerun c1 crosses at most 3.18 LSB after slot 0 once started, inside the 3.25 LSB beyond which the count stages would move one phase earlier. The 0.62 LSB that the bench printed for c1 came from the sweep or before-run, which were not rerun, so whether c1 ever crosses later than 3.25 LSB at ss_cold is not settled.
 
 The placement of the slot 4 stops is off at both ss corners: the spread run narrowed that switch's decision time only from one side, so four or five before-stops landed after their switch. The sides at the slot 0 switches and at the A/B halves straddle as they should.
