@@ -27,7 +27,7 @@ READ_BEFORE_FALL = 15e-12
 # first step away from a prediction, and the bracket every decision must reach
 WINDOW = 8e-12
 GOAL = 0.95e-12
-ROUNDS = 10
+ROUNDS = 4
 # observations further than this from a decision belong to the flip-flop's other decision
 REACH = 0.2
 
@@ -45,7 +45,8 @@ def state_nodes():
     """Nodes that hold the ring's state: phases, buffer stages and the bank plates."""
     nodes = [f"xfix.ph{k}" for k in range(PHASES)] + [f"xfix.bp{k}" for k in range(PHASES)]
     nodes += [f"xfix.xbuf{k}.mid" for k in range(PHASES)]
-    nodes += [f"xfix.xcore.xbank{k}.plate{bit}" for k in range(PHASES) for bit in range(CODE_BITS)]
+    # the core is simulated as its flat extraction, where xbank0/plate0 is named xbank0_plate0
+    nodes += [f"xfix.xcore.xbank{k}_plate{bit}" for k in range(PHASES) for bit in range(CODE_BITS)]
     return nodes
 
 
