@@ -510,15 +510,20 @@ def place(records, starts, origin, lsb):
 
 
 def capture_figures(records, start, lsb):
-    """Bubbles, reversals, and the worst code error with its offset removed.
+    """Bubbles and reversals of the 16-step sweep, the same counts for the boundary stops, and the
+    worst code error with its offset removed.
 
     Sweep records are named sweepNN and must rise with their phase once 8 LSB a period is taken
-    out; boundary records come in NAME_before and NAME_after pairs that must step up.
+    out; boundary records come in NAME_before and NAME_after pairs that must step up. A capture
+    left between the rails counts as a bubble.
     """
-    bubbles, errors = 0, []
+    bubbles, boundary_bubbles, errors = 0, 0, []
     for record in records:
         if record["q"] is None or decode_fine(record["q"]) is None:
-            bubbles += 1
+            if record["name"].startswith("sweep"):
+                bubbles += 1
+            else:
+                boundary_bubbles += 1
             record["timestamp"] = None
             continue
         record["timestamp"] = decode_fields(record["q"], record["d"], record["a"], record["b"])["timestamp"]
@@ -534,8 +539,9 @@ def capture_figures(records, start, lsb):
     else:
         unwrapped = [wrapped(r["timestamp"] - 8 * r["index"] - sweep[0]["timestamp"]) for r in sweep]
         reversals = sum(later < earlier for earlier, later in zip(unwrapped, unwrapped[1:]))
+
     # each boundary pair must step up, whatever the stop times between them
-    pairs = {}
+    pairs, boundary_reversals = {}, 0
     for record in records:
         for side in ("_before", "_after"):
             if record["name"].endswith(side):
@@ -545,9 +551,10 @@ def capture_figures(records, start, lsb):
             raise MeasureError(f"boundary {label} has one side only")
         before, after = pair["_before"]["timestamp"], pair["_after"]["timestamp"]
         if before is None or after is None or wrapped(after - before) < 0:
-            reversals += 1
+            boundary_reversals += 1
     offset = float(np.median(errors))
-    return {"bubbles": bubbles, "reversals": reversals, "error_lsb": max(abs(error - offset) for error in errors)}
+    return {"bubbles": bubbles, "reversals": reversals, "boundary_bubbles": boundary_bubbles,
+            "boundary_reversals": boundary_reversals, "error_lsb": max(abs(error - offset) for error in errors)}
 
 
 def wrap_extension(waves, record, vdd):

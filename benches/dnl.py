@@ -27,7 +27,11 @@ READ_BEFORE_FALL = 15e-12
 # first step away from a prediction, and the bracket every decision must reach
 WINDOW = 8e-12
 GOAL = 0.95e-12
+# Four rounds leave brackets of a few picoseconds, so the printed step error is a loose upper
+# bound. Ten rounds close most brackets to GOAL but cost about 20 CPU-minutes a sample, which
+# 60 samples in CI cannot afford.
 ROUNDS = 4
+FULL_ROUNDS = 10
 # observations further than this from a decision belong to the flip-flop's other decision
 REACH = 0.2
 
@@ -351,7 +355,7 @@ def step_boundaries(brackets, period):
     return low, high
 
 
-def narrow(observe, centres, period):
+def narrow(observe, centres, period, rounds=None):
     """Rounds of stops until every decision is bracketed within GOAL.
 
     Each round is one call observe(round, phases, period), one transient from the saved state with
@@ -359,9 +363,10 @@ def narrow(observe, centres, period):
     corrected period. A decision still missing a side steps out by WINDOW from its last stop.
     Returns the sixteen brackets and the period.
     """
+    rounds = ROUNDS if rounds is None else rounds
     centres = np.array(centres, dtype=float)
     observations = []
-    for round_index in range(ROUNDS):
+    for round_index in range(rounds):
         wanted = {}
         for event in range(2 * PHASES):
             unresolved = []
@@ -377,7 +382,7 @@ def narrow(observe, centres, period):
     for event in range(2 * PHASES):
         brackets[event] = bracket(*sides(observations, event, centres[event], period))
         if brackets[event] is None:
-            raise MeasureError(f"decision {event} not bracketed in {ROUNDS} rounds")
+            raise MeasureError(f"decision {event} not bracketed in {rounds} rounds")
     return brackets, period, len(observations)
 
 

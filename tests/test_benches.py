@@ -435,7 +435,7 @@ def test_narrow_brackets_every_decision_within_goal(error_ps):
     # predictions from the crossings, off by the sample's own error
     centres = np.concatenate([rise, fall]) + error_ps * PS
     centres[1] -= 9 * PS
-    brackets, period, stops = dnl.narrow(bank, centres, RING)
+    brackets, period, stops = dnl.narrow(bank, centres, RING, rounds=dnl.FULL_ROUNDS)
     assert period == RING
     assert stops == bank.stops < 100
     truth = np.concatenate([rise, fall])
@@ -447,7 +447,8 @@ def test_narrow_brackets_every_decision_within_goal(error_ps):
 
 def test_narrow_then_step_error_reads_the_wide_step():
     rise, fall = decisions_with_wide_step()
-    brackets, period, _ = dnl.narrow(FakeBank(rise, fall), np.concatenate([rise, fall]) + 3 * PS, RING)
+    brackets, period, _ = dnl.narrow(FakeBank(rise, fall), np.concatenate([rise, fall]) + 3 * PS, RING,
+                                      rounds=dnl.FULL_ROUNDS)
     low, high = dnl.step_boundaries(brackets, RING)
     result = step_errors(low, high, RING)
     exact = dnl.step_boundaries({event: (value, value) for event, value in enumerate(np.concatenate([rise, fall]))}, RING)
@@ -456,6 +457,14 @@ def test_narrow_then_step_error_reads_the_wide_step():
     assert 0.30 <= result["worst_lsb"] <= 0.30 + 2 * PS / LSB
     assert np.sort(truth["steps_lsb"]) == pytest.approx([-0.30, -9 * PS / LSB, 0, 0, 0, 0, 9 * PS / LSB, 0.30], abs=1e-9)
     assert result["steps_lsb"] == pytest.approx(truth["steps_lsb"], abs=1 * PS / LSB)
+
+
+def test_ci_rounds_still_bound_the_wide_step():
+    # with the CI's rounds the brackets stay wide, and the bound may only read high
+    rise, fall = decisions_with_wide_step()
+    brackets, _, _ = dnl.narrow(FakeBank(rise, fall), np.concatenate([rise, fall]) + 3 * PS, RING)
+    low, high = dnl.step_boundaries(brackets, RING)
+    assert step_errors(low, high, RING)["worst_lsb"] >= 0.30
 
 
 def test_narrow_fails_without_decisions():

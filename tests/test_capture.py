@@ -434,7 +434,8 @@ def mid_slot_stops(start=1.7e-9, period=RING):
 def test_capture_figures_ideal_mid_slot():
     stops = mid_slot_stops()
     figures = capture.capture_figures(perfect_records(1.7e-9, RING, stops[::-1]), 1.7e-9, LSB)
-    assert figures == {"bubbles": 0, "reversals": 0, "error_lsb": pytest.approx(0.0, abs=1e-9)}
+    assert figures == {"bubbles": 0, "reversals": 0, "boundary_bubbles": 0, "boundary_reversals": 0,
+                       "error_lsb": pytest.approx(0.0, abs=1e-9)}
 
 
 @pytest.mark.parametrize("errors", [{"carry1": 2, "carry3": -3}, {"carry1": -3, "carry3": 2}])
@@ -445,29 +446,34 @@ def test_capture_figures_worst_error(errors):
     assert figures["reversals"] == 0
 
 
-@pytest.mark.parametrize("errors, reversals", [
-    ({"sweep03": -2}, 1),
-    ({"sweep03": -2, "sweep06": -3}, 2),
-    ({"sweep00": 3}, 1),
-    ({"p16_after": -8}, 1),
+@pytest.mark.parametrize("errors, reversals, boundary", [
+    ({"sweep03": -2}, 1, 0),
+    ({"sweep03": -2, "sweep06": -3}, 2, 0),
+    ({"sweep00": 3}, 1, 0),
+    ({"p16_after": -8}, 0, 1),
 ])
-def test_capture_figures_counts_reversals(errors, reversals):
+def test_capture_figures_counts_reversals(errors, reversals, boundary):
     records = perfect_records(1.7e-9, RING, mid_slot_stops(), errors)
-    assert capture.capture_figures(records[::-1], 1.7e-9, LSB)["reversals"] == reversals
+    figures = capture.capture_figures(records[::-1], 1.7e-9, LSB)
+    assert (figures["reversals"], figures["boundary_reversals"]) == (reversals, boundary)
 
 
-@pytest.mark.parametrize("name, reversals", [("carry2", 0), ("sweep05", 1)])
-def test_capture_figures_counts_bubbles(name, reversals):
+@pytest.mark.parametrize("name, bubbles, reversals, boundary", [("carry2", 0, 0, 1), ("sweep05", 1, 1, 0)])
+def test_capture_figures_counts_bubbles(name, bubbles, reversals, boundary):
     records = perfect_records(1.7e-9, RING, mid_slot_stops())
     next(r for r in records if r["name"] == name)["q"] = list(BUBBLE)
     figures = capture.capture_figures(records, 1.7e-9, LSB)
-    assert figures == {"bubbles": 1, "reversals": reversals, "error_lsb": pytest.approx(0.0, abs=1e-9)}
+    assert figures == {"bubbles": bubbles, "reversals": reversals, "boundary_bubbles": boundary,
+                       "boundary_reversals": 0, "error_lsb": pytest.approx(0.0, abs=1e-9)}
 
 
-def test_capture_figures_count_an_undecided_capture_as_a_bubble():
+@pytest.mark.parametrize("index, sweep", [(2, False), (5, True)])
+def test_capture_figures_count_an_undecided_capture_as_a_bubble(index, sweep):
     records = perfect_records(1.7e-9, RING, mid_slot_stops())
-    records[2].update({"q": None, "d": None, "a": None, "b": None})
-    assert capture.capture_figures(records, 1.7e-9, LSB)["bubbles"] == 1
+    assert records[index]["name"].startswith("sweep") == sweep
+    records[index].update({"q": None, "d": None, "a": None, "b": None})
+    figures = capture.capture_figures(records, 1.7e-9, LSB)
+    assert (figures["bubbles"], figures["boundary_bubbles"]) == ((1, 0) if sweep else (0, 1))
 
 
 def test_read_captures_marks_an_output_between_the_rails():
