@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the macro, with its cause and the fix. Figures name the run that made them. All figures here are from the schematic (no layout has been extracted yet).
+Each entry is a design failure met while building the macro, with its cause and the fix. Figures name the run that made them and say whether they come from the schematic or from the drawn core's extraction. Until the section on the drawn core, every figure is from the schematic with estimated wire loads.
 
 Tuning range: the first spread run
 ----------------------------------
