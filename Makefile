@@ -47,10 +47,14 @@ tune startup:
 
 # each block's shortest bench at the corners beyond the locked ones, outside CI
 CROSSED_CORE := ss_high_supply_cold ff_low_supply_hot ss_bcs_hot ff_wcs_cold
+CROSSED_SKEW := sf_low_supply_cold sf_low_supply_hot fs_low_supply_cold fs_low_supply_hot
 crossed:
 	@set -e; for corner in $(CROSSED_CORE); do \
 	  signoff sim benches/crossed.toml tune --corner $$corner; \
 	  signoff sim benches/crossed.toml startup --corner $$corner; \
+	done
+	@set -e; for corner in $(CROSSED_SKEW); do \
+	  signoff sim benches/crossed.toml divider capture --corner $$corner; \
 	done
 
 clean:
