@@ -9,8 +9,8 @@ OUTPUT = ROOT / "build" / "layout" / "core.gds"
 # device sizes, as in cells/ring_core.sp and cells/tune_bank.sp
 FORWARD_PMOS_W = 12.0
 FORWARD_NMOS_W = 6.0
-KEEPER_PMOS_W = 8.0
-KEEPER_NMOS_W = 4.0
+KEEPER_PMOS_W = 7.0
+KEEPER_NMOS_W = 3.5
 FORWARD_FINGERS = 4
 KEEPER_FINGERS = 4
 GATE_L = 0.13
@@ -35,6 +35,11 @@ KEEPER_CENTER = 8.7
 TAP_STEP = 1.735
 MARGIN = 2.0
 CUT = 0.19
+LINK_WIDTH = 0.3
+
+# The one-unit and two-unit rows carry a whole row's plate wiring, so their
+# units see more off residual. Their strips run on over the node to make it up.
+STRIP_EXTENSION = {0: 4.0, 1: 1.2}
 TOP_CUT = 0.42
 
 LAYERS = {
@@ -239,14 +244,27 @@ def bank_column():
     top = first_row + ROW_PITCH * (len(rows) - 1) + CAP_SIDE
 
     # capacitors, filled from the spine side
+    strip_lefts = []
     for index, (bit, units) in enumerate(rows):
         y = first_row + ROW_PITCH * index
         for slot in range(UNITS_PER_ROW - units, UNITS_PER_ROW):
             place(cell, unit, cap_left + UNIT_PITCH * slot, y)
-        strip_left = cap_left + UNIT_PITCH * (UNITS_PER_ROW - units) - 0.25
+        strip_left = cap_left + UNIT_PITCH * (UNITS_PER_ROW - units) - 0.25 - STRIP_EXTENSION.get(bit, 0.0)
+        strip_lefts.append(strip_left)
         box(cell, "topmetal1", strip_left, y - 0.25, spine[1], y + CAP_SIDE + 0.25)
 
-    box(cell, "metal5", sheet_left, first_row - 0.6, sheet_right, top + 0.6)
+    # The node is one Metal5 bar a row, each no wider than its units' own
+    # bottom plates, joined by a narrow link at the far left. A full sheet would
+    # put Metal5 under the strips' fringes and add to every unit when it is on.
+    for index, (bit, units) in enumerate(rows):
+        y = first_row + ROW_PITCH * index
+        bar_left = strip_lefts[index] - 0.35
+        box(cell, "metal5", bar_left, y - 0.6, sheet_right, y + CAP_SIDE + 0.6)
+    box(cell, "metal5", sheet_left, first_row - 0.6, sheet_left + LINK_WIDTH, top + 0.6)
+    for index, (bit, units) in enumerate(rows):
+        if units < UNITS_PER_ROW:
+            y = first_row + ROW_PITCH * index
+            box(cell, "metal5", sheet_left, y - 0.6, strip_lefts[index] - 0.35, y - 0.6 + LINK_WIDTH)
 
     # each bit: spine, via stack and switch
     origin_x = plate_x + SWITCH_DRAIN
