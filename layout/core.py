@@ -27,9 +27,9 @@ UNIT_PITCH = CAP_SIDE + 0.6
 ROW_PITCH = CAP_SIDE + 0.5 + 1.64
 WIDE_PITCH = 0.51
 NARROW_PITCH = 0.57
-TRACK_WIDTH = 0.3
+TRACK_WIDTH = 0.2
 TRACK_PITCH = 1.0
-TAP_WIDTH = 0.3
+TAP_WIDTH = 0.2
 FORWARD_CENTER = 1.77
 KEEPER_CENTER = 8.7
 TAP_STEP = 1.735
@@ -39,7 +39,7 @@ LINK_WIDTH = 0.3
 
 # The one-unit and two-unit rows carry a whole row's plate wiring, so their
 # units see more off residual. Their strips run on over the node to make it up.
-STRIP_EXTENSION = {0: 4.0, 1: 1.2}
+STRIP_EXTENSION = {0: 4.0, 1: 0.8}
 TOP_CUT = 0.42
 
 LAYERS = {
