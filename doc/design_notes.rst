@@ -191,13 +191,15 @@ The ring and its eight banks are drawn as one cell, core, by layout/core.py from
 .. image:: core_layout.png
    :width: 35%
 
-The picture is the drawn layout of commit 2efc031, rendered by ``make plot`` (bus in the middle, Metal5 sheets in orange, TopMetal1 in grey).
+The picture is the drawn layout of commit 8d7c47b, rendered by ``make plot`` (bus in the middle, Metal5 in orange, TopMetal1 in grey).
 
 The cell is two halves around a bus of phase rails. The upper half holds the stages and bank columns of ph0 to ph3, left to right. The lower half is the same cell turned by 180 degrees, so it holds ph7 to ph4 in cell order and ph4 to ph7 left to right. Each column is 10.4 um wide: a ring stage next to the bus (forward and keeper inverters, pmos on the bus side) and beyond it the bank of that stage's own node. One bank column is drawn once and placed eight times.
 
-The bus has nineteen Metal4 lines, 0.3 um wide on a 1 um pitch: a grounded dummy, then a vss shield on either side of every phase rail, and a dummy at the far end. Every rail runs the full 47 um. Each stage sends three Metal3 taps into the bus (its output, its forward gate and its keeper gate). Every tap crosses the whole bus and ends in one Via3 on its own rail, so each rail has three Via3s and is crossed by the same 21 taps of other phases. The lower half's taps fall midway between the upper half's, 1.73 um apart, and the turn by 180 degrees gives every rail the same kinds of tap neighbour (its complement, and the phases three ahead and three behind). The output tap carries on through the stage to the bank's bottom plates. Metal3 straps at both ends of the bus join the two halves' vdd and vss rails and ground the shields and dummies.
+The bus has nineteen Metal4 lines, 0.2 um wide on a 1 um pitch: a grounded dummy, then a vss shield on either side of every phase rail, and a dummy at the far end. Every rail runs the full 47 um. Each stage sends three Metal3 taps, 0.2 um wide, into the bus (its output, its forward gate and its keeper gate). Every tap crosses the whole bus and ends in one Via3 on its own rail, so each rail has three Via3s and is crossed by the same 21 taps of other phases. The lower half's taps fall midway between the upper half's, 1.73 um apart, and the turn by 180 degrees gives every rail the same kinds of tap neighbour (its complement, and the phases three ahead and three behind). The output tap carries on through the stage to the bank's bottom plates. Metal3 straps at both ends of the bus join the two halves' vdd and vss rails and ground the shields and dummies.
 
-In a bank column the 63 units sit in 17 rows of at most four: eight rows for bit 5, four for bit 4, two for bit 3 and one each for bits 2, 1 and 0. The bottom plates of a column are one Metal5 sheet, which is the node. The units of a row share a TopMetal1 strip, the strips of a bit meet in a TopMetal1 spine beside the sheet, and a via stack from the spine drops to the bit's switch. The switches stand turned by 90 degrees beside their own rows, so bit 5's 32 fingers sit along its eight rows. Each switch's drains are joined in Metal1 on the gate side, away from its source strips. The code lines run in Metal2 across all four columns of a half, and Metal3 straps at the right join the two halves' lines. The end columns get grounded Metal5 and TopMetal1 where an inner column has its neighbour's sheet and spine, so the end nodes see nearly what the inner ones see.
+In a bank column the 63 units sit in 17 rows of at most four: eight rows for bit 5, four for bit 4, two for bit 3 and one each for bits 2, 1 and 0. The node in a column is one Metal5 bar for each row, no wider than the bottom plates that the PCell draws for the row's units, and a 0.3 um Metal5 link down the left edge joins the bars. The units of a row share a TopMetal1 strip, the strips of a bit meet in a TopMetal1 spine beside the bars, and a via stack from the spine drops to the bit's switch. The switches stand turned by 90 degrees beside their own rows, so bit 5's 32 fingers sit along its eight rows. Each switch's drains are joined in Metal1 on the gate side, away from its source strips. The code lines run in Metal2 across all four columns of a half, and Metal3 straps at the right join the two halves' lines. The end columns get grounded Metal5 and TopMetal1 where an inner column has its neighbour's Metal5 and spine, so the end nodes see nearly what the inner ones see.
+
+The strips of bits 0 and 1 run on over the node beyond their units, by 4.0 and 0.8 um (STRIP_EXTENSION in layout/core.py). A one-unit or two-unit row carries a whole row's spine, via stack and switch wiring, so its units see more capacitance to ground when off than the units of the full rows do, and a smaller change when switched. The extra strip adds capacitance to the node that makes up the difference, so that every bit changes the period by the same amount for each unit. The lengths were set with the core step bench at ss_cold (below).
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +217,7 @@ In a bank column the 63 units sit in 17 rows of at most four: eight rows for bit
      - Metal1
      - left end of the upper half's rails
 
-The figures below come from ``signoff run signoff/core.toml --only drc,lvs,pex,faults`` on the layout of commit 2efc031 (extracted, capacitance only).
+The figures below come from ``signoff run signoff/core.toml --only drc,lvs,pex`` on the layout of commit 8d7c47b (extracted, capacitance only). The planted faults were not run on this layout.
 
 .. list-table::
    :header-rows: 1
@@ -223,15 +225,15 @@ The figures below come from ``signoff run signoff/core.toml --only drc,lvs,pex,f
    * - Figure
      - Value
    * - Area (core.area_um2)
-     - 7,758.5 um2 (52.46 by 147.88 um), against 8,000 budgeted
+     - 7,753.3 um2 (52.46 by 147.78 um), against 8,000 budgeted
    * - DRC, kit deck, one thread
      - no error
    * - LVS (Magic and netgen)
-     - match, 584 devices and 16 ports
+     - circuits match uniquely
    * - Wiring capacitance of the whole core (core.wiring_fF)
-     - 669 fF
+     - 612 fF
 
-The capacitance on each phase node comes from ``python3 layout/node_caps.py build/extracted/core_merged.spice`` on the same layout. "Bank plates" is the wiring between a node and the top plates of its own bank (mostly TopMetal1 strips over the sheet), which adds to each unit when it is switched on. It does not include the MIM capacitors themselves.
+The capacitance on each phase node comes from ``python3 layout/node_caps.py build/extracted/core_merged.spice`` on the same layout. "Bank plates" is the wiring between a node and the top plates of the banks (mostly its own bank's TopMetal1 strips over the Metal5 bars), which adds to each unit when it is switched on. It does not include the MIM capacitors themselves.
 
 .. list-table::
    :header-rows: 1
@@ -244,68 +246,102 @@ The capacitance on each phase node comes from ``python3 layout/node_caps.py buil
      - Bank plates
      - Code lines
    * - ph0
-     - 48.29
-     - 19.65
-     - 4.17
-     - 6.33
-     - 16.85
-     - 1.29
+     - 39.25
+     - 17.88
+     - 4.02
+     - 5.33
+     - 11.01
+     - 1.01
    * - ph1
-     - 48.30
-     - 17.22
-     - 4.20
-     - 7.44
-     - 18.07
-     - 1.37
+     - 39.30
+     - 16.06
+     - 4.04
+     - 6.18
+     - 11.93
+     - 1.09
    * - ph2
-     - 48.37
-     - 17.97
-     - 4.15
-     - 6.80
-     - 18.07
-     - 1.38
+     - 39.39
+     - 16.78
+     - 4.00
+     - 5.59
+     - 11.93
+     - 1.09
    * - ph3
-     - 48.37
-     - 18.96
-     - 4.14
-     - 5.80
-     - 18.07
-     - 1.39
+     - 39.38
+     - 17.53
+     - 3.99
+     - 4.84
+     - 11.93
+     - 1.10
    * - ph4
-     - 48.07
-     - 18.21
-     - 4.18
-     - 6.23
-     - 18.07
-     - 1.37
+     - 39.09
+     - 16.81
+     - 4.03
+     - 5.23
+     - 11.93
+     - 1.09
    * - ph5
-     - 48.09
-     - 17.22
-     - 4.19
-     - 7.24
-     - 18.07
-     - 1.37
+     - 39.11
+     - 16.06
+     - 4.04
+     - 5.99
+     - 11.93
+     - 1.09
    * - ph6
-     - 48.10
-     - 17.22
-     - 4.20
-     - 7.24
-     - 18.07
-     - 1.37
+     - 39.11
+     - 16.06
+     - 4.04
+     - 5.99
+     - 11.93
+     - 1.09
    * - ph7
-     - 48.57
-     - 19.64
-     - 4.17
-     - 6.33
-     - 16.85
-     - 1.58
+     - 39.45
+     - 17.87
+     - 4.02
+     - 5.33
+     - 11.01
+     - 1.22
 
-The nodes agree within 0.5 fF. The estimate that the schematic carried was 6 fF a node (subckt core_wires, now removed). The wiring that is not switched is about 30 fF a node: the bus rails and their shields, the taps, and the sheet over the substrate.
+The nodes agree within 0.4 fF. The wiring that is never switched (vss, vdd, other phases and code lines) is 27.2 to 28.4 fF a node, against 30.0 to 31.7 fF on the first layout (commit 2efc031), and the bank-plate wiring fell from 16.9 to 18.1 fF to 11.0 to 11.9 fF. The estimate that the schematic carried was 6 fF a node (subckt core_wires, now removed).
+
+The top plates still carry unequal wiring for each unit, as below for the bank of ph1 (same extraction). The lengthened strips of bits 0 and 1 show up as their larger share to the node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Units
+     - Plate wiring a unit (fF)
+     - Of it, to the node
+   * - 0
+     - 1
+     - 2.15
+     - 0.73
+   * - 1
+     - 2
+     - 1.06
+     - 0.27
+   * - 2
+     - 4
+     - 0.74
+     - 0.18
+   * - 3
+     - 8
+     - 0.57
+     - 0.16
+   * - 4
+     - 16
+     - 0.48
+     - 0.16
+   * - 5
+     - 32
+     - 0.42
+     - 0.16
 
 Period of the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tune bench was run at each corner on the extraction (``signoff sim signoff/rebtick.toml tune --corner C``) and on the schematic (the same with ``--schematic``). The schematic runs have no wire estimate on the phase nodes, since core_wires is gone, and use the 1.15 um unit. The phase buffers are schematic in both. CPU is per run.
+On the first layout (commit 2efc031, keepers 8/4 um), the tune bench was run at each corner on the extraction (``signoff sim signoff/rebtick.toml tune --corner C``) and on the schematic (the same with ``--schematic``). The schematic runs have no wire estimate on the phase nodes, since core_wires is gone, and use the 1.15 um unit. The phase buffers are schematic in both. CPU is per run.
 
 .. list-table::
    :header-rows: 1
@@ -369,6 +405,70 @@ The extracted core is 20 to 27% slower at code 0 and 11 to 12% slower at code 63
 
 The core alone, with 4 fF on each node for a buffer input, is held by row core_step of signoff/core.toml (benches/core_step.py, the first step and every carry, at most 2.5%). ``signoff sim signoff/core.toml step`` (extracted, 44 to 67 CPU-s a corner) gives a largest step of 2.25% at tt (from code 3), 2.52% at ss_cold (from code 3), 2.46% at ss_hot, 2.03% at ff_cold and 1.99% at ff_hot, so the row misses at ss_cold. The step across the major carry (31 to 32) is the smallest, 1.0 to 1.2%, because the small bits carry more plate wiring for each unit than bit 5 does.
 
+On the reworked layout (commit 8d7c47b, keepers 7/3.5 um) the same bench gives a largest step of 2.40% at ss_cold (2.40% from code 0, 2.40% from code 1, 2.38% from code 3, 46 CPU-s) and 2.35% at ss_hot (from code 1, 43 CPU-s). The first step and the carries from codes 1 and 3 now agree within 0.03 points, so the largest step is set by the size of one unit against the period, not by the carries. At the other corners the largest step is 2.12% at tt (from code 1, 48 CPU-s), 1.91% at ff_cold (from code 1, 64 CPU-s) and 1.91% at ff_hot (from code 3, 55 CPU-s).
+
+The tune bench on the reworked layout (commit 8d7c47b, keepers 7/3.5 um, extracted core with schematic phase buffers) gave the figures below, from ``signoff sim signoff/rebtick.toml tune --corner C --out build/signoff/tune_final_C``. The layout has not changed since that commit. The schematic was not rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T(0)
+     - T(2)
+     - T(61)
+     - T(63)
+     - Code margin
+     - First step
+     - Largest step
+     - CPU s
+   * - tt
+     - 394.9 ps
+     - 411.8 ps
+     - 874.4 ps
+     - 888.4 ps
+     - 13.4
+     - 2.09%
+     - 2.14%
+     - 325
+   * - ss_cold
+     - 606.5 ps
+     - 636.1 ps
+     - 1438.4 ps
+     - 1462.6 ps
+     - -7.3
+     - 2.41%
+     - 2.43%
+     - 545
+   * - ss_hot
+     - 626.7 ps
+     - 656.1 ps
+     - 1476.5 ps
+     - 1501.5 ps
+     - -8.8
+     - 2.29%
+     - 2.38%
+     - 478
+   * - ff_cold
+     - 260.4 ps
+     - 270.3 ps
+     - 540.6 ps
+     - 548.8 ps
+     - 11.1
+     - 1.85%
+     - 1.93%
+     - 290
+   * - ff_hot
+     - 286.6 ps
+     - 297.1 ps
+     - 590.4 ps
+     - 599.4 ps
+     - 20.4
+     - 1.75%
+     - 1.92%
+     - 237
+
+Against the first layout, T(0) is 5 to 6% shorter at every corner, and the slow corners are 7.3 and 8.8 codes short of the 500 ps target instead of 10.4 and 12.2. Part of that is the lighter keepers, which were changed in the same step. The largest step meets the 2.5% of row tune_step everywhere, but at ss_cold it is 2.43%, above the 2.4% that the plan budgets, with the first step alone at 2.41%. Since the first step and the carries now agree, a smaller step at ss_cold needs either a smaller unit or more fixed load on the node, and the latter costs range. An intermediate layout (commit 870611d, 0.3 um bus lines) gave T(0) of 620.4 ps and a largest step of 2.42% at ss_cold, and 641.1 ps and 2.37% at ss_hot.
+
 Layout failures and fixes
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -379,12 +479,14 @@ Layout failures and fixes
 - Running the bottom plates on under the spines moved plate wiring from ground to the node, but gave a 2.6% step at tt at the carry where the plates changed side, and no shorter period (T(0) of the core alone 423.7 ps against 420.9 ps, plain ngspice runs at tt). It was taken out.
 - Magic writes every finger as its own transistor (632 against 80 in the schematic), and 8 ns of the loaded core took 45 s against 7 s. layout/merge_fingers.py joins the fingers of each device back into one (same nets and parameters, widths, junctions and finger counts summed) and the unit capacitors of a bit into one instance with m. ``make extract`` writes build/extracted/core_merged.spice, which both configurations give as the core's extracted netlist, and signoff checks that it matches the schematic and keeps Magic's capacitance. Note that the kit's PSP model does not treat four single-finger devices like one four-finger device with the same junctions. A bare ring of cells/ring_core.sp with 60 fF on each node ran 9.5% slower at tt with every device split into its fingers, and the drawn core alone (4 fF a node, tt, code 0) gives 476.7 ps from Magic's netlist against 420.5 ps merged (plain ngspice runs, not a bench). We simulate the merged form, which is how the PCells, the schematic and the kit's own device models describe a multi-finger transistor.
 - The planted fault weak_keeper changed only cells/ring_core.sp, which the benches no longer simulate. Its patch now changes the keeper constants in layout/core.py as well, and its build remakes the layout and the extraction.
-
-The bank's off residual is likely above its budget in the layout. Extraction gives each top plate 0.16 fF of wiring to ground and other nodes for each unit of bits 3 to 5, 0.23 fF for bit 1 and 0.54 fF for bit 0, plus 0.09 to 0.44 fF to the neighbouring bits' plates. With about 0.1 fF of switch junction in series with a 2.4 fF unit, that estimates the residual of an off unit at roughly 0.27 fF for the large bits and 0.7 fF for bit 0, against 0.24 fF budgeted. This is arithmetic on the extracted capacitances, not a simulation.
+- On the first layout the extracted bank was not binary. The core step bench at ss_cold (keepers 7/3.5 um) gave 13.6 ps for bit 0 against 15.0 to 15.3 ps a unit for bits 1 to 5, so the carries from codes 1 and 3 were 2.58 and 2.59% against 2.18% for the first step. Bit 0's one unit carries a whole row's spine, via stack and switch wiring, 0.86 fF to ground and other plates against 0.23 fF a unit on bit 5, so it changes less when switched. The extra strip length on bits 0 and 1 (above) brought the per-unit change of every bit within 2% (14.7 to 14.9 ps at ss_cold on commit 8d7c47b), and the largest step to 2.40%. Note that this matches the change per unit, not the wiring itself. The plate wiring a unit is still unequal (table above), and because the trim balances wiring against MIM capacitance, it holds only while the two keep their ratio.
+- A Metal5 sheet over the whole column put the node under the fringes of every TopMetal1 strip and under the empty places of the short rows. Cutting it to one bar a row took the bank-plate wiring from 18.1 to 11.4 fF a node, but the core alone at ss_cold (code 0) only went from 623.4 to 622.7 ps. Cutting the sheet made the bits' step per unit smaller, not the period at code 0, because at code 0 that wiring is in series with each plate's small capacitance to ground.
+- Narrowing the bus rails and the taps from 0.3 to 0.2 um took 2.1 fF off every node (41.4 to 39.3 fF), and the core alone at ss_cold from 623.4 to 609.6 ps at code 0 (both with the lengthened strips). A 1.2 um bus pitch took off a further 0.5 fF a node for 190 um2 of area and was not kept.
+- Most of the remaining vss share is likely the units' own Metal5 bottom plates over the substrate (the PCell encloses each MIM by 0.6 um) and their edges. Cutting the sheet to bars removed a quarter of its area and left the vss share unchanged, which points at the edges. This was not extracted on its own.
 
 Layout fault
 ~~~~~~~~~~~~
 
 tests/faults/missing_via.patch leaves out the Via1 between bit 0's switch drains and its plate stack. ``signoff run signoff/core.toml --only faults`` caught it by LVS: the layout has 72 nets against 64 in the schematic, with each bank's bit 0 plate and switch drain apart.
 
-The planted fault weak_keeper now draws the keepers at one finger in the layout as well. In ``signoff run signoff/rebtick.toml --only faults`` (extracted) the faulty copy started in 25.97 ns at tt, 29.90 ns at ss_cold, 30.03 ns at ss_hot, 23.72 ns at ff_cold and 24.01 ns at ff_hot, against the 20 ns of row startup. That run was stopped during signoff's own clean run of every spec row, which takes far longer, so signoff did not print a verdict on the fault. The clean core, from ``signoff sim signoff/rebtick.toml startup --samples 0`` (extracted, 139 to 203 CPU-s a corner), starts within 0.87 ns at tt, 2.22 ns at ss_cold, 1.23 ns at ss_hot, 0.53 ns at ff_cold and 0.93 ns at ff_hot. The mismatch row startup_mismatch was not run on the extraction.
+The planted fault weak_keeper now draws the keepers at one finger in the layout as well. In ``signoff run signoff/rebtick.toml --only faults`` (extracted) the faulty copy started in 25.97 ns at tt, 29.90 ns at ss_cold, 30.03 ns at ss_hot, 23.72 ns at ff_cold and 24.01 ns at ff_hot, against the 20 ns of row startup (keepers of 8/4 um cut to one finger of 2/1 um). That run was stopped during signoff's own clean run of every spec row, which takes far longer, so signoff did not print a verdict on the fault. The clean core, from ``signoff sim signoff/rebtick.toml startup --samples 0`` (extracted, 139 to 203 CPU-s a corner), starts within 0.87 ns at tt, 2.22 ns at ss_cold, 1.23 ns at ss_hot, 0.53 ns at ff_cold and 0.93 ns at ff_hot. The mismatch row startup_mismatch was not run on the extraction. With the keepers now at 7/3.5 um the patch draws one finger of 1.75/0.875 um in both files. It applies cleanly, but the fault run was not repeated on the reworked layout.

@@ -35,12 +35,12 @@ KEEPER_CENTER = 8.7
 TAP_STEP = 1.735
 MARGIN = 2.0
 CUT = 0.19
+TOP_CUT = 0.42
 LINK_WIDTH = 0.3
 
 # The one-unit and two-unit rows carry a whole row's plate wiring, so their
 # units see more off residual. Their strips run on over the node to make it up.
 STRIP_EXTENSION = {0: 4.0, 1: 0.8}
-TOP_CUT = 0.42
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
