@@ -217,7 +217,7 @@ The strips of bits 0 and 1 run on over the node beyond their units, by 4.0 and 0
      - Metal1
      - left end of the upper half's rails
 
-The figures below come from ``signoff run signoff/core.toml --only drc,lvs,pex`` on the layout of commit 8d7c47b (extracted, capacitance only). The planted faults were not run on this layout.
+The figures below come from ``signoff run signoff/core.toml --only drc,lvs,pex`` on the layout of commit 8d7c47b (extracted, capacitance only). On the same layout ``signoff run signoff/core.toml --only faults`` caught the missing-via fault by LVS again (72 nets against 64). The weak-keeper fault was not rerun.
 
 .. list-table::
    :header-rows: 1
