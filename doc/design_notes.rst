@@ -489,4 +489,4 @@ Layout fault
 
 tests/faults/missing_via.patch leaves out the Via1 between bit 0's switch drains and its plate stack. ``signoff run signoff/core.toml --only faults`` caught it by LVS: the layout has 72 nets against 64 in the schematic, with each bank's bit 0 plate and switch drain apart.
 
-The planted fault weak_keeper now draws the keepers at one finger in the layout as well. In ``signoff run signoff/rebtick.toml --only faults`` (extracted) the faulty copy started in 25.97 ns at tt, 29.90 ns at ss_cold, 30.03 ns at ss_hot, 23.72 ns at ff_cold and 24.01 ns at ff_hot, against the 20 ns of row startup (keepers of 8/4 um cut to one finger of 2/1 um). That run was stopped during signoff's own clean run of every spec row, which takes far longer, so signoff did not print a verdict on the fault. The clean core, from ``signoff sim signoff/rebtick.toml startup --samples 0`` (extracted, 139 to 203 CPU-s a corner), starts within 0.87 ns at tt, 2.22 ns at ss_cold, 1.23 ns at ss_hot, 0.53 ns at ff_cold and 0.93 ns at ff_hot. The mismatch row startup_mismatch was not run on the extraction. With the keepers now at 7/3.5 um the patch draws one finger of 1.75/0.875 um in both files. It applies cleanly, but the fault run was not repeated on the reworked layout. The clean reworked core (commit 8d7c47b, extracted) starts within 1.34 ns at tt and 2.31 ns at ss_cold, by ``signoff sim signoff/rebtick.toml startup --corner C --samples 0`` (72 and 91 CPU-s). The other three corners were not run on it.
+The planted fault weak_keeper now draws the keepers at one finger in the layout as well. In ``signoff run signoff/rebtick.toml --only faults`` (extracted) the faulty copy started in 25.97 ns at tt, 29.90 ns at ss_cold, 30.03 ns at ss_hot, 23.72 ns at ff_cold and 24.01 ns at ff_hot, against the 20 ns of row startup (keepers of 8/4 um cut to one finger of 2/1 um). That run was stopped during signoff's own clean run of every spec row, which takes far longer, so signoff did not print a verdict on the fault. The clean core, from ``signoff sim signoff/rebtick.toml startup --samples 0`` (extracted, 139 to 203 CPU-s a corner), starts within 0.87 ns at tt, 2.22 ns at ss_cold, 1.23 ns at ss_hot, 0.53 ns at ff_cold and 0.93 ns at ff_hot. The mismatch row startup_mismatch was not run on the extraction. With the keepers now at 7/3.5 um the patch draws one finger of 1.75/0.875 um in both files. It applies cleanly, but the fault run was not repeated on the reworked layout. The clean reworked core (commit 8d7c47b, extracted) starts within 1.34 ns at tt, 2.31 ns at ss_cold, 2.00 ns at ss_hot, 0.92 ns at ff_cold and 1.14 ns at ff_hot, by ``signoff sim signoff/rebtick.toml startup --corner C --samples 0`` (59 to 93 CPU-s a corner).
