@@ -10,54 +10,67 @@ Every block is hand-written SPICE on the kit's sg13_lv devices (cells/), and the
              code[5:0] (static trim)
                   |
    +--------------v-------------+  ph0..ph7   +--------------+  bp0..bp7  +---------------------+
-   | core: ring_core and one    |------------>| 8 x          |----------->| saff_bank           |--> q[7:0]
-   | tune_bank on each node     |  equal load | phase_buffer |  equal load| 8 phase + 4 divider |--> d[3:0]
-   +----------------------------+             +--------------+            | StrongARM FF, stop  |
-                                                     | bp0, bp4           | tree                |<-- stop
+   | core (drawn): ring_core    |------------>| 8 x          |----------->| saff_bank           |--> q[7:0]
+   | and one tune_bank on each  |  equal load | phase_buffer |  equal load| 8 phase + 4 divider |--> d[3:0]
+   | node                       |             +--------------+            | StrongARM FF, stop  |
+   +----------------------------+                    | bp0, bp4           | tree                |<-- stop
                                                      v                    +---------------------+
                                               +--------------+  c0 c1 c4 c5       |
                                               | tspc_div     |----------->---------+
-                                              | /2, /2, and  |  c1                 +------------------------+
-                                              | bp4 retimes  |-------------------->| coarse_counter         |--> a_cap[8:0]
+                                              | Gray /4 and  |  c1b                +------------------------+
+                                              | retimes      |-------------------->| coarse_counter         |--> a_cap[8:0]
                                               +--------------+                     | kit standard cells     |--> b_cap[8:0]
-                                                                                   +------------------------+--> cnt_clk
+                                                                                   |                        |--> cnt_clk
+                                                                                   +------------------------+--> wrap
 ```
 
 | Block | File | Job |
 |---|---|---|
-| ring_core | cells/ring_core.sp | Four inverting stages with cross-coupled keepers; ph(k+4) is the complement of ph(k) |
-| tune_bank | cells/tune_bank.sp (from cells/gen_tune_bank.py) | 6-bit bank of unit cap_cmim capacitors behind nMOS switches, one per phase node |
-| core | cells/core.sp | ring_core and its eight banks, the cell that will be drawn |
+| ring_core | cells/ring_core.sp | Four inverting stages with cross-coupled keepers at 7/12 of the forward drive; ph(k+4) is the complement of ph(k) |
+| tune_bank | cells/tune_bank.sp (from cells/gen_tune_bank.py) | 6-bit bank of 1.15 um cap_cmim units behind nMOS switches, one per phase node |
+| core | cells/core.sp, layout/core.py | ring_core and its eight banks, drawn as one cell and simulated as its extraction |
 | phase_buffer | cells/phase_buffer.sp | Two inverters between each ring node and its loads |
-| saff, saff_bank | cells/saff.sp, cells/saff_bank.sp | StrongARM flip-flops with output latches and the balanced stop tree |
-| tspc_div, tspc_load | cells/tspc_div.sp, cells/tspc_load.sp | TSPC divide-by-two stages, retimed copies, and dummy clock loads |
-| coarse_counter | cells/coarse_counter.sp | 9-bit counter A, shadow register B and their capture registers, in kit cells |
+| saff, saff_bank | cells/saff.sp, cells/saff_bank.sp | StrongARM flip-flops with output latches, and the balanced stop tree driving one clock net |
+| tspc_div, tspc_load | cells/tspc_div.sp, cells/tspc_load.sp | TSPC twisted-ring count (c1, c0) in Gray code, its retimed copies c4 and c5, and dummy clock loads |
+| coarse_counter | cells/coarse_counter.sp | 9-bit counter A, shadow register B, their capture registers and the wrap pin, in kit cells |
 | rebtick | cells/rebtick.sp | The macro |
+
+The macro's pins are vdd, vss, stop and code[5:0] in, and q[7:0], d[3:0], a_cap[8:0], b_cap[8:0], cnt_clk and wrap out. The timestamp is 8 N + f modulo 2^14, where f is the slot of the fine thermometer q and N = 4 (A or B + 1) + L. The decoder reads the count L from c4 and c5 (advanced by one) in slots 0 to 3 and from c0 and c1 in slots 4 to 7, and the upper bits from B + 1 when L is 0 or 1 and from A when L is 2 or 3. The microcontroller counts the falls of wrap as the timestamp's extension, and a capture whose bit 13 is 1 while wrap already reads 0 belongs to the extension before. This holds when the capture and the pin are read between 4 ns and 512 ns after the stop. The Python decode in rebtick/measure.py applies these rules and is what the benches use.
+
+## Drawn core
+
+layout/core.py draws the core from the kit's PCells in 7,753 um2 (52.5 by 147.9 um). The two halves sit either side of a bus of eight equal phase rails with vss shields between them and grounded dummies at the ends, and one bank column is drawn once and placed eight times. It passes the kit's KLayout DRC deck and Magic and netgen LVS in signoff/core.toml, which also holds the core's own row core_step. The benches simulate Magic's extraction (capacitance only) with each device's fingers merged back into one device by layout/merge_fingers.py, because the split netlist runs five to seven times slower. Each phase node carries about 39 fF of wiring, of which 27 to 28 fF never switches. doc/design_notes.rst gives the node table, the periods at codes 0 and 63 at every corner against the schematic, and the failures met while drawing it.
+
+![Drawn core](doc/core_layout.png)
 
 ## Results
 
-All figures are from the schematic netlists with estimated wire loads; no layout is extracted yet. They come from three kinds of run of this version's benches: the tune and dnl benches inside a `signoff run` of the whole configuration (the CI run of commit c979b67, stopped by hand after the tune bench and 13 of the 60 dnl samples, because its full length did not fit the session), `signoff sim` of one bench (capture at tt, startup with its 30 samples at ss_cold), and the bench scripts started by hand at one corner with that corner's model sections (marked "by hand").
+Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. The figures below come from `signoff sim signoff/rebtick.toml BENCH --corner C` runs of this version's benches, unless the Run column says otherwise; "ext." means the core is the extraction of the layout as committed.
 
-| Row | Limit | Worst figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| tune_range | at least 2 codes | -4.82 codes | ss_hot (ss_cold -3.25, others 7.7 to 17.8) | CI run of c979b67 | not met, pending |
-| tune_monotonic | at most 0 codes | 0 | every corner | CI run of c979b67 | met |
-| tune_step | at most 2.5 % | 2.39 % | ss_cold | CI run of c979b67 | met |
-| step_error | at most 0.25 LSB | 0.438 LSB (upper bound) | ss_cold sample 4; 11 of 13 samples at or under 0.185 | CI run of c979b67, 13 of 30 samples at ss_cold | not met, pending |
-| step_error_fine (stretch) | at most 0.15 LSB | 0.438 LSB (upper bound) | same | same | not met, gates nothing |
-| capture_no_bubble | at most 0 captures | 0 | every corner | capture at tt by signoff sim, other corners by hand | met |
-| capture_monotonic | at most 0 steps | 0 | every corner | same | met |
-| capture_error | at most 1 LSB | 0.25 LSB | tt | signoff sim | met |
-| power | at most 8 mW | 7.14 mW | tt | signoff sim | met |
-| startup | at most 20 ns | 6.74 ns | ss_cold (tt 1.71, ss_hot 2.84, ff_cold 0.88, ff_hot 1.18) | by hand, one corner each; ss_cold also by signoff sim | met |
-| startup_mismatch | at most 20 ns | 1.69 ns | ss_cold sample 2 of 30 | signoff sim | met |
-| lsb_drift (stretch) | at most 10 % | 9.50 % | ff_cold (tt 6.41, ff_hot 8.65, ss_cold 3.66, ss_hot 3.54) | by hand, one corner each | met |
-| lsb_trimmed, trim_search, model_agreement | | not built | | | pending |
-| logic_bench, logic_reset, logic_routed, logic_slack | | not built | | | pending |
+| Row | Limit | Netlist | Worst figure | Where (other corners) | Run | Status |
+|---|---|---|---|---|---|---|
+| tune_range | at least 2 codes | ext. core | -8.8 codes | ss_hot (ss_cold -7.3, tt 13.4, ff_cold 11.1, ff_hot 20.4) | tune, five corners | out of reach, pending |
+| tune_monotonic | at most 0 codes | ext. core | 0 | every corner | tune, five corners | met |
+| tune_step | at most 2.5 % | ext. core | 2.43 % | ss_cold (tt 2.14, ss_hot 2.38, ff_cold 1.93, ff_hot 1.92) | tune, five corners | met |
+| core_step (core's own row) | at most 2.5 % | ext. core | 2.40 % | ss_cold (tt 2.12, ss_hot 2.35, ff_cold 1.91, ff_hot 1.91) | `signoff sim signoff/core.toml step` | met |
+| step_error | at most 0.25 LSB | ext. core, schematic buffers and flip-flops | 0.228 LSB, an upper bound from brackets up to 23 ps wide | ss_cold, samples 1 and 2 only | dnl with `--samples 2`, on the layout before its last rework | pending, not judged |
+| step_error_fine (stretch) | at most 0.15 LSB | same | 0.228 LSB | same | same | gates nothing |
+| capture_no_bubble | at most 0 captures | whole macro, ext. core | 0 | every corner run (tt, ss_hot) | capture, five corners | met |
+| capture_monotonic | at most 0 steps | same | 0 | same | same | met |
+| capture_error | at most 1 LSB | same | 0.47 LSB | tt | capture at tt | met |
+| power | at most 8 mW | same | 5.34 mW | tt, running with no stop in progress | capture at tt | met |
+| source_margin (project row) | at least 0.75 LSB | same | 0.06 LSB (c5) | ss_cold, schematic rerun of the capture bench's deck | see design notes | missed, pending |
+| boundary_bubbles, boundary_reversals (project rows) | at most 0 | same | 2 | ss_hot, schematic | capture at ss_hot | missed, pending |
+| divider_speed (project row) | at most 0 count errors | ext. core, schematic dividers | 0 | ss_cold, ss_hot, ff_cold | divider | met |
+| startup | at most 20 ns | ext. core | 2.31 ns | ss_cold (tt 1.34, ss_hot 2.00, ff_cold 0.92, ff_hot 1.14) | startup with `--samples 0` | met |
+| startup_mismatch | at most 20 ns | schematic core | 1.64 ns | ss_cold, worst of 30 samples | startup at ss_cold | met |
+| lsb_drift (stretch) | at most 10 % | schematic core | 9.27 % | ff_cold | drift at ff_cold, before the core was drawn | gates nothing |
+| lsb_trimmed, trim_search, model_agreement | | | not built | | | pending |
+| logic_bench, logic_reset, logic_routed, logic_slack | | | not built | | | pending |
 
-The planted fault (every keeper four times too weak) leaves the ring in the common-mode state from at least one initial state, so startup prints the record length and fails at all five corners (23.2 to 28.5 ns, from the patched copy that `signoff run --only faults` builds; that run was stopped before its clean reference run finished).
+tune_range is out of reach at the slow corners. The ring's own spread T(0, ss_hot)/T(0, ff_cold) is 2.41 on the drawn core, while the bank spans 1.98 from code 2 at ss_hot to code 61 at ff_cold with its step held under 2.5%. The lock records the sizing attempts and the fit behind this, and the design notes record the keeper attempts 6 to 8 that set today's balance. The trimmed LSB at ss will be long by about the same amount once the trim bench measures it.
 
-Rows marked extracted core in the specification still run on the schematic, since the core is not drawn yet. Every row that is not met stands in signoff/pending with its reason, together with the parts not built yet (the real-number model, the trim search and decoder in SystemVerilog, the drawn core, and three of the four planted faults). The trim, logic and flow rows have no bench until those parts land.
+The planted faults are a ring whose keepers are four times too weak (row startup) and a missing via on bank bit 0's switch (the core's LVS). Every row and part not met or not built stands in signoff/pending with its reason, which CI prints before the run.
 
 ## Running it
 
@@ -65,29 +78,33 @@ The whole circuit capturing at typical, printing each capture and its decoded ti
 
     make capture
 
-The tests, as CI runs them (pytest on the measurement code, then `signoff run` on every configuration in signoff/):
+The tests, as CI runs them (the bank netlist, the drawn core and its extraction, pytest on the measurement code, then `signoff run` on every configuration in signoff/):
 
     make check
 
-On an 8-core machine the tune bench and 13 of the 60 dnl samples of that run took 20 minutes. The dnl samples take 4 to 10 CPU-minutes each and the capture runs 13 to 18, so the whole run is expected near 95 minutes; no whole run has finished yet, so its wall time is not recorded.
+Other targets: `make layout` and `make extract` build the core's GDS and extraction under build/, `make plot` redraws doc/core_layout.png, and `make crossed` runs each block's shortest bench at the corners beyond the locked ones (results in the design notes).
 
-`signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN, and CI prints that list before the run.
+The CI run of the first circuit (commit 683e067, a clean clone on an 8-core machine) took 3,027 s.
+
+`signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45, KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Benches
 
-Each bench is a Python script under benches/ that writes plain ngspice decks around $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs them in the folder that signoff gives it, and prints its figures as `name = value`. The measurement code (edge times, period, fine and combined decode, step widths, start-up) is in rebtick/measure.py, and it and the measurement functions inside the benches have pytest tests under tests/.
+Each bench is a Python script under benches/ that writes plain ngspice decks around $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs them in the folder that signoff gives it, and prints its figures as `name = value` with the CPU seconds of its run. A deck that a bench wrote can be run again by hand from its run folder with SPICE_USERINIT_DIR pointing there. The measurement code (edge times, period, fine and combined decode, the wrap extension, step widths, start-up) is in rebtick/measure.py, and it and the measurement functions inside the benches have pytest tests under tests/.
 
-| Bench | Circuit | Rows | What it does |
-|---|---|---|---|
-| tune | core, phase buffers and their loads | tune_range, tune_monotonic, tune_step | all 64 codes up and then down in one transient, worse sweep printed |
-| startup | same | startup, startup_mismatch | eight initial states at a corner, the three sticky ones in a mismatch sample |
-| drift | same | lsb_drift | trims at the corner, then holds the code at -40 and 85 C |
-| capture | the whole macro | capture_no_bubble, capture_monotonic, capture_error, power | trims on the core, then a 16-step sweep and stop pairs on every decode boundary |
-| dnl | core, buffers, flip-flops and every buffer load | step_error, step_error_fine | brackets the sixteen flip-flop decisions of one mismatch sample |
+| Bench | Circuit | Rows | What it does | CPU a run |
+|---|---|---|---|---|
+| tune | core, phase buffers and their loads | tune_range, tune_monotonic, tune_step | all 64 codes up and then down in one transient, worse sweep printed | 4 to 9 min |
+| startup | same | startup, startup_mismatch | eight initial states at a corner, the three sticky ones in a mismatch sample; a short record first, lengthened only when the ring has not settled | 1 to 3.5 min, 0.5 to 0.8 min a sample |
+| drift | same | lsb_drift | trims at the corner, then holds the code at -40 and 85 C | about 1 min |
+| capture | the whole macro | capture_no_bubble, capture_monotonic, capture_error, power, source_margin, boundary_bubbles, boundary_reversals | trims on the core, sweeps 16 stops across one period, then stops 0.1 LSB either side of every decode switch and of the wrap | 11 to 17 min |
+| dnl | core, buffers, flip-flops and every buffer load | step_error, step_error_fine | one mismatch sample: four rounds of stops narrow the sixteen flip-flop decisions | 4.5 to 5 min |
+| divider | a clock through the real phase buffers, the dividers and their flip-flops | divider_speed | clocks the dividers at 0.85 of the corner's own code-0 period | under 1 min |
+| step (signoff/core.toml) | core alone | core_step | the first step and every carry of the bank | about 1 min |
 
-benches/blocks/ holds the block benches that each block passed on its own before it joined the macro (flip-flops and capture bank, dividers and counter).
+benches/blocks/saff_check.py is the block bench that the flip-flops and capture bank passed before they joined the macro.
 
 ## Documents
 
-- doc/design_review.rst: faults found in the plan and what covers them
-- doc/design_notes.rst: design failures met so far, with cause and fix
+- doc/design_review.rst: faults found in the plan and in the first circuit, and what covers them
+- doc/design_notes.rst: design failures met so far with cause and fix, the ring attempts, the drawn core and the crossed corners
