@@ -107,6 +107,8 @@ Attempt 7 was stopped once its ss_hot step reached 2.497% against the 2.5% of tu
 
 Attempt 6 was kept for the schematic because it roughly halves the shortfall at both slow corners, keeps 4.4 codes at the top at ff_cold and starts within 7 ns everywhere. Its largest step at ss_cold, 2.495%, leaves nothing to the 2.5% limit and is over the plan's 2.4% budget. The drawn core changes this balance (see the drawn core's section), because its wiring adds fixed load to every node, which lengthens every period and shrinks every step.
 
+On the drawn core the balance moved again. Its wiring adds 27 to 28 fF of unswitched load to every node, so with the same 7/3.5 um keepers T(0) is 606.5 ps at ss_cold, 626.7 ps at ss_hot and 260.4 ps at ff_cold (tune bench, extracted core of the reworked layout, see the drawn core's section). The margins are -7.3 and -8.8 codes at the slow corners and 11.1 codes at the top at ff_cold, and the spread grows to 2.41 because the wiring does not scale with the process. The top at ff_cold would now allow weaker keepers, but the largest step at ss_cold is already 2.43%, so the keepers stay at 7/3.5 um. The next lever is less unswitched wiring, which the drawn core's section records as still open.
+
 Simulation time of the bank
 ---------------------------
 
@@ -686,3 +688,41 @@ The table gives the margin of each decode source at its switch slots, the captur
 At tt every source keeps at least 1.48 LSB, and at ff_cold and ff_hot at least 0.97 LSB, with no bubble or reversal. At tt four slot 4 stops decoded on the wrong side of their switch, within 0.12 LSB of it. At ss_hot the least margin is c5's 0.79 LSB, A keeps 2.00 LSB and B 1.50 LSB, but two stops placed just after the slot 4 switch left q4 at 0.80 V and q0 at 0.89 V when read 60 ps after the next stop, about 0.7 ns later, and they count as bubbles and reversals. At ss_cold the bench reports c5 at -1.38 LSB, B at -0.63 LSB, c1 at 0.62 LSB and c4 at 0.50 LSB, so row source_margin is missed there, although every capture at ss_cold decoded to the expected code. The after-run's deck was rerun by hand (ngspice, schematic, ss_cold) and measured with the bench's own functions. The -1.38 and -0.63 come from start-up: the latches' first copy (c5 at 1.68 ns, 1.38 LSB into slot 0) and B's first load from its preset 300 (12.8 LSB after its period starts). The bench now measures margins only from the second rise of c1 after start-up. Measured that way the same run gives c0 0.95, c1 0.90, c4 0.56, c5 0.06, A 1.34 and B 0.56 LSB, so the miss at ss_cold is real. c4 and c5 cross anywhere from 6.7 to 7.95 LSB after slot 0 in that run, against 6.80 to 6.86 LSB in a run of the macro without its counter and with no stops, and the latest c5 crossing came 0.55 ns after a stop. With stops 1.3 periods apart, each stop's kick-back on the pairs and on bp4 moves the retimed copies by up to a LSB at ss_cold. B's single-bit loads settle 11.6 to 12.0 LSB after their period starts, which against the slow library's 191 ps of setup leaves 0.56 LSB. The other corners were measured from 1.2 ns, before this change, which can only have lowered their figures. In the rerun c1 crosses at most 3.18 LSB after slot 0 once started, inside the 3.25 LSB beyond which the count stages would move one phase earlier. The 0.62 LSB that the bench printed for c1 came from the sweep or before-run, which were not rerun, so whether c1 ever crosses later than 3.25 LSB at ss_cold is not settled.
 
 The placement of the slot 4 stops is off at both ss corners: the spread run narrowed that switch's decision time only from one side, so four or five before-stops landed after their switch. The sides at the slot 0 switches and at the A/B halves straddle as they should.
+
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench once, outside CI, at the crossings that the specification's supply and temperature ranges allow beyond the locked corners: ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, ss with capacitors at bcs (1.08 V, 85 C), ff with capacitors at wcs (1.32 V, -40 C), and sf and fs at 1.08 V at both temperatures. benches/crossed.toml holds those corners. The core runs were made on the extraction of the first layout with 7/3.5 um keepers (commit 3da12a6), before the bank's small bits were balanced, and the divider runs on the same core with the divider bench of commit 5b90b16 (``signoff sim benches/crossed.toml BENCH --corner C``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - T(0), T(63)
+     - Code margin
+     - Largest step
+     - Slowest start
+   * - ss, 1.32 V, -40 C
+     - 390.3, 942.2 ps
+     - 12.7
+     - 2.52 %
+     - 0.89 ns
+   * - ff, 1.08 V, 85 C
+     - 402.3, 865.2 ps
+     - 13.4
+     - 2.12 %
+     - 1.38 ns
+   * - ss, bcs capacitors, 1.08 V, 85 C
+     - 638.8, 1403.4 ps
+     - -12.1
+     - 2.24 %
+     - 1.94 ns
+   * - ff, wcs capacitors, 1.32 V, -40 C
+     - 267.0, 630.8 ps
+     - 22.8
+     - 2.41 %
+     - 1.02 ns
+
+The dividers counted without error at 0.85 of the code-0 period at sf and fs, 1.08 V, -40 and 85 C (divider bench, 0 count errors and 0 copy errors at all four, 34 CPU-s each). The capture bench was not run at sf and fs.
+
+One case failed. At ss with the supply at 1.32 V the largest step was 2.52%, over the 2.5% of tune_step, at the carries from codes 1 and 3: the high supply makes the ring's own capacitance the smallest share of the node, and bit 0 then carried too much plate wiring for its one unit. The cause is the same as the 2.54% that the first layout gave at ss_cold, and the balanced small bits of the reworked layout mend both: on the reworked core the step bench gives 2.32% at this crossing, from code 1 (``signoff sim signoff/core.toml step --corner ss_cold --at vdd=1.32``, extracted, 62 CPU-s). The case is kept as row core_step_high_supply of the core's own configuration, the same bench at ss_cold with the supply at 1.32 V.
