@@ -115,7 +115,7 @@ The first circuit was read as netlists, together with the logs and figures of a 
    * - 18
      - The two flip-flops that judge one crossing decided 9 ps apart in one ss_cold sample, against 1.2 ps allowed to flip-flop and stop tree together.
      - serious
-     - The source is found with a short run and fixed at its cause.
+     - A short run traced 4.7 ps of it to the twelve clock leaves of the stop tree, whose own mismatch spread them over 6.5 ps. The leaves now drive one clock net. Another 2.5 ps came from the flip-flops' memory of the previous decision, so the dnl bench leaves them 450 ps of precharge. Pairs still differ by 3 to 6 ps from the flip-flops' own offsets.
      - dnl bench, 30 samples at ss_cold and at ss_hot
    * - 19
      - CI took 50.5 minutes on 8 cores with the drawn core and three faults still to come, and a later machine may have fewer cores.
@@ -135,7 +135,7 @@ The first circuit was read as netlists, together with the logs and figures of a 
    * - 22
      - The dividers counted down to 500 ps at ss against a code-0 period of 540 ps, so a dropped count during trim would read as a slow ring.
      - serious
-     - The dividers count at 0.85 of each corner's code-0 period.
+     - The dividers count at 0.85 of each corner's code-0 period. The static xor of the binary count stalled at 460 ps at ss_cold, so the two count stages became a twisted ring that counts L in Gray code, and the decoder reads it so.
      - divider bench at ss_cold, ss_hot and ff_cold, project row divider_speed
    * - 23
      - The band rule of the range group picked the wrong band at tt.
