@@ -12,17 +12,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 import dnl  # noqa: E402
 import tune  # noqa: E402
 from rebtick.measure import MeasureError, step_errors  # noqa: E402
+from waves import pwl_points  # noqa: E402
 
 PS = 1e-12
 VDD = 1.2
 RING = 500 * PS
 LSB = RING / 8
 
-
-def pwl_points(text):
-    assert text.startswith("pwl(") and text.endswith(")")
-    values = [float(token) for token in text[4:-1].split()]
-    return np.array(values[0::2]), np.array(values[1::2])
 
 
 # tune: period_between

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import capture  # noqa: E402
 from core_deck import STOP_HIGH  # noqa: E402
 from rebtick.measure import MeasureError, crossings, decode_fields  # noqa: E402
+from waves import pwl_points, square  # noqa: E402
 
 PS = 1e-12
 VDD = 1.2
@@ -21,32 +22,19 @@ FIRST = 130 * PS
 GRAY = {0: (0, 0), 1: (1, 0), 2: (1, 1), 3: (0, 1)}
 
 
-def pwl_points(text):
-    assert text.startswith("pwl(") and text.endswith(")")
-    values = [float(token) for token in text[4:-1].split()]
-    return np.array(values[0::2]), np.array(values[1::2])
-
-
-def square(time, shift, length, edge=30 * PS):
-    """High for the first half of each length from shift, with linear edges centred on the switch times."""
-    phase = (time - shift) % length
-    rise = np.clip(phase / edge + 0.5, 0, 1)
-    fall = np.clip((phase - length / 2) / edge + 0.5, 0, 1)
-    late = np.clip((phase - length) / edge + 0.5, 0, 1)
-    return VDD * (rise - fall + late)
 
 
 def ring_waves(period=RING, stop=20e-9):
     time = np.arange(0, stop, 1 * PS)
     waves = {"time": time}
     for k in range(8):
-        waves[f"v(xmacro.bp{k})"] = square(time, FIRST + k * period / 8, period)
+        waves[f"v(xmacro.bp{k})"] = square(time, FIRST + k * period / 8, period, VDD)
     return waves
 
 
 def add_pair(waves, name, shift, length):
-    waves[f"v(xmacro.{name})"] = square(waves["time"], shift, length)
-    waves[f"v(xmacro.{name}b)"] = square(waves["time"], shift + length / 2, length)
+    waves[f"v(xmacro.{name})"] = square(waves["time"], shift, length, VDD)
+    waves[f"v(xmacro.{name}b)"] = square(waves["time"], shift + length / 2, length, VDD)
 
 
 def sampled(stop, delay, period=RING):
@@ -308,7 +296,7 @@ def counter_waves(a_window, b_window):
     for bank, (first, last), offset in (("a", a_window, 0), ("b", b_window, 2 * RING)):
         for k in range(capture.COUNT_BITS):
             delay = (first + (last - first) * k / (capture.COUNT_BITS - 1)) * LSB
-            waves[f"v(xmacro.xcount.{bank}{k})"] = square(waves["time"], FIRST + offset + delay, 8 * RING)
+            waves[f"v(xmacro.xcount.{bank}{k})"] = square(waves["time"], FIRST + offset + delay, 8 * RING, VDD)
     return waves
 
 

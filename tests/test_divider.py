@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
 import div_counter_check as divider  # noqa: E402
 from rebtick.measure import MeasureError  # noqa: E402
+from waves import square  # noqa: E402
 
 PS = 1e-12
 VDD = 1.08
@@ -19,13 +20,6 @@ LSB = CLOCK / 8
 FIRST = 100 * PS
 GRAY = {0: (0, 0), 1: (0, 1), 2: (1, 1), 3: (1, 0)}
 
-
-def square(time, shift, length, edge=30 * PS):
-    phase = (time - shift) % length
-    rise = np.clip(phase / edge + 0.5, 0, 1)
-    fall = np.clip((phase - length / 2) / edge + 0.5, 0, 1)
-    late = np.clip((phase - length) / edge + 0.5, 0, 1)
-    return VDD * (rise - fall + late)
 
 
 def step_wave(time, changes, start_level):
@@ -43,7 +37,7 @@ def counter_waves(counts, delay_lsb=3.0, copy_lsb=6.5):
     periods = len(counts)
     time = np.arange(0, FIRST + periods * CLOCK, 1 * PS)
     waves = {"time": time, "vdd": VDD,
-             "v(bp0)": square(time, FIRST, CLOCK), "v(bp4)": square(time, FIRST + CLOCK / 2, CLOCK)}
+             "v(bp0)": square(time, FIRST, CLOCK, VDD), "v(bp4)": square(time, FIRST + CLOCK / 2, CLOCK, VDD)}
     for pair, shift in ((("c1", "c0"), delay_lsb), (("c5", "c4"), copy_lsb)):
         for bit, name in enumerate(pair):
             levels = [GRAY[count][bit] for count in counts]
