@@ -1,18 +1,12 @@
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-
-import dnl  # noqa: E402
-import tune  # noqa: E402
-from rebtick.measure import MeasureError, step_errors  # noqa: E402
-from waves import pwl_points  # noqa: E402
+import dnl
+import tune
+from rebtick.measure import MeasureError, step_errors
+from waves import pwl_points
 
 PS = 1e-12
 VDD = 1.2

@@ -1,18 +1,12 @@
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-
-import capture  # noqa: E402
-from core_deck import STOP_HIGH  # noqa: E402
-from rebtick.measure import MeasureError, crossings, decode_fields  # noqa: E402
-from waves import pwl_points, square  # noqa: E402
+import capture
+from core_deck import STOP_HIGH
+from rebtick.measure import MeasureError, crossings, decode_fields
+from waves import pwl_points, square
 
 PS = 1e-12
 VDD = 1.2

@@ -1,14 +1,8 @@
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-
-import core_step  # noqa: E402
-from rebtick.measure import MeasureError  # noqa: E402
+import core_step
+from rebtick.measure import MeasureError
 
 PS = 1e-12
 

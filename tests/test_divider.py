@@ -1,17 +1,10 @@
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
-
-import div_counter_check as divider  # noqa: E402
-from rebtick.measure import MeasureError  # noqa: E402
-from waves import square  # noqa: E402
+import div_counter_check as divider
+from rebtick.measure import MeasureError
+from waves import square
 
 PS = 1e-12
 VDD = 1.08

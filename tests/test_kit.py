@@ -4,9 +4,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from rebtick import kit  # noqa: E402
+from rebtick import kit
 
 
 def test_five_corners():

@@ -1,12 +1,8 @@
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from rebtick.measure import (  # noqa: E402
+from rebtick.measure import (
     MeasureError,
     crossings,
     decode_fields,

@@ -1,12 +1,7 @@
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
-
-import merge_fingers  # noqa: E402
+import merge_fingers
 
 HEAD = ["* core, extracted by Magic", ".subckt core a b vss"]
 TAIL = [".ends core"]

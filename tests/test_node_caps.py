@@ -1,12 +1,7 @@
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
-
-import node_caps  # noqa: E402
+import node_caps
 
 LINES = [
     ".subckt core ph0 ph1 vss",
