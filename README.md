@@ -45,28 +45,32 @@ layout/core.py draws the core from the kit's PCells in 7,753 um2 (52.5 by 147.9 
 
 ## Results
 
-Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. The figures below come from `signoff sim signoff/rebtick.toml BENCH --corner C` runs of this version's benches, unless the Run column says otherwise; "ext." means the core is the extraction of the layout as committed.
+Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. Unless the Run column says otherwise, the figures come from the clean-clone run of `.ci/run` on commit 206c321 (this version's benches and circuits, before the pending list and these documents were brought up to date with it), which took 3,699 s on an 8-core machine and ended in SIGNOFF OPEN for rebtick and SIGNOFF PASS for core.
 
-| Row | Limit | Netlist | Worst figure | Where (other corners) | Run | Status |
-|---|---|---|---|---|---|---|
-| tune_range | at least 2 codes | ext. core | -8.8 codes | ss_hot (ss_cold -7.3, tt 13.4, ff_cold 11.1, ff_hot 20.4) | tune, five corners | out of reach, pending |
-| tune_monotonic | at most 0 codes | ext. core | 0 | every corner | tune, five corners | met |
-| tune_step | at most 2.5 % | ext. core | 2.43 % | ss_cold (tt 2.14, ss_hot 2.38, ff_cold 1.93, ff_hot 1.92) | tune, five corners | met |
-| core_step (core's own row) | at most 2.5 % | ext. core | 2.40 % | ss_cold (tt 2.12, ss_hot 2.35, ff_cold 1.91, ff_hot 1.91) | `signoff sim signoff/core.toml step` | met |
-| step_error | at most 0.25 LSB | ext. core, schematic buffers and flip-flops | 0.228 LSB, an upper bound from brackets up to 23 ps wide | ss_cold, samples 1 and 2 only | dnl with `--samples 2`, on the layout before its last rework | pending, not judged |
-| step_error_fine (stretch) | at most 0.15 LSB | same | 0.228 LSB | same | same | gates nothing |
-| capture_no_bubble | at most 0 captures | whole macro, ext. core | 0 | every corner run (tt, ss_hot) | capture, five corners | met |
-| capture_monotonic | at most 0 steps | same | 0 | same | same | met |
-| capture_error | at most 1 LSB | same | 0.47 LSB | tt | capture at tt | met |
-| power | at most 8 mW | same | 5.34 mW | tt, running with no stop in progress | capture at tt | met |
-| source_margin (project row) | at least 0.75 LSB | same | 0.06 LSB (c5) | ss_cold, schematic rerun of the capture bench's deck | see design notes | missed, pending |
-| boundary_bubbles, boundary_reversals (project rows) | at most 0 | same | 2 | ss_hot, schematic | capture at ss_hot | missed, pending |
-| divider_speed (project row) | at most 0 count errors | ext. core, schematic dividers | 0 | ss_cold, ss_hot, ff_cold | divider | met |
-| startup | at most 20 ns | ext. core | 2.31 ns | ss_cold (tt 1.34, ss_hot 2.00, ff_cold 0.92, ff_hot 1.14) | startup with `--samples 0` | met |
-| startup_mismatch | at most 20 ns | schematic core | 1.64 ns | ss_cold, worst of 30 samples | startup at ss_cold | met |
-| lsb_drift (stretch) | at most 10 % | schematic core | 9.27 % | ff_cold | drift at ff_cold, before the core was drawn | gates nothing |
-| lsb_trimmed, trim_search, model_agreement | | | not built | | | pending |
-| logic_bench, logic_reset, logic_routed, logic_slack | | | not built | | | pending |
+| Row | Limit | Netlist | Worst figure | Where (other corners) | Status |
+|---|---|---|---|---|---|
+| tune_range | at least 2 codes | ext. core | -8.84 codes | ss_hot (ss_cold -7.28, tt 13.4, ff_cold 11.1, ff_hot 20.4) | out of reach, pending |
+| tune_monotonic | at most 0 codes | ext. core | 0 | every corner | met |
+| tune_step | at most 2.5 % | ext. core | 2.43 % | ss_cold (tt 2.14, ss_hot 2.38, ff_cold 1.93, ff_hot 1.92) | met |
+| core_step (core) | at most 2.5 % | ext. core | 2.40 % | ss_cold | met |
+| core_step_high_supply (core) | at most 2.5 % | ext. core | 2.32 % | ss_cold at 1.32 V, by `signoff sim signoff/core.toml step --corner ss_cold --at vdd=1.32` | met |
+| step_error | at most 0.25 LSB | ext. core, schematic buffers and flip-flops | 0.91 LSB, an upper bound from a 64 ps bracket | ss_cold sample 17; 3 of 60 samples above 0.25, 20 at or under 0.15 | pending, not judged |
+| step_error_fine (stretch) | at most 0.15 LSB | same | 0.91 LSB | same | gates nothing |
+| capture_no_bubble | at most 0 captures | whole macro, ext. core | 0 | every corner | met |
+| capture_monotonic | at most 0 steps | same | 0 | every corner | met |
+| capture_error | at most 1 LSB | same | 0.48 LSB | tt | met |
+| power | at most 8 mW | same | 5.36 mW | tt, running with no capture in progress (8.04 mW with a stop every 1.3 periods) | met |
+| source_margin (project row) | at least 0.75 LSB | same | 0.97 LSB | ff_cold (tt 1.49, ss_cold 1.03, ss_hot 1.32, ff_hot 0.97) | met |
+| boundary_bubbles, boundary_reversals (project rows) | at most 0 | same | 0 | every corner | met |
+| boundary_placement (project row) | at most 0 stops | same | 7 | ss_cold (0 elsewhere) | missed, pending |
+| divider_speed (project row) | at most 0 count errors | ext. core, schematic dividers | 0 | ss_cold, ss_hot, ff_cold | met |
+| startup | at most 20 ns | ext. core | 2.31 ns | ss_cold (tt 1.34, ss_hot 2.00, ff_cold 0.92, ff_hot 1.14) | met |
+| startup_mismatch | at most 20 ns | ext. core | 1.59 ns | ss_cold, worst of 30 samples | met |
+| lsb_drift (stretch) | at most 10 % | ext. core | 9.18 % | ff_cold (tt 6.13, ss_cold 3.33, ss_hot 3.22, ff_hot 8.37) | met, gates nothing |
+| lsb_trimmed, trim_search, model_agreement | | | not built | | pending |
+| logic_bench, logic_reset, logic_routed, logic_slack | | | not built | | pending |
+
+At ss_cold and ss_hot the ring is slower than the target even at code 0, so the capture, drift and dnl benches run there at code 0 with an LSB of 76 to 78 ps, and their margins in LSB are taken against that LSB.
 
 tune_range is out of reach at the slow corners. The ring's own spread T(0, ss_hot)/T(0, ff_cold) is 2.41 on the drawn core, while the bank spans 1.98 from code 2 at ss_hot to code 61 at ff_cold with its step held under 2.5%. The lock records the sizing attempts and the fit behind this, and the design notes record the keeper attempts 6 to 8 that set today's balance. The trimmed LSB at ss will be long by about the same amount once the trim bench measures it.
 
@@ -84,7 +88,7 @@ The tests, as CI runs them (the bank netlist, the drawn core and its extraction,
 
 Other targets: `make layout` and `make extract` build the core's GDS and extraction under build/, `make plot` redraws doc/core_layout.png, and `make crossed` runs each block's shortest bench at the corners beyond the locked ones (results in the design notes).
 
-The CI run of the first circuit (commit 683e067, a clean clone on an 8-core machine) took 3,027 s.
+The CI run of the first circuit (commit 683e067, a clean clone on an 8-core machine) took 3,027 s. The clean-clone run of commit 206c321, with the drawn core and its fault, took 3,699 s on 8 cores with an empty HOME. Its benches reported about 424 CPU-minutes, counted while eight runs shared the machine: dnl 278 (60 samples of 3.6 to 6.8 minutes), capture 73, tune 36, startup 29, drift 6 and divider 2. On a 2-core machine the same run would not fit CI's 120 minutes.
 
 `signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45, KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
