@@ -45,7 +45,7 @@ layout/core.py draws the core from the kit's PCells in 7,753 um2 (52.5 by 147.9 
 
 ## Results
 
-Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. Unless the Run column says otherwise, the figures come from the clean-clone run of `.ci/run` on commit 206c321 (this version's benches and circuits, before the pending list and these documents were brought up to date with it), which took 3,699 s on an 8-core machine and ended in SIGNOFF OPEN for rebtick and SIGNOFF PASS for core.
+Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. Unless a row says otherwise, the figures come from the clean-clone run of `.ci/run` on commit 206c321 (this version's benches and circuits, before the pending list and these documents were brought up to date with it), which took 3,699 s on an 8-core machine and ended in SIGNOFF OPEN for rebtick and SIGNOFF PASS for core.
 
 | Row | Limit | Netlist | Worst figure | Where (other corners) | Status |
 |---|---|---|---|---|---|
