@@ -723,7 +723,7 @@ Crossed corners
      - 2.41 %
      - 1.02 ns
 
-The dividers counted without error at 0.85 of the code-0 period at sf and fs, 1.08 V, -40 and 85 C (divider bench, 0 count errors and 0 copy errors at all four, 34 CPU-s each). The capture bench was not run at sf and fs.
+The dividers counted without error at 0.85 of the code-0 period at sf and fs, 1.08 V, -40 and 85 C (divider bench, 0 count errors and 0 copy errors at all four, 34 CPU-s each). The capture bench cannot run at sf and fs, because it reads the counter flip-flops' setup and hold from the kit's Liberty, which has slow, typical and fast libraries only (it stops with 'no Liberty for process sf'). So the StrongARM flip-flops have not been run at sf and fs.
 
 One case failed. At ss with the supply at 1.32 V the largest step was 2.52%, over the 2.5% of tune_step, at the carries from codes 1 and 3: the high supply makes the ring's own capacitance the smallest share of the node, and bit 0 then carried too much plate wiring for its one unit. The cause is the same as the 2.54% that the first layout gave at ss_cold, and the balanced small bits of the reworked layout mend both: on the reworked core the step bench gives 2.32% at this crossing, from code 1 (``signoff sim signoff/core.toml step --corner ss_cold --at vdd=1.32``, extracted, 62 CPU-s). The case is kept as row core_step_high_supply of the core's own configuration, the same bench at ss_cold with the supply at 1.32 V.
 
