@@ -54,7 +54,7 @@ crossed:
 	  signoff sim benches/crossed.toml startup --corner $$corner; \
 	done
 	@set -e; for corner in $(CROSSED_SKEW); do \
-	  signoff sim benches/crossed.toml divider --corner $$corner; \
+	  signoff sim benches/crossed.toml divider dnl --corner $$corner; \
 	done
 
 clean:

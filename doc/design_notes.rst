@@ -723,9 +723,9 @@ Crossed corners
      - 2.41 %
      - 1.02 ns
 
-The dividers counted without error at 0.85 of the code-0 period at sf and fs, 1.08 V, -40 and 85 C (divider bench, 0 count errors and 0 copy errors at all four, 34 CPU-s each). The capture bench cannot run at sf and fs, because it reads the counter flip-flops' setup and hold from the kit's Liberty, which has slow, typical and fast libraries only (it stops with 'no Liberty for process sf'). So the StrongARM flip-flops have not been run at sf and fs.
+The dividers counted without error at 0.85 of the code-0 period at sf and fs, 1.08 V, -40 and 85 C (divider bench, 0 count errors and 0 copy errors at all four, 34 CPU-s each). The capture bench cannot run at sf and fs, because it reads the counter flip-flops' setup and hold from the kit's Liberty, which has slow, typical and fast libraries only (it stops with 'no Liberty for process sf'). The flip-flops were instead run at sf and fs in the dnl bench without mismatch (``signoff sim benches/crossed.toml dnl --corner C``, reworked core, 232 to 247 CPU-s each). Every decision was found and bracketed, and the step-error bounds were 0.251 LSB at sf, -40 C (a 10 ps bracket), 0.085 at sf, 85 C, 0.087 at fs, -40 C and 0.094 at fs, 85 C. The first is a loose bound from four rounds, not a measured miss, and no row holds a sample without mismatch.
 
-One case failed. At ss with the supply at 1.32 V the largest step was 2.52%, over the 2.5% of tune_step, at the carries from codes 1 and 3: the high supply makes the ring's own capacitance the smallest share of the node, and bit 0 then carried too much plate wiring for its one unit. The cause is the same as the 2.54% that the first layout gave at ss_cold, and the balanced small bits of the reworked layout mend both: on the reworked core the step bench gives 2.32% at this crossing, from code 1 (``signoff sim signoff/core.toml step --corner ss_cold --at vdd=1.32``, extracted, 62 CPU-s). The case is kept as row core_step_high_supply of the core's own configuration, the same bench at ss_cold with the supply at 1.32 V.
+One case failed. At ss with the supply at 1.32 V the largest step was 2.52%, over the 2.5% of tune_step, at the carries from codes 1 and 3: the high supply makes the ring's own capacitance the smallest share of the node, and bit 0 then carried too much plate wiring for its one unit. The cause is the same as the 2.54% that the first layout gave at ss_cold, and the balanced small bits of the reworked layout mend both: on the reworked core the step bench gives 2.32% at this crossing, from code 1 (``signoff sim signoff/core.toml step --corner ss_cold --at vdd=1.32``, extracted, 62 CPU-s), and the tune bench gives a largest step of 2.34% with 14.3 codes of margin (``signoff sim benches/crossed.toml tune --corner ss_high_supply_cold``, 331 CPU-s). The case is kept as row core_step_high_supply of the core's own configuration, the same bench at ss_cold with the supply at 1.32 V.
 
 The drawn core in the CI run
 ----------------------------
