@@ -730,8 +730,9 @@ One case failed. At ss with the supply at 1.32 V the largest step was 2.52%, ove
 The drawn core in the CI run
 ----------------------------
 
-The clean-clone run of ``.ci/run`` on commit 206c321 (3,699 s on 8 cores) was the first to run every bench on the drawn core's extraction. Three things in it changed what the schematic runs had shown.
+The clean-clone run of ``.ci/run`` on commit 206c321 (3,699 s on 8 cores) was the first to run every bench on the drawn core's extraction. Three things in it changed what the schematic runs had shown, and one bench failure came first.
 
 - The dnl bench now runs four narrowing rounds, because ten rounds cost about 20 CPU-minutes a sample and 60 samples would not fit CI's time. Every sample printed a figure, at 3.6 to 6.8 CPU-minutes each. The widest bracket reached 64 ps in ss_cold sample 17, where a decision was found far from its prediction and four rounds could not close it, and that sample's bound of 0.91 LSB is the row's worst. Three samples are above 0.25 LSB and 20 of the 60 are at or under 0.15 LSB. The bound is loose, so step_error stays pending as not judged.
+- The dnl bench's first run on the extraction stopped before any stop: its saved ring state named the bank plates as in the schematic (xbank0.plate0), while the flat extraction calls them xbank0_plate0, and ngspice refused the unknown vector. The bench now saves the extraction's names.
 - At ss_cold and ss_hot the extracted ring is slower than the target at code 0 (606 and 627 ps), so the capture bench runs there with an LSB of 76 to 78 ps. The source margins then reach at least 1.03 LSB at ss_cold and 1.32 LSB at ss_hot, where the schematic had given 0.06 LSB for c5 at ss_cold with a 500 ps ring. This comes from the longer LSB and is no fix, so the retime latches must be checked again once the ring reaches 500 ps at ss. The boundary stops left no capture between the rails at any corner.
 - At ss_cold seven of the capture bench's stops meant to fall 0.1 LSB before a switch landed after it, so those switches, the wrap among them, were not tested there (wrap step 0 against 1 at the other corners). The before-run's own sampling delay did not fit its captures. The count stands as the project's row boundary_placement, which is pending.

@@ -39,7 +39,7 @@ The macro's pins are vdd, vss, stop and code[5:0] in, and q[7:0], d[3:0], a_cap[
 
 ## Drawn core
 
-layout/core.py draws the core from the kit's PCells in 7,753 um2 (52.5 by 147.9 um). The two halves sit either side of a bus of eight equal phase rails with vss shields between them and grounded dummies at the ends, and one bank column is drawn once and placed eight times. It passes the kit's KLayout DRC deck and Magic and netgen LVS in signoff/core.toml, which also holds the core's own row core_step. The benches simulate Magic's extraction (capacitance only) with each device's fingers merged back into one device by layout/merge_fingers.py, because the split netlist runs five to seven times slower. Each phase node carries about 39 fF of wiring, of which 27 to 28 fF never switches. doc/design_notes.rst gives the node table, the periods at codes 0 and 63 at every corner against the schematic, and the failures met while drawing it.
+layout/core.py draws the core from the kit's PCells in 7,753 um2 (52.5 by 147.8 um, core.area_um2 of the clean-clone CI run of commit 206c321). The two halves sit either side of a bus of eight equal phase rails with vss shields between them and grounded dummies at the ends, and one bank column is drawn once and placed eight times. It passes the kit's KLayout DRC deck and Magic and netgen LVS in signoff/core.toml, which also holds the core's own rows core_step and core_step_high_supply. The benches simulate Magic's extraction (capacitance only) with each device's fingers merged back into one device by layout/merge_fingers.py, because the split netlist runs five to seven times slower. Each phase node carries about 39 fF of wiring in the extraction, of which 27 to 28 fF never switches (layout/node_caps.py on the extraction of the committed layout). doc/design_notes.rst gives the node table, the periods at codes 0 and 63 at every corner against the schematic, and the failures met while drawing it.
 
 ![Drawn core](doc/core_layout.png)
 
