@@ -5,6 +5,11 @@
 * tail, wide so the clock edge rather than the tail sets the start of evaluation
 xtail tail clk vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
+* The tail is precharged to vdd. Left floating, it charged through the input pair only in
+* subthreshold (0.46 V 450 ps after a decision, 0.91 V after a long idle at ss_cold), and the
+* sampling instant moved by several picoseconds with the time since the last stop.
+xprt tail clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * input pair, 3 um for matching (about 9 mV one sigma across the pair) at 3 to 6 fF per input
 xina da inp tail vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xinb db inn tail vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u

@@ -1,8 +1,18 @@
 * saff_bank: twelve StrongARM flip-flops on one balanced stop tree
 
 .subckt saff_bank bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 c0 c0b c1 c1b c4 c4b c5 c5b stop q0 q1 q2 q3 q4 q5 q6 q7 d0 d1 d2 d3 cclk vdd vss
+xtree stop clk cclk vdd vss stop_tree
+xphase bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 clk q0 q1 q2 q3 q4 q5 q6 q7 vdd vss phase_flops
+
+* counter bit flip-flops
+xfd0 c0 c0b clk d0 db0 vdd vss saff
+xfd1 c1 c1b clk d1 db1 vdd vss saff
+xfd2 c4 c4b clk d2 db2 vdd vss saff
+xfd3 c5 c5b clk d3 db3 vdd vss saff
+.ends saff_bank
 
 * phase flip-flops, bp(k) against bp(k+4)
+.subckt phase_flops bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 clk q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
 xff0 bp0 bp4 clk q0 qb0 vdd vss saff
 xff1 bp1 bp5 clk q1 qb1 vdd vss saff
 xff2 bp2 bp6 clk q2 qb2 vdd vss saff
@@ -11,13 +21,9 @@ xff4 bp4 bp0 clk q4 qb4 vdd vss saff
 xff5 bp5 bp1 clk q5 qb5 vdd vss saff
 xff6 bp6 bp2 clk q6 qb6 vdd vss saff
 xff7 bp7 bp3 clk q7 qb7 vdd vss saff
+.ends phase_flops
 
-* counter bit flip-flops
-xfd0 c0 c0b clk d0 db0 vdd vss saff
-xfd1 c1 c1b clk d1 db1 vdd vss saff
-xfd2 c4 c4b clk d2 db2 vdd vss saff
-xfd3 c5 c5b clk d3 db3 vdd vss saff
-
+.subckt stop_tree stop clk cclk vdd vss
 * stop input, the only gate on the pin, fanout of three onto the trunk
 xpin stopb stop vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xnin stopb stop vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
@@ -75,4 +81,4 @@ xnlf11 clk branch vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.
 xpcclk cclk branch4 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=8 as=2.73p ad=2.28p ps=18.64u pd=15.04u
 xncclk cclk branch4 vss vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
 
-.ends saff_bank
+.ends stop_tree
