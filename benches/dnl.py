@@ -6,39 +6,62 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core_deck import CODE_BITS, PHASES, STOP_EDGE, code_lines, core_period, running_state, static_code, stop_lines, stop_pwl  # noqa: E402
+from core_deck import CODE_BITS, PHASES, STOP_EDGE, code_lines, core_period, running_state, static_code, stop_pwl  # noqa: E402
+from ring_stops import ring_stop_lines, trigger  # noqa: E402
 from rebtick import sim  # noqa: E402
 from rebtick.measure import MeasureError, crossings, step_errors  # noqa: E402
 
 FIXTURE_FILES = ("cells/saff_bank.sp", "cells/tspc_load.sp", "cells/wire_loads.sp", "benches/dnl_fixture.sp")
+CLOCK = "v(xfix.clk)"
 TARGET = 500e-12
-SETTLE = 8e-9
-READ_PERIODS = 10
+# The probes come first and the crossings are read over the last periods of the settling run,
+# which no stop disturbs.
+SETTLE = 11.5e-9
+READ_PERIODS = 5
 PROBES = 6
 PROBE_START = 0.5e-9
 # The stop is held high longer than in the other benches. A stop within a picosecond of a decision
 # takes over 500 ps to resolve at ss_cold, and the bracket needs stops that close on both sides.
-HOLD = 800e-12
+HOLD = 650e-12
 PRECHARGE = 450e-12
 MIN_GAP = HOLD + STOP_EDGE + PRECHARGE
-START = 1e-9
-# each flip-flop is read inside its own StrongARM just before the clock falls
+START = 0.6e-9
+# Each flip-flop is read inside its own StrongARM just before the clock falls. One whose oa and ob
+# are COMMITTED volts apart there and have moved further apart over the last COMMIT_SPAN reads as
+# that side even short of half the supply: held for 2 ns at ss_cold, every such flip-flop ended there.
 READ_BEFORE_FALL = 15e-12
-# first step away from a prediction, and the bracket every decision must reach
-WINDOW = 8e-12
+COMMITTED = 0.04
+COMMIT_SPAN = 200e-12
+# How far a flip-flop leans, read this long after its clock edge, is nearly linear in the
+# stop's distance from the decision (about 40 mV a picosecond out to 10 ps at ss_cold).
+LEAN_DELAY = 200e-12
+LEAN_SLOPE = 0.037 / 1e-12
+# a step from one side toward an unseen decision, and the bracket every decision must reach
+STEP_MIN = 1e-12
+STEP_MAX = 16e-12
 GOAL = 0.95e-12
-# Four rounds leave brackets of a few picoseconds, so the printed step error is a loose upper
-# bound. Ten rounds close most brackets to GOAL but cost about 20 CPU-minutes a sample, which
-# 60 samples in CI cannot afford.
-ROUNDS = 4
-FULL_ROUNDS = 10
+# A bracket wider than WIDE is closed in by one stop from its nearer end, whose lean is the more
+# linear. A narrower one is split in two or three, which leaves at most GOAL whatever the leans say:
+# the lean at a decision is not zero but anywhere from -40 to +10 mV, because the inputs keep
+# pushing after they cross. LANDING allows for a stop landing off its phase.
+LANDING = 0.1e-12
+WIDE = 3 * (GOAL - LANDING)
+# the two stops around a flip-flop left unresolved sit this far either side of it
+QUIET = 0.25e-12
+# stops this close serve each other's decisions
+SHARE = 0.03e-12
+ROUNDS = 6
 # observations further than this from a decision belong to the flip-flop's other decision
 REACH = 0.2
 
 
 def linear_trim(corner):
-    """Code for the target period from two short runs at the ends of the bank."""
+    """Code for the target period from short runs at the ends of the bank; a ring slower than the
+    target at code 0 stays there.
+    """
     low = core_period(corner, 0, "dnl_trim0", tstop=5e-9)
+    if low >= TARGET:
+        return 0, low
     high = core_period(corner, 2 ** CODE_BITS - 1, "dnl_trim63", tstop=7e-9)
     code = int(round((TARGET - low) / (high - low) * (2 ** CODE_BITS - 1)))
     code = min(max(code, 0), 2 ** CODE_BITS - 1)
@@ -54,13 +77,15 @@ def state_nodes():
     return nodes
 
 
-def fixture_lines(corner, code, stop_source, state=None):
-    """The fixture with its sources; state maps nodes to start voltages (default: a clean slot 3)."""
+def fixture_lines(corner, code, drive, state=None):
+    """The fixture with its sources; drive holds the lines that set node stopsrc, and state maps
+    nodes to start voltages (default: a clean slot 3).
+    """
     vdd = corner.vdd
     lines = [f"vsupply vdd 0 {vdd}",
              "xfix vdd 0 stop " + " ".join(f"code{k}" for k in range(CODE_BITS)) + " "
              + " ".join(f"q{k}" for k in range(PHASES)) + " dnl_fixture"]
-    lines += code_lines(static_code(code, vdd)) + stop_lines(stop_source)
+    lines += code_lines(static_code(code, vdd)) + list(drive) + ["rstop stopsrc stop 100"]
     lines += [f"cload{k} q{k} 0 5f" for k in range(PHASES)]
     if state is None:
         state = {f"xfix.ph{k}": level for k, level in enumerate(running_state(vdd))}
@@ -73,33 +98,55 @@ def decision_nodes():
     return [f"v(xfix.xcapture.xff{k}.{side})" for k in range(PHASES) for side in ("oa", "ob")]
 
 
-def decisions(waves, stops, vdd):
-    """The eight decisions of each stop, read from the StrongARM nodes just before its clock falls.
-
-    The output latch keeps its old value when a decision is still unresolved as the clock falls, so
-    the latch cannot tell a late decision from a stale one. The regeneration nodes can: a flip-flop
-    whose oa and ob are less than half the supply apart reads None. A smaller difference is no
-    decision yet, because the inputs keep pushing against the latch after they cross and can still
-    turn it over.
-    """
+def clock_pulses(waves, stops, vdd):
+    """Rising and falling edge of the flip-flop clock pulse that each stop makes."""
     time = waves["time"]
-    rises = crossings(time, waves["v(xfix.xcapture.clk)"], vdd / 2, "rise")
-    falls = crossings(time, waves["v(xfix.xcapture.clk)"], vdd / 2, "fall")
-    result = []
+    rises = crossings(time, waves[CLOCK], vdd / 2, "rise")
+    falls = crossings(time, waves[CLOCK], vdd / 2, "fall")
+    pulses = []
     for stop in stops:
         # the clock of the stop before can still be high when this stop reaches the pin
         rise = rises[rises > stop]
         later = falls[falls > rise[0]] if len(rise) else rise
         if not len(later):
             raise MeasureError(f"no flip-flop clock pulse after the stop at {stop:.4g} s")
-        read = later[0] - READ_BEFORE_FALL
+        pulses.append((float(rise[0]), float(later[0])))
+    return pulses
+
+
+def regeneration(waves, k, when):
+    time = waves["time"]
+    return float(np.interp(when, time, waves[f"v(xfix.xcapture.xff{k}.oa)"])
+                 - np.interp(when, time, waves[f"v(xfix.xcapture.xff{k}.ob)"]))
+
+
+def decisions(waves, stops, vdd):
+    """The eight decisions of each stop, read from the StrongARM nodes just before its clock falls.
+
+    The output latch keeps its old value when a decision is still unresolved as the clock falls, so
+    the latch cannot tell a late decision from a stale one. The regeneration nodes can: a flip-flop
+    whose oa and ob are at least half the supply apart has decided. Short of that, one that is
+    COMMITTED volts apart and still regenerating (half as far apart again as COMMIT_SPAN earlier, on
+    the same side) will end on that side; any other reads None. A smaller or shrinking difference is no
+    decision yet, because the inputs keep pushing against the latch after they cross and can still
+    turn it over.
+    """
+    result = []
+    for _, fall in clock_pulses(waves, stops, vdd):
+        read = fall - READ_BEFORE_FALL
         bits = []
         for k in range(PHASES):
-            difference = float(np.interp(read, time, waves[f"v(xfix.xcapture.xff{k}.oa)"])
-                               - np.interp(read, time, waves[f"v(xfix.xcapture.xff{k}.ob)"]))
-            bits.append(None if abs(difference) < vdd / 2 else int(difference < 0))
+            now, earlier = regeneration(waves, k, read), regeneration(waves, k, read - COMMIT_SPAN)
+            committed = abs(now) >= COMMITTED and now * earlier > 0 and abs(now) > 1.5 * abs(earlier)
+            bits.append(int(now < 0) if abs(now) >= vdd / 2 or committed else None)
         result.append(bits)
     return result
+
+
+def leans(waves, stops, vdd):
+    """How far each flip-flop leans toward 1 (ob above oa) LEAN_DELAY after its clock edge."""
+    return [[-regeneration(waves, k, rise + LEAN_DELAY) for k in range(PHASES)]
+            for rise, _ in clock_pulses(waves, stops, vdd)]
 
 
 def crossing_phase(edges, openings, period, expected):
@@ -154,21 +201,23 @@ def longest_run(flags):
 
 def prediction(corner, code, period_guess):
     """The settled ring: its period, the bp(k)/bp(k+4) crossing phases after ph0, the stop-to-sample
-    delay from a few probe stops, and the ring state at a rising edge of ph0.
+    delay from a few probe stops, the ring state at a rising edge of ph0, and the phase of every
+    ring node's rising edge after ph0's.
     """
     # Probes are spread over one slot in phase, some whole slots further on each time. They only
     # place the sampling instant within a few picoseconds, so they can come closer than MIN_GAP.
     gap = (np.ceil((HOLD + STOP_EDGE + PRECHARGE / 3) / period_guess * PHASES + 1) + 1 / PROBES) * period_guess / PHASES
     probes = [PROBE_START + index * gap for index in range(PROBES)]
-    if probes[-1] + HOLD + period_guess > SETTLE:
-        raise MeasureError(f"the last probe stop at {probes[-1] * 1e9:.2f} ns does not finish within the settling run")
-    body = fixture_lines(corner, code, stop_pwl(probes, corner.vdd, HOLD))
-    signals = ["v(stop)", "v(xfix.xcapture.clk)"] + decision_nodes() + [f"v({node})" for node in state_nodes()]
+    quiet = SETTLE - (READ_PERIODS + 1.5) * period_guess
+    if probes[-1] + HOLD + STOP_EDGE + period_guess / 2 > quiet:
+        raise MeasureError(f"the last probe stop at {probes[-1] * 1e9:.2f} ns does not end before the crossings are read")
+    body = fixture_lines(corner, code, [f"vstop stopsrc 0 {stop_pwl(probes, corner.vdd, HOLD)}"])
+    signals = ["v(stop)", CLOCK] + decision_nodes() + [f"v({node})" for node in state_nodes()]
     waves = sim.run(corner, "dnl_predict", "\n".join(body), FIXTURE_FILES, signals, tstop=f"{SETTLE:.6g}")
     time, half = waves["time"], corner.vdd / 2
 
     ph0 = crossings(time, waves["v(xfix.ph0)"], half, "rise")
-    ph0 = ph0[ph0 > SETTLE - (READ_PERIODS + 2) * period_guess]
+    ph0 = ph0[ph0 > quiet]
     if len(ph0) < READ_PERIODS + 1:
         raise MeasureError(f"only {len(ph0)} ring periods at the end of the settling run")
     ph0 = ph0[-(READ_PERIODS + 1):]
@@ -186,97 +235,101 @@ def prediction(corner, code, period_guess):
     observed = list(zip(stops, decisions(waves, stops, corner.vdd)))
     delay, misses = decision_delay(observed, time, differences, period)
 
+    # each phase's rising edge after a ph0 edge and before the next, to fire stops from
+    references = {}
+    for k in range(PHASES):
+        rises = crossings(time, waves[f"v(xfix.ph{k})"], half, "rise")
+        after = np.mean([rises[rises >= edge][0] - edge for edge in ph0[:-2]])
+        before = np.mean([rises[rises < edge][-1] - edge for edge in ph0[2:]])
+        references[f"xfix.ph{k}"] = (float(after), float(before))
+
     state = {node: float(np.interp(ph0[-1], time, waves[f"v({node})"])) for node in state_nodes()}
     print(f"# settled period {period * 1e12:.2f} ps, stop to sampling instant {delay * 1e12:.1f} ps "
           f"({misses} probe bits disagree)")
     print("# crossings after ph0: " + " ".join(f"{phase * 1e12:.1f}" for phase in phases) + " ps")
-    return period, np.array(phases), delay, misses, state
+    print("# phase rising edges after ph0 and before the next: "
+          + " ".join(f"{after * 1e12:.1f}/{before * 1e12:.1f}" for after, before in references.values()) + " ps")
+    return period, np.array(phases), delay, misses, state, references
 
 
-def schedule(phases, period, start, edges=()):
-    """Stop times for the wanted phases, the first at or after start and each at least MIN_GAP after
-    the one before.
-
-    edges are the rising ph0 edges of an earlier run from the same state, starting with the one at
-    time zero. Every run starts from that state, so its ring keeps nearly the same edges and each stop is
-    placed on the edge that opens its period. Beyond them, edges are extrapolated by the period.
-    Stops are taken in the order that wastes least time: from each stop, the next is the wanted
-    phase that can come soonest. Returns the times and the wanted phases in stop order.
+def schedule(phases, period, start):
+    """Stops for the wanted phases as (ph0 edge, phase) pairs, the first at or after start and each at
+    least MIN_GAP after the one before, on the edges of a ring that starts on a rising ph0 edge
+    at time zero. Stops are taken in the order that wastes least time: from each stop, the next
+    is the wanted phase that can come soonest.
     """
-    edges = list(edges) or [0.0]
-
-    def opening(index):
-        return edges[index] if index < len(edges) else edges[-1] + (index - len(edges) + 1) * period
-
     def soonest(phase, earliest):
-        index = max(0, int(np.floor((earliest - phase - edges[0]) / period)) - 2)
-        while opening(index) + phase < earliest:
-            index += 1
-        return opening(index) + phase
+        index = int(np.ceil((earliest - phase) / period - 1e-9))
+        return index * period, index * period + phase
 
     left = list(phases)
-    times, order, earliest = [], [], start
+    stops, earliest = [], start
     while left:
-        when, index = min((soonest(phase, earliest), index) for index, phase in enumerate(left))
-        times.append(float(when))
-        order.append(left.pop(index))
+        (edge, when), index = min((soonest(phase, earliest), index) for index, phase in enumerate(left))
+        stops.append((float(edge), left.pop(index)))
         earliest = when + MIN_GAP
-    return times, order
+    return stops
 
 
-def run_stops(corner, code, name, state, period, wanted, edges=(), tstep="10p"):
-    """One transient from the settled state with a stop at each wanted phase.
+def run_stops(corner, code, name, state, references, period, wanted, tstep="10p"):
+    """One transient from the settled state with a stop fired at each wanted phase of the ring.
 
-    Returns the (phase, bits) pairs, the phase measured from the rising edge of ph0 that opens the
-    stop's period, the mean period over the run and its ph0 edges from time zero.
+    Returns, in time order, (phase, bits, leans) for every stop, the phase measured from the rising
+    edge of ph0 that opens the stop's period; the mean period over the run; and the phases fired.
     """
-    # the run starts on a rising edge of ph0 and gives the ring a few periods before the first stop
-    times, wanted = schedule(wanted, period, START, edges)
-    body = fixture_lines(corner, code, stop_pwl(times, corner.vdd, HOLD), state)
-    signals = ["v(stop)", "v(xfix.ph0)", "v(xfix.xcapture.clk)"] + decision_nodes()
+    stops = schedule(wanted, period, START)
+    drive = ring_stop_lines(references, stops, period, corner.vdd, HOLD)
+    body = fixture_lines(corner, code, drive, state)
+    signals = ["v(stop)", "v(xfix.ph0)", CLOCK] + decision_nodes()
+    last = max(edge + phase for edge, phase in stops)
     waves = sim.run(corner, name, "\n".join(body), FIXTURE_FILES, signals,
-                    tstop=f"{times[-1] + HOLD + period / 2:.9g}", tstep=tstep)
+                    tstop=f"{last + HOLD + period / 2:.9g}", tstep=tstep)
     half = corner.vdd / 2
-    stops = crossings(waves["time"], waves["v(stop)"], half, "rise")
+    times = crossings(waves["time"], waves["v(stop)"], half, "rise")
     ph0 = crossings(waves["time"], waves["v(xfix.ph0)"], half, "rise")
-    if len(stops) != len(times):
-        raise MeasureError(f"{name}: {len(stops)} stop edges for {len(times)} stops")
+    if len(times) != len(stops):
+        raise MeasureError(f"{name}: {len(times)} stop edges for {len(stops)} stops")
     if len(ph0) < 3:
         raise MeasureError(f"{name}: only {len(ph0)} ph0 edges")
     ph0 = np.concatenate([[0.0], ph0]) if ph0[0] > period / 2 else ph0
     observations = []
+    fired = [phase for _, phase in sorted(stops, key=sum)]
     # a stop that lands within a hair of a decision leaves that flip-flop unresolved; the
     # observation says nothing about its side, so it is dropped for that flip-flop alone
-    for stop, bits in zip(stops, decisions(waves, stops, corner.vdd)):
-        opening = ph0[ph0 <= stop + period / 4]
+    for stop, bits, lean in zip(times, decisions(waves, times, corner.vdd), leans(waves, times, corner.vdd)):
         if sum(bit is None for bit in bits) > 2:
             raise MeasureError(f"{name}: {sum(bit is None for bit in bits)} flip-flops unresolved at {stop:.4g} s")
-        observations.append((stop - opening[-1], bits))
+        observations.append((float(stop - ph0[ph0 <= stop + period / 4][-1]), bits, lean))
     with open(corner.folder / f"{name}.observations", "w") as record:
-        record.write("# wanted_ps phase_ps q0..q7\n")
-        for phase, (measured, bits) in zip(wanted, observations):
-            record.write(f"{phase * 1e12:.3f} {measured * 1e12:.3f} {''.join('x' if bit is None else str(bit) for bit in bits)}\n")
-    return observations, float(np.mean(np.diff(ph0[1:]))), ph0
+        record.write("# fired_ps phase_ps q0..q7 lean0..lean7_mV\n")
+        for phase, (measured, bits, lean) in zip(fired, observations):
+            record.write(f"{phase * 1e12:.3f} {measured * 1e12:.3f} {''.join('x' if bit is None else str(bit) for bit in bits)} "
+                         + " ".join(f"{value * 1e3:.0f}" for value in lean) + "\n")
+    return observations, float(np.mean(np.diff(ph0[1:]))), fired
 
 
-def sides(observations, event, centre, period, unresolved=None):
-    """Stop phases before and after decision event (flip-flop j rising is j, falling is j + 8),
-    unwrapped to lie within REACH periods of centre. Phases at which the flip-flop did not resolve
-    are added to the list unresolved, if one is given.
+def points(observations, event, centre, period):
+    """Stops seen by decision event (flip-flop j rising is j, falling is j + 8), unwrapped to lie
+    within REACH periods of centre, as (phase, side, lean) with side -1 before the decision, +1
+    after it and 0 unresolved, and lean > 0 toward the after side.
     """
     flop, rising = event % PHASES, event < PHASES
-    before, after = [], []
-    for phase, bits in observations:
+    found = []
+    for phase, bits, lean in observations:
         if not np.isfinite(phase):
             raise MeasureError(f"stop phase {phase!r}")
         phase = phase + period * round((centre - phase) / period)
         if abs(phase - centre) >= REACH * period:
             continue
-        if bits[flop] is not None:
-            (after if bits[flop] == int(rising) else before).append(phase)
-        elif unresolved is not None:
-            unresolved.append(phase)
-    return sorted(before), sorted(after)
+        bit = bits[flop]
+        side = 0 if bit is None else (1 if bit == int(rising) else -1)
+        found.append((phase, side, lean[flop] if rising else -lean[flop]))
+    return sorted(found)
+
+
+def sides(found):
+    """Phases before and after the decision, from points()."""
+    return [phase for phase, side, _ in found if side < 0], [phase for phase, side, _ in found if side > 0]
 
 
 def bracket(before, after):
@@ -293,48 +346,66 @@ def bracket(before, after):
     return low, high
 
 
-def next_stops(before, after, centre, unresolved=()):
-    """Where the next stops for one decision go and the span they split, or None once the bracket
-    is at most GOAL wide or the stops disagree.
-
-    A bracket is halved until it is near GOAL and then split in three, so that a stop landing a
-    little off its phase does not cost another round. A stop that left the flip-flop unresolved
-    lies within a fraction of a picosecond of the decision, so once there is one inside the
-    bracket the next two stops go either side of it.
+def slope_of(pairs):
+    """Median lean per second across decisions seen close on both sides with leans of either sign,
+    from their nearest stops as ((phase, lean), (phase, lean)).
     """
-    found = bracket(before, after)
+    slopes = [(high_lean - low_lean) / (high - low) for (low, low_lean), (high, high_lean) in pairs
+              if 0 < high - low <= WIDE and low_lean < 0 < high_lean]
+    return float(np.median(slopes)) if slopes else LEAN_SLOPE
+
+
+def nearest(found):
+    """The latest point before the decision and the earliest after it, each as (phase, lean)."""
+    before = [(phase, lean) for phase, side, lean in found if side < 0]
+    after = [(phase, lean) for phase, side, lean in found if side > 0]
+    return (max(before) if before else None), (min(after) if after else None)
+
+
+def next_stops(found, slope):
+    """Where the next stops for one decision go, or None once its bracket is at most GOAL wide or
+    its stops disagree.
+
+    Far from a decision the lean of a stop gives its distance through the sample's slope, so one
+    stop goes a fifth beyond that distance from the nearest stop (from the nearer end of a bracket
+    wider than WIDE). A narrower bracket is halved or split in three. A stop that left the
+    flip-flop unresolved lies within a fraction of a picosecond of the decision, so once there is
+    one inside the bracket the next two go QUIET either side of it.
+    """
+    before, after = sides(found)
     low = max(before) if before else -np.inf
     high = min(after) if after else np.inf
-    if found is not None and (high - low <= GOAL or low > high):
+    if before and after and (high - low <= GOAL or low > high):
         return None
-    inside = [phase for phase in unresolved if low < phase < high]
+    inside = [phase for phase, side, _ in found if side == 0 and low < phase < high]
+    first, last = nearest(found)
     if inside:
-        middle = float(np.mean(inside))
-        margin = min(high - low, 2 * WINDOW) / 20
-        phases = [max(middle - 0.45 * GOAL, low + margin), min(middle + 0.45 * GOAL, high - margin)]
-        return phases, (phases[0] - 0.45 * GOAL, phases[1] + 0.45 * GOAL)
-    if high - low > 2 * WINDOW:
-        # A side may be set by a stop meant for a neighbouring crossing, far from this one, so the
-        # search steps from the prediction and never comes closer than WINDOW to a known side.
-        phase = min(max(centre, low + WINDOW), high - WINDOW)
-        return [phase], (phase - WINDOW, phase + WINDOW)
-    if high - low > 2.4 * GOAL:
-        return [(low + high) / 2], (low, high)
-    return [low + (high - low) / 3, low + 2 * (high - low) / 3], (low, high)
+        guess = float(np.mean(inside))
+        phases = [guess - QUIET, guess + QUIET]
+        return [phase for phase in phases if low < phase < high]
+    if first and last and high - low <= WIDE:
+        if high - low <= 2 * (GOAL - LANDING):
+            return [(low + high) / 2]
+        return [low + (high - low) / 3, low + 2 * (high - low) / 3]
+    # a lean toward the after side puts the decision earlier
+    phase, lean = min([point for point in (first, last) if point], key=lambda point: abs(point[1]))
+    direction = 1 if (first and phase == first[0]) else -1
+    step = min(max(1.2 * abs(lean) / slope + STEP_MIN / 2, STEP_MIN), STEP_MAX)
+    margin = min(0.1e-12, (high - low) / 20)
+    return [float(np.clip(phase + direction * step, low + margin, high - margin))]
 
 
 def plan_round(wanted):
-    """Stop phases for the open decisions, shared where another decision's stop already lies
-    close enough to one that is wanted. wanted maps decision to (phases, span).
+    """Stop phases for one round from the phases that each open decision wants, merged where two
+    lie within SHARE of each other.
     """
     chosen = []
-    for event in sorted(wanted, key=lambda item: wanted[item][1][1] - wanted[item][1][0]):
-        phases, (low, high) = wanted[event]
-        slack = (high - low) / (4 * len(phases))
-        for phase in phases:
-            if not any(abs(other - phase) <= slack for other in chosen):
-                chosen.append(phase)
-    return chosen
+    for phase in sorted(phase for phases in wanted.values() for phase in phases):
+        if chosen and phase - chosen[-1][0] <= SHARE:
+            chosen[-1].append(phase)
+        else:
+            chosen.append([phase])
+    return [float(np.mean(group)) for group in chosen]
 
 
 def step_boundaries(brackets, period):
@@ -358,29 +429,32 @@ def step_boundaries(brackets, period):
 def narrow(observe, centres, period, rounds=None):
     """Rounds of stops until every decision is bracketed within GOAL.
 
-    Each round is one call observe(round, phases, period), one transient from the saved state with
-    a stop in the middle of every bracket still wider than GOAL, returning the observations and the
-    corrected period. A decision still missing a side steps out by WINDOW from its last stop.
-    Returns the sixteen brackets and the period.
+    Each round is one call observe(round, phases, period), one transient from the saved state,
+    returning the observations and the measured period. The first round puts one stop at each
+    predicted decision. Returns the sixteen brackets, the period and the number of stops.
     """
     rounds = ROUNDS if rounds is None else rounds
     centres = np.array(centres, dtype=float)
     observations = []
     for round_index in range(rounds):
-        wanted = {}
-        for event in range(2 * PHASES):
-            unresolved = []
-            found = next_stops(*sides(observations, event, centres[event], period, unresolved), centres[event], unresolved)
-            if found is not None:
-                wanted[event] = found
-                centres[event] = float(np.mean(found[0]))
+        if round_index == 0:
+            wanted = {event: [centres[event]] for event in range(2 * PHASES)}
+        else:
+            found = {event: points(observations, event, centres[event], period) for event in range(2 * PHASES)}
+            slope = slope_of([nearest(item) for item in found.values() if all(nearest(item))])
+            wanted = {}
+            for event, item in found.items():
+                phases = next_stops(item, slope)
+                if phases is not None:
+                    wanted[event] = phases
+                    centres[event] = float(np.mean(phases))
         if not wanted:
             break
-        found, period = observe(round_index, plan_round(wanted), period)
-        observations += found
+        seen, period = observe(round_index, plan_round(wanted), period)
+        observations += seen
     brackets = {}
     for event in range(2 * PHASES):
-        brackets[event] = bracket(*sides(observations, event, centres[event], period))
+        brackets[event] = bracket(*sides(points(observations, event, centres[event], period)))
         if brackets[event] is None:
             raise MeasureError(f"decision {event} not bracketed in {rounds} rounds")
     return brackets, period, len(observations)
@@ -389,20 +463,25 @@ def narrow(observe, centres, period, rounds=None):
 def main():
     corner = sim.Corner()
     code, period_guess = linear_trim(corner)
-    period, crossing, delay, misses, state = prediction(corner, code, period_guess)
+    period, crossing, delay, misses, state, references = prediction(corner, code, period_guess)
 
     # flip-flop j decides high at crossing j and low at crossing j + 4
     centres = np.array([crossing[event % PHASES] if event < PHASES else crossing[(event + PHASES // 2) % PHASES]
                         for event in range(2 * PHASES)]) - delay
 
-    edges = []
+    # The stop pin crosses mid-rail about 0.75 ps after the fired edge at ss_cold, and each ring
+    # node's edge sits up to a picosecond off its place against ph0 in the settling run, so each
+    # round fires early by what the rounds before measured for the edge that fires it.
+    lags = {}
 
     def observe(round_index, phases, period):
-        # each run keeps the ph0 edges of the longest run so far
-        found, period, ring = run_stops(corner, code, f"dnl_round{round_index}", state, period, phases, edges)
-        if len(ring) > len(edges):
-            edges[:] = ring
-        return found, period
+        edges = [trigger(phase, period, references)[:2] for phase in phases]
+        early = [phase - float(np.median(lags.get(edge, [0.0]))) for phase, edge in zip(phases, edges)]
+        seen, period, fired = run_stops(corner, code, f"dnl_round{round_index}", state, references, period, early)
+        for phase, (measured, _, _) in zip(fired, seen):
+            lag = (measured - phase + period / 2) % period - period / 2
+            lags.setdefault(trigger(phase, period, references)[:2], []).append(lag)
+        return seen, period
 
     brackets, period, stops = narrow(observe, centres, period)
     for event in range(2 * PHASES):

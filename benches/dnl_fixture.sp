@@ -1,4 +1,4 @@
-* dnl_fixture: the macro's ring, buffers and flip-flops with every buffer load in place
+* dnl_fixture: the macro's ring, buffers and phase flip-flops with every buffer load in place
 * The dividers and counter are left out. On bp0 and bp4 their clock inputs are replaced by
 * the same dummy stages that load the other six outputs, so each crossing sees the macro's load.
 
@@ -30,9 +30,19 @@ xdummy6b bp6 vdd vss tspc_load
 xdummy7a bp7 vdd vss tspc_load
 xdummy7b bp7 vdd vss tspc_load
 
-* divider flip-flops held at a fixed count
-xcapture bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 vdd vss vdd vss vss vdd vss vdd stop
-+ q0 q1 q2 q3 q4 q5 q6 q7 d0 d1 d2 d3 cclk vdd vss saff_bank
+* the phase flip-flops on the stop tree, with the four counter flip-flops as their clock loads
+xtree stop clk cclk vdd vss stop_tree
+xcapture bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 clk q0 q1 q2 q3 q4 q5 q6 q7 vdd vss phase_flops
+xcount0 clk vdd vss saff_clock_load
+xcount1 clk vdd vss saff_clock_load
+xcount2 clk vdd vss saff_clock_load
+xcount3 clk vdd vss saff_clock_load
 * the counter's eighteen capture clocks
 ccclk cclk vss 45f
 .ends dnl_fixture
+
+* the clock gates of one saff (tail, and the precharge of oa, ob, da, db and tail)
+.subckt saff_clock_load clk vdd vss
+xn vss clk vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xp vdd clk vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=5 as=1.43p ad=1.43p ps=11.72u pd=11.72u
+.ends saff_clock_load

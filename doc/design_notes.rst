@@ -736,3 +736,30 @@ The clean-clone run of ``.ci/run`` on commit 206c321 (3,699 s on 8 cores) was th
 - The dnl bench's first run on the extraction stopped before any stop: its saved ring state named the bank plates as in the schematic (xbank0.plate0), while the flat extraction calls them xbank0_plate0, and ngspice refused the unknown vector. The bench now saves the extraction's names.
 - At ss_cold and ss_hot the extracted ring is slower than the target at code 0 (606 and 627 ps), so the capture bench runs there with an LSB of 76 to 78 ps. The source margins then reach at least 1.03 LSB at ss_cold and 1.32 LSB at ss_hot, where the schematic had given 0.06 LSB for c5 at ss_cold with a 500 ps ring. This comes from the longer LSB and is no fix, so the retime latches must be checked again once the ring reaches 500 ps at ss. The boundary stops left no capture between the rails at any corner.
 - At ss_cold seven of the capture bench's stops meant to fall 0.1 LSB before a switch landed after it, so those switches, the wrap among them, were not tested there (wrap step 0 against 1 at the other corners). The before-run's own sampling delay did not fit its captures. The count stands as the project's row boundary_placement, which is pending.
+
+Memory in the flip-flop's tail
+------------------------------
+
+The StrongARM's tail node floated between decisions and charged only through the input pair in subthreshold. A plain ngspice run of the dnl fixture (ss_cold, the ring state of mismatch sample 1, extracted core, stops 3 periods apart, 2 ns records) put the tail at 0.91 V after a long idle (the operating point), at 0.46 V 450 ps after the clock of a decision fell and at 0.59 V 3 ns after it. The evaluation then starts from a different tail voltage depending on the time since the last stop, and the sampling instant moved with it. The first stop of a run, 3 ps before the decision of flip-flop 3, read as after it, and a second stop at the same phase in the same run read as before it. In use this is an error of several picoseconds on an echo that follows another within a few nanoseconds, and in the dnl bench it made the first stop of every round disagree with the rest.
+
+The tail is now precharged to vdd by a 1 um pmos on the clock, like oa, ob, da and db. With it (0.5 um in the same run) the tail was back at 0.98 V 224 ps after the clock fell, and the first and second stops at one phase gave the same regeneration waveforms to the millivolt. Every decision moved about 18 ps earlier against the stop, because the tail now discharges from vdd, and that moves all sixteen alike.
+
+Stops fired by the ring
+-----------------------
+
+Every stop kicks the ring while its flip-flops evaluate. Two plain ngspice runs of one dnl round deck (ss_cold sample 1, extracted core), one with its eight stops and one without, put the ph0 edges 0.5 ps earlier every period while a stop was high, 8.4 ps earlier after 11 ns. The dnl bench placed each round's stops on the ph0 edges of the round before, whose stops had kicked differently, and its first round landed up to 23 ps from the wanted phases (the CI run of commit 206c321 had brackets of up to 64 ps for this reason).
+
+benches/ring_stops.py now fires each stop from the ring itself. A controlled source copies a ring node, which loads the ring with nothing, an ideal line delays it, and a gate passes the one delayed edge that makes the stop. A pulse from a timed source then holds the stop high. Each stop is fired from the latest rising edge of any of the eight phases at least 15 ps before it, so the ring can drift little between edge and stop. In a check on the dnl fixture (ss_cold sample 1) the fired edge landed within 0.03 ps of the wanted phase, and the stop pin crossed mid-rail 0.75 to 0.81 ps later. The phase edges sit up to 0.9 ps off the places that the settling run measured for them once stops are running, so each round fires early by what the earlier rounds measured for the edge that fires it. Firing from the ph0 edge a period before the stop was tried first and missed by up to 1.1 ps, because a running stop changes the period by 0.14%. With 100 ps lines ngspice set a breakpoint at every kink of the delayed wave and ran 27% slower than with a PWL stop, and with the lines' breakpoint tolerances (rel and abs) at 100 it ran no slower.
+
+The same kicks moved the crossings of bp(k) with bp(k+4) by 1.4 to 2.4 ps against ph0 in the periods of the settling run that still had probe stops. The settling run now puts its probes first and reads the crossings over five periods that no stop disturbs. Measuring each stop against the crossing that it judges, in its own run, was also tried. It hides the kicks of earlier stops, but also the kick of the stop itself on the crossing that it samples, which is there in use, and it spread one stop's phase by up to 3 ps from one decision to the next, so it was dropped.
+
+Narrowing by the flip-flops' lean
+---------------------------------
+
+A flip-flop left between the rails is no decision. With the stop held for 800 ps, stops within about half a picosecond of some decisions stayed between the rails at ss_cold, up to 1.1 ps wide for flip-flop 6 falling in sample 1, so no bracket could close to 1 ps there. Held for 2 ns, every stop across that decision resolved, and each ended on the side to which its oa and ob had leaned at 600 to 785 ps. The bench now holds the stop for 650 ps and reads a flip-flop whose oa and ob are at least 40 mV apart, and half as far again apart as 200 ps before, as decided on that side. Within about 0.2 ps of a decision the flip-flop still reads as unresolved.
+
+How far a flip-flop leans 200 ps after its clock edge grows almost linearly with the stop's distance from the decision, 26 to 40 mV a picosecond out to about 10 ps at ss_cold, but the lean at the decision itself is anywhere from -40 to +10 mV, because the inputs keep pushing after they cross. So the bench uses the lean only far from a decision. The first round puts one stop at each predicted decision, and each later round steps from the nearest stop by 1.2 times the distance that its lean gives (from the nearer end of a bracket wider than 2.55 ps). A bracket of at most 2.55 ps is split in two or three, which leaves at most 0.95 ps whatever the lean. In two samples at ss_cold (``signoff sim signoff/rebtick.toml dnl --corner ss_cold --samples 2``, extracted core) every one of the sixteen brackets closed within 0.93 ps, after 55 and 76 stops in six rounds, and the step error came to 0.071 and 0.077 LSB. Each sample took 225 and 284 CPU-seconds with four simulations sharing the machine, against the 150 that the plan gives it.
+
+The two flip-flops that judge one crossing still decide 0.5 to 5.3 ps apart in those samples (flip-flop 0 rising at -170.7 ps against flip-flop 4 falling at -165.4 ps in sample 2), which is the flip-flops' own offset and beyond the 1.2 ps that the plan gives a flip-flop and its stop path. The later decision of each pair sets the code step, so the step error stays small.
+
+The dnl fixture now carries the four counter flip-flops as their clock loads (the gates of one saff on its clock), because they judge nothing there.

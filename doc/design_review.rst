@@ -115,7 +115,7 @@ The first circuit was read as netlists, together with the logs and figures of a 
    * - 18
      - The two flip-flops that judge one crossing decided 9 ps apart in one ss_cold sample, against 1.2 ps allowed to flip-flop and stop tree together.
      - serious
-     - A short run traced 4.7 ps of it to the twelve clock leaves of the stop tree, whose own mismatch spread them over 6.5 ps. The leaves now drive one clock net. Another 2.5 ps came from the flip-flops' memory of the previous decision, so the dnl bench leaves them 450 ps of precharge. Pairs still differ by 3 to 6 ps from the flip-flops' own offsets.
+     - A short run traced 4.7 ps of it to the twelve clock leaves of the stop tree, whose own mismatch spread them over 6.5 ps. The leaves now drive one clock net. Another 2.5 ps came from the flip-flops' memory of the previous decision, so the dnl bench leaves them 450 ps of precharge, and the StrongARM's tail, which had kept the time since the last stop, is now precharged to vdd. Pairs still differ by 0.5 to 5 ps from the flip-flops' own offsets.
      - dnl bench, 30 samples at ss_cold and at ss_hot
    * - 19
      - CI took 50.5 minutes on 8 cores with the drawn core and three faults still to come, and a later machine may have fewer cores.

@@ -207,7 +207,7 @@ def strongarm_waves(resolve_ps, stops_ns=(1.0, 2.0), fall_ps=800.0):
     clock = np.zeros_like(time)
     for stop in stops_ns:
         clock[(time >= stop * 1e-9 + 200 * PS) & (time < stop * 1e-9 + fall_ps * PS)] = VDD
-    waves = {"time": time, "v(xfix.xcapture.clk)": clock}
+    waves = {"time": time, dnl.CLOCK: clock}
     for k in range(8):
         oa, ob = np.full_like(time, VDD), np.full_like(time, VDD)
         for stop in stops_ns:
@@ -226,6 +226,23 @@ def test_decisions_read_the_strongarm_before_the_clock_falls():
     waves = strongarm_waves([100, 150, 650, 300, 100, None, 100, 100])
     found = dnl.decisions(waves, [1e-9, 2e-9], VDD)
     assert found == [[0, 1, None, 1, 0, None, 0, 1]] * 2
+
+
+def test_decisions_take_a_regenerating_flip_flop_short_of_half_the_supply():
+    # flip-flop 3 is 60 mV apart at the read and 20 mV apart 200 ps before, still moving apart;
+    # flip-flop 4 is as far apart at the read but no longer moving apart, so it has not decided
+    waves = strongarm_waves([100, 100, 100, None, None, 100, 100, 100], fall_ps=800.0)
+    time = waves["time"]
+    for stop in (1e-9, 2e-9):
+        read = stop + 800 * PS - dnl.READ_BEFORE_FALL
+        early = (time >= stop + 200 * PS) & (time < read - 100 * PS)
+        late = (time >= read - 100 * PS) & (time < stop + 800 * PS)
+        for k, (before, after) in ((3, (0.02, 0.06)), (4, (0.06, 0.06))):
+            waves[f"v(xfix.xcapture.xff{k}.oa)"][early] = 0.5
+            waves[f"v(xfix.xcapture.xff{k}.ob)"][early] = 0.5 + before
+            waves[f"v(xfix.xcapture.xff{k}.oa)"][late] = 0.5
+            waves[f"v(xfix.xcapture.xff{k}.ob)"][late] = 0.5 + after
+    assert dnl.decisions(waves, [1e-9, 2e-9], VDD) == [[0, 1, 0, 1, None, 1, 0, 1]] * 2
 
 
 def test_decisions_wait_for_their_own_clock():
@@ -247,60 +264,54 @@ def test_longest_run_rejects_uniform_flags():
         dnl.longest_run([1, 1, 1])
 
 
+def test_leans_read_after_the_clock_edge():
+    # flip-flop k leans toward 1 (ob above oa) by k mV at the lean read and toward 0 for odd k
+    waves = strongarm_waves([600] * 8)
+    time = waves["time"]
+    for k in range(8):
+        sign = -1 if k % 2 else 1
+        late = time >= 1e-9 + 200 * PS + dnl.LEAN_DELAY - 50 * PS
+        waves[f"v(xfix.xcapture.xff{k}.ob)"][late & (time < 1.8e-9)] = VDD / 2 + sign * k * 1e-3
+        waves[f"v(xfix.xcapture.xff{k}.oa)"][late & (time < 1.8e-9)] = VDD / 2
+    found = dnl.leans(waves, [1e-9], VDD)[0]
+    assert found == pytest.approx([(-1 if k % 2 else 1) * k * 1e-3 for k in range(8)], abs=1e-9)
+
+
 def test_schedule_keeps_the_gap_and_every_phase():
-    phases = [0.0, 10 * PS, 60 * PS, 300 * PS, 305 * PS]
-    times, order = dnl.schedule(phases, RING, 0.5e-9)
-    assert sorted(order) == sorted(phases)
+    phases = [0.0, 10 * PS, 60 * PS, 300 * PS, 305 * PS, -40 * PS]
+    stops = dnl.schedule(phases, RING, 0.5e-9)
+    times = [edge + phase for edge, phase in stops]
+    assert sorted(phase for _, phase in stops) == sorted(phases)
     assert 0.5e-9 <= times[0] < 0.5e-9 + RING
     assert np.all(np.diff(times) >= dnl.MIN_GAP - 1e-18)
     assert np.diff(times).max() < dnl.MIN_GAP + RING
-    for when, phase in zip(times, order):
-        assert (when - phase) / RING == pytest.approx(round((when - phase) / RING), abs=1e-9)
+    for edge, _ in stops:
+        assert edge / RING == pytest.approx(round(edge / RING), abs=1e-9)
 
 
-def test_schedule_places_stops_on_recorded_edges():
-    # a ring recorded 0.2 ps a period slower than the period given
-    edges = np.arange(12) * (RING + 0.2 * PS)
-    phases = [20 * PS, 145 * PS, 330 * PS, -60 * PS]
-    times, order = dnl.schedule(phases, RING, 1e-9, edges)
-    for when, phase in zip(times, order):
-        opening = edges[np.argmin(np.abs(edges + phase - when))]
-        assert when - opening == pytest.approx(phase, abs=1e-18)
-    # past the record the last edge is extended by the period
-    late, _ = dnl.schedule([0.0], RING, 20 * RING, edges)
-    assert late[0] == pytest.approx(20 * RING + 11 * 0.2 * PS, abs=0.01 * PS)
+def lean_points(pairs):
+    return [(phase * PS, side, lean) for phase, side, lean in pairs]
 
 
-def test_sides_split_by_decision_and_reach():
-    observations = [(10 * PS, [1, 0, None, 1, 0, 0, 0, 0]), (20 * PS, [1, 1, 0, 1, 0, 0, 0, 1]),
-                    (20 * PS + RING / 2, [0, 0, 0, 0, 0, 0, 0, 0]), (15 * PS - RING, [1, 0, 0, 0, 0, 0, 0, 1])]
-    expected = {1: ([10, 15], [20]), 9: ([20], [10, 15]), 2: ([15, 20], []), 15: ([15, 20], [10])}
-    for event, (before, after) in expected.items():
-        found = dnl.sides(observations, event, 12 * PS, RING)
-        assert found[0] == pytest.approx([value * PS for value in before], abs=1e-18)
-        assert found[1] == pytest.approx([value * PS for value in after], abs=1e-18)
+def test_points_split_by_decision_and_reach():
+    leans = [0.01 * k for k in range(8)]
+    observations = [(10 * PS, [1, 0, None, 1, 0, 0, 0, 0], leans), (20 * PS, [1, 1, 0, 1, 0, 0, 0, 1], leans),
+                    (20 * PS + RING / 2, [0, 0, 0, 0, 0, 0, 0, 0], leans), (15 * PS - RING, [1, 0, 0, 0, 0, 0, 0, 1], leans)]
+    # flip-flop 1 rising: read 1 only at 20 ps; falling (event 9): the sides swap and the lean turns over
+    expected = {1: [(10, -1, 0.01), (15, -1, 0.01), (20, 1, 0.01)], 9: [(10, 1, -0.01), (15, 1, -0.01), (20, -1, -0.01)],
+                2: [(10, 0, 0.02), (15, -1, 0.02), (20, -1, 0.02)]}
+    for event, want in expected.items():
+        found = dnl.points(observations, event, 12 * PS, RING)
+        assert [side for _, side, _ in found] == [side for _, side, _ in want]
+        assert [phase for phase, _, _ in found] == pytest.approx([phase * PS for phase, _, _ in want], abs=1e-18)
+        assert [lean for _, _, lean in found] == pytest.approx([lean for _, _, lean in want])
+    before, after = dnl.sides(dnl.points(observations, 15, 12 * PS, RING))
+    assert before == pytest.approx([15 * PS, 20 * PS], abs=1e-18) and after == pytest.approx([10 * PS], abs=1e-18)
 
 
-def test_sides_collect_unresolved_phases():
-    observations = [(10 * PS, [1, None, 0, 0, 0, 0, 0, 0]), (14 * PS, [1, 1, 0, 0, 0, 0, 0, 0]),
-                    (10 * PS + RING / 2, [1, None, 0, 0, 0, 0, 0, 0])]
-    unresolved = []
-    assert dnl.sides(observations, 1, 12 * PS, RING, unresolved) == ([], [14 * PS])
-    assert unresolved == pytest.approx([10 * PS], abs=1e-18)
-
-
-def test_next_stops_straddle_an_unresolved_stop():
-    phases, span = dnl.next_stops([90 * PS], [93 * PS], 91 * PS, [91.2 * PS, 80 * PS])
-    assert phases == pytest.approx([91.2 * PS - 0.45 * dnl.GOAL, 91.2 * PS + 0.45 * dnl.GOAL], abs=1e-18)
-    # too close to the bracket's end for a full step
-    phases, span = dnl.next_stops([90 * PS], [92 * PS], 91 * PS, [91.8 * PS])
-    assert phases[1] == pytest.approx(92 * PS - 0.1 * PS, abs=1e-18)
-    assert span[0] < phases[0] < phases[1] < span[1] < 93 * PS
-
-
-def test_sides_reject_nan():
+def test_points_reject_nan():
     with pytest.raises(MeasureError):
-        dnl.sides([(float("nan"), [0] * 8)], 0, 0.0, RING)
+        dnl.points([(float("nan"), [0] * 8, [0.0] * 8)], 0, 0.0, RING)
 
 
 @pytest.mark.parametrize("before, after, expected", [
@@ -317,32 +328,63 @@ def test_bracket_missing_side(before, after):
     assert dnl.bracket([v * PS for v in before], [v * PS for v in after]) is None
 
 
-@pytest.mark.parametrize("before, after, expected", [
-    ([90 * PS], [100 * PS], [95 * PS]),
-    ([98 * PS], [100 * PS], [98.667 * PS, 99.333 * PS]),
-    ([], [52 * PS], [52 * PS - dnl.WINDOW]),
-    ([48 * PS], [], [48 * PS + dnl.WINDOW]),
-    ([10 * PS], [100 * PS], [50 * PS]),
-    ([], [], [50 * PS]),
-], ids=["halve", "thirds", "step back", "step on", "far sides", "centre"])
-def test_next_stops(before, after, expected):
-    phases, (low, high) = dnl.next_stops(before, after, 50 * PS)
-    assert phases == pytest.approx(expected, abs=0.001 * PS)
-    assert all(low < phase < high for phase in phases)
+SLOPE = 0.04 / PS
 
 
-@pytest.mark.parametrize("before, after", [([99.5 * PS], [100.4 * PS]), ([99 * PS, 104 * PS], [102 * PS])],
+@pytest.mark.parametrize("found, expected", [
+    # 30 mV short of the decision from before it: 0.75 ps on, a fifth more and half the smallest step
+    ([(50, -1, -0.03)], [51.4]),
+    ([(50, 1, 0.2)], [43.5]),
+    # a far stop steps at most STEP_MAX, a near one at least STEP_MIN
+    ([(50, -1, -1.0)], [66.0]),
+    ([(50, 1, 0.001)], [49.0]),
+], ids=["step on", "step back", "far", "near"])
+def test_next_stops_from_one_side(found, expected):
+    phases = dnl.next_stops(lean_points(found), SLOPE)
+    assert phases == pytest.approx([value * PS for value in expected], abs=0.001 * PS)
+
+
+@pytest.mark.parametrize("found, expected", [
+    ([(90, -1, -0.03), (91.6, 1, 0.03)], [90.8]),
+    ([(90, -1, -0.4), (90, -1, -0.03), (92.4, 1, 0.0), (99, 1, 0.2)], [90.8, 91.6]),
+], ids=["halve", "thirds"])
+def test_next_stops_split_a_narrow_bracket_whatever_the_leans(found, expected):
+    phases = dnl.next_stops(lean_points(found), SLOPE)
+    assert phases == pytest.approx([value * PS for value in expected], abs=1e-18)
+
+
+def test_next_stops_close_a_wide_bracket_from_its_nearer_end():
+    # 80 mV after the decision at 94 ps is nearer than 400 mV before it at 80 ps
+    phases = dnl.next_stops(lean_points([(80, -1, -0.4), (94, 1, 0.08)]), SLOPE)
+    assert phases == pytest.approx([94 * PS - 2.9 * PS], abs=1e-18)
+    phases = dnl.next_stops(lean_points([(80, -1, -0.04), (94, 1, 0.4)]), SLOPE)
+    assert phases == pytest.approx([80 * PS + 1.7 * PS], abs=1e-18)
+
+
+def test_next_stops_straddle_an_unresolved_stop():
+    phases = dnl.next_stops(lean_points([(90, -1, -0.1), (91.2, 0, 0.0), (93, 1, 0.1), (80, 0, 0.0)]), SLOPE)
+    assert phases == pytest.approx([91.2 * PS - dnl.QUIET, 91.2 * PS + dnl.QUIET], abs=1e-18)
+    # a straddling stop beyond the bracket is not needed
+    phases = dnl.next_stops(lean_points([(90, -1, -0.1), (91.8, 0, 0.0), (92, 1, 0.1)]), SLOPE)
+    assert phases == pytest.approx([91.8 * PS - dnl.QUIET], abs=1e-18)
+
+
+@pytest.mark.parametrize("found", [[(99.5, -1, -0.01), (100.4, 1, 0.01)], [(99, -1, -0.1), (104, -1, 0.1), (102, 1, 0.0)]],
                          ids=["narrow", "disagreeing"])
-def test_next_stops_end(before, after):
-    assert dnl.next_stops(before, after, 100 * PS) is None
+def test_next_stops_end(found):
+    assert dnl.next_stops(lean_points(found), SLOPE) is None
+
+
+def test_slope_of_takes_the_median_of_good_pairs():
+    pairs = [((0.0, -0.02), (1 * PS, 0.02)), ((0.0, -0.1), (2 * PS, 0.1)), ((0.0, -0.03), (1 * PS, 0.03)),
+             ((0.0, 0.02), (1 * PS, 0.5))]
+    assert dnl.slope_of(pairs) == pytest.approx(0.06 / PS)
+    assert dnl.slope_of([]) == dnl.LEAN_SLOPE
 
 
 def test_plan_round_shares_only_a_close_stop():
-    wanted = {1: ([100 * PS], (92 * PS, 108 * PS)), 13: ([101 * PS], (96 * PS, 106 * PS)),
-              2: ([170 * PS], (169 * PS, 171 * PS)), 14: ([160 * PS], (152 * PS, 168 * PS)),
-              6: ([200 * PS, 201 * PS], (199.5 * PS, 201.5 * PS))}
-    chosen = dnl.plan_round(wanted)
-    assert sorted(chosen) == pytest.approx([101 * PS, 160 * PS, 170 * PS, 200 * PS, 201 * PS])
+    wanted = {1: [100 * PS], 13: [100.02 * PS], 2: [170 * PS], 14: [160 * PS], 6: [200 * PS, 200.1 * PS]}
+    assert dnl.plan_round(wanted) == pytest.approx([100.01 * PS, 160 * PS, 170 * PS, 200 * PS, 200.1 * PS], abs=1e-18)
 
 
 def decision_brackets(rise, fall, below=0.25 * PS, above=0.75 * PS):
@@ -396,10 +438,13 @@ def decisions_with_wide_step(offset_ps=20.0):
 
 
 class FakeBank:
-    """Flip-flops with known decisions; every stop lands a little off its wanted phase."""
+    """Flip-flops with known decisions that lean linearly toward the side they will take, except
+    within 0.05 ps of a decision, where they stay unresolved; every stop lands a little off its
+    wanted phase.
+    """
 
-    def __init__(self, rise, fall, miss_ps=0.15):
-        self.rise, self.fall, self.miss, self.calls, self.stops = rise, fall, miss_ps * PS, 0, 0
+    def __init__(self, rise, fall, miss_ps=0.05, slope=0.03 / PS):
+        self.rise, self.fall, self.miss, self.slope, self.calls, self.stops = rise, fall, miss_ps * PS, slope, 0, 0
 
     def __call__(self, round_index, phases, period):
         assert round_index == self.calls
@@ -409,11 +454,14 @@ class FakeBank:
             phase = wanted + self.miss * (-1) ** index
             high = (phase - self.rise) % RING < (self.fall - self.rise) % RING
             bits = [int(value) for value in high]
+            lean = []
             for flop in range(8):
-                for edge in (self.rise[flop], self.fall[flop]):
-                    if abs((phase - edge + RING / 2) % RING - RING / 2) < 0.05 * PS:
-                        bits[flop] = None
-            observations.append((phase % RING - (RING if phase % RING > 0.75 * RING else 0), bits))
+                into_rise = (phase - self.rise[flop] + RING / 2) % RING - RING / 2
+                into_fall = (self.fall[flop] - phase + RING / 2) % RING - RING / 2
+                lean.append(float(np.clip(self.slope * min((into_rise, into_fall), key=abs), -VDD, VDD)))
+                if min(abs(into_rise), abs(into_fall)) < 0.05 * PS:
+                    bits[flop] = None
+            observations.append((phase % RING - (RING if phase % RING > 0.75 * RING else 0), bits, lean))
         self.stops += len(phases)
         return observations, period
 
@@ -425,9 +473,9 @@ def test_narrow_brackets_every_decision_within_goal(error_ps):
     # predictions from the crossings, off by the sample's own error
     centres = np.concatenate([rise, fall]) + error_ps * PS
     centres[1] -= 9 * PS
-    brackets, period, stops = dnl.narrow(bank, centres, RING, rounds=dnl.FULL_ROUNDS)
+    brackets, period, stops = dnl.narrow(bank, centres, RING)
     assert period == RING
-    assert stops == bank.stops < 100
+    assert stops == bank.stops < 70
     truth = np.concatenate([rise, fall])
     for event, (low, high) in brackets.items():
         assert high - low <= 1.0 * PS
@@ -437,8 +485,7 @@ def test_narrow_brackets_every_decision_within_goal(error_ps):
 
 def test_narrow_then_step_error_reads_the_wide_step():
     rise, fall = decisions_with_wide_step()
-    brackets, period, _ = dnl.narrow(FakeBank(rise, fall), np.concatenate([rise, fall]) + 3 * PS, RING,
-                                      rounds=dnl.FULL_ROUNDS)
+    brackets, period, _ = dnl.narrow(FakeBank(rise, fall), np.concatenate([rise, fall]) + 3 * PS, RING)
     low, high = dnl.step_boundaries(brackets, RING)
     result = step_errors(low, high, RING)
     exact = dnl.step_boundaries({event: (value, value) for event, value in enumerate(np.concatenate([rise, fall]))}, RING)
@@ -449,17 +496,19 @@ def test_narrow_then_step_error_reads_the_wide_step():
     assert result["steps_lsb"] == pytest.approx(truth["steps_lsb"], abs=1 * PS / LSB)
 
 
-def test_ci_rounds_still_bound_the_wide_step():
-    # with the CI's rounds the brackets stay wide, and the bound may only read high
+def test_narrow_with_one_round_still_bounds_the_wide_step():
+    # after the first round the brackets are wide, and the bound may only read high
     rise, fall = decisions_with_wide_step()
-    brackets, _, _ = dnl.narrow(FakeBank(rise, fall), np.concatenate([rise, fall]) + 3 * PS, RING)
+    brackets, _, _ = dnl.narrow(FakeBank(rise, fall), np.concatenate([rise, fall]) + 7 * PS, RING, rounds=1)
+    assert max(high - low for low, high in brackets.values()) > 5 * PS
     low, high = dnl.step_boundaries(brackets, RING)
     assert step_errors(low, high, RING)["worst_lsb"] >= 0.30
 
 
 def test_narrow_fails_without_decisions():
     def silent(round_index, phases, period):
-        return [(phase, [None] * 8) for phase in phases], period
+        return [(phase, [None] * 8, [0.0] * 8) for phase in phases], period
 
     with pytest.raises(MeasureError, match="not bracketed"):
         dnl.narrow(silent, np.arange(16) * LSB, RING)
+
