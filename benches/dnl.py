@@ -32,11 +32,15 @@ START = 0.6e-9
 READ_BEFORE_FALL = 15e-12
 COMMITTED = 0.04
 COMMIT_SPAN = 200e-12
-# How far a flip-flop leans, read this long after its clock edge, is nearly linear in the
-# stop's distance from the decision (about 40 mV a picosecond out to 10 ps at ss_cold).
+# How far a flip-flop leans, read this long after its clock edge, is nearly linear in the stop's
+# distance from the decision: over four samples at ss_cold and ss_hot, -24 mV at the decision and
+# 32 mV more a picosecond out to 12 ps, give or take 50 mV from one flip-flop to the next.
 LEAN_DELAY = 200e-12
-LEAN_SLOPE = 0.037 / 1e-12
-# a step from one side toward an unseen decision, and the bracket every decision must reach
+LEAN_AT_DECISION = -0.024
+LEAN_SLOPE = 0.032 / 1e-12
+# a step from one side toward an unseen decision goes a tenth and this much beyond where the lean
+# puts it, to allow for the spread of the lean
+OVERSHOOT = 1e-12
 STEP_MIN = 1e-12
 STEP_MAX = 16e-12
 GOAL = 0.95e-12
@@ -50,7 +54,7 @@ WIDE = 3 * (GOAL - LANDING)
 QUIET = 0.25e-12
 # stops this close serve each other's decisions
 SHARE = 0.03e-12
-ROUNDS = 6
+ROUNDS = 8
 # observations further than this from a decision belong to the flip-flop's other decision
 REACH = 0.2
 
@@ -283,7 +287,7 @@ def run_stops(corner, code, name, state, references, period, wanted, tstep="10p"
     signals = ["v(stop)", "v(xfix.ph0)", CLOCK] + decision_nodes()
     last = max(edge + phase for edge, phase in stops)
     waves = sim.run(corner, name, "\n".join(body), FIXTURE_FILES, signals,
-                    tstop=f"{last + HOLD + period / 2:.9g}", tstep=tstep)
+                    tstop=f"{max(last + HOLD + period / 2, START + 3 * period):.9g}", tstep=tstep)
     half = corner.vdd / 2
     times = crossings(waves["time"], waves["v(stop)"], half, "rise")
     ph0 = crossings(waves["time"], waves["v(xfix.ph0)"], half, "rise")
@@ -367,8 +371,10 @@ def next_stops(found, slope):
     its stops disagree.
 
     Far from a decision the lean of a stop gives its distance through the sample's slope, so one
-    stop goes a fifth beyond that distance from the nearest stop (from the nearer end of a bracket
-    wider than WIDE). A narrower bracket is halved or split in three. A stop that left the
+    stop goes a tenth and OVERSHOOT beyond that distance from the nearest stop. A bracket wider
+    than WIDE whose ends lean either way of the lean at a decision gets one stop where a straight
+    line between them passes through it, at least a third of WIDE inside; otherwise one stop
+    steps from its nearer end. A narrower bracket is halved or split in three. A stop that left the
     flip-flop unresolved lies within a fraction of a picosecond of the decision, so once there is
     one inside the bracket the next two go QUIET either side of it.
     """
@@ -387,11 +393,17 @@ def next_stops(found, slope):
         if high - low <= 2 * (GOAL - LANDING):
             return [(low + high) / 2]
         return [low + (high - low) / 3, low + 2 * (high - low) / 3]
-    # a lean toward the after side puts the decision earlier
-    phase, lean = min([point for point in (first, last) if point], key=lambda point: abs(point[1]))
-    direction = 1 if (first and phase == first[0]) else -1
-    step = min(max(1.2 * abs(lean) / slope + STEP_MIN / 2, STEP_MIN), STEP_MAX)
     margin = min(0.1e-12, (high - low) / 20)
+    if first and last and first[1] < LEAN_AT_DECISION < last[1]:
+        # a wide bracket whose ends lean either way: where the leans, taken as a straight line,
+        # pass through the lean at a decision
+        (low_phase, low_lean), (high_phase, high_lean) = first, last
+        guess = low_phase + (high_phase - low_phase) * (LEAN_AT_DECISION - low_lean) / (high_lean - low_lean)
+        return [float(np.clip(guess, low + WIDE / 3, high - WIDE / 3))]
+    # a lean toward the after side puts the decision earlier
+    phase, lean = min([point for point in (first, last) if point], key=lambda point: abs(point[1] - LEAN_AT_DECISION))
+    direction = 1 if (first and phase == first[0]) else -1
+    step = min(max(-1.1 * direction * (lean - LEAN_AT_DECISION) / slope + OVERSHOOT, STEP_MIN), STEP_MAX)
     return [float(np.clip(phase + direction * step, low + margin, high - margin))]
 
 
@@ -471,12 +483,14 @@ def main():
 
     # The stop pin crosses mid-rail about 0.75 ps after the fired edge at ss_cold, and each ring
     # node's edge sits up to a picosecond off its place against ph0 in the settling run, so each
-    # round fires early by what the rounds before measured for the edge that fires it.
+    # round fires early by what the rounds before measured for the edge that fires it, or for all
+    # edges where that one has not fired yet.
     lags = {}
 
     def observe(round_index, phases, period):
         edges = [trigger(phase, period, references)[:2] for phase in phases]
-        early = [phase - float(np.median(lags.get(edge, [0.0]))) for phase, edge in zip(phases, edges)]
+        seen_lags = [value for values in lags.values() for value in values] or [0.0]
+        early = [phase - float(np.median(lags.get(edge, seen_lags))) for phase, edge in zip(phases, edges)]
         seen, period, fired = run_stops(corner, code, f"dnl_round{round_index}", state, references, period, early)
         for phase, (measured, _, _) in zip(fired, seen):
             lag = (measured - phase + period / 2) % period - period / 2

@@ -332,13 +332,14 @@ SLOPE = 0.04 / PS
 
 
 @pytest.mark.parametrize("found, expected", [
-    # 30 mV short of the decision from before it: 0.75 ps on, a fifth more and half the smallest step
-    ([(50, -1, -0.03)], [51.4]),
-    ([(50, 1, 0.2)], [43.5]),
+    # 6 mV short of the -24 mV at the decision from before it: 0.15 ps on, a tenth and 1 ps beyond
+    ([(50, -1, -0.030)], [51.165]),
+    ([(50, -1, -0.084)], [52.65]),
+    ([(50, 1, 0.176)], [43.5]),
     # a far stop steps at most STEP_MAX, a near one at least STEP_MIN
     ([(50, -1, -1.0)], [66.0]),
-    ([(50, 1, 0.001)], [49.0]),
-], ids=["step on", "step back", "far", "near"])
+    ([(50, 1, -0.04)], [49.0]),
+], ids=["close", "step on", "step back", "far", "near"])
 def test_next_stops_from_one_side(found, expected):
     phases = dnl.next_stops(lean_points(found), SLOPE)
     assert phases == pytest.approx([value * PS for value in expected], abs=0.001 * PS)
@@ -353,12 +354,19 @@ def test_next_stops_split_a_narrow_bracket_whatever_the_leans(found, expected):
     assert phases == pytest.approx([value * PS for value in expected], abs=1e-18)
 
 
-def test_next_stops_close_a_wide_bracket_from_its_nearer_end():
-    # 80 mV after the decision at 94 ps is nearer than 400 mV before it at 80 ps
-    phases = dnl.next_stops(lean_points([(80, -1, -0.4), (94, 1, 0.08)]), SLOPE)
-    assert phases == pytest.approx([94 * PS - 2.9 * PS], abs=1e-18)
-    phases = dnl.next_stops(lean_points([(80, -1, -0.04), (94, 1, 0.4)]), SLOPE)
-    assert phases == pytest.approx([80 * PS + 1.7 * PS], abs=1e-18)
+def test_next_stops_cut_a_wide_bracket_where_the_leans_say():
+    # -400 mV at 80 ps and +76 mV at 94 ps pass through -24 mV at 91.06 ps
+    phases = dnl.next_stops(lean_points([(80, -1, -0.4), (94, 1, 0.076)]), SLOPE)
+    assert phases == pytest.approx([80 * PS + 14 * PS * 0.376 / 0.476], abs=1e-16)
+    # never closer than a third of WIDE to an end
+    phases = dnl.next_stops(lean_points([(80, -1, -0.03), (94, 1, 0.4)]), SLOPE)
+    assert phases == pytest.approx([80 * PS + dnl.WIDE / 3], abs=1e-18)
+
+
+def test_next_stops_step_from_the_nearer_end_where_the_leans_disagree():
+    # both ends lean before a decision; the after end is the nearer, and steps back the least step
+    phases = dnl.next_stops(lean_points([(80, -1, -0.4), (94, 1, -0.03)]), SLOPE)
+    assert phases == pytest.approx([94 * PS - dnl.STEP_MIN], abs=1e-18)
 
 
 def test_next_stops_straddle_an_unresolved_stop():

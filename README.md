@@ -102,7 +102,7 @@ Each bench is a Python script under benches/ that writes plain ngspice decks aro
 | startup | same | startup, startup_mismatch | eight initial states at a corner, the three sticky ones in a mismatch sample; a short record first, lengthened only when the ring has not settled | 1 to 3.5 min, 0.5 to 0.8 min a sample |
 | drift | same | lsb_drift | trims at the corner, then holds the code at -40 and 85 C | about 1 min |
 | capture | the whole macro | capture_no_bubble, capture_monotonic, capture_error, power, source_margin, boundary_bubbles, boundary_reversals | trims on the core, sweeps 16 stops across one period, then stops 0.1 LSB either side of every decode switch and of the wrap | 11 to 17 min |
-| dnl | core, buffers, flip-flops and every buffer load | step_error, step_error_fine | one mismatch sample: four rounds of stops narrow the sixteen flip-flop decisions | 4.5 to 5 min |
+| dnl | core, buffers, phase flip-flops and every buffer load | step_error, step_error_fine | one mismatch sample: rounds of stops fired by the ring narrow each of the sixteen flip-flop decisions to a bracket of at most 0.95 ps | 3.5 to 4.7 min |
 | divider | a clock through the real phase buffers, the dividers and their flip-flops | divider_speed | clocks the dividers at 0.85 of the corner's own code-0 period | under 1 min |
 | step (signoff/core.toml) | core alone | core_step | the first step and every carry of the bank | about 1 min |
 
