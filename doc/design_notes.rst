@@ -723,7 +723,7 @@ Crossed corners
      - 2.41 %
      - 1.02 ns
 
-The dividers counted without error at 0.85 of the code-0 period at sf and fs, 1.08 V, -40 and 85 C (divider bench, 0 count errors and 0 copy errors at all four, 34 CPU-s each). The capture bench cannot run at sf and fs, because it reads the counter flip-flops' setup and hold from the kit's Liberty, which has slow, typical and fast libraries only (it stops with 'no Liberty for process sf'). The flip-flops were instead run at sf and fs in the dnl bench without mismatch (``signoff sim benches/crossed.toml dnl --corner C``, reworked core, 232 to 247 CPU-s each). Every decision was found and bracketed, and the step-error bounds were 0.251 LSB at sf, -40 C (a 10 ps bracket), 0.085 at sf, 85 C, 0.087 at fs, -40 C and 0.094 at fs, 85 C. The first is a loose bound from four rounds, not a measured miss, and no row holds a sample without mismatch.
+The dividers counted without error at 0.85 of the code-0 period at sf and fs, 1.08 V, -40 and 85 C (divider bench, 0 count errors and 0 copy errors at all four, 34 CPU-s each). The capture bench cannot run at sf and fs, because it reads the counter flip-flops' setup and hold from the kit's Liberty, which has slow, typical and fast libraries only (it stops with 'no Liberty for process sf'). The flip-flops were instead run at sf and fs in the dnl bench without mismatch (``signoff sim benches/crossed.toml dnl --corner C``, reworked core, 232 to 247 CPU-s each). Every decision was found and bracketed, and the step-error bounds were 0.251 LSB at sf, -40 C (a 10 ps bracket), 0.085 at sf, 85 C, 0.087 at fs, -40 C and 0.094 at fs, 85 C. The first is a loose bound from four rounds, not a measured miss, and no row holds a sample without mismatch. Once the StrongARM's tail was precharged and the dnl bench fired its stops from the ring (commit ee475fa, extracted core), the same four runs closed every bracket within 0.94 ps and gave 0.042 LSB at sf, -40 C, 0.055 at sf, 85 C, 0.036 at fs, -40 C and 0.049 at fs, 85 C, at 182 to 220 CPU-s each. The divider runs were not repeated, since the change to the flip-flop adds only a small gate on the clock of each one.
 
 One case failed. At ss with the supply at 1.32 V the largest step was 2.52%, over the 2.5% of tune_step, at the carries from codes 1 and 3: the high supply makes the ring's own capacitance the smallest share of the node, and bit 0 then carried too much plate wiring for its one unit. The cause is the same as the 2.54% that the first layout gave at ss_cold, and the balanced small bits of the reworked layout mend both: on the reworked core the step bench gives 2.32% at this crossing, from code 1 (``signoff sim signoff/core.toml step --corner ss_cold --at vdd=1.32``, extracted, 62 CPU-s), and the tune bench gives a largest step of 2.34% with 14.3 codes of margin (``signoff sim benches/crossed.toml tune --corner ss_high_supply_cold``, 331 CPU-s). The case is kept as row core_step_high_supply of the core's own configuration, the same bench at ss_cold with the supply at 1.32 V.
 
@@ -744,6 +744,8 @@ The StrongARM's tail node floated between decisions and charged only through the
 
 The tail is now precharged to vdd by a 1 um pmos on the clock, like oa, ob, da and db. With it (0.5 um in the same run) the tail was back at 0.98 V 224 ps after the clock fell, and the first and second stops at one phase gave the same regeneration waveforms to the millivolt. Every decision moved about 18 ps earlier against the stop, because the tail now discharges from vdd, and that moves all sixteen alike.
 
+The flip-flop's block bench (``python3 benches/blocks/saff_check.py --corner ss_hot``, schematic) then found two more things. Its coarse run put one stop within a fraction of a picosecond of the flip, where the decision was still unresolved when the 450 ps clock fell: q and qb were 0.95 V apart at the 400 ps read and ended 0.94 V apart the other way before the next clock. The bench had allowed an unresolved read only between the clean decisions on either side of the flip, and it now allows a read that turns over there too, and fails it anywhere else. The bench also shows a longer memory of the previous decision than before. The flip moved by 3.0 to 3.2 ps with the flip-flop's previous state (hysteresis), against 1.2 to 1.4 ps with the floating tail (same bench on commit 12f5a1c), and precharge devices twice as wide on da and db (1.2 um) brought it only to 2.7 to 2.8 ps. At tt the same bench passed as before, with clean outputs 110 ps after the clock and 0.1 ps of hysteresis. The memory at ss_hot is not in the tail or in da and db, and it is open. Across the stops of one dnl round it shows as part of the spread between the two flip-flops that judge one crossing.
+
 Stops fired by the ring
 -----------------------
 
@@ -758,7 +760,9 @@ Narrowing by the flip-flops' lean
 
 A flip-flop left between the rails is no decision. With the stop held for 800 ps, stops within about half a picosecond of some decisions stayed between the rails at ss_cold, up to 1.1 ps wide for flip-flop 6 falling in sample 1, so no bracket could close to 1 ps there. Held for 2 ns, every stop across that decision resolved, and each ended on the side to which its oa and ob had leaned at 600 to 785 ps. The bench now holds the stop for 650 ps and reads a flip-flop whose oa and ob are at least 40 mV apart, and half as far again apart as 200 ps before, as decided on that side. Within about 0.2 ps of a decision the flip-flop still reads as unresolved.
 
-How far a flip-flop leans 200 ps after its clock edge grows almost linearly with the stop's distance from the decision, 26 to 40 mV a picosecond out to about 10 ps at ss_cold, but the lean at the decision itself is anywhere from -40 to +10 mV, because the inputs keep pushing after they cross. So the bench uses the lean only far from a decision. The first round puts one stop at each predicted decision, and each later round steps from the nearest stop by 1.2 times the distance that its lean gives (from the nearer end of a bracket wider than 2.55 ps). A bracket of at most 2.55 ps is split in two or three, which leaves at most 0.95 ps whatever the lean. In two samples at ss_cold (``signoff sim signoff/rebtick.toml dnl --corner ss_cold --samples 2``, extracted core) every one of the sixteen brackets closed within 0.93 ps, after 55 and 76 stops in six rounds, and the step error came to 0.071 and 0.077 LSB. Each sample took 225 and 284 CPU-seconds with four simulations sharing the machine, against the 150 that the plan gives it.
+How far a flip-flop leans 200 ps after its clock edge grows almost linearly with the stop's distance from the decision. Over the four samples below it was -24 mV at the decision and 32 mV more for each picosecond out to 12 ps, but the lean at a decision spread from about -100 to +45 mV from one flip-flop to the next, because the inputs keep pushing after they cross. So the bench uses the lean only to step toward a decision. The first round puts one stop at each predicted decision. A decision seen from one side gets one stop 1.1 times as far as its lean puts it, plus 1 ps. A bracket wider than 2.55 ps whose ends lean either way gets one stop where a straight line between the two leans passes through -24 mV, and a bracket of at most 2.55 ps is split in two or three, which leaves at most 0.95 ps whatever the lean says. The bench runs up to eight rounds.
+
+Two samples at ss_cold (``signoff sim signoff/rebtick.toml dnl --corner ss_cold --samples 2`` on commit ee475fa, extracted core, four simulations sharing the machine) closed every one of the sixteen brackets within 0.87 ps, after 63 and 79 stops in five and eight rounds. Their step errors were 0.064 and 0.080 LSB, and they took 194 and 257 CPU-seconds, against the 150 that the plan gives a sample. Two samples at ss_hot with the search one step earlier (commit 076648d) closed within 0.95 ps after 64 and 71 stops (0.055 and 0.093 LSB, 211 and 219 CPU-seconds). Most of the cost is the stops themselves: each takes about 1.2 ns of the fixture at some 2.7 CPU-seconds a nanosecond, and a decision needs three to five of them, because the lean places it only to within a picosecond or two.
 
 The two flip-flops that judge one crossing still decide 0.5 to 5.3 ps apart in those samples (flip-flop 0 rising at -170.7 ps against flip-flop 4 falling at -165.4 ps in sample 2), which is the flip-flops' own offset and beyond the 1.2 ps that the plan gives a flip-flop and its stop path. The later decision of each pair sets the code step, so the step error stays small.
 

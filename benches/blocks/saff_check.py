@@ -228,26 +228,24 @@ def single_samples(waves, vdd, entries):
 def flip_point(group, kind):
     """Return the last clean delta before the decision flips and the first clean one after it.
 
-    A sample that lands right on the flip may still be unresolved at the read time. Such samples
-    are allowed between the two clean brackets and nowhere else.
+    A sample that lands right on the flip may still be unresolved at the read time, or may read
+    one way and still turn over before the next clock, when the clock falls on a decision that
+    has not resolved. Such samples are allowed between the two clean brackets and nowhere else.
     """
     before = 0 if kind == "up" else 1
     group = sorted(group, key=lambda s: s["delta"])
-    clean = []
-    for s in group:
-        if s["q"] is None:
-            continue
-        if s["held"] != s["q"]:
-            raise BenchError(f"q lost its value after clk fell at {s['delta'] * 1e12:.2f} ps")
-        clean.append(s)
+    clean = [s for s in group if s["q"] is not None and s["held"] == s["q"]]
     values = [s["q"] for s in clean]
     flips = [i for i in range(1, len(values)) if values[i] != values[i - 1]]
     if len(flips) != 1 or values[0] != before:
         raise BenchError(f"decisions around the {kind} crossing are not one clean step: {values}")
     low, high = clean[flips[0] - 1]["delta"], clean[flips[0]]["delta"]
-    unresolved = [s for s in group if s["q"] is None]
-    if any(not low < s["delta"] < high for s in unresolved):
-        raise BenchError(f"unresolved decision away from the {kind} flip")
+    unresolved = [s for s in group if s["q"] is None or s["held"] != s["q"]]
+    for s in unresolved:
+        if not low < s["delta"] < high:
+            if s["q"] is not None:
+                raise BenchError(f"q lost its value after clk fell at {s['delta'] * 1e12:.2f} ps")
+            raise BenchError(f"unresolved decision away from the {kind} flip")
 
     # The swapped flip-flop starts from the opposite q, so right at the flip it may agree.
     for s in clean:
