@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from coarse_state import COUNT_BITS, preset_lines  # noqa: E402
 from core_deck import CODE_BITS, STOP_HIGH, code_lines, running_state, static_code, stop_lines, stop_pwl, trim_code  # noqa: E402
 from rebtick import sim  # noqa: E402
+from ring_stops import ring_stop_lines  # noqa: E402
 from rebtick.kit import flop_constraints  # noqa: E402
 from rebtick.measure import MeasureError, crossings, decode_fields, decode_fine, extend_timestamp  # noqa: E402
 
@@ -34,6 +35,12 @@ WRAP_READ = 4e-9
 # cycle, and p = 0, 16 and 32 are the B + 1/A halves at the major carry.
 SWITCHES = (("L3_slot4", -36), ("L1_slot0", -24), ("L2_slot4", -12), ("p0", 0), ("p16", 16), ("p32", 32),
             ("L1_slot4", 44), ("L3_slot0", 56), ("L0_slot4", 68))
+# ring-fired stops take their time from this node, the core's ph0 inside the macro
+REFERENCE = "xmacro.ph0"
+# placement stops alternate between the two switch slots, 1.5 periods apart from the first switch
+PLACEMENT_STEP = 12
+PLACEMENT_STOPS = 8
+PLACEMENT_MARGIN = 0.15
 WARM_UP_LSB = -58
 # supply power is taken over whole ring periods with no stop, once start-up has passed
 POWER_FROM = 1.2e-9
@@ -50,11 +57,11 @@ SOURCES = ("c0", "c1", "c4", "c5")
 # starts at ground, as at power-up.
 
 
-def macro_lines(corner, code, stop_source, counter=True):
+def macro_lines(corner, code, stop_deck, counter=True):
     vdd = corner.vdd
     lines = [] if counter else [phase_macro()]
     lines += [f"vsupply vdd 0 {vdd}", "xmacro vdd 0 " + " ".join(PINS) + (" rebtick" if counter else " rebtick_phases")]
-    lines += code_lines(static_code(code, vdd)) + stop_lines(stop_source)
+    lines += code_lines(static_code(code, vdd)) + stop_deck
     lines += [f"cload_{name} {name} 0 {OUTPUT_LOAD}" for name in OUTPUTS]
     ring = running_state(vdd)
     lines.append(".ic " + " ".join(f"v(xmacro.ph{k})={level:.4g}" for k, level in enumerate(ring)))
@@ -86,8 +93,27 @@ def phase_macro():
     return text.replace(".subckt rebtick ", ".subckt rebtick_phases ").replace(".ends rebtick", ".ends rebtick_phases")
 
 
+def stop_time(stop):
+    """Expected time of a timed stop (name, time) or of a ring-fired stop (name, edge, phase)."""
+    return stop[1] + stop[2] if len(stop) == 3 else stop[1]
+
+
+def stop_deck(stops, period, vdd, lag=0.0):
+    """Lines that drive the stop pin through its 100 ohm source.
+
+    Timed stops come from a PWL. Once any stop is ring-fired, every stop goes through the
+    ring's source, the timed ones at their times. lag is the measured delay from that source
+    to the stop pin, taken off every ring-fired phase.
+    """
+    timed = [stop[1] for stop in stops if len(stop) == 2]
+    fired = [(stop[1], stop[2] - lag) for stop in stops if len(stop) == 3]
+    if not fired:
+        return stop_lines(stop_pwl(timed, vdd))
+    return ring_stop_lines(REFERENCE, fired, period, vdd, STOP_HIGH, timed=timed) + ["rstop stopsrc stop 100"]
+
+
 def signals():
-    names = ["v(stop)", "v(xmacro.cclk)", "i(vsupply)"]
+    names = ["v(stop)", "v(xmacro.ph0)", "v(xmacro.cclk)", "i(vsupply)"]
     names += [f"v(xmacro.bp{k})" for k in range(8)]
     names += [f"v(xmacro.{name})" for source in SOURCES for name in (source, source + "b")]
     names += [f"v(xmacro.xcount.{bank}{k})" for bank in "ab" for k in range(COUNT_BITS)]
@@ -183,67 +209,134 @@ def carry_start(waves, starts):
     return float(opening[-1]), float(falls[0])
 
 
-def switch_time(starts, origin, position):
-    """Measured slot start position LSB after the period start origin (slots 0 and 4 only)."""
+def ring_edges(waves, vdd):
+    """Rising crossings of ph0, the edges that ring-fired stops are timed from."""
+    edges = crossings(waves["time"], waves["v(xmacro.ph0)"], vdd / 2, "rise")
+    if len(edges) < 3:
+        raise MeasureError(f"ph0 rose {len(edges)} times: the ring is not running")
+    return edges
+
+
+def period_edge(edges, period, at):
+    """The recorded ph0 edge nearest at; past the record, the last edge moved on by whole periods."""
+    if at > edges[-1] + period / 2:
+        return float(edges[-1] + round((at - edges[-1]) / period) * period)
+    nearest = edges[np.argmin(np.abs(edges - at))]
+    if abs(nearest - at) > period / 4:
+        raise MeasureError(f"no ph0 edge within a quarter period of {at:.4g} s")
+    return float(nearest)
+
+
+def slot_phase(starts, edges, slot, after):
+    """Median time from a ph0 rising edge to the start of slot in the same period."""
     period = ring_period(starts)
-    slot = position % 8
-    if slot not in (0, 4):
-        raise ValueError(f"no decode switch at p = {position}")
-    periods = position // 8
-    expected = origin + periods * period + slot * period / 8
-    near = starts[slot][np.abs(starts[slot] - expected) < period / 4]
-    if len(near) != 1:
-        raise MeasureError(f"p = {position}: {len(near)} slot {slot} starts near {expected:.4g} s")
-    return float(near[0])
+    phases = []
+    for edge in edges[edges > after]:
+        entered = starts[slot][(starts[slot] >= edge - period / 4) & (starts[slot] < edge + 3 * period / 4)]
+        if len(entered) == 1:
+            phases.append(entered[0] - edge)
+    if not phases:
+        raise MeasureError(f"no slot {slot} start after {after:.3g} s")
+    return float(np.median(phases))
 
 
-def boundary_schedule(starts, origin, delay, period, side, warm_up):
-    """The warm-up stop, then one stop SIDE_LSB before or after every decode switch.
+def switch_edge(edges, opening, period, position):
+    """ph0 edge of the period that holds the switch position LSB after the period opened at opening."""
+    return period_edge(edges, period, opening + (position // 8) * period)
 
-    delay maps the switch slot (0 or 4) to the time from a stop to the phase flip-flops'
-    decision there, or to a list with one such time for each switch of that slot in turn.
+
+def placement_schedule(edges, opening, phases, period, warm_up):
+    """The warm-up stop, then ring-fired stops alternating between slot 4 and slot 0 switches,
+    PLACEMENT_STEP LSB apart from p = -36, at the phases of phases[slot] in turn.
+
+    Eight stops in a row meet every count L once at each switch slot.
+    """
+    stops = [("warm_up", warm_up)]
+    used = {0: 0, 4: 0}
+    position = SWITCHES[0][1]
+    while any(used[slot] < len(phases[slot]) for slot in used):
+        slot = position % 8
+        if used[slot] < len(phases[slot]):
+            stops.append((f"slot{slot}_{used[slot]}", switch_edge(edges, opening, period, position),
+                          phases[slot][used[slot]]))
+            used[slot] += 1
+        position += PLACEMENT_STEP
+    return stops
+
+
+def boundary_schedule(edges, opening, thresholds, period, side, warm_up):
+    """The warm-up stop, then one ring-fired stop SIDE_LSB before or after every decode switch.
+
+    thresholds maps the switch slot (0 or 4) to the stop phase against the ph0 edge of the
+    switch's period at which the phase flip-flops decide on the slot start.
     """
     lsb = period / 8
     shift = {"before": -SIDE_LSB, "after": SIDE_LSB, "on": 0.0}[side]
     stops = [("warm_up", warm_up)]
-    used = {0: 0, 4: 0}
     for name, position in SWITCHES:
-        slot = position % 8
-        assumed = delay[slot]
-        if isinstance(assumed, (list, tuple)):
-            assumed = assumed[used[slot]]
-        used[slot] += 1
-        stops.append((f"{name}_{side}", switch_time(starts, origin, position) - assumed + shift * lsb))
-    times = [at for _, at in stops]
+        stops.append((f"{name}_{side}", switch_edge(edges, opening, period, position),
+                      thresholds[position % 8] + shift * lsb))
+    times = [stop_time(stop) for stop in stops]
     if min(np.diff(times)) < (SPACING_LSB - 0.5) * lsb:
         raise MeasureError("boundary stops closer than the flip-flops allow")
     return stops
 
 
-def switch_delays(records, starts, origin, bounds):
-    """Narrow the stop-to-decision time of each switch slot from stops placed across bounds.
+def fired_phases(records, stops, edges, period):
+    """Phase at the stop pin of every ring-fired stop, against the ph0 edge it was placed on."""
+    if len(records) != len(stops):
+        raise MeasureError(f"{len(records)} captures for {len(stops)} stops")
+    for record, stop in zip(records, stops):
+        if len(stop) == 3:
+            record["ring_phase"] = record["stop"] - period_edge(edges, period, stop[1])
+            record["wanted"] = stop[2]
 
-    A stop that decodes to the slot after its switch decided later than the switch, so the
-    decision time is at least the switch time less the stop time, and at most that otherwise.
+
+def firing_lag(records):
+    """Median and widest spread of the stop pin's phase against the phase asked for."""
+    lags = np.array([record["ring_phase"] - record["wanted"] for record in records if "ring_phase" in record])
+    if not len(lags):
+        raise MeasureError("no ring-fired stop")
+    median = float(np.median(lags))
+    return median, float(np.max(np.abs(lags - median)))
+
+
+def switch_slot(name):
+    slot = int(name.partition("_")[0].removeprefix("slot"))
+    if slot not in (0, 4):
+        raise MeasureError(f"{name}: no decode switch at slot {slot}")
+    return slot
+
+
+def switch_thresholds(records):
+    """Stop phases between which each switch slot's decision flips, from the placement stops.
+
+    A stop that decodes to the slot after its switch came at or after the threshold, and one
+    that decodes to the slot before it came before. The result is (latest before, earliest
+    after), whose order is reversed when the decisions overlap.
     """
-    switches = dict(SWITCHES)
-    narrowed = {slot: list(bounds) for slot in (0, 4)}
+    sides = {slot: ([], []) for slot in (0, 4)}
     for record in records:
-        name = record["name"].rpartition("_")[0]
-        if name not in switches or record["q"] is None or decode_fine(record["q"]) is None:
+        if "ring_phase" not in record:
             continue
-        position = switches[name]
-        slot = position % 8
-        gap = switch_time(starts, origin, position) - record["stop"]
-        if decode_fine(record["q"]) == slot:
-            narrowed[slot][0] = max(narrowed[slot][0], gap)
-        else:
-            narrowed[slot][1] = min(narrowed[slot][1], gap)
-    return {slot: (low, high) if high > low else tuple(bounds) for slot, (low, high) in narrowed.items()}
+        slot = switch_slot(record["name"])
+        fine = None if record["q"] is None else decode_fine(record["q"])
+        if fine is None:
+            continue
+        if fine not in (slot, (slot - 1) % 8):
+            raise MeasureError(f"{record['name']} decoded to slot {fine}, not next to the slot {slot} switch")
+        sides[slot][fine == slot].append(record["ring_phase"])
+    thresholds = {}
+    for slot, (before, after) in sides.items():
+        if not before or not after:
+            raise MeasureError(f"the placement stops did not straddle the slot {slot} switch "
+                               f"({len(before)} before, {len(after)} after)")
+        thresholds[slot] = (max(before), min(after))
+    return thresholds
 
 
-def placement(records, starts, origin, delays, lsb):
-    """Offset in LSB of each boundary stop's decision from its switch, and the stops on the wrong side.
+def placement(records, thresholds, lsb):
+    """Offset in LSB of each boundary stop from the phase of its switch, and the stops on the wrong side.
 
     A stop NAME_before must decode to the slot before its switch and NAME_after to the slot after.
     """
@@ -254,7 +347,7 @@ def placement(records, starts, origin, delays, lsb):
         if side not in ("before", "after") or name not in switches:
             continue
         position = switches[name]
-        offsets.append((record["stop"] + delays[position % 8] - switch_time(starts, origin, position)) / lsb)
+        offsets.append((record["ring_phase"] - thresholds[position % 8]) / lsb)
         wanted = (position - (side == "before")) % 8
         if record["q"] is None or decode_fine(record["q"]) != wanted:
             misses.append(record["name"])
@@ -279,7 +372,8 @@ def read_captures(waves, stops, vdd):
         raise MeasureError(f"{len(edges)} stop edges for {len(stops)} stops")
     records = []
     reads = list(edges[1:] + READ_AFTER_NEXT) + [edges[-1] + LAST_READ]
-    for (name, _), edge, at in zip(stops, edges, reads):
+    for stop, edge, at in zip(stops, edges, reads):
+        name = stop[0]
         record = {"name": name, "stop": float(edge)}
         try:
             record.update({
@@ -297,20 +391,21 @@ def read_captures(waves, stops, vdd):
     return records
 
 
-def capture_run(corner, code, run, stops):
-    body = macro_lines(corner, code, stop_pwl([at for _, at in stops], corner.vdd))
-    tstop = stops[-1][1] + LAST_READ + 50e-12
+def capture_run(corner, code, run, stops, period=None, lag=0.0):
+    """Whole-macro run under stops; ring-fired stops need the period they were placed on."""
+    body = macro_lines(corner, code, stop_deck(stops, period, corner.vdd, lag))
+    tstop = stop_time(stops[-1]) + LAST_READ + 50e-12
     waves = sim.run(corner, f"capture_{run}", "\n".join(body), MACRO_FILES, signals(), tstop=f"{tstop:.6g}",
                     tstep="10p", uic=True)
     return waves, read_captures(waves, stops, corner.vdd)
 
 
-def placement_run(corner, code, stops):
-    """Slot starts and fine codes under the stops of a boundary run, from the macro without its counter."""
-    body = macro_lines(corner, code, stop_pwl([at for _, at in stops], corner.vdd), counter=False)
+def placement_run(corner, code, stops, period):
+    """Slot starts, ph0 edges and fine codes under the placement stops, from the macro without its counter."""
+    body = macro_lines(corner, code, stop_deck(stops, period, corner.vdd), counter=False)
     files = [name for name in MACRO_FILES if not name.endswith("rebtick.sp")]
-    names = ["v(stop)"] + [f"v(xmacro.bp{k})" for k in range(8)] + [f"v(q{k})" for k in range(8)]
-    tstop = stops[-1][1] + LAST_READ + 50e-12
+    names = ["v(stop)", "v(xmacro.ph0)"] + [f"v(xmacro.bp{k})" for k in range(8)] + [f"v(q{k})" for k in range(8)]
+    tstop = stop_time(stops[-1]) + LAST_READ + 50e-12
     waves = sim.run(corner, "capture_placement", "\n".join(body), files, names, tstop=f"{tstop:.6g}",
                     tstep="10p", uic=True)
     edges = crossings(waves["time"], waves["v(stop)"], corner.vdd / 2, "rise")
@@ -318,13 +413,14 @@ def placement_run(corner, code, stops):
         raise MeasureError(f"{len(edges)} stop edges for {len(stops)} stops in the placement run")
     reads = list(edges[1:] + READ_AFTER_NEXT) + [edges[-1] + LAST_READ]
     records = []
-    for (name, _), edge, at in zip(stops, edges, reads):
+    for stop, edge, at in zip(stops, edges, reads):
         try:
             q = [bit(waves, f"q{k}", at, corner.vdd) for k in range(8)]
-        except MeasureError:
+        except MeasureError as error:
+            print(f"# {stop[0]}: undecided, {error}")
             q = None
-        records.append({"name": name, "stop": float(edge), "q": q})
-    return slot_starts(waves), records
+        records.append({"name": stop[0], "stop": float(edge), "q": q})
+    return slot_starts(waves), ring_edges(waves, corner.vdd), records
 
 
 def decode_records(records):
@@ -500,8 +596,9 @@ def idle_power(waves, starts, stops, vdd):
 
 
 def place(records, starts, origin, lsb):
-    """Period index from origin and phase in LSB of each stop, against the slot 0 starts."""
+    """Period index from origin and phase in LSB of each stop, against the slot 0 starts of its run."""
     for record in records:
+        record["origin"] = origin
         opening = starts[0][starts[0] <= record["stop"]]
         if not len(opening):
             raise MeasureError(f"{record['name']}: stop before the first period")
@@ -509,9 +606,12 @@ def place(records, starts, origin, lsb):
         record["index"] = int(round((opening[-1] - origin) / (8 * lsb)))
 
 
-def capture_figures(records, start, lsb):
+def capture_figures(records, lsb):
     """Bubbles and reversals of the 16-step sweep, the same counts for the boundary stops, and the
     worst code error with its offset removed.
+
+    Each stop's time is taken from the carry period start (origin) of its own run, whose ring
+    has drifted a few picoseconds from the others.
 
     Sweep records are named sweepNN and must rise with their phase once 8 LSB a period is taken
     out; boundary records come in NAME_before and NAME_after pairs that must step up. A capture
@@ -527,7 +627,7 @@ def capture_figures(records, start, lsb):
             record["timestamp"] = None
             continue
         record["timestamp"] = decode_fields(record["q"], record["d"], record["a"], record["b"])["timestamp"]
-        errors.append(wrapped(record["timestamp"] - (record["stop"] - start) / lsb))
+        errors.append(wrapped(record["timestamp"] - (record["stop"] - record["origin"]) / lsb))
     if not errors:
         raise MeasureError("no capture decoded")
 
@@ -586,29 +686,37 @@ def main():
     running = idle_power(waves, starts, stops, vdd)
     print(f"# sweep run: period {period * 1e12:.2f} ps, sampling delay {delay[0] * 1e12:.2f} to {delay[1] * 1e12:.2f} ps")
 
-    # Every stop kicks the ring by a picosecond or two, so each boundary run is placed on slot
-    # starts measured under nearly the same stops: the before-run on the sweep run, whose stops
-    # wait until after the first boundary stops, and the after-run on the before-run. A run of
-    # the macro without its counter, with stops spread across the sweep's decision times, gives
-    # each switch slot its own decision time. Its ring runs a few picoseconds off the macro's,
-    # so only its own slot starts are used with it.
+    # Every stop kicks the ring by a picosecond or two, so a stop timed from an earlier run's
+    # slot starts drifts against the ring of its own run. The placement and boundary runs fire
+    # their stops from ph0 instead, at a phase of the period they fall in. The placement run,
+    # the macro without its counter, spreads stops across each switch slot's decision to find
+    # the phase at which it flips.
     runs = [(waves, records, starts, start)]
-    wide = (delay[0] - SIDE_LSB * lsb, delay[1] + SIDE_LSB * lsb)
-    spread = {slot: [wide[0] + (wide[1] - wide[0]) * (k + 0.5) / count for k in range(count)]
-              for slot, count in ((0, 5), (4, 4))}
-    trial = boundary_schedule(starts, start, spread, period, "on", stops[0][1])
-    guide_starts, guide_records = placement_run(corner, code, trial)
-    delays = switch_delays(guide_records[1:], guide_starts, start, wide)
-    chosen = {slot: sum(bounds) / 2 for slot, bounds in delays.items()}
-    for slot, (low, high) in delays.items():
-        print(f"# slot {slot} switch: decision {low * 1e12:.2f} to {high * 1e12:.2f} ps after the stop")
-    source = (starts, start)
+    edges = ring_edges(waves, vdd)
+    carry_edge = period_edge(edges, period, start - slot_phase(starts, edges, 0, POWER_FROM))
+    estimate = {slot: slot_phase(starts, edges, slot, POWER_FROM) - middle for slot in (0, 4)}
+    reach = (delay[1] - delay[0]) / 2 + PLACEMENT_MARGIN * lsb
+    spread = {slot: list(phase + reach * np.linspace(-1, 1, PLACEMENT_STOPS)) for slot, phase in estimate.items()}
+    trial = placement_schedule(edges, carry_edge, spread, period, stops[0][1])
+    guide_starts, guide_edges, guide_records = placement_run(corner, code, trial, period)
+    fired_phases(guide_records, trial, guide_edges, period)
+    lag, scatter = firing_lag(guide_records)
+    print(f"# placement run: stop pin {lag * 1e12:.2f} ps after its source, landing within {scatter * 1e12:.2f} ps")
+    bounds = switch_thresholds(guide_records)
+    thresholds = {slot: sum(pair) / 2 for slot, pair in bounds.items()}
+    for slot, (low, high) in bounds.items():
+        entered = slot_phase(guide_starts, guide_edges, slot, POWER_FROM)
+        print(f"# slot {slot} switch: stops at {low * 1e12:.2f} and {high * 1e12:.2f} ps from ph0 decide either side, "
+              f"slot start {entered * 1e12:.2f} ps, so the decision comes {(entered - high) * 1e12:.2f} to "
+              f"{(entered - low) * 1e12:.2f} ps after the stop")
+    landing = []
     for side in ("before", "after"):
-        side_stops = boundary_schedule(source[0], source[1], chosen, period, side, stops[0][1])
-        side_waves, found = capture_run(corner, code, side, side_stops)
+        side_stops = boundary_schedule(edges, carry_edge, thresholds, period, side, stops[0][1])
+        side_waves, found = capture_run(corner, code, side, side_stops, period, lag)
         side_starts = slot_starts(side_waves)
+        fired_phases(found, side_stops, ring_edges(side_waves, vdd), period)
+        landing.append(max(abs(record["ring_phase"] - record["wanted"]) for record in found if "ring_phase" in record))
         runs.append((side_waves, found, side_starts, carry_start(side_waves, side_starts)[0]))
-        source = runs[-1][2:]
 
     # margins, placement and power over every run, after its warm-up stop
     margins, clearance, power, offsets, misses = {}, [], [], [], []
@@ -622,7 +730,7 @@ def main():
             margins[bank] = min(margin, margins.get(bank, margin))
         clearance.append(latch_clearance(run_waves, vdd, lsb, settled))
         power.append(average_power(run_waves["time"], run_waves["i(vsupply)"], vdd, found[1]["stop"]))
-        placed, missed = placement(found[1:], run_starts, run_start, chosen, lsb)
+        placed, missed = placement(found[1:], thresholds, lsb)
         offsets += placed
         misses += missed
         try:
@@ -652,7 +760,7 @@ def main():
                                       - wrap_extension(*wrap_records["p0_before"], vdd))
     wrap_falls = [carry_start(run_waves, run_starts) for run_waves, _, run_starts, _ in runs]
 
-    figures = capture_figures(records, start, lsb)
+    figures = capture_figures(records, lsb)
     for source in ("c0", "c1", "c4", "c5", "A", "B"):
         print(f"# margin of {source}: {margins[source]:.3f} LSB")
     sim.report({
@@ -663,6 +771,7 @@ def main():
         "boundary_offset_min_lsb": min(abs(value) for value in offsets),
         "boundary_offset_max_lsb": max(abs(value) for value in offsets),
         "boundary_wrong_side": len(misses),
+        "boundary_landing_ps": max(landing) * 1e12,
         **wrap_step,
         "wrap_fall_ns": max(fall - opening for opening, fall in wrap_falls) * 1e9,
         "power_mw": running * 1e3,

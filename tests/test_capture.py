@@ -196,46 +196,185 @@ def test_sampling_delay_needs_a_capture():
         capture.sampling_delay([{"name": "x", "stop": 2e-9, "q": [0] * 8}], starts)
 
 
+# capture: ring-fired placement
+
+PH0_LEAD = 25 * PS
+# phase from ph0 at which the flip-flops decide on the switch: unequal, so a swapped slot shows
+THRESHOLDS = {0: -170 * PS, 4: 140 * PS}
+
+
+def ph0_waves(period=RING, stop=20e-9):
+    waves = ring_waves(period, stop)
+    waves["v(xmacro.ph0)"] = square(waves["time"], FIRST - PH0_LEAD, period, VDD)
+    return waves
+
+
+def ph0_edges(period=RING, count=40):
+    return FIRST - PH0_LEAD + period * np.arange(count)
+
+
+def test_ring_edges_are_the_rises_of_ph0():
+    edges = capture.ring_edges(ph0_waves(), VDD)
+    assert edges[:3] == pytest.approx(FIRST - PH0_LEAD + RING * np.arange(3), abs=0.01 * PS)
+    waves = ph0_waves()
+    waves["v(xmacro.ph0)"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        capture.ring_edges(waves, VDD)
+
+
+def test_period_edge_nearest_and_past_the_record():
+    edges = ph0_edges(count=10)
+    assert capture.period_edge(edges, RING, edges[4] + 0.2 * RING) == edges[4]
+    assert capture.period_edge(edges, RING, edges[4] - 0.2 * RING) == edges[4]
+    assert capture.period_edge(edges, RING, edges[-1] + 3.1 * RING) == pytest.approx(edges[-1] + 3 * RING)
+    with pytest.raises(MeasureError):
+        capture.period_edge(edges, RING, edges[4] + 0.4 * RING)
+
+
+def test_slot_phase_from_ph0():
+    waves = ph0_waves()
+    starts, edges = capture.slot_starts(waves), capture.ring_edges(waves, VDD)
+    assert capture.slot_phase(starts, edges, 0, 1e-9) == pytest.approx(PH0_LEAD, abs=0.01 * PS)
+    assert capture.slot_phase(starts, edges, 4, 1e-9) == pytest.approx(PH0_LEAD + 4 * LSB, abs=0.01 * PS)
+    with pytest.raises(MeasureError):
+        capture.slot_phase(starts, edges, 4, 30e-9)
+
+
+def test_placement_schedule_alternates_slots_and_meets_every_count():
+    edges = ph0_edges()
+    opening = edges[12]
+    phases = {slot: [THRESHOLDS[slot] + k * PS for k in range(8)] for slot in (0, 4)}
+    stops = capture.placement_schedule(edges, opening, phases, RING, 0.17e-9)
+    assert stops[0] == ("warm_up", 0.17e-9) and len(stops) == 17
+    positions = capture.SWITCHES[0][1] + capture.PLACEMENT_STEP * np.arange(16)
+    for (name, edge, phase), position in zip(stops[1:], positions):
+        slot = position % 8
+        assert name.startswith(f"slot{slot}_")
+        assert edge == pytest.approx(opening + (position // 8) * RING, abs=0.01 * PS)
+        assert phase == phases[slot][int(name.rpartition("_")[2])]
+    for slot in (0, 4):
+        counts = [(position // 8) % 4 for position in positions[:8] if position % 8 == slot]
+        assert sorted(counts) == [0, 1, 2, 3]
+    times = [capture.stop_time(stop) for stop in stops]
+    assert np.diff(times).min() > 11 * LSB
+
+
 @pytest.mark.parametrize("side, shift", [("before", -0.1), ("after", 0.1)])
 def test_boundary_schedule_sits_on_each_switch(side, shift):
-    waves = ring_waves(stop=16e-9)
-    starts = capture.slot_starts(waves)
-    origin = FIRST + 12 * RING
-    delay = 2.3 * LSB
-    stops = capture.boundary_schedule(starts, origin, {0: delay, 4: delay}, RING, side, FIRST + 3 * RING)
-    assert stops[0] == ("warm_up", FIRST + 3 * RING)
-    assert [name for name, _ in stops[1:]] == [f"{name}_{side}" for name, _ in capture.SWITCHES]
-    for (name, at), (_, position) in zip(stops[1:], capture.SWITCHES):
-        assert at + delay == pytest.approx(origin + (position + shift) * LSB, abs=0.01 * PS)
-        fine = sampled(at, delay)
-        assert fine == (position - (side == "before")) % 8
+    edges = ph0_edges()
+    opening = edges[12]
+    stops = capture.boundary_schedule(edges, opening, THRESHOLDS, RING, side, 0.17e-9)
+    assert stops[0] == ("warm_up", 0.17e-9)
+    assert [name for name, *_ in stops[1:]] == [f"{name}_{side}" for name, _ in capture.SWITCHES]
+    for (name, edge, phase), (_, position) in zip(stops[1:], capture.SWITCHES):
+        assert edge == pytest.approx(opening + (position // 8) * RING, abs=0.01 * PS)
+        assert phase == pytest.approx(THRESHOLDS[position % 8] + shift * LSB, abs=1e-18)
 
 
-def test_boundary_schedule_rejects_a_switch_outside_the_record():
-    starts = capture.slot_starts(ring_waves(stop=8e-9))
+def test_boundary_schedule_rejects_crowded_stops():
+    edges = ph0_edges()
     with pytest.raises(MeasureError):
-        capture.boundary_schedule(starts, FIRST + 12 * RING, {0: 2.3 * LSB, 4: 2.3 * LSB}, RING, "after", FIRST)
+        capture.boundary_schedule(edges, edges[12], {0: -170 * PS, 4: -140 * PS}, RING, "after", 0.17e-9)
 
 
-@pytest.mark.parametrize("late_slot", [0, 4])
-def test_switch_delays_narrow_each_slot(late_slot):
-    waves = ring_waves(stop=16e-9)
-    starts = capture.slot_starts(waves)
-    origin = FIRST + 12 * RING
-    true = {0: 2.3 * LSB, 4: 2.3 * LSB}
-    true[late_slot] = 2.45 * LSB
-    bounds = (2.1 * LSB, 2.6 * LSB)
-    spread = {slot: [bounds[0] + (bounds[1] - bounds[0]) * (k + 0.5) / 5 for k in range(5)] for slot in (0, 4)}
+def test_stop_deck_timed_or_fired():
+    timed = capture.stop_deck([("warm_up", 0.2e-9), ("sweep00", 2e-9)], None, VDD)
+    assert timed[0].startswith("vstop stopsrc 0 pwl(") and timed[1] == "rstop stopsrc stop 100"
+    edges = ph0_edges()
+    fired = capture.stop_deck([("warm_up", 0.2e-9), ("p0_before", edges[8], 140 * PS)], RING, VDD, lag=0.75 * PS)
+    assert fired[0] == f"etrigger trigger_ref 0 {capture.REFERENCE} 0 1" and fired[-1] == "rstop stopsrc stop 100"
+    delay = float(next(line for line in fired if line.startswith("tline0")).split("td=")[1].split()[0])
+    assert delay == pytest.approx(139.25 * PS, abs=1e-18)
+
+
+def fired_records(stops, edges, lag=0.75 * PS, shift=0.0):
+    """Stop pin times of ring-fired stops on a ring shift later than the edges they were placed on."""
     records = []
-    for name, at in capture.boundary_schedule(starts, origin, spread, RING, "on", FIRST + 3 * RING)[1:]:
-        slot = dict(capture.SWITCHES)[name[:-3]] % 8
-        fine = sampled(at, true[slot])
-        records.append({"name": name, "stop": at, "q": run(fine - 3, 4)})
-    found = capture.switch_delays(records, starts, origin, bounds)
+    for name, edge, phase in stops:
+        records.append({"name": name, "stop": edge + shift + phase + lag, "q": None})
+    return records
+
+
+def test_fired_phases_and_lag():
+    edges = ph0_edges()
+    stops = [("a", edges[5], 140 * PS), ("b", edges[8], -170 * PS), ("c", edges[11], 150 * PS)]
+    records = fired_records(stops, edges + 3 * PS, shift=3 * PS)
+    records[1]["stop"] += 0.4 * PS
+    capture.fired_phases(records, stops, edges + 3 * PS, RING)
+    assert [record["ring_phase"] for record in records] == pytest.approx(
+        [140.75 * PS, -168.85 * PS, 150.75 * PS], abs=1e-17)
+    lag, spread = capture.firing_lag(records)
+    assert lag == pytest.approx(0.75 * PS, abs=1e-17) and spread == pytest.approx(0.4 * PS, abs=1e-17)
+
+
+def test_fired_phases_reject_garbled():
+    edges = ph0_edges()
+    stops = [("warm_up", 0.17e-9), ("a", edges[5], 140 * PS)]
+    with pytest.raises(MeasureError):
+        capture.fired_phases(fired_records(stops[1:], edges), stops, edges, RING)
+    with pytest.raises(MeasureError):
+        capture.firing_lag([{"name": "warm_up", "stop": 0.17e-9, "q": None}])
+
+
+def placement_records(thresholds, phases):
+    """Placement captures of an ideal bank that decides on the switch at thresholds[slot]."""
+    records = []
+    for slot, slot_phases in phases.items():
+        for k, phase in enumerate(slot_phases):
+            fine = slot if phase >= thresholds[slot] else (slot - 1) % 8
+            records.append({"name": f"slot{slot}_{k}", "stop": 0.0, "ring_phase": phase, "q": run(fine - 3, 4)})
+    return records
+
+
+@pytest.mark.parametrize("thresholds", [THRESHOLDS, {0: -160 * PS, 4: 130 * PS}])
+def test_switch_thresholds_bracket_each_slot(thresholds):
+    phases = {slot: [-180 * PS + 300 * PS * (slot == 4) + k * 4 * PS for k in range(8)] for slot in (0, 4)}
+    records = [{"name": "warm_up", "stop": 0.0, "q": run(0, 4)}] + placement_records(thresholds, phases)
+    found = capture.switch_thresholds(records)
     for slot in (0, 4):
         low, high = found[slot]
-        assert low <= true[slot] < high
-        assert high - low < 0.25 * LSB
+        assert low < thresholds[slot] <= high and high - low == pytest.approx(4 * PS)
+
+
+def test_switch_thresholds_skip_bubbles_and_show_an_overlap():
+    phases = {slot: [THRESHOLDS[slot] + (k - 3.5) * 4 * PS for k in range(8)] for slot in (0, 4)}
+    records = placement_records(THRESHOLDS, phases)
+    records[0]["q"] = [1, 0, 1, 1, 0, 0, 0, 0]
+    records[9]["q"] = run(1, 4)
+    low, high = capture.switch_thresholds(records)[4]
+    assert low == pytest.approx(THRESHOLDS[4] - 2 * PS) and high == pytest.approx(THRESHOLDS[4] - 10 * PS)
+
+
+@pytest.mark.parametrize("case", ["one_side", "far_slot", "no_switch"])
+def test_switch_thresholds_reject_garbled(case):
+    phases = {slot: [THRESHOLDS[slot] + (k - 3.5) * 4 * PS for k in range(8)] for slot in (0, 4)}
+    if case == "one_side":
+        phases[0] = [THRESHOLDS[0] + k * PS for k in range(8)]
+    records = placement_records(THRESHOLDS, phases)
+    if case == "far_slot":
+        records[2]["q"] = run(2, 4)
+    elif case == "no_switch":
+        records[2]["name"] = "slot2_2"
+    with pytest.raises(MeasureError):
+        capture.switch_thresholds(records)
+
+
+def test_placement_offsets_and_wrong_sides():
+    records = []
+    for name, position in capture.SWITCHES:
+        slot = position % 8
+        for side, shift in (("before", -0.1), ("after", 0.1)):
+            wanted = (position - (side == "before")) % 8
+            records.append({"name": f"{name}_{side}", "ring_phase": THRESHOLDS[slot] + shift * LSB,
+                            "q": run(wanted - 3, 4)})
+    records.append({"name": "sweep03", "q": run(0, 4)})
+    offsets, misses = capture.placement(records, THRESHOLDS, LSB)
+    assert offsets == pytest.approx([-0.1, 0.1] * len(capture.SWITCHES), abs=1e-9) and misses == []
+    records[0]["q"] = run((capture.SWITCHES[0][1] % 8) - 3, 4)
+    records[3]["q"] = None
+    offsets, misses = capture.placement(records, {0: THRESHOLDS[4], 4: THRESHOLDS[0]}, LSB)
+    assert misses == [records[0]["name"], records[3]["name"]]
+    assert offsets[0] == pytest.approx((THRESHOLDS[4] - THRESHOLDS[0]) / LSB - 0.1, abs=1e-9)
 
 
 def test_transitions_skip_a_kick():
@@ -374,7 +513,7 @@ OFFSET = 16384 - 100
 BUBBLE = [1, 0, 1, 1, 0, 0, 0, 0]
 
 
-def capture_record(name, index, phase, stop, code):
+def capture_record(name, index, phase, stop, code, origin=0.0):
     """Bits of a capture whose timestamp is code; the pair the decoder must skip holds a wrong count."""
     code %= 16384
     fine, low, upper = code % 8, (code // 8) % 4, code // 32
@@ -386,7 +525,7 @@ def capture_record(name, index, phase, stop, code):
         a, b = upper, (upper + 200) % 512
     else:
         a, b = (upper + 300) % 512, (upper - 1) % 512
-    return {"name": name, "index": index, "phase": phase, "stop": stop, "q": q, "d": d, "a": a, "b": b}
+    return {"name": name, "index": index, "phase": phase, "stop": stop, "origin": origin, "q": q, "d": d, "a": a, "b": b}
 
 
 def perfect_records(start, period, stops, errors=None):
@@ -395,7 +534,7 @@ def perfect_records(start, period, stops, errors=None):
     records = []
     for name, index, phase, at in stops:
         code = math.floor((at - start) / lsb) + OFFSET + errors.get(name, 0)
-        records.append(capture_record(name, index, phase, at, code))
+        records.append(capture_record(name, index, phase, at, code, start))
     return records
 
 
@@ -415,15 +554,30 @@ def mid_slot_stops(start=1.7e-9, period=RING):
 
 def test_capture_figures_ideal_mid_slot():
     stops = mid_slot_stops()
-    figures = capture.capture_figures(perfect_records(1.7e-9, RING, stops[::-1]), 1.7e-9, LSB)
+    figures = capture.capture_figures(perfect_records(1.7e-9, RING, stops[::-1]), LSB)
     assert figures == {"bubbles": 0, "reversals": 0, "boundary_bubbles": 0, "boundary_reversals": 0,
                        "error_lsb": pytest.approx(0.0, abs=1e-9)}
+
+
+def test_capture_figures_take_each_run_from_its_own_origin():
+    # the second run's ring, and so its stops, run 0.4 LSB later than the first run's
+    stops = mid_slot_stops()
+    drift = 0.4 * LSB
+    first = perfect_records(1.7e-9, RING, stops[:8])
+    second = perfect_records(1.7e-9 + drift, RING, [(name, index, phase, at + drift) for name, index, phase, at in stops[8:]])
+    assert capture.capture_figures(first + second, LSB)["error_lsb"] == pytest.approx(0.0, abs=1e-9)
+    for record in second:
+        record["origin"] = 1.7e-9
+    assert capture.capture_figures(first + second, LSB)["error_lsb"] == pytest.approx(0.4, abs=1e-9)
+    del second[0]["origin"]
+    with pytest.raises(KeyError):
+        capture.capture_figures(first + second, LSB)
 
 
 @pytest.mark.parametrize("errors", [{"carry1": 2, "carry3": -3}, {"carry1": -3, "carry3": 2}])
 def test_capture_figures_worst_error(errors):
     records = perfect_records(1.7e-9, RING, mid_slot_stops(), errors)
-    figures = capture.capture_figures(records, 1.7e-9, LSB)
+    figures = capture.capture_figures(records, LSB)
     assert figures["error_lsb"] == pytest.approx(3.0, abs=1e-9)
     assert figures["reversals"] == 0
 
@@ -436,7 +590,7 @@ def test_capture_figures_worst_error(errors):
 ])
 def test_capture_figures_counts_reversals(errors, reversals, boundary):
     records = perfect_records(1.7e-9, RING, mid_slot_stops(), errors)
-    figures = capture.capture_figures(records[::-1], 1.7e-9, LSB)
+    figures = capture.capture_figures(records[::-1], LSB)
     assert (figures["reversals"], figures["boundary_reversals"]) == (reversals, boundary)
 
 
@@ -444,7 +598,7 @@ def test_capture_figures_counts_reversals(errors, reversals, boundary):
 def test_capture_figures_counts_bubbles(name, bubbles, reversals, boundary):
     records = perfect_records(1.7e-9, RING, mid_slot_stops())
     next(r for r in records if r["name"] == name)["q"] = list(BUBBLE)
-    figures = capture.capture_figures(records, 1.7e-9, LSB)
+    figures = capture.capture_figures(records, LSB)
     assert figures == {"bubbles": bubbles, "reversals": reversals, "boundary_bubbles": boundary,
                        "boundary_reversals": 0, "error_lsb": pytest.approx(0.0, abs=1e-9)}
 
@@ -454,7 +608,7 @@ def test_capture_figures_count_an_undecided_capture_as_a_bubble(index, sweep):
     records = perfect_records(1.7e-9, RING, mid_slot_stops())
     assert records[index]["name"].startswith("sweep") == sweep
     records[index].update({"q": None, "d": None, "a": None, "b": None})
-    figures = capture.capture_figures(records, 1.7e-9, LSB)
+    figures = capture.capture_figures(records, LSB)
     assert (figures["bubbles"], figures["boundary_bubbles"]) == ((1, 0) if sweep else (0, 1))
 
 
@@ -483,4 +637,4 @@ def test_capture_figures_rejects_garbled(case):
     else:
         records = [r for r in records if r["name"] != "p16_after"]
     with pytest.raises(MeasureError):
-        capture.capture_figures(records, 1.7e-9, LSB)
+        capture.capture_figures(records, LSB)
