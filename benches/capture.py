@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from coarse_state import COUNT_BITS, preset_lines  # noqa: E402
-from core_deck import CODE_BITS, STOP_HIGH, code_lines, running_state, static_code, stop_lines, stop_pwl, trim_code  # noqa: E402
+from core_deck import CODE_BITS, STOP_HIGH, code_lines, running_state, static_code, trim_code  # noqa: E402
 from rebtick import sim  # noqa: E402
 from ring_stops import ring_stop_lines  # noqa: E402
 from rebtick.kit import flop_constraints  # noqa: E402
@@ -99,16 +99,11 @@ def stop_time(stop):
 
 
 def stop_deck(stops, period, vdd, lag=0.0):
-    """Lines that drive the stop pin through its 100 ohm source.
-
-    Timed stops come from a PWL. Once any stop is ring-fired, every stop goes through the
-    ring's source, the timed ones at their times. lag is the measured delay from that source
-    to the stop pin, taken off every ring-fired phase.
-    """
+    """Lines that drive the stop pin through its 100 ohm source, from timed stops (name, time)
+    and ring-fired stops (name, edge, phase). lag is the measured delay from the source to the
+    stop pin, taken off every ring-fired phase."""
     timed = [stop[1] for stop in stops if len(stop) == 2]
     fired = [(stop[1], stop[2] - lag) for stop in stops if len(stop) == 3]
-    if not fired:
-        return stop_lines(stop_pwl(timed, vdd))
     return ring_stop_lines(REFERENCE, fired, period, vdd, STOP_HIGH, timed=timed) + ["rstop stopsrc stop 100"]
 
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import capture
-from core_deck import STOP_HIGH
+from core_deck import STOP_HIGH, stop_pwl
 from rebtick.measure import MeasureError, crossings, decode_fields
 from waves import pwl_points, square
 
@@ -81,17 +81,17 @@ def test_average_power_rejects_garbled(case):
 def test_stop_pwl_edges_at_stop_times():
     assert 300 * PS < STOP_HIGH < 600 * PS
     times = [1e-9, 1.6e-9, 3.05e-9]
-    time, level = pwl_points(capture.stop_pwl(times, VDD))
+    time, level = pwl_points(stop_pwl(times, VDD))
     assert np.all(np.diff(time) > 0)
     assert level.max() == pytest.approx(VDD)
     assert crossings(time, level, VDD / 2, "rise") == pytest.approx(times, abs=1e-16)
     assert crossings(time, level, VDD / 2, "fall") == pytest.approx(np.array(times) + STOP_HIGH, abs=1e-16)
-    assert capture.stop_pwl([], VDD) == "dc 0"
+    assert stop_pwl([], VDD) == "dc 0"
 
 
 def test_stop_pwl_rejects_overlapping_stops():
     with pytest.raises(ValueError):
-        capture.stop_pwl([1e-9, 1.1e-9], VDD)
+        stop_pwl([1e-9, 1.1e-9], VDD)
 
 
 def ramp_waves():
@@ -279,7 +279,8 @@ def test_boundary_schedule_rejects_crowded_stops():
 
 def test_stop_deck_timed_or_fired():
     timed = capture.stop_deck([("warm_up", 0.2e-9), ("sweep00", 2e-9)], None, VDD)
-    assert timed[0].startswith("vstop stopsrc 0 pwl(") and timed[1] == "rstop stopsrc stop 100"
+    assert [line.split()[0] for line in timed] == ["bterm0", "bterm1", "bstop", "rstop"]
+    assert timed[-1] == "rstop stopsrc stop 100"
     edges = ph0_edges()
     fired = capture.stop_deck([("warm_up", 0.2e-9), ("p0_before", edges[8], 140 * PS)], RING, VDD, lag=0.75 * PS)
     assert fired[0] == f"etrigger trigger_ref 0 {capture.REFERENCE} 0 1" and fired[-1] == "rstop stopsrc stop 100"

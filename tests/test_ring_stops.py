@@ -13,33 +13,27 @@ RING = 600 * PS
 HOLD = 450 * PS
 
 
-def pwl_value(text, time):
-    values = [float(token) for token in re.search(r"pwl\(([^)]*)\)", text).group(1).split()]
-    return np.interp(time, values[0::2], values[1::2])
+def expression(text, time, nodes):
+    """Value of a B source expression over time, with v(name) taken from nodes."""
+    python = re.sub(r"v\((\w+)\)", r"nodes['\1']", text)
+    python = re.sub(r"\b(min|max|tanh|u)\(", r"\1_(", python)
+    scope = {"nodes": nodes, "time": time, "min_": np.minimum, "max_": np.maximum, "tanh_": np.tanh,
+             "u_": lambda value: np.heaviside(value, 1.0)}
+    return eval(python, scope) * np.ones_like(time)
 
 
 def stop_wave(lines, time, reference):
     """The stop source of the deck lines, worked out for a reference waveform (ideal lines, matched)."""
-    delays, gates, widths = {}, {}, {}
-    hold = None
+    nodes, total = {}, np.zeros_like(time)
     for line in lines:
         name = line.split()[0]
         if name.startswith("tline"):
-            delays[name[5:]] = float(re.search(r"td=(\S+)", line).group(1))
-        elif name.startswith("vgate"):
-            gates[name[5:]] = pwl_value(line, time)
-        elif name == "vhold":
-            hold = pwl_value(line, time)
-        elif name.startswith("bfire"):
-            level, width = re.search(r"\(v\(fired\d+\)-([\d.e-]+)\)/([\d.e-]+)\)", line).groups()
-            widths[re.search(r"v\(gate(\d+)\)", line).group(1)] = (float(level), float(width))
-    assert lines[0].split()[3] == "xmacro.ph0" and hold is not None
-    total = np.zeros_like(time)
-    for index, delay in delays.items():
-        fired = np.interp(time - delay, time, reference, left=reference[0])
-        level, width = widths[index]
-        total += np.minimum(gates[index], 0.5 * (1 + np.tanh((fired - level) / width)))
-    return VDD * np.maximum(np.minimum(total, 1.0), hold)
+            delay = float(re.search(r"td=(\S+)", line).group(1))
+            nodes[line.split()[3]] = np.interp(time - delay, time, reference, left=reference[0])
+        elif name.startswith("bterm"):
+            total += expression(line.split("v=", 1)[1], time, nodes)
+    nodes["stop_terms"] = total
+    return expression(lines[-1].split("v=", 1)[1], time, nodes)
 
 
 @pytest.mark.parametrize("phase, delay, earlier", [
@@ -60,17 +54,33 @@ def test_stops_land_at_their_phase_of_the_ring():
     stops = [(first + 4 * RING, 140 * PS), (first + 6 * RING, -170 * PS), (first + 9 * RING, 260 * PS)]
     timed = [150 * PS]
     lines = ring_stop_lines("xmacro.ph0", stops, RING, VDD, HOLD, timed=timed)
+    assert lines[0] == "etrigger trigger_ref 0 xmacro.ph0 0 1"
     wave = stop_wave(lines, time, reference)
     expected = [timed[0]] + [edge + late + phase for edge, phase in stops]
     assert crossings(time, wave, VDD / 2, "rise") == pytest.approx(expected, abs=0.3 * PS)
-    assert crossings(time, wave, VDD / 2, "fall") == pytest.approx(
-        [timed[0] + HOLD] + [edge + phase + HOLD for edge, phase in stops], abs=25 * PS)
+    # the fall is timed from the expected edge, not from the ring
+    falls = [timed[0] + HOLD] + [edge + phase + HOLD for edge, phase in stops]
+    assert crossings(time, wave, VDD / 2, "fall") == pytest.approx(falls, abs=0.3 * PS)
+    assert wave.min() >= 0 and wave.max() == pytest.approx(VDD)
+
+
+def test_timed_stops_alone_need_no_ring():
+    time = np.arange(0, 3e-9, 0.25 * PS)
+    timed = [0.2e-9, 0.2e-9 + HOLD + 100 * PS, 2e-9]
+    lines = ring_stop_lines("xmacro.ph0", [], None, VDD, HOLD, timed=timed)
+    assert not any(line.startswith(("etrigger", "tline")) for line in lines)
+    wave = stop_wave(lines, time, np.zeros_like(time))
+    assert crossings(time, wave, VDD / 2, "rise") == pytest.approx(timed, abs=0.3 * PS)
+    assert crossings(time, wave, VDD / 2, "fall") == pytest.approx(np.array(timed) + HOLD, abs=0.3 * PS)
+    edge = wave[(time > timed[0] - 30 * PS) & (time < timed[0] + 30 * PS)]
+    assert np.sum((edge > 0.1 * VDD) & (edge < 0.9 * VDD)) * 0.25 * PS == pytest.approx(27 * PS, abs=3 * PS)
 
 
 def test_stop_lines_name_their_node_and_reference():
     lines = ring_stop_lines("xfix.ph0", [(2e-9, 100 * PS)], RING, VDD, HOLD, node="stop_in")
     assert lines[0] == "etrigger trigger_ref 0 xfix.ph0 0 1"
     assert lines[-1].startswith("bstop stop_in 0 ")
+    assert not any(line.startswith(("vgate", "vhold")) for line in lines)
 
 
 @pytest.mark.parametrize("stops, timed", [
@@ -78,6 +88,7 @@ def test_stop_lines_name_their_node_and_reference():
     ([(2e-9, 100 * PS), (2e-9 + RING, 100 * PS)], ()),
     ([(3e-9, 100 * PS)], (2.9e-9,)),
     ([(3e-9, 100 * PS)], (10 * PS,)),
+    ([], (1e-9, 1e-9 + HOLD)),
 ])
 def test_stop_lines_reject_crowded_or_missing_stops(stops, timed):
     with pytest.raises(ValueError):
@@ -86,4 +97,4 @@ def test_stop_lines_reject_crowded_or_missing_stops(stops, timed):
 
 def test_stop_lines_reject_a_short_hold():
     with pytest.raises(ValueError):
-        ring_stop_lines("xmacro.ph0", [(2e-9, 100 * PS)], RING, VDD, RING / 4)
+        ring_stop_lines("xmacro.ph0", [(2e-9, 100 * PS)], RING, VDD, 3 * RING / 8)
