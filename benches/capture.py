@@ -240,6 +240,11 @@ def switch_edge(edges, opening, period, position):
     return period_edge(edges, period, opening + (position // 8) * period)
 
 
+def switch_key(position):
+    """Switch slot and count L of the switch at position LSB from the carry period's start."""
+    return position % 8, (position // 8) % 4
+
+
 def placement_schedule(edges, opening, phases, period, warm_up):
     """The warm-up stop, then ring-fired stops alternating between slot 4 and slot 0 switches,
     PLACEMENT_STEP LSB apart from p = -36, at the phases of phases[slot] in turn.
@@ -262,15 +267,15 @@ def placement_schedule(edges, opening, phases, period, warm_up):
 def boundary_schedule(edges, opening, thresholds, period, side, warm_up):
     """The warm-up stop, then one ring-fired stop SIDE_LSB before or after every decode switch.
 
-    thresholds maps the switch slot (0 or 4) to the stop phase against the ph0 edge of the
-    switch's period at which the phase flip-flops decide on the slot start.
+    thresholds maps each switch's (slot, L) to the stop phase against the ph0 edge of its
+    period at which the phase flip-flops decide on the slot start.
     """
     lsb = period / 8
-    shift = {"before": -SIDE_LSB, "after": SIDE_LSB, "on": 0.0}[side]
+    shift = {"before": -SIDE_LSB, "after": SIDE_LSB}[side]
     stops = [("warm_up", warm_up)]
     for name, position in SWITCHES:
         stops.append((f"{name}_{side}", switch_edge(edges, opening, period, position),
-                      thresholds[position % 8] + shift * lsb))
+                      thresholds[switch_key(position)] + shift * lsb))
     times = [stop_time(stop) for stop in stops]
     if min(np.diff(times)) < (SPACING_LSB - 0.5) * lsb:
         raise MeasureError("boundary stops closer than the flip-flops allow")
@@ -283,7 +288,8 @@ def fired_phases(records, stops, edges, period):
         raise MeasureError(f"{len(records)} captures for {len(stops)} stops")
     for record, stop in zip(records, stops):
         if len(stop) == 3:
-            record["ring_phase"] = record["stop"] - period_edge(edges, period, stop[1])
+            record["edge"] = period_edge(edges, period, stop[1])
+            record["ring_phase"] = record["stop"] - record["edge"]
             record["wanted"] = stop[2]
 
 
@@ -303,31 +309,50 @@ def switch_slot(name):
     return slot
 
 
-def switch_thresholds(records):
-    """Stop phases between which each switch slot's decision flips, from the placement stops.
+def own_slot_start(record, starts, slot, period):
+    """Start of slot in the period of the ph0 edge that a ring-fired stop was placed on."""
+    edge = record["edge"]
+    entered = starts[slot][(starts[slot] >= edge - period / 4) & (starts[slot] < edge + 3 * period / 4)]
+    if len(entered) != 1:
+        raise MeasureError(f"{record['name']}: {len(entered)} slot {slot} starts in its period")
+    return float(entered[0])
 
-    A stop that decodes to the slot after its switch came at or after the threshold, and one
-    that decodes to the slot before it came before. The result is (latest before, earliest
-    after), whose order is reversed when the decisions overlap.
+
+def switch_delays(records, starts, opening, period):
+    """Stop-to-decision delay of each switch slot, and the slot start's phase at every (slot, L).
+
+    Each placement stop is measured against the slot start of its own period. One that
+    decodes to the slot after its switch decided at or after that start, so the delay is at
+    least the gap from the stop to the start, and one that decodes to the slot before it
+    bounds the delay from above. The delays are (greatest lower, least upper bound), whose
+    order is reversed when the decisions overlap. A capture whose ff0/ff4 pair disagrees
+    (three or five ones) was left undecided when its clock fell, and is not used.
     """
-    sides = {slot: ([], []) for slot in (0, 4)}
+    bounds = {slot: ([], []) for slot in (0, 4)}
+    phases = {}
     for record in records:
         if "ring_phase" not in record:
             continue
         slot = switch_slot(record["name"])
+        entered = own_slot_start(record, starts, slot, period)
+        count = int(round((record["edge"] - opening) / period)) % 4
+        phases.setdefault((slot, count), []).append(entered - record["edge"])
         fine = None if record["q"] is None else decode_fine(record["q"])
-        if fine is None:
+        if fine is None or sum(record["q"]) != 4:
             continue
         if fine not in (slot, (slot - 1) % 8):
             raise MeasureError(f"{record['name']} decoded to slot {fine}, not next to the slot {slot} switch")
-        sides[slot][fine == slot].append(record["ring_phase"])
-    thresholds = {}
-    for slot, (before, after) in sides.items():
+        bounds[slot][fine == slot].append(entered - record["stop"])
+    delays = {}
+    for slot, (before, after) in bounds.items():
         if not before or not after:
             raise MeasureError(f"the placement stops did not straddle the slot {slot} switch "
                                f"({len(before)} before, {len(after)} after)")
-        thresholds[slot] = (max(before), min(after))
-    return thresholds
+        delays[slot] = (max(after), min(before))
+    missing = [key for key in ((slot, count) for slot in (0, 4) for count in range(4)) if key not in phases]
+    if missing:
+        raise MeasureError(f"no placement stop at slot and count {missing}")
+    return delays, {key: float(np.median(values)) for key, values in phases.items()}
 
 
 def placement(records, thresholds, lsb):
@@ -342,7 +367,7 @@ def placement(records, thresholds, lsb):
         if side not in ("before", "after") or name not in switches:
             continue
         position = switches[name]
-        offsets.append((record["ring_phase"] - thresholds[position % 8]) / lsb)
+        offsets.append((record["ring_phase"] - thresholds[switch_key(position)]) / lsb)
         wanted = (position - (side == "before")) % 8
         if record["q"] is None or decode_fine(record["q"]) != wanted:
             misses.append(record["name"])
@@ -697,13 +722,14 @@ def main():
     fired_phases(guide_records, trial, guide_edges, period)
     lag, scatter = firing_lag(guide_records)
     print(f"# placement run: stop pin {lag * 1e12:.2f} ps after its source, landing within {scatter * 1e12:.2f} ps")
-    bounds = switch_thresholds(guide_records)
-    thresholds = {slot: sum(pair) / 2 for slot, pair in bounds.items()}
-    for slot, (low, high) in bounds.items():
-        entered = slot_phase(guide_starts, guide_edges, slot, POWER_FROM)
-        print(f"# slot {slot} switch: stops at {low * 1e12:.2f} and {high * 1e12:.2f} ps from ph0 decide either side, "
-              f"slot start {entered * 1e12:.2f} ps, so the decision comes {(entered - high) * 1e12:.2f} to "
-              f"{(entered - low) * 1e12:.2f} ps after the stop")
+    for record in guide_records[1:]:
+        print(f"# {record['name']:8s} {record['ring_phase'] * 1e12:8.2f} ps from ph0 "
+              f"q={''.join(map(str, record['q'] or '-'))}")
+    delays, entered = switch_delays(guide_records, guide_starts, carry_edge, period)
+    thresholds = {(slot, count): phase - sum(delays[slot]) / 2 for (slot, count), phase in entered.items()}
+    for slot, (low, high) in delays.items():
+        print(f"# slot {slot} switch: decision {low * 1e12:.2f} to {high * 1e12:.2f} ps after the stop, slot start "
+              + ", ".join(f"{entered[(slot, count)] * 1e12:.2f}" for count in range(4)) + " ps after ph0 at L = 0 to 3")
     landing = []
     for side in ("before", "after"):
         side_stops = boundary_schedule(edges, carry_edge, thresholds, period, side, stops[0][1])

@@ -5,7 +5,7 @@ import pytest
 
 import capture
 from core_deck import STOP_HIGH, stop_pwl
-from rebtick.measure import MeasureError, crossings, decode_fields
+from rebtick.measure import MeasureError, crossings, decode_fields, decode_fine
 from waves import pwl_points, square
 
 PS = 1e-12
@@ -199,8 +199,8 @@ def test_sampling_delay_needs_a_capture():
 # capture: ring-fired placement
 
 PH0_LEAD = 25 * PS
-# phase from ph0 at which the flip-flops decide on the switch: unequal, so a swapped slot shows
-THRESHOLDS = {0: -170 * PS, 4: 140 * PS}
+# phase from ph0 at which the flip-flops decide on each switch: unequal, so a swapped slot or count shows
+THRESHOLDS = {(slot, count): (-170 + 310 * (slot == 4) + 1.5 * count) * PS for slot in (0, 4) for count in range(4)}
 
 
 def ph0_waves(period=RING, stop=20e-9):
@@ -243,7 +243,7 @@ def test_slot_phase_from_ph0():
 def test_placement_schedule_alternates_slots_and_meets_every_count():
     edges = ph0_edges()
     opening = edges[12]
-    phases = {slot: [THRESHOLDS[slot] + k * PS for k in range(8)] for slot in (0, 4)}
+    phases = {slot: [THRESHOLDS[(slot, 0)] + k * PS for k in range(8)] for slot in (0, 4)}
     stops = capture.placement_schedule(edges, opening, phases, RING, 0.17e-9)
     assert stops[0] == ("warm_up", 0.17e-9) and len(stops) == 17
     positions = capture.SWITCHES[0][1] + capture.PLACEMENT_STEP * np.arange(16)
@@ -268,13 +268,16 @@ def test_boundary_schedule_sits_on_each_switch(side, shift):
     assert [name for name, *_ in stops[1:]] == [f"{name}_{side}" for name, _ in capture.SWITCHES]
     for (name, edge, phase), (_, position) in zip(stops[1:], capture.SWITCHES):
         assert edge == pytest.approx(opening + (position // 8) * RING, abs=0.01 * PS)
-        assert phase == pytest.approx(THRESHOLDS[position % 8] + shift * LSB, abs=1e-18)
+        count = (position // 8) % 4
+        assert name[:2] != "L" or name[1] == str(count)
+        assert phase == pytest.approx(THRESHOLDS[(position % 8, count)] + shift * LSB, abs=1e-18)
 
 
 def test_boundary_schedule_rejects_crowded_stops():
     edges = ph0_edges()
+    crowded = {(slot, count): -170 * PS + 30 * PS * (slot == 4) for slot, count in THRESHOLDS}
     with pytest.raises(MeasureError):
-        capture.boundary_schedule(edges, edges[12], {0: -170 * PS, 4: -140 * PS}, RING, "after", 0.17e-9)
+        capture.boundary_schedule(edges, edges[12], crowded, RING, "after", 0.17e-9)
 
 
 def test_stop_deck_timed_or_fired():
@@ -317,65 +320,92 @@ def test_fired_phases_reject_garbled():
         capture.firing_lag([{"name": "warm_up", "stop": 0.17e-9, "q": None}])
 
 
-def placement_records(thresholds, phases):
-    """Placement captures of an ideal bank that decides on the switch at thresholds[slot]."""
-    records = []
-    for slot, slot_phases in phases.items():
-        for k, phase in enumerate(slot_phases):
-            fine = slot if phase >= thresholds[slot] else (slot - 1) % 8
-            records.append({"name": f"slot{slot}_{k}", "stop": 0.0, "ring_phase": phase, "q": run(fine - 3, 4)})
-    return records
+# each slot's start comes later by this much in every count L, as the dividers load bp0 and bp4
+COUNT_SHIFT = 1.5 * PS
+DELAYS = {0: 2.9 * LSB, 4: 2.75 * LSB}
 
 
-@pytest.mark.parametrize("thresholds", [THRESHOLDS, {0: -160 * PS, 4: 130 * PS}])
-def test_switch_thresholds_bracket_each_slot(thresholds):
-    phases = {slot: [-180 * PS + 300 * PS * (slot == 4) + k * 4 * PS for k in range(8)] for slot in (0, 4)}
-    records = [{"name": "warm_up", "stop": 0.0, "q": run(0, 4)}] + placement_records(thresholds, phases)
-    found = capture.switch_thresholds(records)
+def placement_setup(step=4 * PS):
+    """Slot starts that move with L, and placement stops across each slot's ideal decision."""
+    waves = ph0_waves()
+    starts, edges = capture.slot_starts(waves), capture.ring_edges(waves, VDD)
+    opening = edges[12]
     for slot in (0, 4):
-        low, high = found[slot]
-        assert low < thresholds[slot] <= high and high - low == pytest.approx(4 * PS)
+        counts = np.round((starts[slot] - opening) / RING - slot / 8) % 4
+        starts[slot] = starts[slot] + COUNT_SHIFT * counts
+    base = {slot: PH0_LEAD + slot * LSB - DELAYS[slot] for slot in (0, 4)}
+    phases = {slot: [base[slot] + (k - 3.6) * step for k in range(8)] for slot in (0, 4)}
+    stops = capture.placement_schedule(edges, opening, phases, RING, 0.17e-9)
+    records = []
+    for name, edge, phase in stops[1:]:
+        slot = int(name[4])
+        record = {"name": name, "stop": edge + phase, "edge": edge, "ring_phase": phase}
+        entered = capture.own_slot_start(record, starts, slot, RING)
+        fine = slot if record["stop"] + DELAYS[slot] >= entered else (slot - 1) % 8
+        record["q"] = run(fine - 3, 4)
+        records.append(record)
+    return starts, opening, records
 
 
-def test_switch_thresholds_skip_bubbles_and_show_an_overlap():
-    phases = {slot: [THRESHOLDS[slot] + (k - 3.5) * 4 * PS for k in range(8)] for slot in (0, 4)}
-    records = placement_records(THRESHOLDS, phases)
-    records[0]["q"] = [1, 0, 1, 1, 0, 0, 0, 0]
-    records[9]["q"] = run(1, 4)
-    low, high = capture.switch_thresholds(records)[4]
-    assert low == pytest.approx(THRESHOLDS[4] - 2 * PS) and high == pytest.approx(THRESHOLDS[4] - 10 * PS)
+def test_switch_delays_bracket_each_slot_and_count():
+    starts, opening, records = placement_setup()
+    delays, entered = capture.switch_delays(records, starts, opening, RING)
+    for slot in (0, 4):
+        low, high = delays[slot]
+        assert low <= DELAYS[slot] < high and high - low < 4 * PS + 2 * COUNT_SHIFT
+        for count in range(4):
+            assert entered[(slot, count)] == pytest.approx(PH0_LEAD + slot * LSB + count * COUNT_SHIFT, abs=0.05 * PS)
 
 
-@pytest.mark.parametrize("case", ["one_side", "far_slot", "no_switch"])
-def test_switch_thresholds_reject_garbled(case):
-    phases = {slot: [THRESHOLDS[slot] + (k - 3.5) * 4 * PS for k in range(8)] for slot in (0, 4)}
+def test_switch_delays_skip_undecided_pairs():
+    starts, opening, records = placement_setup()
+    reference, _ = capture.switch_delays(records, starts, opening, RING)
+    # the earliest slot 4 stop, far before its switch, made to read five ones that decode to slot 4
+    earliest = min((r for r in records if r["name"].startswith("slot4")), key=lambda r: r["ring_phase"])
+    earliest["q"] = [0, 1, 1, 1, 1, 1, 0, 0]
+    assert decode_fine(earliest["q"]) == 4
+    assert capture.switch_delays(records, starts, opening, RING)[0] == reference
+    earliest["q"] = run(1, 4)
+    low, high = capture.switch_delays(records, starts, opening, RING)[0][4]
+    assert low > high
+    earliest["q"] = None
+    assert capture.switch_delays(records, starts, opening, RING)[0] == reference
+
+
+@pytest.mark.parametrize("case", ["one_side", "far_slot", "no_switch", "no_count"])
+def test_switch_delays_reject_garbled(case):
+    starts, opening, records = placement_setup()
     if case == "one_side":
-        phases[0] = [THRESHOLDS[0] + k * PS for k in range(8)]
-    records = placement_records(THRESHOLDS, phases)
-    if case == "far_slot":
-        records[2]["q"] = run(2, 4)
+        for record in records:
+            if record["name"].startswith("slot0"):
+                record["q"] = run(-3, 4)
+    elif case == "far_slot":
+        records[2]["q"] = run(2 - 3, 4)
     elif case == "no_switch":
         records[2]["name"] = "slot2_2"
+    else:
+        records = records[:6]
     with pytest.raises(MeasureError):
-        capture.switch_thresholds(records)
+        capture.switch_delays(records, starts, opening, RING)
 
 
 def test_placement_offsets_and_wrong_sides():
     records = []
     for name, position in capture.SWITCHES:
-        slot = position % 8
+        key = capture.switch_key(position)
         for side, shift in (("before", -0.1), ("after", 0.1)):
             wanted = (position - (side == "before")) % 8
-            records.append({"name": f"{name}_{side}", "ring_phase": THRESHOLDS[slot] + shift * LSB,
+            records.append({"name": f"{name}_{side}", "ring_phase": THRESHOLDS[key] + shift * LSB,
                             "q": run(wanted - 3, 4)})
     records.append({"name": "sweep03", "q": run(0, 4)})
     offsets, misses = capture.placement(records, THRESHOLDS, LSB)
     assert offsets == pytest.approx([-0.1, 0.1] * len(capture.SWITCHES), abs=1e-9) and misses == []
     records[0]["q"] = run((capture.SWITCHES[0][1] % 8) - 3, 4)
     records[3]["q"] = None
-    offsets, misses = capture.placement(records, {0: THRESHOLDS[4], 4: THRESHOLDS[0]}, LSB)
+    later = {key: value + 3 * PS for key, value in THRESHOLDS.items()}
+    offsets, misses = capture.placement(records, later, LSB)
     assert misses == [records[0]["name"], records[3]["name"]]
-    assert offsets[0] == pytest.approx((THRESHOLDS[4] - THRESHOLDS[0]) / LSB - 0.1, abs=1e-9)
+    assert offsets[0] == pytest.approx(-0.1 - 3 * PS / LSB, abs=1e-9)
 
 
 def test_transitions_skip_a_kick():
