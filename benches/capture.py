@@ -39,8 +39,11 @@ SWITCHES = (("L3_slot4", -36), ("L1_slot0", -24), ("L2_slot4", -12), ("p0", 0), 
 REFERENCE = "xmacro.ph0"
 # placement stops alternate between the two switch slots, 1.5 periods apart from the first switch
 PLACEMENT_STEP = 12
-PLACEMENT_STOPS = 8
-PLACEMENT_MARGIN = 0.15
+PLACEMENT_STOPS = 10
+# The sweep's common decision time misses a switch slot's own by up to 0.1 LSB, and a stop
+# within about 5 ps of a switch is left undecided at ss, so the placement stops reach this far
+# beyond the sweep's interval to keep a decided stop on each side.
+PLACEMENT_MARGIN = 0.2
 WARM_UP_LSB = -58
 # supply power is taken over whole ring periods with no stop, once start-up has passed
 POWER_FROM = 1.2e-9
