@@ -712,8 +712,9 @@ def main():
     # Every stop kicks the ring by a picosecond or two, so a stop timed from an earlier run's
     # slot starts drifts against the ring of its own run. The placement and boundary runs fire
     # their stops from ph0 instead, at a phase of the period they fall in. The placement run,
-    # the macro without its counter, spreads stops across each switch slot's decision to find
-    # the phase at which it flips.
+    # the macro without its counter, spreads stops across each switch slot's decision. It gives
+    # the slot's delay from stop to decision, and the slot start's phase against ph0 at every
+    # count L, which the dividers' loads on bp0 and bp4 move by a few picoseconds.
     runs = [(waves, records, starts, start)]
     edges = ring_edges(waves, vdd)
     carry_edge = period_edge(edges, period, start - slot_phase(starts, edges, 0, POWER_FROM))
