@@ -3,6 +3,8 @@
 MIN_DELAY = 15e-12
 # 10 to 90% rise of the fired edge is about 27 ps at ss_cold
 EDGE_WIDTH = 0.14
+# time constant of the edges made from time, 10 to 90% in about 27 ps as the fired ones
+TIMED_WIDTH = 12e-12
 
 
 def trigger(phase, period, references):
@@ -29,8 +31,8 @@ def trigger(phase, period, references):
     return best
 
 
-def ring_stop_lines(references, stops, period, vdd, hold, node="stopsrc"):
-    """Deck lines that drive node with one stop pulse for each (edge, phase) in stops.
+def ring_stop_lines(references, stops, period, vdd, hold, node="stopsrc", timed=()):
+    """Deck lines that drive node with one stop pulse for each (edge, phase) in stops and each time in timed.
 
     edge is the expected time of the ph0 rising edge that opens the stop's period, within a
     quarter period, and phase the wanted delay from that edge to the stop. references is the
@@ -38,22 +40,34 @@ def ring_stop_lines(references, stops, period, vdd, hold, node="stopsrc"):
     is fired by a reference delayed on its own ideal line, so it lands at its phase of the ring
     wherever earlier stops have moved the ring. The references are copied by controlled
     sources, which load the ring with nothing. A gate open from a quarter period before the
-    stop to three eighths after passes the delayed edge, and a timed pulse from a quarter
-    period after the edge holds the stop high for hold.
+    stop to three eighths after passes the delayed edge, and a pulse from a quarter period
+    after the edge holds the stop high until hold after edge + phase. Stops in timed rise and
+    fall at set times instead, hold apart as a PWL stop of the benches. Without ring-fired
+    stops, references and period are not used.
     """
     if isinstance(references, str):
         references = {references: (0.0, None)}
-    if not stops:
+    fired_times = sorted(edge + phase for edge, phase in stops)
+    ordered = sorted(fired_times + list(timed))
+    if not ordered:
         raise ValueError("no stops to fire")
-    ordered = sorted(edge + phase for edge, phase in stops)
-    if any(later - earlier < hold + period / 2 for earlier, later in zip(ordered, ordered[1:])):
-        raise ValueError("stops closer than one stop pulse and half a period")
-    if hold < period / 4 + 40e-12:
-        raise ValueError("a stop must be held beyond a quarter period")
+    if any(later - earlier < hold + 4 * TIMED_WIDTH for earlier, later in zip(ordered, ordered[1:])):
+        raise ValueError("stops closer than one stop pulse")
+    if any(later - earlier < hold + period / 2 for earlier, later in zip(fired_times, fired_times[1:])):
+        raise ValueError("ring-fired stops closer than one stop pulse and half a period")
+    if stops and hold < 3 * period / 8 + 4 * TIMED_WIDTH:
+        raise ValueError("a stop must be held beyond its gate")
+    if ordered[0] < 4 * TIMED_WIDTH:
+        raise ValueError("a stop must come after its own edge")
+
+    # Gates and holds are functions of time rather than PWL sources, because every PWL corner
+    # is a breakpoint that costs the whole macro a few extra time steps. A gate opens while the
+    # delayed edge is low and shuts while the hold is high, so its steps never reach the stop.
     names = {reference: f"trigger_ref{index}" for index, reference in enumerate(references)}
-    lines = [f"etrigger{index} {names[reference]} 0 {reference} 0 1" for index, reference in enumerate(references)]
-    holds = [(0.0, 0.0)]
-    terms = []
+    lines = [f"etrigger{index} {names[reference]} 0 {reference} 0 1"
+             for index, reference in enumerate(references)] if stops else []
+    terms = [f"0.25*(1+tanh((time-{at:.9g})/{TIMED_WIDTH:.3g}))*(1-tanh((time-{at + hold:.9g})/{TIMED_WIDTH:.3g}))"
+             for at in timed]
     for index, (edge, phase) in enumerate(sorted(stops, key=lambda item: item[0] + item[1])):
         reference, _, delay = trigger(phase, period, references)
         when = edge + phase
@@ -61,17 +75,16 @@ def ring_stop_lines(references, stops, period, vdd, hold, node="stopsrc"):
         if when - period / 4 < delay:
             raise ValueError(f"a stop at {when:.4g} s opens its gate before its line carries the ring")
         lines += [f"tline{index} {names[reference]} 0 fired{index} 0 z0=1k td={delay:.9g} rel=100 abs=100",
-                  f"rline{index} fired{index} 0 1k",
-                  f"vgate{index} gate{index} 0 pwl(0 0 {when - period / 4:.9g} 0 {when - period / 4 + 10e-12:.9g} 1 "
-                  f"{when + 3 * period / 8:.9g} 1 {when + 3 * period / 8 + 10e-12:.9g} 0)"]
-        holds += [(when + period / 4, 0.0), (when + period / 4 + 20e-12, 1.0),
-                  (when + hold, 1.0), (when + hold + 40e-12, 0.0)]
-        terms.append(f"min(v(gate{index}), 0.5*(1+tanh((v(fired{index})-{vdd / 2:.6g})/{EDGE_WIDTH * vdd:.6g})))")
-    lines.append("vhold stop_hold 0 pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in holds) + ")")
+                  f"rline{index} fired{index} 0 1k"]
+        gate = f"u(time-{when - period / 4:.9g})*u({when + 3 * period / 8:.9g}-time)"
+        fired = f"0.5*(1+tanh((v(fired{index})-{vdd / 2:.6g})/{EDGE_WIDTH * vdd:.6g}))"
+        held = f"u(time-{when + period / 4:.9g})*0.5*(1-tanh((time-{when + hold:.9g})/{TIMED_WIDTH:.3g}))"
+        terms.append(f"max(min({gate}, {fired}), {held})")
+
     # one source a stop, in series, so each expression stays short
     for index, term in enumerate(terms):
         upper = "stop_terms" if index == 0 else f"stop_sum{index}"
         lower = "0" if index == len(terms) - 1 else f"stop_sum{index + 1}"
-        lines.append(f"bfire{index} {upper} {lower} v={term}")
-    lines.append(f"bstop {node} 0 v={vdd:.6g}*max(min(v(stop_terms), 1), v(stop_hold))")
+        lines.append(f"bterm{index} {upper} {lower} v={term}")
+    lines.append(f"bstop {node} 0 v={vdd:.6g}*min(v(stop_terms), 1)")
     return lines
