@@ -767,3 +767,21 @@ Two samples at ss_cold (``signoff sim signoff/rebtick.toml dnl --corner ss_cold 
 The two flip-flops that judge one crossing still decide 0.5 to 5.3 ps apart in those samples (flip-flop 0 rising at -170.7 ps against flip-flop 4 falling at -165.4 ps in sample 2), which is the flip-flops' own offset and beyond the 1.2 ps that the plan gives a flip-flop and its stop path. The later decision of each pair sets the code step, so the step error stays small.
 
 The dnl fixture now carries the four counter flip-flops as their clock loads (the gates of one saff on its clock), because they judge nothing there.
+
+Boundary stops fired by the ring
+--------------------------------
+
+The capture bench placed its boundary stops by time, on the slot starts of an earlier run, and every stop kicks the ring, so at ss_cold seven of them landed on the wrong side of their switch (CI run of commit 206c321). With the precharged tail the same bench did worse there: two stops on the wrong side, a boundary pair that stepped down and one capture with a bubble, one stop having landed 0.008 LSB from its switch (``signoff sim signoff/rebtick.toml capture --corner ss_cold`` on commit 6ee55d5, extracted core).
+
+The placement run (the macro without its counter) and both boundary runs now fire their stops from ph0 inside the macro through benches/ring_stops.py, each at a phase of the period it falls in. The placement run spreads ten stops across each switch slot's decision, reaching 0.2 LSB beyond the decision time that the 16-step sweep gives, because the sweep's common time misses a switch slot's own by up to 0.1 LSB and a stop within about 5 ps of a switch is left undecided at ss. It gives each switch slot its delay from stop to decision, and the slot start's phase against ph0 at every count L, which the dividers' loads on bp0 and bp4 move by a few picoseconds. Each boundary stop then goes 0.1 LSB before or after its switch at that phase. The gates and holds of the fired stops are functions of time rather than PWL sources, since every PWL corner is a breakpoint that costs the whole macro extra time steps.
+
+The bench placed every boundary stop 0.092 to 0.110 LSB from its switch and none on the wrong side at tt, ss_cold and ff_cold on commit 43656ee and at ss_hot on commit f58825b, which fires from ph0 through the same lines with shorter delays (``signoff sim signoff/rebtick.toml capture --corner C``, extracted core, runs made while other simulations shared the machine, 584 to 963 CPU-seconds a corner). Bubbles, reversals and their boundary counts were 0, the source margins at least 0.94 LSB (c0 at ff_cold), and the wrap step 1 LSB at every corner run.
+
+The second CI run with the drawn core
+-------------------------------------
+
+The clean-clone run of ``.ci/run`` on commit f58825b (3,730 s on 8 cores, empty HOME) was the first with the precharged tail and the ring-fired stops in both the dnl and capture benches.
+
+- Every one of the 60 dnl samples printed a figure. 959 of the 960 decisions closed within 0.95 ps, and one (flip-flop 7 rising in ss_cold sample 14) stopped at 1.11 ps when its eight rounds ran out. The worst step error was 0.170 LSB (ss_cold sample 28) and 0.155 LSB at ss_hot (sample 28), so step_error is met and left the pending list. Two samples are above the 0.15 LSB of the stretch row. The samples took 47 to 94 stops and 2.7 to 6.0 CPU-minutes each with eight runs sharing the machine, 258 CPU-minutes in all, against the 150 that the plan gives the 60 of them counted one at a time.
+- The capture bench put no boundary stop on the wrong side at any corner, every one 0.093 to 0.110 LSB from its switch, with no bubble or reversal, so boundary_placement left the pending list. The source margins were 0.94 LSB at ff_cold and 0.95 at ff_hot, the least of them, against 0.97 in the run before. The bench took 9.9 to 15.2 CPU-minutes a corner against the 6 that the plan gives it.
+- The whole run reported 368 CPU-minutes counted while eight runs shared the machine.

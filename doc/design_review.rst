@@ -110,8 +110,8 @@ The first circuit was read as netlists, together with the logs and figures of a 
    * - 17
      - The dnl bench bracketed decisions on a 3 ps grid around their predictions, so a decision that mismatch moved 8 ps gave a 24 ps bracket and a printed 0.438 LSB that belonged to the bench.
      - serious
-     - Every decision is narrowed to at most 1 ps around where it was found.
-     - dnl bench prints its widest bracket; step_errors unit tests
+     - Every decision is narrowed to at most 0.95 ps around where it was found, with stops fired by the ring itself so that they land where they are placed.
+     - dnl bench prints its widest bracket; step_errors, ring_stops and narrowing unit tests
    * - 18
      - The two flip-flops that judge one crossing decided 9 ps apart in one ss_cold sample, against 1.2 ps allowed to flip-flop and stop tree together.
      - serious

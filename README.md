@@ -45,24 +45,24 @@ layout/core.py draws the core from the kit's PCells in 7,753 um2 (52.5 by 147.8 
 
 ## Results
 
-Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. Unless a row says otherwise, the figures come from the clean-clone run of `.ci/run` on commit 206c321 (this version's benches and circuits, before the pending list and these documents were brought up to date with it), which took 3,699 s on an 8-core machine and ended in SIGNOFF OPEN for rebtick and SIGNOFF PASS for core.
+Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. Unless a row says otherwise, the figures come from the clean-clone run of `.ci/run` with an empty HOME on commit f58825b (this version's benches and circuits, before these documents were brought up to date with it), which took 3,730 s on an 8-core machine and ended in SIGNOFF OPEN for rebtick and SIGNOFF PASS for core.
 
 | Row | Limit | Netlist | Worst figure | Where (other corners) | Status |
 |---|---|---|---|---|---|
 | tune_range | at least 2 codes | ext. core | -8.84 codes | ss_hot (ss_cold -7.28, tt 13.4, ff_cold 11.1, ff_hot 20.4) | out of reach, pending |
 | tune_monotonic | at most 0 codes | ext. core | 0 | every corner | met |
 | tune_step | at most 2.5 % | ext. core | 2.43 % | ss_cold (tt 2.14, ss_hot 2.38, ff_cold 1.93, ff_hot 1.92) | met |
-| core_step (core) | at most 2.5 % | ext. core | 2.40 % | ss_cold | met |
-| core_step_high_supply (core) | at most 2.5 % | ext. core | 2.32 % | ss_cold at 1.32 V, by `signoff sim signoff/core.toml step --corner ss_cold --at vdd=1.32` | met |
-| step_error | at most 0.25 LSB | ext. core, schematic buffers and flip-flops | 0.91 LSB, an upper bound from a 64 ps bracket | ss_cold sample 17; 3 of 60 samples above 0.25, 20 at or under 0.15 | pending, not judged |
-| step_error_fine (stretch) | at most 0.15 LSB | same | 0.91 LSB | same | gates nothing |
+| core_step (core) | at most 2.5 % | ext. core | 2.40 % | ss_cold (1.91 to 2.40 over the five corners) | met |
+| core_step_high_supply (core) | at most 2.5 % | ext. core | 2.32 % | ss_cold at 1.32 V | met |
+| step_error | at most 0.25 LSB | ext. core, schematic buffers and flip-flops | 0.170 LSB | ss_cold sample 28 (ss_hot worst 0.155, sample 28); all 60 samples from 0.052, every bracket within 0.95 ps but one of 1.11 ps (ss_cold sample 14) | met |
+| step_error_fine (stretch) | at most 0.15 LSB | same | 0.170 LSB | same; 2 of 60 samples above 0.15 | missed, gates nothing |
 | capture_no_bubble | at most 0 captures | whole macro, ext. core | 0 | every corner | met |
 | capture_monotonic | at most 0 steps | same | 0 | every corner | met |
-| capture_error | at most 1 LSB | same | 0.48 LSB | tt | met |
-| power | at most 8 mW | same | 5.36 mW | tt, running with no capture in progress (8.04 mW with a stop every 1.3 periods) | met |
-| source_margin (project row) | at least 0.75 LSB | same | 0.97 LSB | ff_cold (tt 1.49, ss_cold 1.03, ss_hot 1.32, ff_hot 0.97) | met |
+| capture_error | at most 1 LSB | same | 0.62 LSB | tt (the other corners print 0.52 to 0.54 and are not judged) | met |
+| power | at most 8 mW | same | 5.36 mW | tt, running with no capture in progress (8.16 mW with a stop every 1.3 periods) | met |
+| source_margin (project row) | at least 0.75 LSB | same | 0.94 LSB | ff_cold (tt 1.47, ss_cold 1.05, ss_hot 1.30, ff_hot 0.95) | met |
 | boundary_bubbles, boundary_reversals (project rows) | at most 0 | same | 0 | every corner | met |
-| boundary_placement (project row) | at most 0 stops | same | 7 | ss_cold (0 elsewhere) | missed, pending |
+| boundary_placement (project row) | at most 0 stops | same | 0 | every corner; every boundary stop 0.093 to 0.110 LSB from its switch | met |
 | divider_speed (project row) | at most 0 count errors | ext. core, schematic dividers | 0 | ss_cold, ss_hot, ff_cold | met |
 | startup | at most 20 ns | ext. core | 2.31 ns | ss_cold (tt 1.34, ss_hot 2.00, ff_cold 0.92, ff_hot 1.14) | met |
 | startup_mismatch | at most 20 ns | ext. core | 1.59 ns | ss_cold, worst of 30 samples | met |
@@ -88,7 +88,7 @@ The tests, as CI runs them (the bank netlist, the drawn core and its extraction,
 
 Other targets: `make layout` and `make extract` build the core's GDS and extraction under build/, `make plot` redraws doc/core_layout.png, and `make crossed` runs each block's shortest bench at the corners beyond the locked ones (results in the design notes).
 
-The CI run of the first circuit (commit 683e067, a clean clone on an 8-core machine) took 3,027 s. The clean-clone run of commit 206c321, with the drawn core and its fault, took 3,699 s on 8 cores with an empty HOME. Its benches reported about 424 CPU-minutes, counted while eight runs shared the machine: dnl 278 (60 samples of 3.6 to 6.8 minutes), capture 73, tune 36, startup 29, drift 6 and divider 2. On a 2-core machine the same run would not fit CI's 120 minutes.
+The CI run of the first circuit (commit 683e067, a clean clone on an 8-core machine) took 3,027 s, and the first run with the drawn core (commit 206c321) 3,699 s. The clean-clone run of commit f58825b with an empty HOME took 3,730 s on 8 cores. Its benches reported 368 CPU-minutes, counted while eight runs shared the machine: dnl 258 (60 samples of 2.7 to 6.0 minutes), capture 62 (9.9 to 15.2 a corner), tune 23, startup 21, drift 3 and divider 1, with about 4 more for the core's checks and the two faults. The plan budgets 300 CPU-minutes counted one run at a time, and takes eight runs at once to be about 1.5 times slower, which would put this run near 250. That factor was not measured on this run, and the dnl bench is over its own budget of 2.5 CPU-minutes a sample on average by either count (4.3 minutes as counted, about 2.9 with the factor).
 
 `signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45, KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
@@ -98,11 +98,11 @@ Each bench is a Python script under benches/ that writes plain ngspice decks aro
 
 | Bench | Circuit | Rows | What it does | CPU a run |
 |---|---|---|---|---|
-| tune | core, phase buffers and their loads | tune_range, tune_monotonic, tune_step | all 64 codes up and then down in one transient, worse sweep printed | 4 to 9 min |
-| startup | same | startup, startup_mismatch | eight initial states at a corner, the three sticky ones in a mismatch sample; a short record first, lengthened only when the ring has not settled | 1 to 3.5 min, 0.5 to 0.8 min a sample |
+| tune | core, phase buffers and their loads | tune_range, tune_monotonic, tune_step | all 64 codes up and then down in one transient, worse sweep printed | 3 to 6.5 min |
+| startup | same | startup, startup_mismatch | eight initial states at a corner, the three sticky ones in a mismatch sample; a short record first, lengthened only when the ring has not settled | up to 1.2 min a corner, from 0.4 min a sample |
 | drift | same | lsb_drift | trims at the corner, then holds the code at -40 and 85 C | about 1 min |
-| capture | the whole macro | capture_no_bubble, capture_monotonic, capture_error, power, source_margin, boundary_bubbles, boundary_reversals | trims on the core, sweeps 16 stops across one period, then stops 0.1 LSB either side of every decode switch and of the wrap | 11 to 17 min |
-| dnl | core, buffers, phase flip-flops and every buffer load | step_error, step_error_fine | one mismatch sample: rounds of stops fired by the ring narrow each of the sixteen flip-flop decisions to a bracket of at most 0.95 ps | 3.5 to 4.7 min |
+| capture | the whole macro | capture_no_bubble, capture_monotonic, capture_error, power, source_margin, boundary_bubbles, boundary_reversals, boundary_placement | trims on the core, sweeps 16 stops across one period, then stops fired by the ring 0.1 LSB either side of every decode switch and of the wrap | 10 to 15 min |
+| dnl | core, buffers, phase flip-flops and every buffer load | step_error, step_error_fine | one mismatch sample: rounds of stops fired by the ring narrow each of the sixteen flip-flop decisions to a bracket of at most 0.95 ps | 2.7 to 6.0 min |
 | divider | a clock through the real phase buffers, the dividers and their flip-flops | divider_speed | clocks the dividers at 0.85 of the corner's own code-0 period | under 1 min |
 | step (signoff/core.toml) | core alone | core_step | the first step and every carry of the bank | about 1 min |
 
