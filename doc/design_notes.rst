@@ -784,4 +784,4 @@ The clean-clone run of ``.ci/run`` on commit f58825b (3,730 s on 8 cores, empty 
 
 - Every one of the 60 dnl samples printed a figure. 959 of the 960 decisions closed within 0.95 ps, and one (flip-flop 7 rising in ss_cold sample 14) stopped at 1.11 ps when its eight rounds ran out. The worst step error was 0.170 LSB (ss_cold sample 28) and 0.155 LSB at ss_hot (sample 28), so step_error is met and left the pending list. Two samples are above the 0.15 LSB of the stretch row. The samples took 47 to 94 stops and 2.7 to 6.0 CPU-minutes each with eight runs sharing the machine, 258 CPU-minutes in all, against the 150 that the plan gives the 60 of them counted one at a time.
 - The capture bench put no boundary stop on the wrong side at any corner, every one 0.093 to 0.110 LSB from its switch, with no bubble or reversal, so boundary_placement left the pending list. The source margins were 0.94 LSB at ff_cold and 0.95 at ff_hot, the least of them, against 0.97 in the run before. The bench took 9.9 to 15.2 CPU-minutes a corner against the 6 that the plan gives it.
-- The whole run reported 368 CPU-minutes counted while eight runs shared the machine. Run again on the same commit with at most three other simulations beside them, dnl ss_cold samples 1 and 2 took 218 and 235 CPU-seconds (223 and 310 in CI) and the capture bench at tt 668 (742 in CI), so the run counted one bench at a time is about 290 to 370 CPU-minutes, at or over the plan's 300.
+- The whole run reported 368 CPU-minutes counted while eight runs shared the machine. Run again on the same commit with at most three other simulations beside them, dnl ss_cold samples 1 and 2 took 218 and 235 CPU-seconds (223 and 310 in CI) and the capture bench at tt 668 (742 in CI), so the run counted one bench at a time is about 280 to 370 CPU-minutes, at or over the plan's 300.

@@ -88,7 +88,7 @@ The tests, as CI runs them (the bank netlist, the drawn core and its extraction,
 
 Other targets: `make layout` and `make extract` build the core's GDS and extraction under build/, `make plot` redraws doc/core_layout.png, and `make crossed` runs each block's shortest bench at the corners beyond the locked ones (results in the design notes).
 
-The CI run of the first circuit (commit 683e067, a clean clone on an 8-core machine) took 3,027 s, and the first run with the drawn core (commit 206c321) 3,699 s. The clean-clone run of commit f58825b with an empty HOME took 3,730 s on 8 cores. Its benches reported 368 CPU-minutes, counted while eight runs shared the machine: dnl 258 (60 samples of 2.7 to 6.0 minutes), capture 62 (9.9 to 15.2 a corner), tune 23, startup 21, drift 3 and divider 1, with about 4 more for the core's checks and the two faults. The plan budgets 300 CPU-minutes counted one run at a time. Run again with at most three other simulations on the machine (same commit), dnl ss_cold samples 1 and 2 took 218 and 235 CPU-s against 223 and 310 in CI, and the capture bench at tt 668 against 742, so eight runs at once cost 1.0 to 1.3 times as much here, not the 1.5 that the plan assumed. Counted one run at a time the whole run is therefore about 290 to 370 CPU-minutes, and the dnl bench takes 3.6 to 3.9 minutes a sample against its budget of 2.5.
+The CI run of the first circuit (commit 683e067, a clean clone on an 8-core machine) took 3,027 s, and the first run with the drawn core (commit 206c321) 3,699 s. The clean-clone run of commit f58825b with an empty HOME took 3,730 s on 8 cores. Its benches reported 368 CPU-minutes, counted while eight runs shared the machine: dnl 258 (60 samples of 2.7 to 6.0 minutes), capture 62 (9.9 to 15.2 a corner), tune 23, startup 21, drift 3 and divider 1, with about 4 more for the core's checks and the two faults. The plan budgets 300 CPU-minutes counted one run at a time. Run again with at most three other simulations on the machine (same commit), dnl ss_cold samples 1 and 2 took 218 and 235 CPU-s against 223 and 310 in CI, and the capture bench at tt 668 against 742, so eight runs at once cost 1.0 to 1.3 times as much here, not the 1.5 that the plan assumed. Counted one run at a time the whole run is therefore about 280 to 370 CPU-minutes, and the dnl bench takes 3.6 to 3.9 minutes a sample against its budget of 2.5.
 
 `signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45, KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
