@@ -775,7 +775,7 @@ The capture bench placed its boundary stops by time, on the slot starts of an ea
 
 The placement run (the macro without its counter) and both boundary runs now fire their stops from ph0 inside the macro through benches/ring_stops.py, each at a phase of the period it falls in. The placement run spreads ten stops across each switch slot's decision, reaching 0.2 LSB beyond the decision time that the 16-step sweep gives, because the sweep's common time misses a switch slot's own by up to 0.1 LSB and a stop within about 5 ps of a switch is left undecided at ss. It gives each switch slot its delay from stop to decision, and the slot start's phase against ph0 at every count L, which the dividers' loads on bp0 and bp4 move by a few picoseconds. Each boundary stop then goes 0.1 LSB before or after its switch at that phase. The gates and holds of the fired stops are functions of time rather than PWL sources, since every PWL corner is a breakpoint that costs the whole macro extra time steps.
 
-The bench placed every boundary stop 0.092 to 0.110 LSB from its switch and none on the wrong side at tt, ss_cold and ff_cold on commit 43656ee and at ss_hot on commit f58825b, which fires from ph0 through the same lines with shorter delays (``signoff sim signoff/rebtick.toml capture --corner C``, extracted core, runs made while other simulations shared the machine, 584 to 963 CPU-seconds a corner). Bubbles, reversals and their boundary counts were 0, the source margins at least 0.94 LSB (c0 at ff_cold), and the wrap step 1 LSB at every corner run.
+The bench placed every boundary stop 0.092 to 0.110 LSB from its switch and none on the wrong side at tt, ss_cold and ff_cold on commit 43656ee and at ss_hot on commit f58825b, which fires from ph0 through the same lines with shorter delays (``signoff sim signoff/rebtick.toml capture --corner C``, extracted core, runs made while other simulations shared the machine, 584 to 963 CPU-seconds a corner). Bubbles, reversals and their boundary counts were 0, the source margins at least 0.94 LSB (c0 at ff_cold), and the wrap step 1 LSB at every corner run. Two effects still limit the placement to a few picoseconds. The placement runs of commits 64bd0cd, 8453cfb and b828ec5 at ss_cold, sorted by the state that the previous capture left on q0, put the slot 0 switch at 304.1 to 306.1 ps after the stop with q0 at 0 and at 309.9 to 310.5 ps with q0 at 1, which is the flip-flop memory that the block bench shows at ss_hot, inferred here from the runs rather than simulated on its own. And at ss a stop within about 2 to 6 ps of a switch can leave ff0 or ff4 unresolved when its clock falls, so the placement run leaves out captures in which the two disagree. The boundary stops at 0.1 LSB (7.6 ps at ss_cold) clear both.
 
 The second CI run with the drawn core
 -------------------------------------
