@@ -15,17 +15,22 @@ FIXTURE_FILES = ("cells/saff_bank.sp", "cells/tspc_load.sp", "cells/wire_loads.s
 CLOCK = "v(xfix.clk)"
 TARGET = 500e-12
 # The probes come first and the crossings are read over the last periods of the settling run,
-# which no stop disturbs.
-SETTLE = 11.5e-9
+# which no stop disturbs. The ring runs within 0.2 ps of its settled period from its second
+# period on (ss_cold, sample 1), and QUIET_PERIODS after the last probe let its kicks die away.
+# The probes are held for PROBE_HOLD only, since a flip-flop left unresolved by one is not used.
 READ_PERIODS = 5
+QUIET_PERIODS = 2
 PROBES = 6
 PROBE_START = 0.5e-9
+PROBE_HOLD = 300e-12
 # The stop is held high longer than in the other benches. A stop within a picosecond of a decision
 # takes over 500 ps to resolve at ss_cold, and the bracket needs stops that close on both sides.
 HOLD = 650e-12
-PRECHARGE = 450e-12
+# In a two-flip-flop run at ss_cold the decision moved by 1.8 ps with the one before after 250 ps
+# of precharge, by 0.4 ps after 350 ps and by 0.55 ps after 450 ps (0.1 and 0.35 ps at ss_hot).
+PRECHARGE = 350e-12
 MIN_GAP = HOLD + STOP_EDGE + PRECHARGE
-START = 0.6e-9
+START = 0.35e-9
 # Each flip-flop is read inside its own StrongARM just before the clock falls. One whose oa and ob
 # are COMMITTED volts apart there and have moved further apart over the last COMMIT_SPAN reads as
 # that side even short of half the supply: held for 2 ns at ss_cold, every such flip-flop ended there.
@@ -38,6 +43,9 @@ COMMIT_SPAN = 200e-12
 LEAN_DELAY = 200e-12
 LEAN_AT_DECISION = -0.024
 LEAN_SLOPE = 0.032 / 1e-12
+# Beyond about 12 ps the lean flattens out toward the rails, and a stop there (for example one
+# placed for the neighbouring crossing, 76 ps away) says only which side it is on.
+LEAN_LINEAR = 0.45
 # a step from one side toward an unseen decision goes a tenth and this much beyond where the lean
 # puts it, to allow for the spread of the lean
 OVERSHOOT = 1e-12
@@ -50,11 +58,17 @@ GOAL = 0.95e-12
 # pushing after they cross. LANDING allows for a stop landing off its phase.
 LANDING = 0.1e-12
 WIDE = 3 * (GOAL - LANDING)
-# the two stops around a flip-flop left unresolved sit this far either side of it
+# The two stops around a flip-flop left unresolved sit this far either side of it, and a little
+# further for each stop that has already landed unresolved there.
 QUIET = 0.25e-12
-# stops this close serve each other's decisions
+QUIET_STEP = 0.05e-12
+# Stops this close serve each other's decisions. A stop that looks for a decision seen from one
+# side only, or from stops further apart than CLOSE_WITHIN (those of the neighbouring crossings),
+# goes a picosecond beyond where the lean puts it, and such stops serve each other from SHARE_STEP.
 SHARE = 0.03e-12
-ROUNDS = 8
+SHARE_STEP = 0.5e-12
+CLOSE_WITHIN = 8e-12
+ROUNDS = 10
 # observations further than this from a decision belong to the flip-flop's other decision
 REACH = 0.2
 
@@ -210,14 +224,13 @@ def prediction(corner, code, period_guess):
     """
     # Probes are spread over one slot in phase, some whole slots further on each time. They only
     # place the sampling instant within a few picoseconds, so they can come closer than MIN_GAP.
-    gap = (np.ceil((HOLD + STOP_EDGE + PRECHARGE / 3) / period_guess * PHASES + 1) + 1 / PROBES) * period_guess / PHASES
+    gap = (np.ceil((PROBE_HOLD + STOP_EDGE + PRECHARGE / 3) / period_guess * PHASES + 1) + 1 / PROBES) * period_guess / PHASES
     probes = [PROBE_START + index * gap for index in range(PROBES)]
-    quiet = SETTLE - (READ_PERIODS + 1.5) * period_guess
-    if probes[-1] + HOLD + STOP_EDGE + period_guess / 2 > quiet:
-        raise MeasureError(f"the last probe stop at {probes[-1] * 1e9:.2f} ns does not end before the crossings are read")
-    body = fixture_lines(corner, code, [f"vstop stopsrc 0 {stop_pwl(probes, corner.vdd, HOLD)}"])
+    quiet = probes[-1] + PROBE_HOLD + STOP_EDGE + QUIET_PERIODS * period_guess
+    settle = quiet + (READ_PERIODS + 1.5) * period_guess
+    body = fixture_lines(corner, code, [f"vstop stopsrc 0 {stop_pwl(probes, corner.vdd, PROBE_HOLD)}"])
     signals = ["v(stop)", CLOCK] + decision_nodes() + [f"v({node})" for node in state_nodes()]
-    waves = sim.run(corner, "dnl_predict", "\n".join(body), FIXTURE_FILES, signals, tstop=f"{SETTLE:.6g}")
+    waves = sim.run(corner, "dnl_predict", "\n".join(body), FIXTURE_FILES, signals, tstop=f"{settle:.6g}")
     time, half = waves["time"], corner.vdd / 2
 
     ph0 = crossings(time, waves["v(xfix.ph0)"], half, "rise")
@@ -387,16 +400,17 @@ def next_stops(found, slope):
     first, last = nearest(found)
     if inside:
         guess = float(np.mean(inside))
-        phases = [guess - QUIET, guess + QUIET]
+        reach = min(QUIET + QUIET_STEP * (len(inside) - 1), GOAL / 2 - LANDING)
+        phases = [guess - reach, guess + reach]
         return [phase for phase in phases if low < phase < high]
     if first and last and high - low <= WIDE:
         if high - low <= 2 * (GOAL - LANDING):
             return [(low + high) / 2]
         return [low + (high - low) / 3, low + 2 * (high - low) / 3]
     margin = min(0.1e-12, (high - low) / 20)
-    if first and last and first[1] < LEAN_AT_DECISION < last[1]:
-        # a wide bracket whose ends lean either way: where the leans, taken as a straight line,
-        # pass through the lean at a decision
+    if first and last and first[1] < LEAN_AT_DECISION < last[1] and max(-first[1], last[1]) <= LEAN_LINEAR:
+        # a wide bracket whose ends lean either way, both within the lean's straight part: where
+        # the leans, taken as a straight line, pass through the lean at a decision
         (low_phase, low_lean), (high_phase, high_lean) = first, last
         guess = low_phase + (high_phase - low_phase) * (LEAN_AT_DECISION - low_lean) / (high_lean - low_lean)
         return [float(np.clip(guess, low + WIDE / 3, high - WIDE / 3))]
@@ -407,17 +421,31 @@ def next_stops(found, slope):
     return [float(np.clip(phase + direction * step, low + margin, high - margin))]
 
 
-def plan_round(wanted):
-    """Stop phases for one round from the phases that each open decision wants, merged where two
-    lie within SHARE of each other.
+def exploring(found):
+    """Whether a decision is still looked for rather than closed in on: it is neither bracketed
+    within CLOSE_WITHIN nor left unresolved inside its bracket.
     """
+    before, after = sides(found)
+    low = max(before) if before else -np.inf
+    high = min(after) if after else np.inf
+    return high - low > CLOSE_WITHIN and not any(side == 0 and low < phase < high for phase, side, _ in found)
+
+
+def plan_round(wanted, steps=()):
+    """Stop phases for one round from the phases that each open decision wants, merged where two
+    lie within SHARE of each other, or within SHARE_STEP where all are wanted by decisions in steps,
+    which are still looked for.
+    """
+    pairs = sorted((phase, event in steps) for event, phases in wanted.items() for phase in phases)
     chosen = []
-    for phase in sorted(phase for phases in wanted.values() for phase in phases):
-        if chosen and phase - chosen[-1][0] <= SHARE:
-            chosen[-1].append(phase)
+    for phase, step in pairs:
+        group = chosen[-1] if chosen else []
+        share = SHARE_STEP if step and all(flag for _, flag in group) else SHARE
+        if group and phase - group[0][0] <= share:
+            group.append((phase, step))
         else:
-            chosen.append([phase])
-    return [float(np.mean(group)) for group in chosen]
+            chosen.append([(phase, step)])
+    return [float(np.mean([phase for phase, _ in group])) for group in chosen]
 
 
 def step_boundaries(brackets, period):
@@ -454,15 +482,17 @@ def narrow(observe, centres, period, rounds=None):
         else:
             found = {event: points(observations, event, centres[event], period) for event in range(2 * PHASES)}
             slope = slope_of([nearest(item) for item in found.values() if all(nearest(item))])
-            wanted = {}
+            wanted, steps = {}, set()
             for event, item in found.items():
                 phases = next_stops(item, slope)
                 if phases is not None:
                     wanted[event] = phases
                     centres[event] = float(np.mean(phases))
+                    if exploring(item):
+                        steps.add(event)
         if not wanted:
             break
-        seen, period = observe(round_index, plan_round(wanted), period)
+        seen, period = observe(round_index, plan_round(wanted, steps if round_index else set(wanted)), period)
         observations += seen
     brackets = {}
     for event in range(2 * PHASES):

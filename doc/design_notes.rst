@@ -777,6 +777,50 @@ The placement run (the macro without its counter) and both boundary runs now fir
 
 The bench placed every boundary stop 0.092 to 0.110 LSB from its switch and none on the wrong side at tt, ss_cold and ff_cold on commit 43656ee and at ss_hot on commit f58825b, which fires from ph0 through the same lines with shorter delays (``signoff sim signoff/rebtick.toml capture --corner C``, extracted core, runs made while other simulations shared the machine, 584 to 963 CPU-seconds a corner). Bubbles, reversals and their boundary counts were 0, the source margins at least 0.94 LSB (c0 at ff_cold), and the wrap step 1 LSB at every corner run. Two effects still limit the placement to a few picoseconds. The placement runs of commits 64bd0cd, 8453cfb and b828ec5 at ss_cold, sorted by the state that the previous capture left on q0, put the slot 0 switch at 304.1 to 306.1 ps after the stop with q0 at 0 and at 309.9 to 310.5 ps with q0 at 1, which is the flip-flop memory that the block bench shows at ss_hot, inferred here from the runs rather than simulated on its own. And at ss a stop within about 2 to 6 ps of a switch can leave ff0 or ff4 unresolved when its clock falls, so the placement run leaves out captures in which the two disagree. The boundary stops at 0.1 LSB (7.6 ps at ss_cold) clear both.
 
+Offset and memory of the phase flip-flop at ss
+----------------------------------------------
+
+The two flip-flops that judge one crossing decided 2.43 ps apart, one sigma, over the 240 pairs at ss_cold and 2.27 ps over those at ss_hot in the CI run of commit f58825b (bracket centres of flip-flop k rising against flip-flop k+4 falling, largest 6.5 ps). That is about 1.7 ps a flip-flop, against the 1.2 ps that the plan gives a flip-flop and its stop path together. Short runs traced where it comes from. They were plain ngspice runs of a two-flip-flop deck written by a script kept outside the project (schematic, ss_cold unless said): the stop tree with the clock load of twelve flip-flops, two phase buffers driven by 70 ps ramps in opposite directions and loaded like bp(k), and two saffs with their inputs swapped, as one pair of the capture bank. The crossing of the two buffer outputs was moved against the stop by bisection to 0.02 ps until the chosen flip-flop's q turned over.
+
+- Without mismatch the pair decided 0.14 ps apart, 77 ps after the clock crossed mid-rail. The flip-flop still weighs its inputs that long after its clock edge at ss_cold, while they swing from rail to rail.
+- A 5 mV gate offset on one device at a time moved the flip by 0.12 ps/mV on the input device whose input is falling, 0.10 to 0.11 ps/mV on either nmos of the latch, and 0.01 ps/mV or less on the rising input, the pmos of the latch and the set and reset inverters. With the kit's threshold mismatch for each device's area that is 1.34 ps one sigma a flip-flop from thresholds alone. The rest of the 1.7 ps is the kit's mobility, width and length mismatch, which was not run one device at a time.
+- The figure follows from a time offset of about sigma_V (gm/I) W / 4, with W the 80 ps over which the flip-flop integrates its input current at ss_cold: the falling input's device carries nearly all the current for most of that window, and an offset in the latch is weighed against the integral of the inputs' difference. Sizing does not move W. Input pair twice as wide: 1.33 ps. Latch nmos twice as wide: 1.22 ps. Phase buffer output stage twice as wide (steeper inputs): 1.21 ps. Every device of the StrongARM twice as wide, with the wider buffer: 1.12 ps. Without the always-on device between da and db: 0.91 ps, but q then moved by 15.8 ps with the state it started from (q set by an initial condition, one stop), the hung outputs that the device is there to prevent. A second nmos that shorts da to db four inverter delays after the clock, to end the integration early: 1.10 ps. None reaches 1.2 ps for the flip-flop and the stop tree together, and each costs clock load or buffer power. An aperture set by a sampling switch rather than by the integration would, but at 1.08 V and -40 C a transmission gate at mid-rail is barely on. The offset stays over its budget and is recorded in the design review. The step error, which the budget serves, is met (0.170 LSB at worst over the 60 samples).
+
+The memory that the block bench and the capture bench's placement runs show is the output latch, not the decision. In the same deck with two stops, the first decided far from any crossing one way or the other and the second swept across the crossing, the flip moved by 8.7 ps at ss_cold and 4.2 ps at ss_hot with the first decision, when the stop was held high for 650 ps and q was read at its end. Taking the output stage away (q read from the set and reset inverters, which precharge every cycle) left 0.00 ps, and with the output stage in place the shift fell with the time the stop stays high: at ss_cold 2.4 ps at 800 ps, 1.1 ps at 900 ps, 0.4 ps at 1 ns and -0.6 ps from 1.5 ns on; at ss_hot 0.1 ps at 800 ps and -0.3 ps from 1 ns on. Near a crossing the latch regenerates slowly at ss_cold, because with 1.08 V its nmos and pmos are both near threshold at the metastable point, and a clock that falls first leaves q with its old value. Smaller output drivers (0.6 um), buffering the pull-ups through one more inverter, three inverters before the output stage, and wider latch pmos all kept 9 to 50 ps at 650 ps, so the cure is time rather than the output stage: the stop must stay high for at least 1 ns, which the datasheet is to state. The decision's own memory is then 0.6 ps or less, and of the opposite sign. The dnl bench reads oa and ob inside each flip-flop rather than q, so its brackets are those of a stop held until the flip-flop resolves. The capture bench holds its stops for 450 ps, less than that minimum, and its boundary stops 0.1 LSB from each switch still decode on the expected side.
+
+CPU of the dnl bench
+--------------------
+
+The CI run of commit f58825b spent 96.7 ns of the dnl fixture on a sample on average (87 to 132 ns, the settling run and the rounds), at 2.7 CPU-seconds a nanosecond with eight runs sharing the machine, against 2.5 CPU-minutes a sample in the plan. One round deck of ss_cold sample 1 (8.2 ns), rerun alone by hand with ngspice's rusage, spent 20.0 of its 21.8 analysis seconds loading the matrix, which is evaluating the transistors: the flip-flops are 224 of the fixture's 416. It took 1,455 time points, 26% of them rejected.
+
+What changed in the bench:
+
+- The precharge between stops is 350 ps rather than 450. In the two-flip-flop deck above, with the stop held 1.5 ns, the previous decision moved the next by 1.8 ps after 250 ps of precharge, 0.0 ps after 300, -0.4 ps after 350 and -0.55 ps after 450 at ss_cold, and by 2.9, 0.5, -0.1 and -0.35 ps at ss_hot.
+- The first stop of a round comes 0.35 ns after the saved state rather than 0.6 ns.
+- The settling run holds its six probes for 300 ps, spaces them by that, and reads the crossings over five periods from two periods after the last probe, 8.7 to 9.1 ns in all rather than 11.5. A rerun of its deck (ss_cold sample 1) put every ring period from the second on within 0.2 ps of the settled 608.8 ps.
+- A decision whose bracket is closed on the far side only by a stop of the neighbouring crossing, which leans all the way to a rail, was cut where a straight line between the two leans passes -24 mV, tens of picoseconds from the decision. Such a decision is now stepped to from its near end, as one seen from one side; the leans are used as a line only when both are within 450 mV.
+- Stops that look for a decision (seen from one side, or bracketed only wider than 8 ps) go a picosecond beyond where the lean puts it, so two of them within 0.5 ps share one stop.
+- A stop that lands unresolved where one already has moves the next pair 0.05 ps further out each time, up to what still closes the bracket, and the bench runs up to ten rounds rather than eight. The 1.11 ps bracket of the CI run (ss_cold sample 14, flip-flop 7 rising) came from three stops in a row that landed unresolved between its ends.
+
+Tried and not kept:
+
+- Holding the stops that only look for a decision for 300 ps rather than 650. At ss_hot the first round then left flip-flops unresolved up to 5 ps from their decisions, and the fixture time rose: 89 and 89 ns at ss_cold samples 1 and 2, and 82 and 103 ns at ss_hot samples 280001 and 280002 (``signoff sim signoff/rebtick.toml dnl --corner C --samples 2``, with ``--seed 28`` at ss_hot), against 79, 74, 72 and 88 ns for the same samples with every stop held 650 ps.
+- Every stop held 550 ps (the four samples below): 83, 87, 74 and 78 ns against 87, 74, 76 and 75 ns, because more stops landed unresolved.
+- Integration settings, on the round deck above, alone: trapezoidal integration took 13.5 CPU-seconds against 23.1 for gear, reltol 3e-4 15.8 s, trtol 3 27.7 s, a 20 ps step 20.8 s and a 5 ps largest step 19.4 s. Each moved the ring by 2 to 20 ps over the 8 ns against the run as set, and the stop phases against ph0 by up to 0.9 ps, trtol 3 among them, which is the more accurate setting. The bench keeps gear and reltol 1e-4, as every bench does for the kit's MOS models. Its brackets are those of the simulated circuit, whose phases differ between integration settings by up to about a picosecond.
+
+With the changes (commit after f58825b, extracted core, by hand from the CI run's headers and netlists with the seed set, four runs sharing the machine):
+
+============  ===============  ==========  =====  =========  =====
+Sample        Step error, LSB  Widest, ps  Stops  Ring, ns   CPU, s
+============  ===============  ==========  =====  =========  =====
+ss_cold 7     0.070 (0.071)    0.886       58     76         178
+ss_cold 14    0.056 (0.054)    0.867       68     87         195
+ss_cold 28    0.147 (0.170)    0.888       57     74         175
+ss_hot 28     0.153 (0.155)    0.945       57     75         154
+============  ===============  ==========  =====  =========  =====
+
+The figures in brackets are the CI run's. The worst sample's step moved by 1.4 ps with the shorter precharge and the new order of stops, within what its memory and the integration settings allow. Eight samples with the final bench averaged 78 ns of the fixture against 96.7 in CI, 19% less, at 154 to 219 CPU-seconds with four runs sharing the machine. That is about 3 CPU-minutes a sample, still over the plan's 2.5.
+
 The second CI run with the drawn core
 -------------------------------------
 

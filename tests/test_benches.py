@@ -363,6 +363,12 @@ def test_next_stops_cut_a_wide_bracket_where_the_leans_say():
     assert phases == pytest.approx([80 * PS + dnl.WIDE / 3], abs=1e-18)
 
 
+def test_next_stops_step_from_the_near_end_of_a_bracket_closed_by_a_far_stop():
+    # the stop 70 ps away leans all the way to the rail; the decision is looked for from the near end
+    phases = dnl.next_stops(lean_points([(20, -1, -0.76), (90, 1, 0.184)]), SLOPE)
+    assert phases == pytest.approx([90 * PS - (1.1 * 0.208 / 0.04 + 1) * PS], abs=0.001 * PS)
+
+
 def test_next_stops_step_from_the_nearer_end_where_the_leans_disagree():
     # both ends lean before a decision; the after end is the nearer, and steps back the least step
     phases = dnl.next_stops(lean_points([(80, -1, -0.4), (94, 1, -0.03)]), SLOPE)
@@ -375,6 +381,27 @@ def test_next_stops_straddle_an_unresolved_stop():
     # a straddling stop beyond the bracket is not needed
     phases = dnl.next_stops(lean_points([(90, -1, -0.1), (91.8, 0, 0.0), (92, 1, 0.1)]), SLOPE)
     assert phases == pytest.approx([91.8 * PS - dnl.QUIET], abs=1e-18)
+
+
+def test_next_stops_straddle_a_stubborn_unresolved_stop_more_widely():
+    # two stops have landed unresolved near 91 ps: the next pair goes a little wider
+    found = lean_points([(90, -1, -0.1), (90.95, 0, 0.0), (91.05, 0, 0.0), (92, 1, 0.1)])
+    reach = dnl.QUIET + dnl.QUIET_STEP
+    assert dnl.next_stops(found, SLOPE) == pytest.approx([91 * PS - reach, 91 * PS + reach], abs=1e-18)
+    # never so wide that the two cannot close the bracket
+    many = lean_points([(90, -1, -0.1), (92, 1, 0.1)] + [(91 + 0.01 * k, 0, 0.0) for k in range(10)])
+    low, high = dnl.next_stops(many, SLOPE)
+    assert high - low == pytest.approx(dnl.GOAL - 2 * dnl.LANDING, abs=1e-18)
+
+
+@pytest.mark.parametrize("found, expected", [
+    ([(50, -1, -0.3)], True),
+    ([(50, -1, -0.3), (126, 1, 0.8)], True),
+    ([(50, -1, -0.3), (56, 1, 0.2)], False),
+    ([(40, -1, -0.3), (53, 0, 0.0), (60, 1, 0.2)], False),
+], ids=["one side", "neighbour's stop", "bracketed", "unresolved inside"])
+def test_exploring_until_bracketed_close_or_unresolved(found, expected):
+    assert dnl.exploring(lean_points(found)) is expected
 
 
 @pytest.mark.parametrize("found", [[(99.5, -1, -0.01), (100.4, 1, 0.01)], [(99, -1, -0.1), (104, -1, 0.1), (102, 1, 0.0)]],
@@ -393,6 +420,13 @@ def test_slope_of_takes_the_median_of_good_pairs():
 def test_plan_round_shares_only_a_close_stop():
     wanted = {1: [100 * PS], 13: [100.02 * PS], 2: [170 * PS], 14: [160 * PS], 6: [200 * PS, 200.1 * PS]}
     assert dnl.plan_round(wanted) == pytest.approx([100.01 * PS, 160 * PS, 170 * PS, 200 * PS, 200.1 * PS], abs=1e-18)
+
+
+def test_plan_round_shares_stops_that_look_for_a_decision_more_widely():
+    wanted = {1: [100 * PS], 13: [100.4 * PS], 2: [101 * PS], 3: [200 * PS], 14: [200.2 * PS]}
+    # 1, 13 and 3 are still looked for; 2 and 14 are being closed in on
+    chosen = dnl.plan_round(wanted, steps={1, 13, 3})
+    assert chosen == pytest.approx([100.2 * PS, 101 * PS, 200 * PS, 200.2 * PS], abs=1e-18)
 
 
 def decision_brackets(rise, fall, below=0.25 * PS, above=0.75 * PS):
@@ -483,7 +517,7 @@ def test_narrow_brackets_every_decision_within_goal(error_ps):
     centres[1] -= 9 * PS
     brackets, period, stops = dnl.narrow(bank, centres, RING)
     assert period == RING
-    assert stops == bank.stops < 70
+    assert stops == bank.stops < 66
     truth = np.concatenate([rise, fall])
     for event, (low, high) in brackets.items():
         assert high - low <= 1.0 * PS
