@@ -448,6 +448,22 @@ def plan_round(wanted, steps=()):
     return [float(np.mean([phase for phase, _ in group])) for group in chosen]
 
 
+def pair_gaps(brackets, period):
+    """How far apart the two flip-flops that judge each crossing decide: flip-flop k rising against
+    flip-flop k + 4 falling, bracket centre to bracket centre, later minus earlier taken as rise
+    minus fall, for k = 0..7.
+    """
+    gaps = []
+    for flop in range(PHASES):
+        rise = brackets[flop]
+        fall = brackets[PHASES + (flop + PHASES // 2) % PHASES]
+        if rise is None or fall is None:
+            raise MeasureError(f"crossing {flop} has an unbracketed decision")
+        difference = sum(rise) / 2 - sum(fall) / 2
+        gaps.append(float(difference - period * round(difference / period)))
+    return gaps
+
+
 def step_boundaries(brackets, period):
     """Brackets of the eight code steps from the sixteen decision brackets.
 
@@ -543,6 +559,7 @@ def main():
         "widest_bracket_ps": max(widths) * 1e12,
         "stops": stops,
         "probe_misses": misses,
+        "pair_gap_ps": max(abs(gap) for gap in pair_gaps(brackets, period)) * 1e12,
         "cpu_s": sim.cpu_seconds(),
     })
 

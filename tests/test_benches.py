@@ -452,6 +452,23 @@ def test_step_boundaries_take_later_decision():
     assert high == pytest.approx(expected + 0.75 * PS, abs=1e-18)
 
 
+def test_pair_gaps_compare_the_two_judges_of_each_crossing():
+    rise = {j: j * LSB for j in range(8)}
+    fall = {j: ((j + 4) % 8) * LSB for j in range(8)}
+    # flip-flop 1 rises 3 ps after flip-flop 5 falls; flip-flop 6 rises 2 ps before flip-flop 2
+    # falls; crossing 0 straddles phase zero
+    rise[1] += 3 * PS
+    fall[2] += 2 * PS
+    rise[0], fall[4] = 0.5 * PS, RING - 1 * PS
+    gaps = dnl.pair_gaps(decision_brackets(rise, fall), RING)
+    expected = [1.5, 3, 0, 0, 0, 0, -2, 0]
+    assert gaps == pytest.approx([value * PS for value in expected], abs=1e-18)
+    brackets = decision_brackets(rise, fall)
+    brackets[9] = None
+    with pytest.raises(MeasureError):
+        dnl.pair_gaps(brackets, RING)
+
+
 def test_step_boundaries_need_every_decision():
     rise = {j: j * LSB for j in range(8)}
     fall = {j: ((j + 4) % 8) * LSB for j in range(8)}
