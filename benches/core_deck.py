@@ -63,16 +63,31 @@ def core_period(corner, code, name, temp=None, tstop=7e-9, settle=2e-9):
     return (edges[-1] - edges[0]) / (len(edges) - 1)
 
 
-def trim_code(corner, target=500e-12, name="trim"):
-    """Successive approximation on the core, then the nearer of the result and the code above."""
+def trim_code(corner, target=500e-12, name="trim", period_of=None):
+    """Successive approximation on the core, then the nearer of the result and the code above.
+
+    Each code is simulated once: the result and the code above have mostly been tried already.
+    period_of(code, name) stands in for core_period in tests.
+    """
+    def simulate(code, label):
+        return core_period(corner, code, label)
+
+    period_of = period_of or simulate
+    periods = {}
+
+    def period(code, label):
+        if code not in periods:
+            periods[code] = period_of(code, label)
+        return periods[code]
+
     code = 0
     for bit in reversed(range(CODE_BITS)):
         trial = code | (1 << bit)
-        if core_period(corner, trial, f"{name}_{trial}") <= target:
+        if period(trial, f"{name}_{trial}") <= target:
             code = trial
-    candidates = {code: core_period(corner, code, f"{name}_{code}_final")}
+    candidates = {code: period(code, f"{name}_{code}_final")}
     if code < 2 ** CODE_BITS - 1:
-        candidates[code + 1] = core_period(corner, code + 1, f"{name}_{code + 1}_final")
+        candidates[code + 1] = period(code + 1, f"{name}_{code + 1}_final")
     best = min(candidates, key=lambda item: abs(candidates[item] - target))
     return best, candidates[best]
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import capture
-from core_deck import STOP_HIGH, stop_pwl
+from core_deck import STOP_HIGH, stop_pwl, trim_code
 from rebtick.measure import MeasureError, crossings, decode_fields, decode_fine
 from waves import pwl_points, square
 
@@ -669,3 +669,29 @@ def test_capture_figures_rejects_garbled(case):
         records = [r for r in records if r["name"] != "p16_after"]
     with pytest.raises(MeasureError):
         capture.capture_figures(records, LSB)
+
+
+def trim_with(period_ps):
+    calls = []
+
+    def period_of(code, label):
+        calls.append(code)
+        return period_ps(code) * 1e-12
+
+    return trim_code(None, period_of=period_of), calls
+
+
+def test_trim_code_takes_the_nearer_code_and_simulates_each_once():
+    (code, period), calls = trim_with(lambda code: 400 + 2.2 * code)
+    # 45 gives 499.0 ps and 46 gives 501.2 ps
+    assert code == 45 and period == pytest.approx(499.0e-12)
+    assert sorted(calls) == sorted(set(calls))
+    # 44 gives 498.3 ps, the last at or under the target, and 45 gives 500.5 ps, the nearer
+    (code, _), _ = trim_with(lambda code: 401.5 + 2.2 * code)
+    assert code == 45
+
+
+def test_trim_code_stays_at_zero_for_a_ring_slow_at_every_code():
+    (code, period), calls = trim_with(lambda code: 540 + code)
+    assert code == 0 and period == pytest.approx(540e-12)
+    assert sorted(calls) == [0, 1, 2, 4, 8, 16, 32]
