@@ -829,3 +829,12 @@ The clean-clone run of ``.ci/run`` on commit f58825b (3,730 s on 8 cores, empty 
 - Every one of the 60 dnl samples printed a figure. 959 of the 960 decisions closed within 0.95 ps, and one (flip-flop 7 rising in ss_cold sample 14) stopped at 1.11 ps when its eight rounds ran out. The worst step error was 0.170 LSB (ss_cold sample 28) and 0.155 LSB at ss_hot (sample 28), so step_error is met and left the pending list. Two samples are above the 0.15 LSB of the stretch row. The samples took 47 to 94 stops and 2.7 to 6.0 CPU-minutes each with eight runs sharing the machine, 258 CPU-minutes in all, against the 150 that the plan gives the 60 of them counted one at a time.
 - The capture bench put no boundary stop on the wrong side at any corner, every one 0.093 to 0.110 LSB from its switch, with no bubble or reversal, so boundary_placement left the pending list. The source margins were 0.94 LSB at ff_cold and 0.95 at ff_hot, the least of them, against 0.97 in the run before. The bench took 9.9 to 15.2 CPU-minutes a corner against the 6 that the plan gives it.
 - The whole run reported 368 CPU-minutes counted while eight runs shared the machine. Run again on the same commit with at most three other simulations beside them, dnl ss_cold samples 1 and 2 took 218 and 235 CPU-seconds (223 and 310 in CI) and the capture bench at tt 668 (742 in CI), so the run counted one bench at a time is about 280 to 370 CPU-minutes, at or over the plan's 300.
+
+The third CI run with the drawn core
+------------------------------------
+
+The clean-clone run of ``.ci/run`` on commit 28d3701 (2,582 s on 8 cores, empty HOME) was the first with the faster dnl bench. Circuits were as in commit f58825b, and every row outside the dnl bench gave the same figures as that run.
+
+- Every one of the 60 dnl samples printed a figure. The worst step error was 0.153 LSB (ss_hot sample 28) and 0.147 LSB at ss_cold (sample 28, 0.170 in the run before), and one sample is above the 0.15 LSB of the stretch row. 959 of the 960 decisions closed within 0.95 ps. Flip-flop 0 rising in ss_cold sample 8 stopped at 1.08 ps after ten rounds. Its decision lay about 0.1 ps below the stop that closed the bracket from above, and the last five rounds had one stop each, fired from the ph5 edge before, three of which landed unresolved. That edge's stops lagged their source by 1.45 to 1.70 ps in the fuller rounds 0 to 4 and by 2.12 ps in each of rounds 5 to 9, while the bench fires each stop early by the median lag of its edge over the whole sample, so those stops landed about 0.5 ps later than aimed, into the band that the flip-flop leaves unresolved. Taking the lag of the round before for a round of few stops is the next step; it is not done.
+- The two flip-flops that judge one crossing decided up to 5.7 ps apart at ss_cold and 6.7 ps at ss_hot (pair_gap_ps, largest of a sample's eight crossings).
+- The dnl bench spent 187 CPU-minutes on its 60 samples (147 to 251 CPU-seconds each, 79.6 ns of the fixture a sample on average at ss_cold and 77.6 at ss_hot) against 258 minutes and 96.7 ns in the run before, with eight runs sharing the machine. The whole run reported 299 CPU-minutes counted that way, against 368.

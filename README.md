@@ -35,7 +35,7 @@ Every block is hand-written SPICE on the kit's sg13_lv devices (cells/), and the
 | coarse_counter | cells/coarse_counter.sp | 9-bit counter A, shadow register B, their capture registers and the wrap pin, in kit cells |
 | rebtick | cells/rebtick.sp | The macro |
 
-The macro's pins are vdd, vss, stop and code[5:0] in, and q[7:0], d[3:0], a_cap[8:0], b_cap[8:0], cnt_clk and wrap out. The timestamp is 8 N + f modulo 2^14, where f is the slot of the fine thermometer q and N = 4 (A or B + 1) + L. The decoder reads the count L from c4 and c5 (advanced by one) in slots 0 to 3 and from c0 and c1 in slots 4 to 7, and the upper bits from B + 1 when L is 0 or 1 and from A when L is 2 or 3. The microcontroller counts the falls of wrap as the timestamp's extension, and a capture whose bit 13 is 1 while wrap already reads 0 belongs to the extension before. This holds when the capture and the pin are read between 4 ns and 512 ns after the stop. The Python decode in rebtick/measure.py applies these rules and is what the benches use.
+The macro's pins are vdd, vss, stop and code[5:0] in, and q[7:0], d[3:0], a_cap[8:0], b_cap[8:0], cnt_clk and wrap out. The timestamp is 8 N + f modulo 2^14, where f is the slot of the fine thermometer q and N = 4 (A or B + 1) + L. The decoder reads the count L from c4 and c5 (advanced by one) in slots 0 to 3 and from c0 and c1 in slots 4 to 7, and the upper bits from B + 1 when L is 0 or 1 and from A when L is 2 or 3. The microcontroller counts the falls of wrap as the timestamp's extension, and a capture whose bit 13 is 1 while wrap already reads 0 belongs to the extension before. This holds when the capture and the pin are read between 4 ns and 512 ns after the stop. The stop must stay high for at least 1 ns: at ss_cold a decision within a few picoseconds of a crossing takes that long to reach the flip-flop's output latch, which otherwise keeps its last value (design notes, offset and memory of the phase flip-flop). The Python decode in rebtick/measure.py applies these rules and is what the benches use.
 
 ## Drawn core
 
@@ -45,7 +45,7 @@ layout/core.py draws the core from the kit's PCells in 7,753 um2 (52.5 by 147.8 
 
 ## Results
 
-Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. Unless a row says otherwise, the figures come from the clean-clone run of `.ci/run` with an empty HOME on commit f58825b (this version's benches and circuits, before these documents were brought up to date with it), which took 3,730 s on an 8-core machine and ended in SIGNOFF OPEN for rebtick and SIGNOFF PASS for core.
+Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. Unless a row says otherwise, the figures come from the clean-clone run of `.ci/run` with an empty HOME on commit 28d3701 (this version's benches and circuits, before these documents were brought up to date with it), which took 2,582 s on an 8-core machine and ended in SIGNOFF OPEN for rebtick and SIGNOFF PASS for core.
 
 | Row | Limit | Netlist | Worst figure | Where (other corners) | Status |
 |---|---|---|---|---|---|
@@ -54,8 +54,8 @@ Every row of the specification marked "extracted" runs on the drawn core's extra
 | tune_step | at most 2.5 % | ext. core | 2.43 % | ss_cold (tt 2.14, ss_hot 2.38, ff_cold 1.93, ff_hot 1.92) | met |
 | core_step (core) | at most 2.5 % | ext. core | 2.40 % | ss_cold (1.91 to 2.40 over the five corners) | met |
 | core_step_high_supply (core) | at most 2.5 % | ext. core | 2.32 % | ss_cold at 1.32 V | met |
-| step_error | at most 0.25 LSB | ext. core, schematic buffers and flip-flops | 0.170 LSB | ss_cold sample 28 (ss_hot worst 0.155, sample 28); all 60 samples from 0.052, every bracket within 0.95 ps but one of 1.11 ps (ss_cold sample 14) | met |
-| step_error_fine (stretch) | at most 0.15 LSB | same | 0.170 LSB | same; 2 of 60 samples above 0.15 | missed, gates nothing |
+| step_error | at most 0.25 LSB | ext. core, schematic buffers and flip-flops | 0.153 LSB | ss_hot sample 28 (ss_cold worst 0.147, sample 28); all 60 samples from 0.036, every bracket within 0.95 ps but one of 1.08 ps (ss_cold sample 8) | met |
+| step_error_fine (stretch) | at most 0.15 LSB | same | 0.153 LSB | same; 1 of 60 samples above 0.15 | missed, gates nothing |
 | capture_no_bubble | at most 0 captures | whole macro, ext. core | 0 | every corner | met |
 | capture_monotonic | at most 0 steps | same | 0 | every corner | met |
 | capture_error | at most 1 LSB | same | 0.62 LSB | tt (the other corners print 0.52 to 0.54 and are not judged) | met |
@@ -88,7 +88,7 @@ The tests, as CI runs them (the bank netlist, the drawn core and its extraction,
 
 Other targets: `make layout` and `make extract` build the core's GDS and extraction under build/, `make plot` redraws doc/core_layout.png, and `make crossed` runs each block's shortest bench at the corners beyond the locked ones (results in the design notes).
 
-The CI run of the first circuit (commit 683e067, a clean clone on an 8-core machine) took 3,027 s, and the first run with the drawn core (commit 206c321) 3,699 s. The clean-clone run of commit f58825b with an empty HOME took 3,730 s on 8 cores. Its benches reported 368 CPU-minutes, counted while eight runs shared the machine: dnl 258 (60 samples of 2.7 to 6.0 minutes), capture 62 (9.9 to 15.2 a corner), tune 23, startup 21, drift 3 and divider 1, with about 4 more for the core's checks and the two faults. The plan budgets 300 CPU-minutes counted one run at a time. Run again with at most three other simulations on the machine (same commit), dnl ss_cold samples 1 and 2 took 218 and 235 CPU-s against 223 and 310 in CI, and the capture bench at tt 668 against 742, so eight runs at once cost 1.0 to 1.3 times as much here, not the 1.5 that the plan assumed. Counted one run at a time the whole run is therefore about 280 to 370 CPU-minutes, and the dnl bench takes 3.6 to 3.9 minutes a sample against its budget of 2.5.
+The CI run of the first circuit (commit 683e067, a clean clone on an 8-core machine) took 3,027 s, the first run with the drawn core (commit 206c321) 3,699 s and the run of commit f58825b 3,730 s. The clean-clone run of commit 28d3701 with an empty HOME took 2,582 s on 8 cores. Its benches reported 299 CPU-minutes, counted while eight runs shared the machine: dnl 187 (60 samples of 2.5 to 4.2 minutes, 3.1 on average), capture 57 (9.1 to 14.1 a corner), tune 20, startup 19, drift 3 and divider 1, with the faults (weak keeper 8.5) and the core's checks (about 4.5) making up the rest. The plan budgets 300 CPU-minutes counted one run at a time, and a run alone costs 1.0 to 1.3 times less than with eight sharing the machine (reruns of commit f58825b), so the whole run is within it. The dnl bench, at about 3 minutes a sample, is still over its own 2.5, and the capture bench over its 6 a corner.
 
 `signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45, KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
@@ -98,11 +98,11 @@ Each bench is a Python script under benches/ that writes plain ngspice decks aro
 
 | Bench | Circuit | Rows | What it does | CPU a run |
 |---|---|---|---|---|
-| tune | core, phase buffers and their loads | tune_range, tune_monotonic, tune_step | all 64 codes up and then down in one transient, worse sweep printed | 3 to 6.5 min |
-| startup | same | startup, startup_mismatch | eight initial states at a corner, the three sticky ones in a mismatch sample; a short record first, lengthened only when the ring has not settled | up to 1.2 min a corner, from 0.4 min a sample |
+| tune | core, phase buffers and their loads | tune_range, tune_monotonic, tune_step | all 64 codes up and then down in one transient, worse sweep printed | 2.8 to 5.5 min |
+| startup | same | startup, startup_mismatch | eight initial states at a corner, the three sticky ones in a mismatch sample; a short record first, lengthened only when the ring has not settled | up to 1 min a corner, 0.4 to 0.6 min a sample |
 | drift | same | lsb_drift | trims at the corner, then holds the code at -40 and 85 C | about 1 min |
-| capture | the whole macro | capture_no_bubble, capture_monotonic, capture_error, power, source_margin, boundary_bubbles, boundary_reversals, boundary_placement | trims on the core, sweeps 16 stops across one period, then stops fired by the ring 0.1 LSB either side of every decode switch and of the wrap | 10 to 15 min |
-| dnl | core, buffers, phase flip-flops and every buffer load | step_error, step_error_fine | one mismatch sample: rounds of stops fired by the ring narrow each of the sixteen flip-flop decisions to a bracket of at most 0.95 ps | 2.7 to 6.0 min |
+| capture | the whole macro | capture_no_bubble, capture_monotonic, capture_error, power, source_margin, boundary_bubbles, boundary_reversals, boundary_placement | trims on the core, sweeps 16 stops across one period, then stops fired by the ring 0.1 LSB either side of every decode switch and of the wrap | 9 to 14 min |
+| dnl | core, buffers, phase flip-flops and every buffer load | step_error, step_error_fine | one mismatch sample: rounds of stops fired by the ring narrow each of the sixteen flip-flop decisions to a bracket of at most 0.95 ps; also prints how far apart the two flip-flops that judge one crossing decide | 2.5 to 4.2 min |
 | divider | a clock through the real phase buffers, the dividers and their flip-flops | divider_speed | clocks the dividers at 0.85 of the corner's own code-0 period | under 1 min |
 | step (signoff/core.toml) | core alone | core_step | the first step and every carry of the bank | about 1 min |
 
