@@ -449,9 +449,8 @@ def plan_round(wanted, steps=()):
 
 
 def pair_gaps(brackets, period):
-    """How far apart the two flip-flops that judge each crossing decide: flip-flop k rising against
-    flip-flop k + 4 falling, bracket centre to bracket centre, later minus earlier taken as rise
-    minus fall, for k = 0..7.
+    """How far apart the two flip-flops that judge each crossing decide, for k = 0..7: the centre of
+    flip-flop k's rising bracket less that of flip-flop k + 4's falling one, within half a period.
     """
     gaps = []
     for flop in range(PHASES):
