@@ -784,7 +784,7 @@ The two flip-flops that judge one crossing decided 2.43 ps apart, one sigma, ove
 
 - Without mismatch the pair decided 0.14 ps apart, 77 ps after the clock crossed mid-rail. The flip-flop still weighs its inputs that long after its clock edge at ss_cold, while they swing from rail to rail.
 - A 5 mV gate offset on one device at a time moved the flip by 0.12 ps/mV on the input device whose input is falling, 0.10 to 0.11 ps/mV on either nmos of the latch, and 0.01 ps/mV or less on the rising input, the pmos of the latch and the set and reset inverters. With the kit's threshold mismatch for each device's area that is 1.34 ps one sigma a flip-flop from thresholds alone. The rest of the 1.7 ps is the kit's mobility, width and length mismatch, which was not run one device at a time.
-- The figure follows from a time offset of about sigma_V (gm/I) W / 4, with W the 80 ps over which the flip-flop integrates its input current at ss_cold: the falling input's device carries nearly all the current for most of that window, and an offset in the latch is weighed against the integral of the inputs' difference. Sizing does not move W. Input pair twice as wide: 1.33 ps. Latch nmos twice as wide: 1.22 ps. Phase buffer output stage twice as wide (steeper inputs): 1.21 ps. Every device of the StrongARM twice as wide, with the wider buffer: 1.12 ps. Without the always-on device between da and db: 0.91 ps, but q then moved by 15.8 ps with the state it started from (q set by an initial condition, one stop), the hung outputs that the device is there to prevent. A second nmos that shorts da to db four inverter delays after the clock, to end the integration early: 1.10 ps. None reaches 1.2 ps for the flip-flop and the stop tree together, and each costs clock load or buffer power. An aperture set by a sampling switch rather than by the integration would, but at 1.08 V and -40 C a transmission gate at mid-rail is barely on. The offset stays over its budget and is recorded in the design review. The step error, which the budget serves, is met (0.170 LSB at worst over the 60 samples).
+- The figure follows from a time offset of about sigma_V (gm/I) W / 4, with W the 80 ps over which the flip-flop integrates its input current at ss_cold: the falling input's device carries nearly all the current for most of that window, and an offset in the latch is weighed against the integral of the inputs' difference. Sizing does not move W. Input pair twice as wide: 1.33 ps. Latch nmos twice as wide: 1.22 ps. Phase buffer output stage twice as wide (steeper inputs): 1.21 ps. Every device of the StrongARM twice as wide, with the wider buffer: 1.12 ps. Without the always-on device between da and db: 0.91 ps, but q then moved by 15.8 ps with the state it started from (q set by an initial condition, one stop), the hung outputs that the device is there to prevent. A second nmos that shorts da to db four inverter delays after the clock, to end the integration early: 1.10 ps. None reaches 1.2 ps for the flip-flop and the stop tree together, and each costs clock load or buffer power. An aperture set by a sampling switch rather than by the integration would, but at 1.08 V and -40 C a transmission gate at mid-rail is barely on. The same deck was then run with the kit's mismatch sections (mos_ss_mismatch at ss_cold, seeds 1 to 20, the stop held 2 ns so that every read is resolved), which also draw mobility, width and length. The two flip-flops of the pair decided 2.25 ps apart one sigma as drawn (2.43 ps in the CI run's 240 pairs), 2.11 ps with every StrongARM device and the buffer's output stage twice as wide, 1.91 ps with the early da/db short, and 2.03 ps with both. With 20 samples each figure is uncertain by about 16%, so none of the three is a measured improvement. The offset stays over its budget and is recorded in the design review. The step error, which the budget serves, is met (0.170 LSB at worst over the 60 samples).
 
 The memory that the block bench and the capture bench's placement runs show is the output latch, not the decision. In the same deck with two stops, the first decided far from any crossing one way or the other and the second swept across the crossing, the flip moved by 8.7 ps at ss_cold and 4.2 ps at ss_hot with the first decision, when the stop was held high for 650 ps and q was read at its end. Taking the output stage away (q read from the set and reset inverters, which precharge every cycle) left 0.00 ps, and with the output stage in place the shift fell with the time the stop stays high: at ss_cold 2.4 ps at 800 ps, 1.1 ps at 900 ps, 0.4 ps at 1 ns and -0.6 ps from 1.5 ns on; at ss_hot 0.1 ps at 800 ps and -0.3 ps from 1 ns on. Near a crossing the latch regenerates slowly at ss_cold, because with 1.08 V its nmos and pmos are both near threshold at the metastable point, and a clock that falls first leaves q with its old value. Smaller output drivers (0.6 um), buffering the pull-ups through one more inverter, three inverters before the output stage, and wider latch pmos all kept 9 to 50 ps at 650 ps, so the cure is time rather than the output stage: the stop must stay high for at least 1 ns, which the datasheet is to state. The decision's own memory is then 0.6 ps or less, and of the opposite sign. The dnl bench reads oa and ob inside each flip-flop rather than q, so its brackets are those of a stop held until the flip-flop resolves. The capture bench holds its stops for 450 ps, less than that minimum, and its boundary stops 0.1 LSB from each switch still decode on the expected side.
 
