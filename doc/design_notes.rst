@@ -590,7 +590,7 @@ CPU of the capture bench
 
 The kit-cell counter is most of the cost of a macro transient. A 2 ns run of the macro at tt took 39.4 CPU-seconds with the counter and 11.2 without it. A coarser time step (25 ps against 10 ps) changed nothing, since the ring's edges set the step. reltol of 1e-3 in place of 1e-4 ran in 22 s but moved the ring's crossings by 10 ps in 3 ns (0.3% on the period), so it was not taken. These are plain ngspice runs (schematic). The bench now trims, runs the 16-step sweep on the macro, runs the macro once without its counter to time the switches, and runs the two boundary runs, with the carry seven periods in, stops 1.3 periods apart and only the nodes it reads saved. That still takes 11 to 17 CPU-minutes a corner (table below), against the 14 to 22 of the first bench and the 6 that the plan budgets. The three macro runs add up to about 30 ns of the whole circuit, and at 20 to 30 CPU-seconds a nanosecond the counter's cells set the cost. The bench's time-out is 60 minutes.
 
-The decks of ff_cold from the CI run of commit 28d3701, rerun by hand with ngspice's rusage (four at once), took 350 CPU-seconds for the sweep (16.3 ns of the whole macro), 198 and 197 for the before and after runs (9.0 ns each) and 99 for the placement run (16.8 ns of the macro without its counter), so the macro with its counter costs about 22 CPU-seconds a nanosecond, and the six trim runs of the core add about 40. The CI run counted 547 to 844 CPU-seconds a corner against the plan's 360. Each macro run spends its first nanoseconds on the warm-up stop and the carry that the stops need. One boundary run with the before and after stops in alternate c1 cycles would save one warm-up, and a sweep of eight steps rather than sixteen about a third of the sweep. Neither is done.
+The decks of ff_cold from the CI run of commit 28d3701, rerun by hand with ngspice's rusage (four at once), took 350 CPU-seconds for the sweep (16.3 ns of the whole macro), 198 and 197 for the before and after runs (9.0 ns each) and 99 for the placement run (16.8 ns of the macro without its counter), so the macro with its counter costs about 22 CPU-seconds a nanosecond, and the six trim runs of the core add about 40. The CI run counted 547 to 844 CPU-seconds a corner against the plan's 360. Each macro run spends its first nanoseconds on the warm-up stop and on reaching the carry that its stops need. The before and after runs each need A's major carry, which a run passes once, so they stay two runs. A sweep of eight steps rather than sixteen would save about a third of the sweep, but it would halve the resolution of the transfer curve behind capture_error. Neither is done.
 
 Clocking A from the early side of c1
 ------------------------------------
