@@ -810,7 +810,7 @@ Tried and not kept:
 - Every stop held 550 ps (the four samples below): 83, 87, 74 and 78 ns against 87, 74, 76 and 75 ns, because more stops landed unresolved.
 - Integration settings, on the round deck above, alone: trapezoidal integration took 13.5 CPU-seconds against 23.1 for gear, reltol 3e-4 15.8 s, trtol 3 27.7 s, a 20 ps step 20.8 s and a 5 ps largest step 19.4 s. Each moved the ring by 2 to 20 ps over the 8 ns against the run as set, and the stop phases against ph0 by up to 0.9 ps, trtol 3 among them, which is the more accurate setting. The bench keeps gear and reltol 1e-4, as every bench does for the kit's MOS models. Its brackets are those of the simulated circuit, whose phases differ between integration settings by up to about a picosecond.
 
-With the changes (commit after f58825b, extracted core, by hand from the CI run's headers and netlists with the seed set, four runs sharing the machine):
+With the changes (commit eb2c485, extracted core, by hand from the CI run's headers and netlists with the seed set, four runs sharing the machine):
 
 ============  ===============  ==========  =====  =========  =====
 Sample        Step error, LSB  Widest, ps  Stops  Ring, ns   CPU, s
