@@ -806,8 +806,8 @@ What changed in the bench:
 
 Tried and not kept:
 
-- Holding the stops that only look for a decision for 300 ps rather than 650. At ss_hot the first round then left flip-flops unresolved up to 5 ps from their decisions, and the fixture time rose: 89 and 89 ns at ss_cold samples 1 and 2, and 82 and 103 ns at ss_hot samples 280001 and 280002 (``signoff sim signoff/rebtick.toml dnl --corner C --samples 2``, with ``--seed 28`` at ss_hot), against 79, 74, 72 and 88 ns for the same samples with every stop held 650 ps.
-- Every stop held 550 ps (the four samples below): 83, 87, 74 and 78 ns against 87, 74, 76 and 75 ns, because more stops landed unresolved.
+- Holding the stops that only look for a decision for 300 ps rather than 650 (a version of the bench that was not committed). At ss_hot the first round then left flip-flops unresolved up to 5 ps from their decisions, and the fixture time rose: 89 and 89 ns at ss_cold samples 1 and 2, and 82 and 103 ns at ss_hot samples 280001 and 280002 (``signoff sim signoff/rebtick.toml dnl --corner C --samples 2``, with ``--seed 28`` at ss_hot), against 79, 74, 72 and 88 ns for the same samples with every stop held 650 ps.
+- Every stop held 550 ps (commit eb2c485 with HOLD changed, not committed; the four samples below): 83, 87, 74 and 78 ns against 87, 74, 76 and 75 ns, because more stops landed unresolved.
 - Integration settings, on the round deck above, alone: trapezoidal integration took 13.5 CPU-seconds against 23.1 for gear, reltol 3e-4 15.8 s, trtol 3 27.7 s, a 20 ps step 20.8 s and a 5 ps largest step 19.4 s. Each moved the ring by 2 to 20 ps over the 8 ns against the run as set, and the stop phases against ph0 by up to 0.9 ps, trtol 3 among them, which is the more accurate setting. The bench keeps gear and reltol 1e-4, as every bench does for the kit's MOS models. Its brackets are those of the simulated circuit, whose phases differ between integration settings by up to about a picosecond.
 
 With the changes (commit eb2c485, extracted core, by hand from the CI run's headers and netlists with the seed set, four runs sharing the machine):
