@@ -69,10 +69,7 @@ def trim_code(corner, target=500e-12, name="trim", period_of=None):
     Each code is simulated once: the result and the code above have mostly been tried already.
     period_of(code, name) stands in for core_period in tests.
     """
-    def simulate(code, label):
-        return core_period(corner, code, label)
-
-    period_of = period_of or simulate
+    period_of = period_of or (lambda code, label: core_period(corner, code, label))
     periods = {}
 
     def period(code, label):

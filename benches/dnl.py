@@ -379,6 +379,16 @@ def nearest(found):
     return (max(before) if before else None), (min(after) if after else None)
 
 
+def ends(found):
+    """Latest phase before the decision and earliest after it, as infinities where a side is unseen,
+    and the unresolved phases between them.
+    """
+    before, after = sides(found)
+    low = max(before) if before else -np.inf
+    high = min(after) if after else np.inf
+    return low, high, [phase for phase, side, _ in found if side == 0 and low < phase < high]
+
+
 def next_stops(found, slope):
     """Where the next stops for one decision go, or None once its bracket is at most GOAL wide or
     its stops disagree.
@@ -391,12 +401,9 @@ def next_stops(found, slope):
     flip-flop unresolved lies within a fraction of a picosecond of the decision, so once there is
     one inside the bracket the next two go QUIET either side of it.
     """
-    before, after = sides(found)
-    low = max(before) if before else -np.inf
-    high = min(after) if after else np.inf
-    if before and after and (high - low <= GOAL or low > high):
+    low, high, inside = ends(found)
+    if np.isfinite(low) and np.isfinite(high) and (high - low <= GOAL or low > high):
         return None
-    inside = [phase for phase, side, _ in found if side == 0 and low < phase < high]
     first, last = nearest(found)
     if inside:
         guess = float(np.mean(inside))
@@ -425,10 +432,8 @@ def exploring(found):
     """Whether a decision is still looked for rather than closed in on: it is neither bracketed
     within CLOSE_WITHIN nor left unresolved inside its bracket.
     """
-    before, after = sides(found)
-    low = max(before) if before else -np.inf
-    high = min(after) if after else np.inf
-    return high - low > CLOSE_WITHIN and not any(side == 0 and low < phase < high for phase, side, _ in found)
+    low, high, inside = ends(found)
+    return high - low > CLOSE_WITHIN and not inside
 
 
 def plan_round(wanted, steps=()):

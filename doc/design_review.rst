@@ -115,7 +115,7 @@ The first circuit was read as netlists, together with the logs and figures of a 
    * - 18
      - The two flip-flops that judge one crossing decided 9 ps apart in one ss_cold sample, against 1.2 ps allowed to flip-flop and stop tree together.
      - serious
-     - A short run traced 4.7 ps of it to the twelve clock leaves of the stop tree, whose own mismatch spread them over 6.5 ps. The leaves now drive one clock net. The StrongARM's tail, which had kept the time since the last stop, is now precharged to vdd. The rest is the flip-flops' own offset, 2.4 ps one sigma between the two of a pair at ss (about 1.7 ps a flip-flop): at ss_cold the flip-flop weighs its rail-to-rail inputs over some 80 ps after its clock, so a few millivolts of threshold mismatch in the latch or the falling input's device move it by a picosecond. Wider devices, steeper inputs and an early da/db short brought it at best to 1.1 ps from thresholds alone, so the 1.2 ps that the plan gives flip-flop and stop tree is exceeded and stays open; the step error that the budget serves is met. The 3 to 9 ps of memory seen at ss is the output latch keeping its old value when the stop falls before a close decision resolves. With the stop held 1 ns or more the decision's own memory is 0.6 ps or less, and that minimum stop-high time belongs in the datasheet.
+     - A short run traced 4.7 ps of it to the twelve clock leaves of the stop tree, whose own mismatch spread them over 6.5 ps. The leaves now drive one clock net. The StrongARM's tail, which had kept the time since the last stop, is now precharged to vdd. The rest is the flip-flops' own offset, 2.4 ps one sigma between the two of a pair at ss (about 1.7 ps a flip-flop): at ss_cold the flip-flop weighs its rail-to-rail inputs over some 80 ps after its clock, so a few millivolts of threshold mismatch in the latch or the falling input's device move it by a picosecond. Wider devices, steeper inputs and an early da/db short brought it at best to 1.1 ps from thresholds alone, and with the kit's full mismatch none of them measurably (a pair 1.9 to 2.1 ps apart against 2.25 ps as drawn, 20 seeds each), so the 1.2 ps that the plan gives flip-flop and stop tree is exceeded and stays open; the step error that the budget serves is met. The 3 to 9 ps of memory seen at ss is the output latch keeping its old value when the stop falls before a close decision resolves. With the stop held 1 ns or more the decision's own memory is 0.6 ps or less, and that minimum stop-high time belongs in the datasheet.
      - dnl bench, 30 samples at ss_cold and at ss_hot; two-flip-flop runs in the design notes
    * - 19
      - CI took 50.5 minutes on 8 cores with the drawn core and three faults still to come, and a later machine may have fewer cores.
