@@ -835,7 +835,7 @@ The clean-clone run of ``.ci/run`` on commit f58825b (3,730 s on 8 cores, empty 
 The third CI run with the drawn core
 ------------------------------------
 
-The clean-clone run of ``.ci/run`` on commit 28d3701 (2,582 s on 8 cores, empty HOME) was the first with the faster dnl bench. Circuits were as in commit f58825b, and every row outside the dnl bench gave the same figures as that run.
+The clean-clone run of ``.ci/run`` on commit 28d3701 (2,582 s on 8 cores, empty HOME) was the first with the faster dnl bench. Circuits were as in commit f58825b (the drawn core's extraction, with schematic buffers, flip-flops, dividers and counter), and every row outside the dnl bench gave the same figures as that run.
 
 - Every one of the 60 dnl samples printed a figure. The worst step error was 0.153 LSB (ss_hot sample 28) and 0.147 LSB at ss_cold (sample 28, 0.170 in the run before), and one sample is above the 0.15 LSB of the stretch row. 959 of the 960 decisions closed within 0.95 ps. Flip-flop 0 rising in ss_cold sample 8 stopped at 1.08 ps after ten rounds. Its decision lay about 0.1 ps below the stop that closed the bracket from above, and the last five rounds had one stop each, fired from the ph5 edge before, three of which landed unresolved. That edge's stops lagged their source by 1.45 to 1.70 ps in the fuller rounds 0 to 4 and by 2.12 ps in each of rounds 5 to 9, while the bench fires each stop early by the median lag of its edge over the whole sample, so those stops landed about 0.5 ps later than aimed, into the band that the flip-flop leaves unresolved. Branch dnl-lag (commit 52c57e2, not merged, because it has had no whole CI run) fires each stop early by its edge's lag in the latest round in which that edge fired. Run by hand from the CI run's headers and netlists, four runs sharing the machine, it closed ss_cold sample 8 within 0.90 ps in seven rounds and 64 stops (1.08 ps, ten rounds and 69 stops in CI). Samples 14 and 28 at ss_cold and 28 at ss_hot closed within 0.86, 0.88 and 0.95 ps. Their step errors came out as 0.087, 0.063, 0.155 and 0.160 LSB, against 0.077, 0.056, 0.147 and 0.153 in CI. So the figure of one sample moves by up to 0.01 LSB (0.7 ps) with where the stops land, which changes the kicks that each stop sees.
 - The two flip-flops that judge one crossing decided up to 5.7 ps apart at ss_cold and 6.7 ps at ss_hot (pair_gap_ps, largest of a sample's eight crossings).
