@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff cells layout extract plot capture tune startup crossed clean
+.PHONY: check test signoff cells layout extract plot capture tune startup crossed jitter curves clean
 
 check: cells layout extract test signoff
 
@@ -42,7 +42,7 @@ capture:
 	signoff sim signoff/rebtick.toml capture --corner tt
 	grep '^#' build/signoff/rebtick.sim.capture/spec/capture/tt/command.log
 
-tune startup:
+tune startup: extract
 	signoff sim signoff/rebtick.toml $@ --corner tt
 
 # each block's shortest bench at the corners beyond the locked ones, outside CI
@@ -56,6 +56,16 @@ crossed:
 	@set -e; for corner in $(CROSSED_SKEW); do \
 	  signoff sim benches/crossed.toml divider dnl --corner $$corner; \
 	done
+
+# cycle jitter estimated from .noise of one stage, outside CI
+jitter: extract
+	signoff sim benches/jitter.toml jitter --corner tt,ss_cold
+
+# datasheet curves from a whole signoff run (SPEC) and a start-up run (STARTUP)
+SPEC ?= build/signoff/rebtick/spec
+STARTUP ?= build/signoff/plots_startup/spec/startup/tt
+curves:
+	$(PYTHON) doc/plots/curves.py --spec $(SPEC) --startup $(STARTUP)
 
 clean:
 	rm -rf build

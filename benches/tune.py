@@ -107,6 +107,8 @@ def main():
         period = period_between(edges, start + SETTLE_PERIODS * expected, stop)
         (up if index < CODES else down)[code] = period
     down[CODES - 1] = up[CODES - 1]
+    for code in range(CODES):
+        print(f"# code {code:2d} up {up[code] * 1e12:8.2f} ps down {down[code] * 1e12:8.2f} ps")
 
     figures = {}
     worst_margin, worst_steps, worst_reversals = None, 0.0, 0
