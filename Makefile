@@ -38,7 +38,7 @@ signoff:
 	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 
 # the whole macro capturing at typical, then each capture and its decoded timestamp
-capture:
+capture: extract
 	signoff sim signoff/rebtick.toml capture --corner tt
 	grep '^#' build/signoff/rebtick.sim.capture/spec/capture/tt/command.log
 
@@ -48,7 +48,7 @@ tune startup: extract
 # each block's shortest bench at the corners beyond the locked ones, outside CI
 CROSSED_CORE := ss_high_supply_cold ff_low_supply_hot ss_bcs_hot ff_wcs_cold
 CROSSED_SKEW := sf_low_supply_cold sf_low_supply_hot fs_low_supply_cold fs_low_supply_hot
-crossed:
+crossed: extract
 	@set -e; for corner in $(CROSSED_CORE); do \
 	  signoff sim benches/crossed.toml tune --corner $$corner; \
 	  signoff sim benches/crossed.toml startup --corner $$corner; \

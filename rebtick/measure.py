@@ -263,7 +263,7 @@ def decode_timestamp(q, d, a_cap, b_cap):
 # extension over the timestamp wrap
 
 WRAP_READ_EARLIEST = 4e-9
-WRAP_READ_LATEST = 512e-9
+WRAP_READ_LATEST = 480e-9
 
 
 def extend_timestamp(timestamp, extension, wrap_level, read_delay):

@@ -338,15 +338,16 @@ def test_extension_stop_just_after_a_wrap():
 
 def test_extension_top_bit_with_pin_still_high():
     assert extend_timestamp(9000, 4, 1, 100e-9) == (4, 4 * 16384 + 9000)
-    assert extend_timestamp(100, 4, 1, 512e-9) == (4, 4 * 16384 + 100)
+    assert extend_timestamp(100, 4, 1, 480e-9) == (4, 4 * 16384 + 100)
 
 
-@pytest.mark.parametrize("delay", [4e-9, 512e-9])
+@pytest.mark.parametrize("delay", [4e-9, 480e-9])
 def test_extension_reads_at_both_bounds(delay):
     assert extend_timestamp(8195, 2, 0, delay) == (1, 16384 + 8195)
 
 
-@pytest.mark.parametrize("delay", [3.9e-9, 0.6e-9, 513e-9, 1e-6, -4e-9])
+# half a wrap at 60.625 ps is 496.6 ns, so a read at 490 ns is already refused
+@pytest.mark.parametrize("delay", [3.99e-9, 3.9e-9, 0.6e-9, 480.01e-9, 490e-9, 512e-9, 1e-6, -4e-9])
 def test_extension_refuses_reads_out_of_bounds(delay):
     with pytest.raises(MeasureError):
         extend_timestamp(8195, 2, 0, delay)
