@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by readers who had only the specification and the plan. They worked cases through on paper (kit Liberty, model cards and PCell data) and nothing was simulated. The table keeps each fault they could show, the fix that went into the plan, and the run or test that covers it now. "Not built yet" means the covering part is on the pending list.
+The plan was reviewed before any circuit existed, by readers who had only the specification and the plan. They worked cases through on paper (kit Liberty, model cards and PCell data) and nothing was simulated. Later rounds read the first circuit and its CI run (from row 15 on) and then the drawn core, its benches and a fresh clone of the project (from row 28 on), and each revision of the plan was read once more by a pass that had no part in it. The table keeps each fault they could show, the fix that went into the plan, and the run or test that covers it now. "Not built yet" means the covering part is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +150,8 @@ The first circuit was read as netlists, together with the logs and figures of a 
    * - 25
      - The wrap pin moves 0.8 to 0.9 ns after the timestamp crosses 8192 or 0 at ss_cold, so a read within 0.6 ns places a stop 1.024 us early.
      - minor
-     - The capture and the pin are read between 4 ns and 512 ns after the stop.
-     - decode unit tests with reads at both bounds; the SystemVerilog decoder's bench is not built yet
+     - The capture and the pin are read no sooner than 4 ns after the stop (and no later than 480 ns, row 35).
+     - decode unit tests with reads at both bounds; logic bench reads at 4 ns
    * - 26
      - The dnl bench printed nothing for 14 of 60 samples, because bp6's crossing fell one period after the ph0 edge that opened its window.
      - serious
@@ -161,4 +161,69 @@ The first circuit was read as netlists, together with the logs and figures of a 
      - The model's period is one fixed function per corner, so 200 seeds of the trim search would follow one path and test about five codes.
      - serious
      - Each seed draws T0 across the tunable range, the bit weights with mismatch, and the reference phase.
-     - not built yet (pending row trim_search)
+     - trim bench, 200 seeds at every corner (row trim_search)
+   * - 28
+     - From a fresh clone the README's main command, ``make capture``, stopped at once for want of the core's extraction, since no target that simulates the core depended on the layout.
+     - serious
+     - Every make target that simulates the core builds the layout and extraction first. The main job is a plain ngspice deck of the whole macro at tt that a designer can open and run by hand.
+     - a fresh-clone run of ``make capture``, its time in the README
+   * - 29
+     - An out-of-reach row stays pending as a whole, so its met corners gate nothing. tune_range could fall from 11.1 to 1 code at ff_cold and the run would still end open, and lsb_trimmed behaves the same.
+     - serious
+     - Project rows hold the same figures at the corners where they are met (tune.code_margin at tt, ff_cold and ff_hot, trim.lsb_ps within 60.625 to 64.375 ps at the same corners).
+     - rows tune_range_met_corners and lsb_trimmed_met_corners
+   * - 30
+     - On a 2-core machine the whole run, with the trim, logic and flow benches and two more faults, would take about 150 minutes against the 120 that CI has.
+     - serious
+     - The dnl and capture benches' CPU is cut against a reference commit, measured side by side, with no row, sample, corner or bracket resolution given up.
+     - not built yet (pending item ci_two_cores)
+   * - 31
+     - A halved bank MSB patched into the bank's generator alone is never simulated, because the benches simulate the extraction, and LVS would catch it instead of the trim row.
+     - serious
+     - The patch changes layout/core.py and the generator together, and the fault rebuilds the layout and extraction.
+     - the halved-MSB fault run at ff_cold
+   * - 32
+     - At ss the search ends at code 0 with a 76 to 78 ps LSB, and firmware has no way to know the LSB it got.
+     - serious
+     - The search's count of the kept code is readable beside the code, and the datasheet gives the scaling W / (128 N) and its resolution.
+     - logic bench on the ss_cold and ss_hot parameter sets; trim bench at ss_cold and ss_hot
+   * - 33
+     - The extraction is simulated with each device's fingers merged into one, while Magic's netlist with one device a finger runs 13% slower (476.7 against 420.5 ps, core alone, tt, code 0).
+     - minor
+     - Kept, since it is how the PCell and the kit's model describe a device. The datasheet states it with both figures.
+     - datasheet, extracted figures and the merged fingers
+   * - 34
+     - The README asks for a stop held 1 ns while the capture bench holds 450 ps and the dnl bench 650 ps, and the output latch keeps its old value for a close decision at ss_cold.
+     - minor
+     - The datasheet states the minimum high time, low time and spacing once, with the bench or run behind each.
+     - datasheet, stop and read timing
+   * - 35
+     - The wrap rule's upper read bound of 512 ns assumed a 62.5 ps LSB. At 61.6 ps a stop at 16383 sees the pin rise again 504.7 ns later, and a read after that places the echo one wrap late.
+     - serious
+     - Reads come no later than 480 ns after the stop, half a wrap at the shortest LSB that the rows allow less the pin's delay and a synchroniser.
+     - logic bench reads at 480 ns with a 60.625 ps model and at 4 ns; decode unit tests at both bounds
+   * - 36
+     - A fault must name a row that passes without it, and lsb_trimmed fails at ss without any fault. The halved MSB moves the trimmed LSB out of its window only at ff_cold.
+     - serious
+     - The fault names the project row on trim.lsb_ps at the met corners, which include ff_cold.
+     - the halved-MSB fault run at ff_cold
+   * - 37
+     - 200 CPU-minutes cannot be met with the benches as they are, and a budget in CPU-minutes moves with the machine.
+     - serious
+     - The budget is set as ratios against a reference commit measured side by side on one machine (dnl halved a sample, capture cut by a third a corner), and the README gives the cores that CI needs.
+     - not built yet (pending item ci_two_cores)
+   * - 38
+     - A count register holding the last window read gives code 1's count at ss, because the search never counts code 0, so firmware would scale 2.4% long at ss_cold.
+     - serious
+     - After the end step the search sets the kept code, waits the plate recovery, counts one more window and latches that count with done.
+     - logic bench, count against the kept code's period on every parameter set, code 0 included
+   * - 39
+     - Two units per LSB, named as a slow-end repair, would double the first step to about 4.5% at ss_cold against the 2.5% of tune_step.
+     - serious
+     - The levers named for the slow end are a smaller effective unit (two smallest MIMs in series on the low bits) or more of the node's capacitance in the ring.
+     - the slow-end work, when it is planned
+   * - 40
+     - A model or decoder written from a binary description of (c1, c0) would agree with itself while the circuit's twisted ring counts in Gray code, 8 LSB off at L = 2 and 3.
+     - minor
+     - The model puts out L as the circuit's Gray count and the decoder reads it so.
+     - pytest check of the SystemVerilog decoder against the capture bench's captures; logic bench
