@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff cells layout extract plot capture tune startup crossed jitter curves clean
+.PHONY: check test signoff cells layout extract plot capture tune startup crossed jitter recovery linearity curves clean
 
 check: cells layout extract test signoff
 
@@ -61,11 +61,19 @@ crossed: extract
 jitter: extract
 	signoff sim benches/jitter.toml jitter --corner tt,ss_cold
 
+# plate recovery after a clearing code step at ss_cold, outside CI
+recovery: extract
+	signoff sim benches/recovery.toml recovery --corner ss_cold
+
+# code density of the fine code on the model at each corner's fitted parameters, outside CI
+linearity:
+	$(PYTHON) benches/linearity.py
+
 # datasheet curves from a whole signoff run (SPEC) and a start-up run (STARTUP)
 SPEC ?= build/signoff/rebtick/spec
 STARTUP ?= build/signoff/plots_startup/spec/startup/tt
 curves:
-	$(PYTHON) doc/plots/curves.py --spec $(SPEC) --startup $(STARTUP)
+	$(PYTHON) doc/plots/curves.py --spec $(SPEC) --startup $(STARTUP) --linearity build/linearity
 
 clean:
 	rm -rf build

@@ -107,16 +107,47 @@ def startup_plot(folder, state, output):
     fig.savefig(output, dpi=90)
 
 
+def density_table(text):
+    """Code, DNL and INL columns of a linearity record."""
+    rows = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].isdigit():
+            rows[int(fields[0])] = (float(fields[2]), float(fields[3]))
+    if sorted(rows) != list(range(8)):
+        raise ValueError(f"the record holds {len(rows)} of the 8 fine codes")
+    return [rows[code] for code in range(8)]
+
+
+def density_plot(folder, output):
+    fig, axis = plt.subplots(figsize=SIZE)
+    width = 0.16
+    for index, corner in enumerate(CORNERS):
+        table = density_table((folder / f"{corner}.txt").read_text())
+        axis.bar([code + (index - 2) * width for code in range(8)], [dnl for dnl, _ in table], width, label=corner)
+    axis.axhline(0, color="black", linewidth=0.6)
+    axis.set_xlabel("fine code")
+    axis.set_ylabel("DNL (LSB)")
+    axis.set_title("Code density on the model, 40,000 stops a corner", fontsize=9)
+    axis.legend(fontsize=7, ncol=3)
+    axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(output, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", type=Path, help="spec folder of a signoff run of signoff/rebtick.toml")
     parser.add_argument("--startup", type=Path, help="run folder of the start-up bench at one corner")
     parser.add_argument("--state", default="common_alternate")
+    parser.add_argument("--linearity", type=Path, help="folder of the code-density records (make linearity)")
     args = parser.parse_args()
     doc = ROOT / "doc"
     if args.spec:
         period_plot(args.spec, doc / "period_code.png")
         step_plot(args.spec, doc / "step_error.png")
+    if args.linearity:
+        density_plot(args.linearity, doc / "code_density.png")
     if args.startup:
         startup_plot(args.startup, args.state, doc / "startup.png")
 
