@@ -840,3 +840,413 @@ The clean-clone run of ``.ci/run`` on commit 28d3701 (2,582 s on 8 cores, empty 
 - Every one of the 60 dnl samples printed a figure. The worst step error was 0.153 LSB (ss_hot sample 28) and 0.147 LSB at ss_cold (sample 28, 0.170 in the run before), and one sample is above the 0.15 LSB of the stretch row. 959 of the 960 decisions closed within 0.95 ps. Flip-flop 0 rising in ss_cold sample 8 stopped at 1.08 ps after ten rounds. Its decision lay about 0.1 ps below the stop that closed the bracket from above, and the last five rounds had one stop each, fired from the ph5 edge before, three of which landed unresolved. That edge's stops lagged their source by 1.45 to 1.70 ps in the fuller rounds 0 to 4 and by 2.12 ps in each of rounds 5 to 9, while the bench fires each stop early by the median lag of its edge over the whole sample, so those stops landed about 0.5 ps later than aimed, into the band that the flip-flop leaves unresolved. Branch dnl-lag (commit 52c57e2, not merged, because it has had no whole CI run) fires each stop early by its edge's lag in the latest round in which that edge fired. Run by hand from the CI run's headers and netlists, four runs sharing the machine, it closed ss_cold sample 8 within 0.90 ps in seven rounds and 64 stops (1.08 ps, ten rounds and 69 stops in CI). Samples 14 and 28 at ss_cold and 28 at ss_hot closed within 0.86, 0.88 and 0.95 ps. Their step errors came out as 0.087, 0.063, 0.155 and 0.160 LSB, against 0.077, 0.056, 0.147 and 0.153 in CI. So the figure of one sample moves by up to 0.01 LSB (0.7 ps) with where the stops land, which changes the kicks that each stop sees.
 - The two flip-flops that judge one crossing decided up to 5.7 ps apart at ss_cold and 6.7 ps at ss_hot (pair_gap_ps, largest of a sample's eight crossings).
 - The dnl bench spent 187 CPU-minutes on its 60 samples (147 to 251 CPU-seconds each, 79.6 ns of the fixture a sample on average at ss_cold and 77.6 at ss_hot) against 258 minutes and 96.7 ns in the run before, with eight runs sharing the machine. The whole run reported 299 CPU-minutes counted that way, against 368.
+
+Every figure below comes from the extracted core (layout/core.py through Magic, fingers merged) with the phase buffers and their loads as schematics, unless it says it comes from the model. "Working tree on top of commit X" means the files of this work uncommitted on top of X. The first trim runs sat on 8ea2f31, the final ones on 07458a3. The commits between them changed no cell, layout or bench that these runs use.
+
+Plate recovery at ss_cold
+-------------------------
+
+When a bank bit is cleared while its node is high, its plate is left pumped below ground as the node falls. The bench benches/recovery.py holds the core static at one code from a clean start, steps the code 6 ns in (20 ps edges behind the 1 kohm code resistors) and follows ph0 for 120 ns. benches/recovery.toml holds ss_cold and tt and is run by hand, outside CI.
+
+``signoff sim benches/recovery.toml recovery --corner ss_cold --out build/signoff/model_recovery_ss_cold`` (working tree on top of 8ea2f31, 181 CPU-s, then 150 CPU-s for the rerun that added the tail fit with the same figures):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Recovery to 0.05 %
+     - First-period excess
+     - Tail from 20 ns
+     - Mean of last 30 periods
+     - Static run at the new code
+   * - 63 to 0
+     - 11.87 ns
+     - 0.397 %
+     - -0.051 % a decade
+     - 606.33 ps
+     - 606.48 ps
+   * - 31 to 32
+     - 0
+     - 0.029 %
+     - -0.016 % a decade
+     - 1039.09 ps
+     - 1039.07 ps
+
+The 63 to 0 deck that the bench wrote was then run by hand for 400 ns and for 2 us, with its stop time changed and the plates of banks 0 and 2 saved (ngspice on the deck alone, about 4 and 17 CPU-minutes). The recovery has two parts. A fast one, 0.4 % in the first period, is gone within 2 to 5 ns. After it the period falls with the logarithm of time, 606.89 ps less 0.277 ps for each decade after the step (0.046 % a decade), which fits every period from 50 ns to 2 us within 0.004 ps rms. The slow part is the plates of the nodes that were high at the clear charging back through their off switches in subthreshold: bank 2's plate 5 bottoms at -0.45 V at 15 ns, -0.34 V at 0.4 us and -0.30 V at 2 us, while bank 0's, cleared with its node low, sits at -0.135 V throughout. Against the last 30 periods of each record the 0.05 % recovery is 11.9 ns (120 ns record), 37 ns (400 ns) and 165 ns (2 us). The settled value itself is not reached in any run we can afford. Extrapolating the plate at about 0.05 V a decade to -0.135 V takes some three more decades, into the milliseconds, and about 0.14 % more off the period, which is an estimate and not a simulation.
+
+No wait removes the tail, and the wait hardly changes what it does to a count. By the log fit the mean period over a 25.6 us window differs by 0.03 ps between a 100 ns and a 1.6 us wait, and for a full clear it sits about 0.12 % above the extrapolated end. Clears of fewer units move it less. That is a tenth of half a bank step, so at worst the search keeps a neighbour that lands 0.1 % further out. The search therefore waits 4 ref_clk cycles (100 ns), 20 times the fast part. The model's recovery_pct and recovery_ns are 0.40 and 12, a square stretch over the fast part as the bench measures it, and the slow tail is not modelled.
+
+The bench's wait_cycles figure (1) is twice the measured recovery rounded up to a ref_clk cycle, a floor and not the search's setting.
+
+Real-number model
+-----------------
+
+rtl/rebtick_model.sv keeps the ring as a phase in periods, anchored at the last code change, restart or load. A code change that clears a bit stretches the period by recovery_pct until recovery_ns later. A stop reads the phase at stop + sample_delay_ps, forms q from the eight boundaries at k T/8 + e_k, L from the period count less the switch of c0/c1 or c4/c5, A and B from the same count less theirs, and drives them out_delay_ps later. cnt_clk and wrap are A's bits 1 and 8, driven at the instants when A turns even.
+
+The trim bench's Icarus run is dominated by cnt_clk, about 68,000 edges a search, so the edge process was made as cheap as Icarus allows. Three forms were timed on 2.7 ms of ring at 400 ps with this machine loaded by other runs (about 767,000 edges, user time of vvp):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge process
+     - Time
+   * - fork of a delay and the retime event, then disable fork, every edge
+     - 7.9 s
+   * - scheduled assignment with a ticket that drops stale edges, every edge
+     - 3.5 to 5.7 s
+   * - a loop that sleeps to each edge and adds 8 T, with ticketed events only for edges a retime brings forward
+     - 2.3 to 2.7 s
+
+A plain ``always #(half) clk = ~clk`` takes 0.6 s on the same span, so Icarus spends about half a microsecond on each statement of the loop. The last form is kept. The 201 searches of a trim run then take about 45 to 60 CPU-s (the rest of the 79 to 100 CPU-s of a run is the ten or eleven core simulations), and trim_search's own logic is about 40 % of that, from a run of 21 searches with a plain clock in place of the model.
+
+Self-test: ``python3 -m pytest -q tests/test_model.py`` (model_tb.sv under benches/model, parameters tests/cases/model_selftest.txt). It checks the period at codes 0, 33 and 63, cnt_clk's 16 T and wrap's 2048 T, the supply term's sign, the recovery stretch after a clear and none after a set, an edge that a shorter period brings forward, the first edge after a restart, 300 stops across A's switch, B's load and the wrap decoded by rebtick/measure.py to floor(8 phase), a skewed boundary moving one slot, and $fatal on a missing key, a repeated key, an unknown key, a garbled value, a trailing token and a missing file. Verilator lint is in the same test file.
+
+Trim bench
+----------
+
+benches/trim.py runs at its corner:
+
+- the core at code 0 with bp0 to bp7 saved, and at each single bit, 5.5 ns each, periods from ph0's rising edges after 1.5 ns, giving T0 and w(k) = T(2^k)/T0 - 1
+- code 0 at the supply 0.06 V and the temperature 20 C away from the corner, each toward the middle of the specification's range, giving kv and kt (the first version stepped both ways, and its run at -60 C had not finished after more than 2 CPU-minutes when it was stopped, against 4 s for the others)
+- e_k as the mean displacement of each rising crossing of bp(k) over bp(k+4) from k T/8 against boundary 0
+- the decode switch positions from the capture bench's table of c0/c1 settling and A's change per corner and from the retime latch runs in the design notes, as the bench's comment says, and the recovery from the run above
+- params.txt in its run folder, then one Icarus run of trim_tb.sv with the model and trim_search: the corner's fitted model first, then 200 seeds, each with T0 uniform between 500 ps/(1 + sum of its weights) and 500 ps, each weight scaled by 1 + 0.87 % N(0,1)/sqrt(2^k) (the kit's cap_cmim mismatch of 1 % over the square root of the area in um2, for a 1.15 um unit, switches and wiring left out), a ring phase uniform over 2048 periods and a ref_clk offset uniform over 25 ns
+- the core at the code the fitted search keeps (reused when it was already simulated), and at code 63, where all six weights add up, as a second check of the model.
+
+``signoff sim signoff/rebtick.toml trim --corner C --out build/signoff/model_trim_C`` (working tree on top of 07458a3, trim_search with WAIT = 4, two runs sharing the machine with other helpers' runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Count
+     - lsb_ps
+     - search_error_pct
+     - model_error_pct
+     - at code 63
+     - T0
+     - w5
+     - kv, /V
+     - kt, /C
+     - CPU
+   * - tt
+     - 13
+     - 3206
+     - 62.127
+     - 1.020
+     - 0.411
+     - 0.049
+     - 394.9 ps
+     - 0.628
+     - -1.40
+     - 0.00055
+     - 92 s
+   * - ss_cold
+     - 0
+     - 2638
+     - 75.816
+     - 1.166
+     - 0
+     - 0.546
+     - 606.5 ps
+     - 0.713
+     - -2.21
+     - 0.00028
+     - 88 s
+   * - ss_hot
+     - 0
+     - 2552
+     - 78.346
+     - 1.150
+     - 0
+     - 0.033
+     - 626.8 ps
+     - 0.702
+     - -1.81
+     - 0.00021
+     - 79 s
+   * - ff_cold
+     - 52
+     - 3214
+     - 62.541
+     - 0.904
+     - 0.512
+     - 0.144
+     - 260.4 ps
+     - 0.556
+     - -1.39
+     - 0.00070
+     - 99 s
+   * - ff_hot
+     - 43
+     - 3214
+     - 62.745
+     - 0.874
+     - 0.822
+     - 0.458
+     - 286.5 ps
+     - 0.545
+     - -1.16
+     - 0.00077
+     - 100 s
+
+lsb_trimmed is met at tt, ff_cold and ff_hot and missed at ss_cold and ss_hot, where the target is out of the bank's reach and the search ends at code 0 (LSB 75.8 and 78.3 ps). model_error_pct is 0 at ss because code 0 is the point the fit is taken at, which is why code 63 is printed as well. trim_search and model_agreement are met at every corner. The largest phase displacement is 0.37 to 0.87 ps. The first round of runs (trim_search with WAIT = 64, before the code 63 check was added) gave the same codes, counts and figures, at 96 to 117 CPU-s.
+
+The model runs 0.4 to 0.8 % short of the extracted core at the kept codes of tt, ff_cold and ff_hot, with each weight fitted from one bit alone, so the search on the model lands 0.3 to 0.6 % away from where the same code puts the core.
+
+Parameter cases
+---------------
+
+``python3 benches/save_params.py build/signoff/model_trim_tt build/signoff/model_trim_ss_cold build/signoff/model_trim_ss_hot build/signoff/model_trim_ff_cold build/signoff/model_trim_ff_hot`` wrote tests/cases/model_params_<corner>.txt from the final runs above.
+
+Halved bank MSB
+---------------
+
+tests/faults/halved_msb.patch draws bank bit 5 with 16 units and a 16-finger switch in both cells/gen_tune_bank.py (and the generated tune_bank.sp) and layout/core.py. On a copy of the tree without build/ (``patch -p1``, ``make layout extract``, core 52.46 by 121.46 um), ``signoff sim signoff/rebtick.toml trim --corner C --out build/signoff/model_halved_trim_C``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - lsb_ps
+     - w5 (clean)
+     - T0 (clean)
+     - search_error_pct
+     - model_error_pct
+     - CPU
+   * - ff_cold
+     - 63
+     - 57.374
+     - 0.290 (0.556)
+     - 245.9 ps (260.4)
+     - 0.923
+     - 0.272
+     - 121 s
+   * - tt
+     - 33
+     - 62.825
+     - 0.327 (0.628)
+     - 371.8 ps (394.9)
+     - 1.031
+     - 0.184
+     - 114 s
+   * - ff_hot
+     - 63
+     - 62.597
+     - 0.282 (0.545)
+     - 270.3 ps (286.5)
+     - 0.947
+     - 0.263
+     - 112 s
+
+The ff_cold row is from the final copy (working tree on top of 07458a3). The tt and ff_hot rows are from the first copy (on top of 8ea2f31, trim_search with WAIT = 64), which gave the same ff_cold figures. The fault is caught at ff_cold only, 3.3 ps under the 60.625 ps limit: the bank tops out at 459.0 ps there. At tt the search reaches the target with bit 5 and bit 0, and at ff_hot code 63 just reaches it. The shorter bank column also takes wiring off every node, so T0 falls by 6 %.
+
+Linearity record
+----------------
+
+``python3 benches/linearity.py`` (model, tests/cases/model_params_*.txt from the final runs, 40,000 stops each, spaced a whole number of periods plus the golden ratio's fraction, at least 1.35 ns apart). Results in build/linearity/<corner>.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Misses
+     - Max DNL
+     - Max INL
+   * - tt
+     - 0
+     - 0.0108 LSB
+     - 0.0108 LSB
+   * - ss_cold
+     - 0
+     - 0.0082 LSB
+     - 0.0106 LSB
+   * - ss_hot
+     - 0
+     - 0.0102 LSB
+     - 0.0110 LSB
+   * - ff_cold
+     - 0
+     - 0.0116 LSB
+     - 0.0110 LSB
+   * - ff_hot
+     - 0
+     - 0.0122 LSB
+     - 0.0122 LSB
+
+These are the phase displacements that the trim bench measured on the extracted core without mismatch, and the model has no flip-flop offset, so the record says nothing about step_error. The first version of the testbench spaced stops by 2.618 periods, which is under the 1 ns stop width at ff_cold, so the delay went negative and the run never ended.
+
+The macro's digital side is three SystemVerilog modules under rtl/. trim_search finds the trim code on the tester, timestamp_decode turns a capture into the 14-bit timestamp, and rebtick_logic puts both under one top with the wrap extension that the microcontroller reads. The three clocks (ref_clk, cnt_clk and sys_clk) are asynchronous to each other, and each has its own reset synchroniser (asserted asynchronously, released on its own clock).
+
+Trim search logic
+-----------------
+
+The search counts cnt_clk cycles over WINDOW ref_clk cycles (1024 cycles, 25.6 us at 40 MHz, 3200 counts at 500 ps). It starts at code 32 and keeps each trial bit whose count is at least the target, down to bit 0. The result and then its two neighbours (where they exist) are counted again, and the code whose count is nearest the target is kept, a tie going to the result. The kept code is set, counted once more and that count is latched with done. Every code change is followed by WAIT ref_clk cycles before the gate opens. WAIT is 4 cycles (100 ns), from the plate recovery run at ss_cold (11.9 ns for 63 to 0 on the extracted core).
+
+A search takes ten windows, about 10,310 ref_clk cycles (258 us), and one window less when the result is code 0 or 63. At ss_cold and ss_hot every trial from code 32 down to code 1 is too slow, the result is code 0, and the final window gives firmware the count of code 0 itself.
+
+The count crosses from cnt_clk to ref_clk through a gate. ref_clk holds the gate high for exactly WINDOW cycles. cnt_clk samples it through two flip-flops, clears the counter on the first cycle it sees the gate high, and counts while it stays high. Its own registered copy of the gate goes back to ref_clk through two more flip-flops, and ref_clk reads the counter only after that copy has come back low, so the counter is frozen while it is read. Both ends of the window pass through the same synchroniser, so the count is within one of W / (16 T). A window whose gate never came back (no cnt_clk) reads as zero rather than as the previous window's count.
+
+.. list-table:: trim_search registers that cross clocks
+   :header-rows: 1
+
+   * - Register
+     - From
+     - To
+     - How
+   * - gate
+     - ref_clk
+     - cnt_clk
+     - two-flop synchroniser (gate_sync)
+   * - counting
+     - cnt_clk
+     - ref_clk
+     - two-flop synchroniser (ack_sync)
+   * - cycles (16 bits)
+     - cnt_clk
+     - ref_clk
+     - read only while frozen, after ack_sync has fallen
+
+The flow must treat the three clocks as asynchronous groups. The cycles bus is the only multi-bit path between them, and it is static whenever ref_clk reads it.
+
+Capture read and wrap extension
+-------------------------------
+
+timestamp_decode is combinational and follows the rule of the Python decode in rebtick/measure.py: the fine slot from the thermometer, L from (c1, c0) in slots 4 to 7 and from (c5, c4) advanced by one in slots 0 to 3, the upper count from B + 1 while L is 0 or 1 and from A otherwise, and a bubble flag for any q that is not a single cyclic run of three to five ones.
+
+rebtick_logic counts the falls of the wrap pin after a two-flop synchroniser into sys_clk. On a read pulse it holds the decoded capture, and two sys_clk cycles later loads timestamp, bubble and extended together. By then the synchroniser shows the pin as it stood at the read edge, and the fall count matches that level. A capture with timestamp bit 13 set while that level is low gets the count less one. Firmware must therefore wait two sys_clk cycles (20 ns at 100 MHz) after the read pulse before it takes the three outputs. Reads may come back to back, because the held capture moves along a two-stage pipeline with the synchroniser.
+
+Tried and not kept: the extension from the synchroniser at the read edge
+------------------------------------------------------------------------
+
+A simpler read loads the outputs on the read edge itself, from the synchroniser's output at that edge. That level is the pin as it stood one to two sys_clk cycles (10 to 20 ns) before the read, which breaks the 4 ns lower read bound in two places:
+
+- a stop just after a wrap (timestamp 0) read 4 ns later, before the synchroniser has seen the fall, gets an extension one too low
+- a stop just after timestamp 8192, read before the synchroniser has seen the pin rise again, looks as though the pin had already fallen, so it gets an extension one too low as well.
+
+We ran that version by hand for comparison, and the logic bench caught both at every parameter set: bit13_after and wrap_after read at 4 ns failed at all five sets, 10 failures in all (hand run of logic_tb with that version of rebtick_logic.sv, working tree on top of commit 7a9ee1e, the five fitted sets). The two-cycle read above avoids both, because it takes the pin level at the read edge. The upper bound keeps its margin, because a stop at 16383 read at 480 ns with a 60.625 ps LSB sees the pin rise again only about 497 ns after the stop (8,193 LSB plus A's switching delay).
+
+Logic bench
+-----------
+
+benches/logic.py compiles and runs two testbenches in Icarus (benches/logic/).
+
+logic_tb places rebtick_logic around rtl/rebtick_model.sv. For every parameter set tests/cases/model_params_<corner>.txt (the five corners must all be there) it runs the search on the fitted ring, then on four rings moved from it so that every branch of the end step decides:
+
+.. list-table:: Search cases for each parameter set
+   :header-rows: 1
+
+   * - Case
+     - Ring
+     - Kept code
+   * - (set name)
+     - as fitted
+     - the result or a neighbour
+   * - nearer_above
+     - T(20) at 500 ps less 0.75 of the step to code 21
+     - 21, the result being 20
+   * - nearer_below
+     - T(20) at 500 ps less 0.25 of the step
+     - 20
+   * - step_back
+     - w5 half a unit short of w0 to w4 together, T(31) 0.25 of the step back below 500 ps
+     - 31, the result being 32
+   * - top
+     - T(63) at 480 ps
+     - 63, with only code 62 beside it
+
+The testbench works out every SAR result that counts within one of W / (16 T) can reach. It passes a search when the kept code is one of those results or their neighbours and lies within 0.5 ps of the nearest of them to 500 ps (the count resolves the period to about 0.1%), and when the latched count is within one of W / (16 T) at the kept code.
+
+It then checks the decoder and the extension against the model's true stop position, floor(8 phase) at the decision instant, with the model's period at 485 ps (LSB 60.625 ps) and its skews at zero. Stops fall 0.2 LSB either side of ten switches: slot 3 to 4 in each of the four L, each step of L (so the B + 1 to A switch between L = 1 and 2 and the A to B + 1 switch at the wrap of L), bit 13 (timestamp 8191 to 8192) and the wrap (16383 to 0). Each stop is read once at 4 ns and once at 480 ns after its edge, which gives 40 reads a set. The expected extension is the testbench's own count of wrap falls at the decision, plus one when the timestamp is below 8192 while the pin is still high.
+
+reset_tb drives every input of rebtick_logic to a known value with all three clocks running, asserts and releases the reset, and then issues a read, a wrap pulse and a search start. It samples all 69 output bits on every clock edge from the reset on, and reports how many bits were ever x or z.
+
+The bench prints failures (failed checks of logic_tb), unknown_outputs, reads_checked, the kept code and count of each fitted set, and cpu_s. A compile or simulation error, a missing set or a transcript with a missing or garbled line ends it non-zero with no figure. tests/test_logic.py covers that parsing.
+
+Hand runs of the two testbenches with a deliberately broken copy of one module (working tree on top of commit 7a9ee1e, the five fitted sets) show what each part catches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Broken copy
+     - Result
+   * - trim_search without the reset of its count register
+     - reset_tb: 16 unknown output bits
+   * - trim_search never counting the lower neighbour
+     - logic_tb: 5 failures, step_back at every set
+   * - timestamp_decode reading B in place of B + 1
+     - logic_tb: 100 of 200 reads failed, 20 at every set
+   * - timestamp_decode reading c4/c5 without the advance by one
+     - logic_tb: 100 of 200 reads failed, 20 at every set
+   * - rebtick_logic loading the outputs on the read edge (see above)
+     - logic_tb: 10 failures, bit13_after and wrap_after read at 4 ns at every set
+
+Python against SystemVerilog decode
+-----------------------------------
+
+tests/test_decoder_sv.py runs rtl/timestamp_decode.sv in Icarus and decode_fields on the captures of tests/cases/captures_tt.txt (34 captures of the capture bench at tt), and on every q pattern with every d for five (A, B) pairs around the carries (20,480 vectors). The two agree on all of them, and the recorded timestamps in the table match decode_fields. With B + 1 read as B, or c4/c5 read without the advance, both tests failed.
+
+Read window in Python
+---------------------
+
+WRAP_READ_LATEST in rebtick/measure.py is 480 ns, the datasheet's bound: half a wrap at the shortest LSB that the rows allow (60.625 ps gives 496.6 ns), less the pin's delay and a synchroniser. tests/test_measure.py accepts reads at 4 and 480 ns and refuses 3.99 ns and 480.01 ns.
+
+Reversed search fault
+---------------------
+
+tests/faults/search_compare.patch reverses the SAR's comparison, so a trial bit is cleared when its count reaches the target. The search then walks away from the target at every set.
+
+Logic bench figures
+-------------------
+
+Every figure below comes from the real-number model with the parameter sets fitted on the extracted core (tests/cases/model_params_<corner>.txt), in Icarus, from the working tree on top of commit 7a9ee1e.
+
+``signoff sim signoff/rebtick.toml logic --out build/signoff/logic_bench`` (row corner tt, the bench has no corners) printed failures = 0, unknown_outputs = 0, reads_checked = 200 and cpu_s = 13.6 (about 14.8 s of wall time alone on the machine).
+
+.. list-table:: Searches on the fitted sets
+   :header-rows: 1
+
+   * - Set
+     - SAR result
+     - Kept code
+     - Period at the kept code
+     - Count
+     - W / (16 T)
+   * - tt
+     - 13
+     - 13
+     - 499.063 ps
+     - 3206
+     - 3206.011
+   * - ss_cold
+     - 0
+     - 0
+     - 606.528 ps
+     - 2638
+     - 2637.965
+   * - ss_hot
+     - 0
+     - 0
+     - 626.767 ps
+     - 2553
+     - 2552.782
+   * - ff_cold
+     - 52
+     - 52
+     - 497.762 ps
+     - 3214
+     - 3214.391
+   * - ff_hot
+     - 43
+     - 43
+     - 497.839 ps
+     - 3214
+     - 3213.893
+
+In the moved rings of every set the kept codes were 21 (nearer_above), 20 (nearer_below), 31 (step_back) and 63 (top), as planned. A search took 10,310 or 10,311 ref_clk cycles where its result had two neighbours, and 9,279 to 9,288 where the result was code 0 or 63.
+
+With tests/faults/search_compare.patch applied to a copy of that tree, the same command (``--out build/signoff/logic_fault`` in the copy) printed failures = 25: all 25 searches kept a wrong code (on the fitted rings code 1 at ff_cold and ff_hot and code 62 at tt, ss_cold and ss_hot), while unknown_outputs stayed 0 and all 200 reads passed.
+
+Not run: the logic on the flow's gate-level netlist (the bench simulates the RTL only), and any check of metastability, which Icarus does not model.
