@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff cells layout extract plot capture tune startup crossed jitter recovery linearity curves clean
+.PHONY: check test signoff cells layout extract plot capture tune startup crossed jitter recovery linearity logic flow curves clean
 
 check: cells layout extract test signoff
 
@@ -60,6 +60,14 @@ crossed: extract
 # cycle jitter estimated from .noise of one stage, outside CI
 jitter: extract
 	signoff sim benches/jitter.toml jitter --corner tt,ss_cold
+
+# the trim search and decoder in Icarus around the model, and the reset test
+logic:
+	signoff sim signoff/rebtick.toml logic
+
+# the trim and decode logic through the stock OpenROAD flow, timed at the slow and fast libraries
+flow:
+	$(PYTHON) flow/run.py
 
 # plate recovery after a clearing code step at ss_cold, outside CI
 recovery: extract
