@@ -1250,3 +1250,130 @@ In the moved rings of every set the kept codes were 21 (nearer_above), 20 (neare
 With tests/faults/search_compare.patch applied to a copy of that tree, the same command (``--out build/signoff/logic_fault`` in the copy) printed failures = 25: all 25 searches kept a wrong code (on the fitted rings code 1 at ff_cold and ff_hot and code 62 at tt, ss_cold and ss_hot), while unknown_outputs stayed 0 and all 200 reads passed.
 
 Not run: the logic on the flow's gate-level netlist (the bench simulates the RTL only), and any check of metastability, which Icarus does not model.
+
+Digital flow of the trim and decode logic
+-----------------------------------------
+
+The trim search and the capture decoder (``rebtick_logic`` with ``trim_search`` and
+``timestamp_decode``) go through the stock OpenROAD flow of the PDK by one script,
+``python3 flow/run.py``. It runs ``make -f $FLOW_HOME/Makefile`` with ``flow/config.mk``,
+keeps every work folder under ``build/flow``, and then times the final design
+(``6_final.odb`` with the flow's own OpenRCX parasitics in ``6_final.spef``) in one OpenROAD
+session for each library, with only that library loaded and a 5% derate, early and late.
+
+Flow settings of the logic
+--------------------------
+
+The RTL is read by ``read_slang`` (SYNTH_HDL_FRONTEND = slang). The flow repairs against the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries together (CORNERS = slow fast) with a
+setup margin of 0.05 ns and a hold margin of 0.1 ns. The clock tree is built with clusters of 8
+sinks at most and a buffer distance of 100 um, because the library's fanout limit of 8 holds on
+clock nets too. Routing tracks are drawn on the cells' own grid (0.48 um in x, 0.42 um in y on
+Metal1 to Metal5), global routing keeps 30% of each layer in reserve, and the fillers (fill_1
+and fill_2, no decaps) are placed before detailed routing.
+
+.. list-table:: Clocks and ports
+   :header-rows: 1
+
+   * - Clock or port
+     - Constraint
+   * - cnt_clk
+     - 4.0 ns, the ring's fastest (code 0 at ff_cold)
+   * - ref_clk
+     - 25 ns (40 MHz)
+   * - sys_clk
+     - 10 ns
+   * - all three clocks
+     - asynchronous groups, uncertainty 0.2 ns setup and 0.05 ns hold
+   * - start, target
+     - ref_clk, 5.0 ns max, 0 min
+   * - code, count, done, busy
+     - ref_clk, 5.0 ns max, 0 min
+   * - read
+     - sys_clk, 2.0 ns max, 0 min
+   * - timestamp, extended, bubble
+     - sys_clk, 2.0 ns max, 0 min
+   * - q, d, a_cap, b_cap
+     - sys_clk, 7.0 ns max, 0 min
+   * - rst_n
+     - 4.0 ns max delay to the reset synchronisers, no hold check
+   * - wrap
+     - 10 ns max delay to its synchroniser, no hold check
+
+The capture pins are static from about 1 ns after a stop until the next stop, and a read
+comes 4 ns after the stop at the earliest. We therefore time them as sys_clk inputs that
+settle 3 ns before the read's edge (7 ns into the 10 ns cycle), which gives the decoder a
+real bound rather than leaving it unconstrained.
+
+Flow results
+------------
+
+Run: ``signoff sim signoff/rebtick.toml flow --out build/signoff/flow_run`` (bench run at
+tt; the script itself times the slow and fast libraries), on the working tree on top of
+commit 8ea2f31. The RTL files had the SHA-1 sums 9bc10a70 (rebtick_logic.sv), 33759050
+(trim_search.sv) and 309bae5f (timestamp_decode.sv). Figures are from the routed layout with
+the flow's OpenRCX parasitics. Two earlier runs of the same bench, with trim_search.sv at two
+earlier versions that differed only in a few characters, gave exactly the same figures and
+418.5 and 443.6 CPU-s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - violations (detailed router DRC + antenna nets)
+     - 0 (0 + 0)
+   * - worst slack
+     - 0.1017 ns, setup at the slow library, q[6] to the read register held (bit 24 of the flattened pair)
+   * - setup slack, slow / fast
+     - 0.1017 / 1.7085 ns
+   * - hold slack, slow / fast
+     - 0.3564 / 0.1221 ns
+   * - cells (without fillers)
+     - 1826
+   * - cell area
+     - 26349 um2
+   * - CPU of the whole run
+     - 434.5 s (detailed routing about 300 s, global routing about 58 s)
+
+The flow's own final report gave the same setup slack (0.1017 ns) and a hold slack of
+0.1197 ns against our 0.1221 ns. Both rows, logic_routed and logic_slack, were met in that
+run. The worst path is the decoder's cone from the thermometer to the read register, which
+has 3 ns at the slow library less 0.2 ns of uncertainty.
+
+Flow failures and runs not kept
+-------------------------------
+
+Before the logic existed we shook the flow down on a placeholder with the same ports. With
+the stock pin placement the detailed router met four Metal3 spacing violations between the
+ref_clk and sys_clk pins and VDD at the left and right edges, where the power ring's via stacks
+come down to Metal3 at every row. It needed 17 iterations to clear them, 883 CPU-s for
+detailed routing alone and 16 CPU-minutes for the whole flow, over the 10 CPU-minute budget.
+With the pins kept to the upper and lower edges (PLACE_PINS_ARGS) the same design routed
+clean in five iterations and 118 CPU-s, and the whole script took 228 CPU-s on the placeholder.
+
+Two floorplans were tried on the real logic by hand (``make -f $FLOW_HOME/Makefile`` with
+flow/config.mk and the variables below changed on the command line, work folder in /tmp) and not
+kept. The figures are from the flow's own final report, not from our script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Detailed routing CPU
+     - Setup / hold slack
+   * - none (CORE_UTILIZATION 40, PLACE_DENSITY 0.60)
+     - 290 s
+     - 0.102 / 0.120 ns
+   * - PLACE_DENSITY 0.45
+     - 288 s
+     - 0.048 / 0.104 ns
+   * - CORE_UTILIZATION 50, PLACE_DENSITY 0.65
+     - 328 s
+     - -0.024 / 0.096 ns
+
+The router's first iteration meets about 500 violations whatever the density. A single
+iteration run by hand on the kept global route left 230, of which 227 were shorts and spacing
+on Metal2, where the cells' pins are reached. We kept the first floorplan.
+The whole run uses about 73% of its 10 CPU-minute budget, and detailed routing is where that
+goes.
