@@ -913,7 +913,7 @@ benches/trim.py runs at its corner:
 - params.txt in its run folder, then one Icarus run of trim_tb.sv with the model and trim_search: the corner's fitted model first, then 200 seeds, each with T0 uniform between 500 ps/(1 + sum of its weights) and 500 ps, each weight scaled by 1 + 0.87 % N(0,1)/sqrt(2^k) (the kit's cap_cmim mismatch of 1 % over the square root of the area in um2, for a 1.15 um unit, switches and wiring left out), a ring phase uniform over 2048 periods and a ref_clk offset uniform over 25 ns
 - the core at the code the fitted search keeps (reused when it was already simulated), and at code 63, where all six weights add up, as a second check of the model.
 
-``signoff sim signoff/rebtick.toml trim --corner C --out build/signoff/model_trim_C`` (working tree on top of 07458a3, trim_search with WAIT = 4, two runs sharing the machine with other helpers' runs):
+``signoff sim signoff/rebtick.toml trim --corner C --out build/signoff/model_trim_C`` (working tree on top of 07458a3, trim_search with WAIT = 4, two runs sharing the machine with other simulations):
 
 .. list-table::
    :header-rows: 1
