@@ -39,8 +39,8 @@ signoff:
 
 # the whole macro capturing at typical, then each capture and its decoded timestamp
 capture: extract
-	signoff sim signoff/rebtick.toml capture --corner tt
-	grep '^#' build/signoff/rebtick.sim.capture/spec/capture/tt/command.log
+	signoff sim benches/capture_tt.toml capture_tt --corner tt
+	cat build/signoff/capture_tt.sim.capture_tt/spec/capture_tt/tt/post.log
 
 tune startup: extract
 	signoff sim signoff/rebtick.toml $@ --corner tt
