@@ -1377,3 +1377,107 @@ iteration run by hand on the kept global route left 230, of which 227 were short
 on Metal2, where the cells' pins are reached. We kept the first floorplan.
 The whole run uses about 73% of its 10 CPU-minute budget, and detailed routing is where that
 goes.
+
+Capture deck at tt
+------------------
+
+``make capture`` now runs benches/capture_tt.sp, a plain ngspice deck of the whole macro at
+tt, through ``signoff sim benches/capture_tt.toml capture_tt --corner tt``. The configuration
+is kept out of CI. It lists the macro's leaf cells as the sign-off configuration does, with
+the core as its Magic extraction (fingers merged), and the deck includes saff_bank,
+tspc_load, wire_loads and rebtick above them. The post script benches/capture_tt_read.py
+reads the deck's wrdata file, prints one line per capture and then the figures, and exits
+non-zero when a stop is missing, a capture is read too soon after its stop, an output sits
+between the rails or a capture is a bubble.
+
+The deck holds trim code 13 on static code pins, the code that the capture bench's trim
+picked at tt in ``signoff sim signoff/rebtick.toml capture --corner tt --out
+build/signoff/capture_cases_tt`` on commit 8ea2f31. Sixteen stops come every 653.1 ps
+(10.5 LSB of a 497.6 ps period) from 1.1 ns, through 100 ohm with 40 ps edges and 450 ps
+high. Each lands 2.5 LSB later in the period than the one before, so together they sample
+the period every half LSB. The outputs carry 5 fF each, as in the capture bench. Each
+capture is read 30 ps before the next stop crosses half the supply (about 623 ps after its
+own stop), and the last one at the end of the record, 623 ps after it. The record is
+11.54 ns long.
+
+Captures of the deck at tt
+--------------------------
+
+Run: ``signoff sim benches/capture_tt.toml capture_tt --corner tt ``,
+working tree on top of commit 07458a3, extracted core with schematic buffers, flip-flops,
+dividers and kit-cell counter. The fresh-copy run below printed exactly the same lines.
+The error is the timestamp less the stop time in LSB, with the median of the sixteen taken
+out, and the LSB is an eighth of the ring period measured from ph0 over the same record.
+
+========= ======== ==== ===== ===== ========= =========
+Stop (ns) q        d    a_cap b_cap Timestamp Error (LSB)
+========= ======== ==== ===== ===== ========= =========
+1.1208    00011110 1111 0     0     22        -0.199
+1.7739    11000011 0101 0     0     33        +0.294
+2.4270    11110000 1000 1     0     43        -0.213
+3.0801    00011110 1111 1     0     54        +0.280
+3.7332    10000111 0101 1     1     64        -0.226
+4.3863    11110000 1000 2     1     75        +0.267
+5.0394    00111100 1110 2     1     85        -0.240
+5.6925    10000111 0101 2     2     96        +0.253
+6.3456    11100001 1000 3     2     106       -0.253
+6.9987    00111100 1110 3     2     117       +0.240
+7.6518    00001111 0101 3     3     127       -0.267
+8.3049    11100001 1000 4     3     138       +0.226
+8.9580    01111000 1110 4     3     148       -0.280
+9.6111    00001111 0101 4     4     159       +0.213
+10.2642   11000011 1000 4     4     169       -0.294
+10.9173   01111000 1110 5     4     180       +0.199
+========= ======== ==== ===== ===== ========= =========
+
+======================== ===========
+Figure                   Value
+======================== ===========
+captures                 16
+bubbles                  0
+reversals                0
+error_lsb (worst)        0.294 LSB
+period_ps                497.28 ps
+======================== ===========
+
+q and d are printed as q0 to q7 and d0 to d3. Every capture decoded, and the codes rise by
+10 or 11 from stop to stop as the 10.5 LSB spacing asks. The worst error is not the
+capture_error row's figure and should not be read against it. The stops sit on a half-LSB
+grid, so an ideal quantizer already errs by 0.25 LSB either side of the median. The rest
+is drift, because the stops are 653.1 ps apart while 10.5 LSB of the measured 497.28 ps
+period is 652.7 ps, and the grid slides by about 0.1 LSB over the sixteen stops. The capture
+bench places its sweep at sixteenths of an LSB and gives the row's figure.
+
+In the first run (below), the outputs crossed half the supply at most 327 ps after their
+stop, q included. The reader refuses a read less than 500 ps after its stop.
+
+Capture deck from a fresh clone
+-------------------------------
+
+``git clone`` of commit 76482c7 into an empty folder, then ``time make capture`` there: it built the layout, the bank netlist and the extraction, ran the deck and printed the sixteen lines above unchanged, in 2 min 57 s of wall time and 179 s of CPU (177.1 s user, 1.7 s system) on one core, with the machine otherwise idle. signoff prints only the figures on one line, so the target then prints the post script's log, which holds the capture lines. When the post script fails, ``signoff sim`` exits 1 and names the log to read.
+
+Failures of the capture deck
+----------------------------
+
+The counter's preset did not hold
+    The first version preset the counter through its latch nodes as the capture bench does
+    (A = 1, B = 0, dividers at L = 0) and fired the first stop at 0.6 ns. The first capture
+    decoded to 46, 32 LSB (one c1 cycle) late, and gave one reversal (``error_lsb =
+    31.585``, a run of the same tree). A short record of the counter showed that
+    under the uic start every latch node of the kit flip-flops is kicked when the supply
+    steps, and the flip-flops load their inputs while a_clk and b_clk are still between the
+    rails. A came out as 0, and a second trial with B = 511 gave B = 0 by 400 ps. B then
+    reads one count ahead of A until its first load at the rise of c1, so a capture in L = 0
+    or 1 before about 1.1 ns takes B + 1 = 1 for its upper bits. The fix drops the counter's
+    .ic and fires the first stop at 1.1 ns, where it decides in L = 2 and the decoder reads
+    A. The capture bench presets A = 510 and B = 300 the same way, and whether its preset
+    holds was not checked here.
+
+The deck's includes are relative to the deck
+    signoff resolves a deck's ``.include`` from the deck's own folder, so the deck includes
+    ``../cells/...``. A copy of the deck placed elsewhere needs absolute paths.
+
+What the capture deck leaves out
+--------------------------------
+
+The deck runs at tt only and with one trim code written in. It does not measure power, the wrap extension or any decode switch, which stay with the capture bench.
