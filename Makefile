@@ -2,7 +2,11 @@
 
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+# The kit's PCell library writes preprocessed modules under fixed names in the temporary
+# folder and deletes them after loading, so two KLayout runs at once (the faults' builds)
+# break each other. Each tree gets its own temporary folder.
+KLAYOUT_TMP := $(CURDIR)/build/klayout_tmp
+KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

@@ -52,7 +52,7 @@ The timestamp is formed from one capture by these rules, which rtl/timestamp_dec
 3. U is b_cap + 1 (modulo 512) when L is 0 or 1, and a_cap when L is 2 or 3.
 4. N = 4 U + L, and the timestamp is 8 N + f modulo 16384.
 
-For example, q = 01111000 (ones from bit 1), d = 0111, a_cap = 510 and b_cap = 510 give f = 4, L = gray(1, 0) = 3, U = 510, N = 2043 and a timestamp of 16348 (a capture of the capture bench at tt).
+For example, q = 01111000 and d = 0111 (bit 0 first, so ones in q1 to q4), a_cap = 510 and b_cap = 510 give f = 4, L = gray(1, 0) = 3, U = 510, N = 2043 and a timestamp of 16348 (a capture of the capture bench at tt).
 
 The microcontroller counts the falls of wrap as the extension E. A capture whose timestamp bit 13 is 1 while wrap already reads 0 belongs to E - 1, because the wrap came between the stop and the read. This holds when the capture and the pin are read between 4 ns and 480 ns after the stop.
 

@@ -1481,3 +1481,8 @@ What the capture deck leaves out
 --------------------------------
 
 The deck runs at tt only and with one trim code written in. It does not measure power, the wrap extension or any decode switch, which stay with the capture bench.
+
+Two layout builds at once
+-------------------------
+
+The clean-clone CI run of commit 965477e failed in its faults: the halved-MSB and weak-keeper faults both rebuild the layout, signoff built them at the same time in their own copies of the tree, and both KLayout runs stopped while loading the kit's PCell library ("module 'sg13g2_pycell_lib.ihp.rfnmos_code' has no attribute 'rfnmos'" and "the kit has no PCell pmos"). Every other check of that run passed or stood open as listed. The kit's library preprocesses some of its modules into files of fixed names in the temporary folder (for example /tmp/via_stack_code_pre.py), loads them and deletes them, so two KLayout runs that load the library together can read a file that the other is writing or has just deleted. Eight copies of the tree building the layout at once, three rounds by hand, failed 2 times in 24 with the same messages. The Makefile now gives each tree its own temporary folder for KLayout (build/klayout_tmp), and the same test, four rounds of eight, built all 32 layouts.

@@ -2,7 +2,7 @@
 
 Rebtick is a time-to-digital converter macro on IHP SG13G2 for the high-resolution capture timer of a microcontroller that timestamps time-of-flight echoes. A four-stage pseudo-differential ring oscillator runs open-loop near 2 GHz and gives eight phases 62.5 ps apart. A stop edge latches the phases in eight StrongARM flip-flops as a 3-bit fine code, and a divider and a kit-cell counter give the coarse count, so the timestamp is 14 bits with a 62.5 ps LSB and wraps every 1.024 us. The ring has no phase-locked loop: its period is set once in production by a 6-bit capacitor trim code.
 
-Every block is hand-written SPICE on the kit's sg13_lv devices (cells/), and the benches are Python scripts driving ngspice (benches/).
+Every block is hand-written SPICE on the kit's sg13_lv devices (cells/), and the benches are Python scripts driving ngspice (benches/). The trim search and the timestamp decoder are synthesisable SystemVerilog (rtl/), checked in Icarus around a real-number model of the macro and taken through the kit's stock OpenROAD flow. doc/datasheet.rst is the datasheet, with the trim procedure.
 
 ## Block diagram
 
@@ -22,6 +22,8 @@ Every block is hand-written SPICE on the kit's sg13_lv devices (cells/), and the
                                               +--------------+                     | kit standard cells     |--> b_cap[8:0]
                                                                                    |                        |--> cnt_clk
                                                                                    +------------------------+--> wrap
+
+   Logic (SystemVerilog): trim_search (ref_clk, cnt_clk -> code, count), timestamp_decode (captures, wrap -> timestamp)
 ```
 
 | Block | File | Job |
@@ -34,8 +36,11 @@ Every block is hand-written SPICE on the kit's sg13_lv devices (cells/), and the
 | tspc_div, tspc_load | cells/tspc_div.sp, cells/tspc_load.sp | TSPC twisted-ring count (c1, c0) in Gray code, its retimed copies c4 and c5, and dummy clock loads |
 | coarse_counter | cells/coarse_counter.sp | 9-bit counter A, shadow register B, their capture registers and the wrap pin, in kit cells |
 | rebtick | cells/rebtick.sp | The macro |
+| trim_search | rtl/trim_search.sv | Production trim: counts cnt_clk over 1024 ref_clk cycles, successive approximation from bit 5, neighbour compare, then one more window on the kept code, latched with done |
+| timestamp_decode, rebtick_logic | rtl/timestamp_decode.sv, rtl/rebtick_logic.sv | The decode of one capture, and the top that adds the wrap extension on a read and holds trim_search |
+| rebtick_model | rtl/rebtick_model.sv | Real-number model of ring, dividers, counter and capture, with its parameters fitted by the trim bench |
 
-The macro's pins are vdd, vss, stop and code[5:0] in, and q[7:0], d[3:0], a_cap[8:0], b_cap[8:0], cnt_clk and wrap out. The timestamp is 8 N + f modulo 2^14, where f is the slot of the fine thermometer q and N = 4 (A or B + 1) + L. The decoder reads the count L from c4 and c5 (advanced by one) in slots 0 to 3 and from c0 and c1 in slots 4 to 7, and the upper bits from B + 1 when L is 0 or 1 and from A when L is 2 or 3. The microcontroller counts the falls of wrap as the timestamp's extension, and a capture whose bit 13 is 1 while wrap already reads 0 belongs to the extension before. This holds when the capture and the pin are read between 4 ns and 512 ns after the stop. The stop must stay high for at least 1 ns: at ss_cold a decision within a few picoseconds of a crossing takes that long to reach the flip-flop's output latch, which otherwise keeps its last value (design notes, offset and memory of the phase flip-flop). The Python decode in rebtick/measure.py applies these rules and is what the benches use.
+The macro's pins are vdd, vss, stop and code[5:0] in, and q[7:0], d[3:0], a_cap[8:0], b_cap[8:0], cnt_clk and wrap out. The timestamp is 8 N + f modulo 2^14, where f is the slot of the fine thermometer q and N = 4 (A or B + 1) + L. The decoder reads the count L from c4 and c5 (advanced by one) in slots 0 to 3 and from c0 and c1 in slots 4 to 7, and the upper bits from B + 1 when L is 0 or 1 and from A when L is 2 or 3. The microcontroller counts the falls of wrap as the timestamp's extension, and a capture whose bit 13 is 1 while wrap already reads 0 belongs to the extension before. This holds when the capture and the pin are read between 4 ns and 480 ns after the stop, 480 ns being half a wrap at the shortest LSB that the trim allows (60.625 ps) less the pin's delay and a synchroniser. The stop must stay high for at least 1 ns: at ss_cold a decision within a few picoseconds of a crossing takes that long to reach the flip-flop's output latch, which otherwise keeps its last value (design notes, offset and memory of the phase flip-flop). The Python decode in rebtick/measure.py applies these rules and is what the benches use, and rtl/timestamp_decode.sv applies the same rules (tests/test_decoder_sv.py runs both on the capture bench's captures).
 
 ## Drawn core
 
@@ -78,19 +83,21 @@ The planted faults are a ring whose keepers are four times too weak (row startup
 
 ## Running it
 
-The whole circuit capturing at typical, printing each capture and its decoded timestamp:
+The whole macro capturing at typical, printing each capture with its decoded timestamp and its error against the stop time:
 
     make capture
 
-The tests, as CI runs them (the bank netlist, the drawn core and its extraction, pytest on the measurement code, then `signoff run` on every configuration in signoff/):
+This builds the core's layout and extraction and runs benches/capture_tt.sp, a plain ngspice deck of the macro at tt with the trim code of the tt trim (13) written in and 16 stops across one ring period through 100 ohm. From a fresh clone it took 2 min 57 s on one core (commit 76482c7, design notes, capture deck at tt). The deck can be opened and run by hand: signoff supplies the models and cells from benches/capture_tt.toml, and from its run folder ngspice needs SPICE_USERINIT_DIR pointing there and PDK=ihp-sg13g2.
+
+The tests, as CI runs them (the bank netlist, the drawn core and its extraction, pytest, then `signoff run` on every configuration in signoff/):
 
     make check
 
-Other targets: `make layout` and `make extract` build the core's GDS and extraction under build/, `make plot` redraws doc/core_layout.png, and `make crossed` runs each block's shortest bench at the corners beyond the locked ones (results in the design notes).
+Other targets: `make layout` and `make extract` build the core's GDS and extraction under build/, `make plot` redraws doc/core_layout.png, `make logic` runs the Icarus benches of the trim search and decoder, `make flow` the OpenROAD flow of the logic, `make linearity` the code-density record on the model, `make jitter` the jitter estimate from .noise, `make recovery` the plate recovery run at ss_cold, `make curves` the datasheet's curves from a whole signoff run, and `make crossed` each block's shortest bench at the corners beyond the locked ones (results in the design notes).
 
 The CI run of the first circuit (commit 683e067, a clean clone on an 8-core machine) took 3,027 s, the first run with the drawn core (commit 206c321) 3,699 s and the run of commit f58825b 3,730 s. The clean-clone run of commit 28d3701 with an empty HOME took 2,582 s on 8 cores. Its benches reported 299 CPU-minutes, counted while eight runs shared the machine: dnl 187 (60 samples of 2.5 to 4.2 minutes, 3.1 on average), capture 57 (9.1 to 14.1 a corner), tune 20, startup 19, drift 3 and divider 1, with the faults (weak keeper 8.5) and the core's checks (about 4.5) making up the rest. The plan budgets 300 CPU-minutes counted one run at a time, and a run alone costs 1.0 to 1.3 times less than with eight sharing the machine (reruns of commit f58825b), so the whole run is within it. The dnl bench, at about 3 minutes a sample, is still over its own 2.5, and the capture bench over its 6 a corner.
 
-`signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45, KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
+`signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45, KLayout, Magic, netgen, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Benches
 
@@ -104,11 +111,16 @@ Each bench is a Python script under benches/ that writes plain ngspice decks aro
 | capture | the whole macro | capture_no_bubble, capture_monotonic, capture_error, power, source_margin, boundary_bubbles, boundary_reversals, boundary_placement | trims on the core, sweeps 16 stops across one period, then stops fired by the ring 0.1 LSB either side of every decode switch and of the wrap | 9 to 14 min |
 | dnl | core, buffers, phase flip-flops and every buffer load | step_error, step_error_fine | one mismatch sample: rounds of stops fired by the ring narrow each of the sixteen flip-flop decisions to a bracket of at most 0.95 ps; also prints how far apart the two flip-flops that judge one crossing decide | 2.5 to 4.2 min |
 | divider | a clock through the real phase buffers, the dividers and their flip-flops | divider_speed | clocks the dividers at 0.85 of the corner's own code-0 period | under 1 min |
+| trim | core, phase buffers and their loads, then the model | lsb_trimmed, trim_search, model_agreement, lsb_trimmed_met_corners | fits the model to the core at code 0, each single bit, a supply and a temperature step; runs trim_search on the model for the fitted ring and 200 seeds in Icarus; simulates the core at the code it kept | 1.3 to 1.7 min |
+| logic | trim_search, timestamp_decode and rebtick_logic around the model | logic_bench, logic_reset | the search on the five corners' fitted parameter sets and four moved rings each, 200 reads across every decode switch and the wrap at 4 and 480 ns, and the reset test | 0.2 min |
+| flow | rebtick_logic | logic_routed, logic_slack | the stock OpenROAD flow, then timing at the slow and fast libraries one at a time with 5% derate | 7 to 7.5 min |
 | step (signoff/core.toml) | core alone | core_step | the first step and every carry of the bank | about 1 min |
 
 benches/blocks/saff_check.py is the block bench that the flip-flops and capture bank passed before they joined the macro.
 
 ## Documents
 
-- doc/design_review.rst: faults found in the plan and in the first circuit, and what covers them
-- doc/design_notes.rst: design failures met so far with cause and fix, the ring attempts, the drawn core and the crossed corners
+- doc/datasheet.rst: what the macro does, pins, timing, the trim procedure, results at every corner, power, noise and linearity
+- doc/design_review.rst: faults found in the plan, the first circuit and the drawn core, and what covers them
+- doc/design_notes.rst: design failures met so far with cause and fix, the ring attempts, the drawn core, the crossed corners, the model, trim and logic
+- doc/attempts/: the records of the tuning-range attempts that the lock names
