@@ -50,11 +50,16 @@ layout/core.py draws the core from the kit's PCells in 7,753 um2 (52.5 by 147.8 
 
 ## Results
 
-Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. Unless a row says otherwise, the figures come from the clean-clone run of `.ci/run` with an empty HOME on commit 28d3701 (this version's benches and circuits, before these documents were brought up to date with it), which took 2,582 s on an 8-core machine and ended in SIGNOFF OPEN for rebtick and SIGNOFF PASS for core.
+Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. The trim rows run the real-number model fitted to that extraction, and the logic rows the SystemVerilog in Icarus and through the OpenROAD flow. The figures come from the clean-clone run of `.ci/run` with an empty HOME on commit 965477e, whose rows ended as below (SIGNOFF PASS for core, and for rebtick every row met or open as listed). That run failed in two fault builds, which the Makefile now keeps apart (design notes, two layout builds at once); the figures of the run on the final commit are given under Running it.
 
 | Row | Limit | Netlist | Worst figure | Where (other corners) | Status |
 |---|---|---|---|---|---|
-| tune_range | at least 2 codes | ext. core | -8.84 codes | ss_hot (ss_cold -7.28, tt 13.4, ff_cold 11.1, ff_hot 20.4) | out of reach, pending |
+| lsb_trimmed | 60.625 to 64.375 ps | ext. core at the model's code | 78.35 ps | ss_hot (ss_cold 75.82, tt 62.13, ff_cold 62.54, ff_hot 62.75) | unmet at ss, pending |
+| lsb_trimmed_met_corners (project row) | 60.625 to 64.375 ps | same | 62.13 to 62.75 ps | tt, ff_cold, ff_hot | met |
+| trim_search | within 1.5 % | model fitted to ext. core, 200 seeds | 1.17 % | ss_cold (tt 1.02, ss_hot 1.15, ff_cold 0.90, ff_hot 0.87) | met |
+| model_agreement | within 1.5 % | model against ext. core | 0.82 % | ff_hot (tt 0.41, ff_cold 0.51, ss 0 at the fit point code 0) | met |
+| tune_range | at least 2 codes | ext. core | -8.84 codes | ss_hot (ss_cold -7.28, tt 13.43, ff_cold 11.06, ff_hot 20.42) | out of reach, pending |
+| tune_range_met_corners (project row) | at least 2 codes | ext. core | 11.06 codes | ff_cold (tt 13.43, ff_hot 20.42) | met |
 | tune_monotonic | at most 0 codes | ext. core | 0 | every corner | met |
 | tune_step | at most 2.5 % | ext. core | 2.43 % | ss_cold (tt 2.14, ss_hot 2.38, ff_cold 1.93, ff_hot 1.92) | met |
 | core_step (core) | at most 2.5 % | ext. core | 2.40 % | ss_cold (1.91 to 2.40 over the five corners) | met |
@@ -67,19 +72,21 @@ Every row of the specification marked "extracted" runs on the drawn core's extra
 | power | at most 8 mW | same | 5.36 mW | tt, running with no capture in progress (8.16 mW with a stop every 1.3 periods) | met |
 | source_margin (project row) | at least 0.75 LSB | same | 0.94 LSB | ff_cold (tt 1.47, ss_cold 1.05, ss_hot 1.30, ff_hot 0.95) | met |
 | boundary_bubbles, boundary_reversals (project rows) | at most 0 | same | 0 | every corner | met |
-| boundary_placement (project row) | at most 0 stops | same | 0 | every corner; every boundary stop 0.093 to 0.110 LSB from its switch | met |
+| boundary_placement (project row) | at most 0 stops | same | 0 | every corner | met |
 | divider_speed (project row) | at most 0 count errors | ext. core, schematic dividers | 0 | ss_cold, ss_hot, ff_cold | met |
 | startup | at most 20 ns | ext. core | 2.31 ns | ss_cold (tt 1.34, ss_hot 2.00, ff_cold 0.92, ff_hot 1.14) | met |
 | startup_mismatch | at most 20 ns | ext. core | 1.59 ns | ss_cold, worst of 30 samples | met |
 | lsb_drift (stretch) | at most 10 % | ext. core | 9.18 % | ff_cold (tt 6.13, ss_cold 3.33, ss_hot 3.22, ff_hot 8.37) | met, gates nothing |
-| lsb_trimmed, trim_search, model_agreement | | | not built | | pending |
-| logic_bench, logic_reset, logic_routed, logic_slack | | | not built | | pending |
+| logic_bench | at most 0 failed checks | RTL around the model | 0 | five fitted parameter sets and four moved rings each, 200 reads | met |
+| logic_reset | at most 0 unknown outputs | RTL | 0 | | met |
+| logic_routed | at most 0 violations | routed logic | 0 | | met |
+| logic_slack | at least 0 ns | routed logic | +0.102 ns | setup at the slow library (hold +0.122 ns at the fast library) | met |
 
-At ss_cold and ss_hot the ring is slower than the target even at code 0, so the capture, drift and dnl benches run there at code 0 with an LSB of 76 to 78 ps, and their margins in LSB are taken against that LSB.
+At ss_cold and ss_hot the ring is slower than the target even at code 0, so the search ends at code 0 there, and the capture, drift and dnl benches run at code 0 with an LSB of 76 to 78 ps, their margins in LSB taken against that LSB. Firmware reads the kept code's count and scales by it (datasheet, trim procedure). The logic bench kept code 13 with a count of 3206 at tt, 0 and 2638 at ss_cold, 0 and 2553 at ss_hot, 52 and 3214 at ff_cold, and 43 and 3214 at ff_hot.
 
-tune_range is out of reach at the slow corners. The ring's own spread T(0, ss_hot)/T(0, ff_cold) is 2.41 on the drawn core, while the bank spans 1.98 from code 2 at ss_hot to code 61 at ff_cold with its step held under 2.5%. The lock records the sizing attempts and the fit behind this, and the design notes record the keeper attempts 6 to 8 that set today's balance. The trimmed LSB at ss will be long by about the same amount once the trim bench measures it.
+tune_range and lsb_trimmed are out of reach at the slow corners. The ring's own spread T(0, ss_hot)/T(0, ff_cold) is 2.41 on the drawn core, while the bank spans 1.98 from code 2 at ss_hot to code 61 at ff_cold with its step held under 2.5%. The lock names the records of three attempts at no extra power (doc/attempts/), and the design notes hold the fit and the keeper attempts 6 to 8 that set today's balance. Both rows stay printed as unmet, and the project rows tune_range_met_corners and lsb_trimmed_met_corners hold the corners where they are met.
 
-The planted faults are a ring whose keepers are four times too weak (row startup) and a missing via on bank bit 0's switch (the core's LVS). Every row and part not met or not built stands in signoff/pending with its reason, which CI prints before the run.
+The planted faults are a ring whose keepers are four times too weak (row startup), a missing via on bank bit 0's switch (the core's LVS), a bank MSB drawn with half its units (row lsb_trimmed_met_corners, caught at ff_cold, where the halved bank trims to 57.4 ps), and the trim search's comparison reversed (row logic_bench). Every row and part not met or not built stands in signoff/pending with its reason, which CI prints before the run.
 
 ## Running it
 
