@@ -166,7 +166,7 @@ When the search ends at a bank end, the target is out of the bank's reach. At co
 Results
 -------
 
-The transistor rows below come from the clean-clone CI run of commit 28d3701 (the capture, dnl, tune, start-up, drift and divider benches have not changed since, apart from the tune bench printing every code's period), and the trim, logic and flow rows from ``signoff sim signoff/rebtick.toml BENCH`` runs of this version (trim at each corner, extracted core). "ext." is the drawn core's extraction with the phase buffers, flip-flops, dividers and counter as schematics.
+Every figure below comes from the clean-clone CI run of commit 1996738 (``.ci/run``, which runs ``signoff run`` on every configuration). "ext." is the drawn core's extraction with the phase buffers, flip-flops, dividers and counter as schematics, and the trim rows run the real-number model fitted by the trim bench to that extraction at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +283,7 @@ Power and area
      - Run
    * - Power at tt, 1.2 V, 27 C, running, no capture in progress
      - 5.36 mW
-     - capture bench, whole macro, extracted core (CI run of commit 28d3701 and ``signoff sim signoff/rebtick.toml capture --corner tt`` on commit 8ea2f31)
+     - capture bench, whole macro, extracted core (CI run of commit 1996738)
    * - Power with a stop every 1.3 periods
      - 8.16 mW
      - same runs
@@ -292,7 +292,7 @@ Power and area
      - ``make layout`` (layout/core.py)
    * - Trim and decode logic, routed
      - 26,349 um2 of cells, 1,826 cells
-     - ``signoff sim signoff/rebtick.toml flow`` (stock OpenROAD flow)
+     - flow bench, stock OpenROAD flow (CI run of commit 1996738)
 
 The phase buffers, flip-flops, dividers and counter are not drawn yet, so the macro's full area is not known. Each stop costs the stop tree, twelve StrongARM flip-flops and eighteen kit capture registers, so the supply current rises with the stop rate.
 

@@ -50,7 +50,7 @@ layout/core.py draws the core from the kit's PCells in 7,753 um2 (52.5 by 147.8 
 
 ## Results
 
-Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. The trim rows run the real-number model fitted to that extraction, and the logic rows the SystemVerilog in Icarus and through the OpenROAD flow. The figures come from the clean-clone run of `.ci/run` with an empty HOME on commit 965477e, whose rows ended as below (SIGNOFF PASS for core, and for rebtick every row met or open as listed). That run failed in two fault builds, which the Makefile now keeps apart (design notes, two layout builds at once); the figures of the run on the final commit are given under Running it.
+Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. The trim rows run the real-number model fitted to that extraction, and the logic rows the SystemVerilog in Icarus and through the OpenROAD flow. The figures come from the clean-clone run of `.ci/run` with an empty HOME on commit 1996738 (this version's benches, circuits and logic, before these documents were brought up to date with it), which took 2,951 s on an 8-core machine and ended in SIGNOFF PASS for core and SIGNOFF OPEN for rebtick, with only lsb_trimmed and tune_range open. Every figure matches the run of commit 965477e, which failed only in two fault builds (design notes, two layout builds at once).
 
 | Row | Limit | Netlist | Worst figure | Where (other corners) | Status |
 |---|---|---|---|---|---|
@@ -102,7 +102,23 @@ The tests, as CI runs them (the bank netlist, the drawn core and its extraction,
 
 Other targets: `make layout` and `make extract` build the core's GDS and extraction under build/, `make plot` redraws doc/core_layout.png, `make logic` runs the Icarus benches of the trim search and decoder, `make flow` the OpenROAD flow of the logic, `make linearity` the code-density record on the model, `make jitter` the jitter estimate from .noise, `make recovery` the plate recovery run at ss_cold, `make curves` the datasheet's curves from a whole signoff run, and `make crossed` each block's shortest bench at the corners beyond the locked ones (results in the design notes).
 
-The CI run of the first circuit (commit 683e067, a clean clone on an 8-core machine) took 3,027 s, the first run with the drawn core (commit 206c321) 3,699 s and the run of commit f58825b 3,730 s. The clean-clone run of commit 28d3701 with an empty HOME took 2,582 s on 8 cores. Its benches reported 299 CPU-minutes, counted while eight runs shared the machine: dnl 187 (60 samples of 2.5 to 4.2 minutes, 3.1 on average), capture 57 (9.1 to 14.1 a corner), tune 20, startup 19, drift 3 and divider 1, with the faults (weak keeper 8.5) and the core's checks (about 4.5) making up the rest. The plan budgets 300 CPU-minutes counted one run at a time, and a run alone costs 1.0 to 1.3 times less than with eight sharing the machine (reruns of commit f58825b), so the whole run is within it. The dnl bench, at about 3 minutes a sample, is still over its own 2.5, and the capture bench over its 6 a corner.
+The clean-clone CI run of commit 1996738 took 2,951 s on 8 cores. Its benches reported 339 CPU-minutes, counted while up to eight runs shared the machine:
+
+| Bench | Runs | CPU a run (min) | CPU in all (min) |
+|---|---|---|---|
+| dnl | 60 | 2.5 to 3.9, 3.15 on average | 188.9 |
+| capture | 5 | 10.3 to 15.3 | 64.3 |
+| startup | 35 | 0.5 to 1.3 | 22.5 |
+| tune | 5 | 2.5 to 6.0 | 20.9 |
+| trim | 5 | 2.0 to 2.3 | 10.8 |
+| flow | 1 | 9.1 | 9.1 |
+| drift | 5 | 0.6 to 0.8 | 3.5 |
+| divider | 3 | 0.4 to 0.6 | 1.4 |
+| logic | 1 | 0.2 | 0.2 |
+| step (signoff/core.toml) | 6 | 0.6 to 0.8 | 3.8 |
+| faults: weak keeper, halved MSB, reversed search | | | 7.4, 5.9, 0.2 |
+
+The run of commit 965477e on the same machine an hour earlier reported 262 CPU-minutes for the same benches with the same figures (dnl 150, capture 54), so the count moves by a quarter from run to run. A run alone costs about 1.25 times less than with eight sharing the machine, so this run is about 270 CPU-minutes counted one run at a time. On 3 cores that is about 90 minutes, and CI needs at least 3 cores to finish within its 120 minutes. On 2 cores it would take about 136 minutes, which is why the dnl and capture benches' CPU stands in signoff/pending (ci_two_cores). The trim, logic and flow benches stay within their 3, 2 and 10 CPU-minute budgets, the flow with little to spare. Earlier runs: the first circuit (commit 683e067) took 3,027 s, the first drawn core (commit 206c321) 3,699 s and commit 28d3701 2,582 s.
 
 `signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45, KLayout, Magic, netgen, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
@@ -118,9 +134,9 @@ Each bench is a Python script under benches/ that writes plain ngspice decks aro
 | capture | the whole macro | capture_no_bubble, capture_monotonic, capture_error, power, source_margin, boundary_bubbles, boundary_reversals, boundary_placement | trims on the core, sweeps 16 stops across one period, then stops fired by the ring 0.1 LSB either side of every decode switch and of the wrap | 9 to 14 min |
 | dnl | core, buffers, phase flip-flops and every buffer load | step_error, step_error_fine | one mismatch sample: rounds of stops fired by the ring narrow each of the sixteen flip-flop decisions to a bracket of at most 0.95 ps; also prints how far apart the two flip-flops that judge one crossing decide | 2.5 to 4.2 min |
 | divider | a clock through the real phase buffers, the dividers and their flip-flops | divider_speed | clocks the dividers at 0.85 of the corner's own code-0 period | under 1 min |
-| trim | core, phase buffers and their loads, then the model | lsb_trimmed, trim_search, model_agreement, lsb_trimmed_met_corners | fits the model to the core at code 0, each single bit, a supply and a temperature step; runs trim_search on the model for the fitted ring and 200 seeds in Icarus; simulates the core at the code it kept | 1.3 to 1.7 min |
+| trim | core, phase buffers and their loads, then the model | lsb_trimmed, trim_search, model_agreement, lsb_trimmed_met_corners | fits the model to the core at code 0, each single bit, a supply and a temperature step; runs trim_search on the model for the fitted ring and 200 seeds in Icarus; simulates the core at the code it kept | 1.3 to 2.3 min |
 | logic | trim_search, timestamp_decode and rebtick_logic around the model | logic_bench, logic_reset | the search on the five corners' fitted parameter sets and four moved rings each, 200 reads across every decode switch and the wrap at 4 and 480 ns, and the reset test | 0.2 min |
-| flow | rebtick_logic | logic_routed, logic_slack | the stock OpenROAD flow, then timing at the slow and fast libraries one at a time with 5% derate | 7 to 7.5 min |
+| flow | rebtick_logic | logic_routed, logic_slack | the stock OpenROAD flow, then timing at the slow and fast libraries one at a time with 5% derate | 7.0 to 9.1 min |
 | step (signoff/core.toml) | core alone | core_step | the first step and every carry of the bank | about 1 min |
 
 benches/blocks/saff_check.py is the block bench that the flip-flops and capture bank passed before they joined the macro.
