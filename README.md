@@ -118,7 +118,7 @@ The clean-clone CI run of commit 1996738 took 2,951 s on 8 cores. Its benches re
 | step (signoff/core.toml) | 6 | 0.6 to 0.8 | 3.8 |
 | faults: weak keeper, halved MSB, reversed search | | | 7.4, 5.9, 0.2 |
 
-The run of commit 965477e on the same machine an hour earlier reported 262 CPU-minutes for the same benches with the same figures (dnl 150, capture 54), so the count moves by a quarter from run to run. A run alone costs about 1.25 times less than with eight sharing the machine, so this run is about 270 CPU-minutes counted one run at a time. On 3 cores that is about 90 minutes, and CI needs at least 3 cores to finish within its 120 minutes. On 2 cores it would take about 136 minutes, which is why the dnl and capture benches' CPU stands in signoff/pending (ci_two_cores). The trim, logic and flow benches stay within their 3, 2 and 10 CPU-minute budgets, the flow with little to spare. Earlier runs: the first circuit (commit 683e067) took 3,027 s, the first drawn core (commit 206c321) 3,699 s and commit 28d3701 2,582 s.
+The run of commit 965477e, earlier on the same machine, reported 262 CPU-minutes for the same benches with the same figures (dnl 150, capture 54), so the count moves by a quarter from run to run. A run alone costs about 1.25 times less than with eight sharing the machine, so this run is about 270 CPU-minutes counted one run at a time. On 3 cores that is about 90 minutes, and CI needs at least 3 cores to finish within its 120 minutes. On 2 cores it would take about 136 minutes, which is why the dnl and capture benches' CPU stands in signoff/pending (ci_two_cores). The trim, logic and flow benches stay within their 3, 2 and 10 CPU-minute budgets, the flow with little to spare. Earlier runs: the first circuit (commit 683e067) took 3,027 s, the first drawn core (commit 206c321) 3,699 s and commit 28d3701 2,582 s.
 
 `signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45, KLayout, Magic, netgen, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
