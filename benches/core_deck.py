@@ -49,14 +49,15 @@ def running_state(vdd):
     return [vdd] * 4 + [0.0] * 4
 
 
-def core_period(corner, code, name, temp=None, tstop=7e-9, settle=2e-9):
+def core_period(corner, code, name, temp=None, tstop=7e-9, settle=2e-9, vdd=None):
     """Period of the loaded core held at one code, from ph0's rising edges after settle."""
     from rebtick import sim
     from rebtick.measure import MeasureError, crossings
 
-    body = core_lines(corner.vdd, static_code(code, corner.vdd)) + [initial_state(running_state(corner.vdd))]
+    vdd = corner.vdd if vdd is None else vdd
+    body = core_lines(vdd, static_code(code, vdd)) + [initial_state(running_state(vdd))]
     waves = sim.run(corner, name, "\n".join(body), CORE_FILES, ["v(ph0)"], tstop=f"{tstop:.4g}", temp=temp)
-    edges = crossings(waves["time"], waves["v(ph0)"], corner.vdd / 2, "rise")
+    edges = crossings(waves["time"], waves["v(ph0)"], vdd / 2, "rise")
     edges = edges[edges > settle]
     if len(edges) < 3:
         raise MeasureError(f"code {code}: only {len(edges)} ph0 edges after {settle:.3g} s")

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import core_deck  # noqa: E402
 from core_deck import CODE_BITS, CORE_FILES, PHASES, core_lines, initial_state, running_state, static_code  # noqa: E402
 from rebtick import sim  # noqa: E402
 from rebtick.measure import MeasureError, crossings  # noqa: E402
@@ -250,8 +251,7 @@ def core_run(corner, code, name, vdd=None, temp=None, signals=("v(ph0)",), recor
 
 
 def core_period(corner, code, name, vdd=None, temp=None, record=RECORD):
-    waves, vdd = core_run(corner, code, name, vdd, temp, record=record)
-    return ring_period(waves["time"], waves["v(ph0)"], vdd / 2)
+    return core_deck.core_period(corner, code, name, temp=temp, tstop=record, settle=SETTLE, vdd=vdd)
 
 
 def fit_corner(corner):
