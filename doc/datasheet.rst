@@ -299,7 +299,7 @@ The phase buffers, flip-flops, dividers and counter are not drawn yet, so the ma
 Linearity
 ---------
 
-The code-density record runs on the model (``make linearity``, benches/linearity.py), not in CI. It places 40,000 stops at each corner's fitted parameters (tests/cases/model_params_<corner>.txt, fitted by the trim bench on the extracted core), spaced a whole number of periods plus the golden ratio's fraction so that they cover the period evenly, and histograms the fine code. No stop missed a code.
+The code-density record runs on the model (``make linearity``, benches/linearity.py), not in CI. The figures below are from its run on the tree of commit 0132cf3, with the parameter sets that tests/cases holds. It places 40,000 stops at each corner's fitted parameters (tests/cases/model_params_<corner>.txt, fitted by the trim bench on the extracted core), spaced a whole number of periods plus the golden ratio's fraction so that they cover the period evenly, and histograms the fine code. No stop missed a code.
 
 .. list-table:: Code density on the model, 40,000 stops a corner
    :header-rows: 1
