@@ -1,4 +1,7 @@
-"""Capture bench: the whole macro in transistors, trimmed on the core, stopped across its decode switches."""
+"""Capture bench: the whole macro in transistors, trimmed on the core, stopped across its decode switches.
+
+Each whole-macro run is two decks, the macro and its counter, split at the counter's inputs (see COUNTER_INPUTS).
+"""
 import sys
 from pathlib import Path
 
@@ -8,12 +11,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from coarse_state import COUNT_BITS, preset_lines  # noqa: E402
 from core_deck import CODE_BITS, STOP_HIGH, code_lines, running_state, static_code, trim_code  # noqa: E402
+from core_deck import core_period as core_deck_period  # noqa: E402
 from rebtick import sim  # noqa: E402
 from ring_stops import ring_stop_lines  # noqa: E402
 from rebtick.kit import flop_constraints  # noqa: E402
 from rebtick.measure import MeasureError, crossings, decode_fields, decode_fine, extend_timestamp  # noqa: E402
+import stand_ins  # noqa: E402
 
-MACRO_FILES = ("cells/saff_bank.sp", "cells/tspc_load.sp", "cells/wire_loads.sp", "cells/rebtick.sp")
+# the macro itself comes from write_macro(), into each run's folder
+MACRO_FILES = ("cells/saff_bank.sp", "cells/tspc_load.sp", "cells/wire_loads.sp")
 WRAP = 2 ** 14
 # outputs are read just after the next stop, before its own result can arrive
 READ_AFTER_NEXT = 60e-12
@@ -35,6 +41,10 @@ WRAP_READ = 4e-9
 # cycle, and p = 0, 16 and 32 are the B + 1/A halves at the major carry.
 SWITCHES = (("L3_slot4", -36), ("L1_slot0", -24), ("L2_slot4", -12), ("p0", 0), ("p16", 16), ("p32", 32),
             ("L1_slot4", 44), ("L3_slot0", 56), ("L0_slot4", 68))
+# The eight phase flip-flops do not decide at one delay after the stop: at ss_hot a sweep stop
+# whose decision fell 0.3 ps past a slot start decoded on the side that no delay common to the
+# other fifteen captures fits. Each capture's interval is widened by this much either side.
+DELAY_SPREAD = 1e-12
 # ring-fired stops take their time from this node, the core's ph0 inside the macro
 REFERENCE = "xmacro.ph0"
 # placement stops alternate between the two switch slots, 1.5 periods apart from the first switch
@@ -45,6 +55,28 @@ PLACEMENT_STOPS = 10
 # beyond the sweep's interval to keep a decided stop on each side.
 PLACEMENT_MARGIN = 0.2
 WARM_UP_LSB = -58
+# The whole-macro runs are split at the counter's two inputs. The macro runs with the counter's
+# input capacitance on c1b and cclk in its place, then the counter runs alone from the c1b and
+# cclk that the macro made, and the two records are merged on one time axis. The counter sees
+# its inputs as they were; the macro loses only the counter's pull on them, which a measured
+# capacitance keeps. The counter then costs a few of its own time steps at each clock edge
+# rather than the ring's steps all the time, two thirds of the whole run's CPU.
+COUNTER_OUTPUTS = [f"a_cap{k}" for k in range(COUNT_BITS)] + [f"b_cap{k}" for k in range(COUNT_BITS)] + ["cnt_clk", "wrap"]
+COUNTER_INPUTS = ("c1b", "cclk")
+# The macro's largest time step: at 10 ps a quarter of its steps were rejected and taken again,
+# at 8 ps the sweep and placement decks took 8% fewer iterations (ss_cold).
+MACRO_STEP = "8p"
+# The counter's largest time step. Between its clock edges nothing in it moves, and at 20 ps
+# its sweep deck took a third fewer iterations than at 10 ps (ss_hot); beyond that more steps
+# were rejected.
+COUNTER_STEP = "20p"
+# the macro's and the counter's records may start and end this far apart
+MERGE_SLACK = 1e-12
+# the counter's inputs are replayed to this many volts of the macro's record
+REPLAY_TOLERANCE = 2e-3
+# The trim's runs of the core end here: three nanoseconds of settled ring after the first two,
+# five periods or more at every corner, in place of five.
+TRIM_STOP = 5e-9
 # supply power is taken over whole ring periods with no stop, once start-up has passed
 POWER_FROM = 1.2e-9
 POWER_PERIODS = 4
@@ -62,8 +94,7 @@ SOURCES = ("c0", "c1", "c4", "c5")
 
 def macro_lines(corner, code, stop_deck, counter=True):
     vdd = corner.vdd
-    lines = [] if counter else [phase_macro()]
-    lines += [f"vsupply vdd 0 {vdd}", "xmacro vdd 0 " + " ".join(PINS) + (" rebtick" if counter else " rebtick_phases")]
+    lines = [f"vsupply vdd 0 {vdd}", "xmacro vdd 0 " + " ".join(PINS) + (" rebtick_split" if counter else " rebtick_phases")]
     lines += code_lines(static_code(code, vdd)) + stop_deck
     lines += [f"cload_{name} {name} 0 {OUTPUT_LOAD}" for name in OUTPUTS]
     ring = running_state(vdd)
@@ -72,28 +103,140 @@ def macro_lines(corner, code, stop_deck, counter=True):
     low = [f"v(xmacro.{name})=0" for name in ("c0", "c1", "c4", "c5")]
     high = [f"v(xmacro.{name})={vdd:g}" for name in ("c0b", "c1b", "c4b", "c5b", "xdiv.l4", "xdiv.l5")]
     lines.append(".ic " + " ".join(low + high))
-    if counter:
-        lines += preset_lines(A_PRESET, B_PRESET, vdd)
     return lines
 
 
-def phase_macro():
-    """The macro without its counter, as subcircuit rebtick_phases.
+def bench_macro(text, counter):
+    """The macro of cells/rebtick.sp as subcircuit rebtick_bench, or without its counter as
+    rebtick_phases.
 
-    The counter loads only c1 and the capture clock, so the ring and the phase flip-flops
-    run exactly as in the macro at a quarter of the cost.
+    The counter loads only c1 and the capture clock, so without it the ring and the phase
+    flip-flops run exactly as in the macro at a quarter of the cost.
     """
     lines, inside = [], False
-    for line in sim.source_path("cells/rebtick.sp").read_text().splitlines():
-        if line.startswith("xcount"):
+    for line in text.splitlines():
+        if not counter and line.startswith("xcount"):
             inside = True
             continue
         if inside and line.startswith("+"):
             continue
         inside = False
         lines.append(line)
+    name = "rebtick_bench" if counter else "rebtick_phases"
     text = "\n".join(lines)
-    return text.replace(".subckt rebtick ", ".subckt rebtick_phases ").replace(".ends rebtick", ".ends rebtick_phases")
+    return text.replace(".subckt rebtick ", f".subckt {name} ").replace(".ends rebtick", f".ends {name}")
+
+
+def split_macro(text, loads):
+    """The macro without its counter as subcircuit rebtick_split, with the counter's measured input
+    capacitance (farads in loads, by input net) in its place and its output pins held to ground."""
+    body = bench_macro(text, False).replace(".subckt rebtick_phases ", ".subckt rebtick_split ")
+    extra = [f"ccount_{net} {net} vss {loads[net]:.4g}" for net in COUNTER_INPUTS]
+    extra += [f"rcount_{pin} {pin} vss 1g" for pin in COUNTER_OUTPUTS]
+    if body.count(".ends rebtick_phases") != 1:
+        raise MeasureError("the macro has no single end")
+    return body.replace(".ends rebtick_phases", "\n".join(extra) + "\n.ends rebtick_split")
+
+
+def counter_lines(vdd, sources):
+    """The counter alone, preset as in the macro, its inputs driven by the source lines given and
+    its outputs loaded as the macro's pins are."""
+    lines = [f"vcount vdd 0 {vdd}",
+             "xcount c1b cclk " + " ".join(COUNTER_OUTPUTS) + " vdd 0 coarse_counter"]
+    lines += list(sources)
+    lines += [f"cload_{pin} {pin} 0 {OUTPUT_LOAD}" for pin in COUNTER_OUTPUTS]
+    return lines + preset_lines(A_PRESET, B_PRESET, vdd, counter="xcount")
+
+
+def counter_loads(corner, name="capture_counter_loads"):
+    """Capacitance of the counter's c1b and cclk inputs at the corner, each swung twice up and
+    down (both at once), from the charge its source delivers."""
+    vdd = corner.vdd
+    pwl, windows, tstop = stand_ins.ramp_pwl(vdd, stand_ins.INPUT_EDGE, False)
+    signals = [f"i(vin_{net})" for net in COUNTER_INPUTS]
+    sources = [f"vin_{net} {net} 0 {pwl}" for net in COUNTER_INPUTS]
+    waves = sim.run(corner, name, "\n".join(counter_lines(vdd, sources)), (), signals, tstop=f"{tstop:.6g}",
+                    tstep=COUNTER_STEP)
+    return {net: stand_ins.charge_capacitance(waves["time"], waves[f"i(vin_{net})"], windows, vdd)
+            for net in COUNTER_INPUTS}
+
+
+def write_macro(corner, name="capture_macro"):
+    """The macros of bench_macro() and split_macro(), with the counter's input loads measured at
+    the corner, in the run folder."""
+    loads = counter_loads(corner)
+    macro = sim.source_path("cells/rebtick.sp").read_text()
+    parts = ["* The macro for the capture bench, written by benches/capture.py for one run: do not edit.",
+             "* the counter's input loads measured at this corner: "
+             + ", ".join(f"{key} {value * 1e15:.3f} fF" for key, value in loads.items())]
+    parts += [bench_macro(macro, False), split_macro(macro, loads)]
+    path = corner.folder / f"{name}.sp"
+    path.write_text("\n".join(parts) + "\n")
+    return path, loads
+
+
+def replay_pwl(time, value, tolerance=REPLAY_TOLERANCE):
+    """A B-source expression of time that follows a record within tolerance volts, from as few of
+    its points as the Ramer-Douglas-Peucker rule keeps (the first and last always stay), and the
+    number of points kept. Unlike a PWL source it sets no breakpoints, each of which would cost
+    the counter a few extra time steps."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if len(time) < 2 or len(time) != len(value) or not np.all(np.diff(time) > 0) or not np.all(np.isfinite(value)):
+        raise MeasureError("garbled record to replay")
+    keep = np.zeros(len(time), dtype=bool)
+    keep[[0, -1]] = True
+    spans = [(0, len(time) - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inside = slice(first + 1, last)
+        chord = value[first] + (value[last] - value[first]) * (time[inside] - time[first]) / (time[last] - time[first])
+        error = np.abs(value[inside] - chord)
+        worst = int(np.argmax(error))
+        if error[worst] > tolerance:
+            middle = first + 1 + worst
+            keep[middle] = True
+            spans += [(first, middle), (middle, last)]
+    return "pwl(time, " + ", ".join(f"{t:.12g}, {v:.6g}" for t, v in zip(time[keep], value[keep])) + ")", int(keep.sum())
+
+
+def counter_run(corner, name, waves, tstop):
+    """The counter alone from the c1b and cclk of a macro record, as a record with the macro's names."""
+    vdd = corner.vdd
+    inputs, kept = {}, {}
+    for net in COUNTER_INPUTS:
+        inputs[net], kept[net] = replay_pwl(waves["time"], waves[f"v(xmacro.{net})"])
+    names = [f"v({pin})" for pin in COUNTER_OUTPUTS] + [f"v(xcount.{bank}{k})" for bank in "ab" for k in range(COUNT_BITS)]
+    names.append("i(vcount)")
+    sources = [f"bin_{net} {net} 0 v={inputs[net]}" for net in COUNTER_INPUTS]
+    found = sim.run(corner, name, "\n".join(counter_lines(vdd, sources)), (), names, tstop=f"{tstop:.6g}", tstep=COUNTER_STEP, uic=True)
+    renamed = {"time": found["time"], "i(vcount)": found["i(vcount)"]}
+    for key in names[:-1]:
+        renamed[key.replace("v(xcount.", "v(xmacro.xcount.")] = found[key]
+    return renamed
+
+
+def merge_records(macro, counter):
+    """One record from the macro's and the counter's, on the union of their time points: every
+    signal interpolated onto it, and the supply current the sum of both."""
+    # each record starts at ngspice's first step after zero, which follows the deck's time step
+    start = max(macro["time"][0], counter["time"][0])
+    end = min(macro["time"][-1], counter["time"][-1])
+    if abs(macro["time"][-1] - counter["time"][-1]) > MERGE_SLACK or abs(macro["time"][0] - counter["time"][0]) > MERGE_SLACK:
+        raise MeasureError("the macro and counter records do not span the same time")
+    time = np.union1d(macro["time"], counter["time"])
+    time = time[(time >= start) & (time <= end)]
+    merged = {"time": time}
+    for source in (macro, counter):
+        for key, values in source.items():
+            if key in ("time", "i(vcount)"):
+                continue
+            if key in merged:
+                raise MeasureError(f"{key} is in both records")
+            merged[key] = np.interp(time, source["time"], values)
+    merged["i(vsupply)"] = merged["i(vsupply)"] + np.interp(time, counter["time"], counter["i(vcount)"])
+    return merged
 
 
 def stop_time(stop):
@@ -164,7 +307,8 @@ def sweep_schedule(origin, period):
 def sampling_delay(records, starts):
     """Interval of delays from the stop to the phase flip-flops' decision that fits every capture.
 
-    Each record's fine code places its decision inside one slot, between two measured slot starts.
+    Each record's fine code places its decision inside one slot, between two measured slot starts,
+    widened by DELAY_SPREAD either side because the flip-flops do not all decide at one delay.
     """
     period = ring_period(starts)
     candidates = [(0.0, period)]
@@ -180,7 +324,7 @@ def sampling_delay(records, starts):
         for entered in starts[fine][(starts[fine] > stop - period) & (starts[fine] < stop + 1.2 * period)]:
             later = following[following > entered]
             if len(later):
-                fits.append((entered - stop, later[0] - stop))
+                fits.append((entered - stop - DELAY_SPREAD, later[0] - stop + DELAY_SPREAD))
         candidates = [(max(low, fit_low), min(high, fit_high)) for low, high in candidates for fit_low, fit_high in fits
                       if min(high, fit_high) > max(low, fit_low)]
         if not candidates:
@@ -414,23 +558,26 @@ def read_captures(waves, stops, vdd):
     return records
 
 
-def capture_run(corner, code, run, stops, period=None, lag=0.0):
-    """Whole-macro run under stops; ring-fired stops need the period they were placed on."""
+def capture_run(corner, code, run, stops, macro, period=None, lag=0.0):
+    """Whole-macro run under stops, in its two parts; ring-fired stops need the period they were placed on."""
     body = macro_lines(corner, code, stop_deck(stops, period, corner.vdd, lag))
     tstop = stop_time(stops[-1]) + LAST_READ + 50e-12
-    waves = sim.run(corner, f"capture_{run}", "\n".join(body), MACRO_FILES, signals(), tstop=f"{tstop:.6g}",
-                    tstep="10p", uic=True)
+    counted = [name for name in signals() if "xcount" in name or name[2:-1] in COUNTER_OUTPUTS]
+    names = [name for name in signals() if name not in counted]
+    waves = sim.run(corner, f"capture_{run}", "\n".join(body), MACRO_FILES + (macro,), names, tstop=f"{tstop:.6g}",
+                    tstep=MACRO_STEP, uic=True)
+    waves = merge_records(waves, counter_run(corner, f"capture_{run}_counter", waves, tstop))
     return waves, read_captures(waves, stops, corner.vdd)
 
 
-def placement_run(corner, code, stops, period):
+def placement_run(corner, code, stops, period, macro):
     """Slot starts, ph0 edges and fine codes under the placement stops, from the macro without its counter."""
     body = macro_lines(corner, code, stop_deck(stops, period, corner.vdd), counter=False)
-    files = [name for name in MACRO_FILES if not name.endswith("rebtick.sp")]
+    files = MACRO_FILES + (macro,)
     names = ["v(stop)", "v(xmacro.ph0)"] + [f"v(xmacro.bp{k})" for k in range(8)] + [f"v(q{k})" for k in range(8)]
     tstop = stop_time(stops[-1]) + LAST_READ + 50e-12
     waves = sim.run(corner, "capture_placement", "\n".join(body), files, names, tstop=f"{tstop:.6g}",
-                    tstep="10p", uic=True)
+                    tstep=MACRO_STEP, uic=True)
     edges = crossings(waves["time"], waves["v(stop)"], corner.vdd / 2, "rise")
     if len(edges) != len(stops):
         raise MeasureError(f"{len(edges)} stop edges for {len(stops)} stops in the placement run")
@@ -693,13 +840,15 @@ def wrap_extension(waves, record, vdd):
 def main():
     corner = sim.Corner()
     vdd = corner.vdd
-    code, core_period = trim_code(corner)
+    code, core_period = trim_code(corner, period_of=lambda trial, label: core_deck_period(corner, trial, label, tstop=TRIM_STOP))
     setup, hold = flop_constraints(corner.process, "sg13g2_dfrbpq_1")
+    macro, loads = write_macro(corner)
+    print("# the counter's input loads: " + ", ".join(f"{key} {value * 1e15:.3f} fF" for key, value in loads.items()))
 
     # sweep: placed on the core's period from an estimated start, then measured
     origin = (0.5 + 1 / 16) * core_period
     stops = sweep_schedule(origin, core_period)
-    waves, records = capture_run(corner, code, "sweep", stops)
+    waves, records = capture_run(corner, code, "sweep", stops, macro)
     starts = slot_starts(waves)
     period = ring_period(starts, after=1e-9)
     lsb = period / 8
@@ -722,7 +871,7 @@ def main():
     reach = (delay[1] - delay[0]) / 2 + PLACEMENT_MARGIN * lsb
     spread = {slot: list(phase + reach * np.linspace(-1, 1, PLACEMENT_STOPS)) for slot, phase in estimate.items()}
     trial = placement_schedule(edges, carry_edge, spread, period, stops[0][1])
-    guide_starts, guide_edges, guide_records = placement_run(corner, code, trial, period)
+    guide_starts, guide_edges, guide_records = placement_run(corner, code, trial, period, macro)
     fired_phases(guide_records, trial, guide_edges, period)
     lag, scatter = firing_lag(guide_records)
     print(f"# placement run: stop pin {lag * 1e12:.2f} ps after its source, landing within {scatter * 1e12:.2f} ps")
@@ -737,7 +886,7 @@ def main():
     landing = []
     for side in ("before", "after"):
         side_stops = boundary_schedule(edges, carry_edge, thresholds, period, side, stops[0][1])
-        side_waves, found = capture_run(corner, code, side, side_stops, period, lag)
+        side_waves, found = capture_run(corner, code, side, side_stops, macro, period, lag)
         side_starts = slot_starts(side_waves)
         fired_phases(found, side_stops, ring_edges(side_waves, vdd), period)
         landing.append(max(abs(record["ring_phase"] - record["wanted"]) for record in found if "ring_phase" in record))

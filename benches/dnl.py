@@ -10,15 +10,17 @@ from core_deck import CODE_BITS, PHASES, STOP_EDGE, code_lines, core_period, run
 from ring_stops import ring_stop_lines, trigger  # noqa: E402
 from rebtick import sim  # noqa: E402
 from rebtick.measure import MeasureError, crossings, step_errors  # noqa: E402
+from stand_ins import write_stand_ins  # noqa: E402
 
-FIXTURE_FILES = ("cells/saff_bank.sp", "cells/tspc_load.sp", "cells/wire_loads.sp", "benches/dnl_fixture.sp")
+# the fixture also needs the stand-ins that each run writes into its own folder
+FIXTURE_FILES = ("cells/saff_bank.sp", "cells/wire_loads.sp", "benches/dnl_fixture.sp")
 CLOCK = "v(xfix.clk)"
 TARGET = 500e-12
 # The probes come first and the crossings are read over the last periods of the settling run,
 # which no stop disturbs. The ring runs within 0.2 ps of its settled period from its second
 # period on (ss_cold, sample 1), and QUIET_PERIODS after the last probe let its kicks die away.
 # The probes are held for PROBE_HOLD only, since a flip-flop left unresolved by one is not used.
-READ_PERIODS = 5
+READ_PERIODS = 3
 QUIET_PERIODS = 2
 PROBES = 6
 PROBE_START = 0.5e-9
@@ -69,8 +71,17 @@ SHARE = 0.03e-12
 SHARE_STEP = 0.5e-12
 CLOSE_WITHIN = 8e-12
 ROUNDS = 10
+# The rounds' largest time step. At 10 ps a quarter of the steps were rejected and taken again;
+# at 8 ps fewer are, and a round takes about 8% less CPU (ss_cold and ss_hot, sample 2).
+ROUND_STEP = "8p"
 # observations further than this from a decision belong to the flip-flop's other decision
 REACH = 0.2
+
+
+# The slow corners' ring is slower than the target at code 0, so the bench first settles the
+# fixture at code 0, which is then the trim; the probes and settling are placed on this period,
+# a little above the longest settled code-0 period seen (633 ps, ss_hot).
+SLOW_GUESS = 650e-12
 
 
 def linear_trim(corner):
@@ -217,7 +228,7 @@ def longest_run(flags):
     return best_start, best_length
 
 
-def prediction(corner, code, period_guess):
+def prediction(corner, code, period_guess, files):
     """The settled ring: its period, the bp(k)/bp(k+4) crossing phases after ph0, the stop-to-sample
     delay from a few probe stops, the ring state at a rising edge of ph0, and the phase of every
     ring node's rising edge after ph0's.
@@ -230,7 +241,7 @@ def prediction(corner, code, period_guess):
     settle = quiet + (READ_PERIODS + 1.5) * period_guess
     body = fixture_lines(corner, code, [f"vstop stopsrc 0 {stop_pwl(probes, corner.vdd, PROBE_HOLD)}"])
     signals = ["v(stop)", CLOCK] + decision_nodes() + [f"v({node})" for node in state_nodes()]
-    waves = sim.run(corner, "dnl_predict", "\n".join(body), FIXTURE_FILES, signals, tstop=f"{settle:.6g}")
+    waves = sim.run(corner, f"dnl_predict{code}", "\n".join(body), files, signals, tstop=f"{settle:.6g}", tstep=ROUND_STEP)
     time, half = waves["time"], corner.vdd / 2
 
     ph0 = crossings(time, waves["v(xfix.ph0)"], half, "rise")
@@ -288,7 +299,7 @@ def schedule(phases, period, start):
     return stops
 
 
-def run_stops(corner, code, name, state, references, period, wanted, tstep="10p"):
+def run_stops(corner, code, name, state, references, period, wanted, files, tstep=ROUND_STEP):
     """One transient from the settled state with a stop fired at each wanted phase of the ring.
 
     Returns, in time order, (phase, bits, leans) for every stop, the phase measured from the rising
@@ -299,7 +310,7 @@ def run_stops(corner, code, name, state, references, period, wanted, tstep="10p"
     body = fixture_lines(corner, code, drive, state)
     signals = ["v(stop)", "v(xfix.ph0)", CLOCK] + decision_nodes()
     last = max(edge + phase for edge, phase in stops)
-    waves = sim.run(corner, name, "\n".join(body), FIXTURE_FILES, signals,
+    waves = sim.run(corner, name, "\n".join(body), files, signals,
                     tstop=f"{max(last + HOLD + period / 2, START + 3 * period):.9g}", tstep=tstep)
     half = corner.vdd / 2
     times = crossings(waves["time"], waves["v(stop)"], half, "rise")
@@ -524,8 +535,15 @@ def narrow(observe, centres, period, rounds=None):
 
 def main():
     corner = sim.Corner()
-    code, period_guess = linear_trim(corner)
-    period, crossing, delay, misses, state, references = prediction(corner, code, period_guess)
+    stand_ins, loads = write_stand_ins(corner)
+    print("# stand-in loads: " + ", ".join(f"{part} {value * 1e15:.3f} fF" for part, value in loads.items()))
+    files = FIXTURE_FILES + (stand_ins,)
+    code = 0
+    period, crossing, delay, misses, state, references = prediction(corner, code, SLOW_GUESS, files)
+    if period < TARGET:
+        code, period_guess = linear_trim(corner)
+        print(f"# code 0 runs faster than the target: trimmed to code {code}")
+        period, crossing, delay, misses, state, references = prediction(corner, code, period_guess, files)
 
     # flip-flop j decides high at crossing j and low at crossing j + 4
     centres = np.array([crossing[event % PHASES] if event < PHASES else crossing[(event + PHASES // 2) % PHASES]
@@ -541,7 +559,7 @@ def main():
         edges = [trigger(phase, period, references)[:2] for phase in phases]
         seen_lags = [value for values in lags.values() for value in values] or [0.0]
         early = [phase - float(np.median(lags.get(edge, seen_lags))) for phase, edge in zip(phases, edges)]
-        seen, period, fired = run_stops(corner, code, f"dnl_round{round_index}", state, references, period, early)
+        seen, period, fired = run_stops(corner, code, f"dnl_round{round_index}", state, references, period, early, files)
         for phase, (measured, _, _) in zip(fired, seen):
             lag = (measured - phase + period / 2) % period - period / 2
             lags.setdefault(trigger(phase, period, references)[:2], []).append(lag)

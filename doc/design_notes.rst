@@ -1486,3 +1486,74 @@ Two layout builds at once
 -------------------------
 
 The clean-clone CI run of commit 965477e failed in its faults: the halved-MSB and weak-keeper faults both rebuild the layout, signoff built them at the same time in their own copies of the tree, and both KLayout runs stopped while loading the kit's PCell library ("module 'sg13g2_pycell_lib.ihp.rfnmos_code' has no attribute 'rfnmos'" and "the kit has no PCell pmos"). Every other check of that run passed or stood open as listed. The kit's library preprocesses some of its modules into files of fixed names in the temporary folder (for example /tmp/via_stack_code_pre.py), loads them and deletes them, so two KLayout runs that load the library together can read a file that the other is writing or has just deleted. Eight copies of the tree building the layout at once, three rounds by hand, failed 2 times in 24 with the same messages. The Makefile now gives each tree its own temporary folder for KLayout (build/klayout_tmp), and the same test, four rounds of eight, built all 32 layouts.
+
+CI within two cores
+-------------------
+
+CI must finish within 120 minutes on a machine with 2 cores. In the clean-clone CI run of commit 1996738 the dnl and capture benches took 189 and 64 of the 339 CPU-minutes. The aim was to halve the dnl bench's CPU a sample and to cut the capture bench's CPU a corner by a third, each against the same bench at commit a17e397 run side by side on this machine, with no figure of the specification given up. Every figure below comes from runs of the benches on the drawn core's extraction (the dnl and capture benches' own circuits), started by hand with the environment signoff gives a run (a copy of that run's header and netlist), in trees of this project and of commit a17e397 (whose dnl and capture benches and extraction are those of commit 1996738).
+
+Where the CPU goes
+~~~~~~~~~~~~~~~~~~
+
+ngspice's ``rusage all`` on one dnl round (round 4 of ss_cold sample 10, from the CI run of commit 1996738): 10.6 s of transient analysis, 9.8 s of it in loading the devices, 0.40 s in factoring and 0.15 s in solving. A capture run (capture_after at tt): 189 s, 164 s of it in loading. So the CPU follows the number of devices times the Newton iterations, and neither the matrix solver nor the number of saved signals matters. Tried and not kept, each on the same deck run twice or together: the KLU solver (45 s against 42 s for dnl round 1, 160 s against 145 s for capture_after), ``bypass=1`` (120 s against 124 s, within the spread of two runs), ``itl4`` of 20 and 50 (the same 2,851 iterations: the rejected steps are truncation-error ones, not Newton failures) and a 20 ps time step for the dnl rounds (253 rejected steps against 199).
+
+Parsing and expanding a dnl fixture deck takes about 0.9 s (0.16 s loading, 0.43 s subcircuit expansion and 0.27 s parsing, a round deck stopped after 1 ps).
+
+The dnl bench
+~~~~~~~~~~~~~
+
+Three changes were kept.
+
+1. Stand-ins for what the bench does not judge (benches/stand_ins.py). The bench reads each phase flip-flop inside its StrongARM, so its output stage (12 of its 25 devices: set and reset inverters, drivers and keepers), the 16 tspc_load dummies and the four counter flip-flops' clock gates are each replaced by the capacitance they put on the node they load, measured at the bench's corner by the charge a ramp source delivers (ss_cold: 5.94 fF on each of oa and ob, 5.76 fF for a tspc_load, 13.23 fF for a counter flip-flop's clock gates). The stop tree's twelve leaves and four branches, identical devices in parallel on one net, are each simulated as their first device with m = 12 or 4. Each device that goes keeps its place in the kit's random draws through a resistor whose value draws 24 numbers: an nmos or pmos of any size placed before a probe device moved the probe's delvto exactly as 24 draws did (tt_mismatch, seed 10), and every mismatch sample of the bench checks this again at its own corner before it starts (a probe device's current after real devices and after stand-ins, equal to 1e-9). In the fixture of ss_cold sample 1, the delvto of eight devices, from the last phase buffer through the stop tree's input and coarse-clock leaf to the last flip-flop's precharge, came out identical with and without stand-ins, and that of the first leaf, which stands for twelve, came out smaller by the square root of 12, as the kit scales it.
+
+   CPU of the same deck (round 2 of ss_cold sample 2), three versions run together: 32.9 s with every stand-in, 44.4 s with whole flip-flops but no keepers, 46.6 s with whole flip-flops. Round 2 of ss_cold sample 1 with and without stand-ins (each from its own run, run together): 1.62 s and 2.84 s a simulated nanosecond.
+
+   Against the whole fixture on the same samples, the decisions moved together by up to 5.6 ps (the flip-flops' sampling instant: the output stage loads oa and ob more while it switches than its mean capacitance), which no step error sees, and apart from each other by 0.26 to 0.48 ps rms (largest single move 1.0 ps), against 0.17 to 0.27 ps rms between two runs of one fixture that differ only in the time step. The rest is the dropped devices' own mismatch and the output stage's memory of its last state: the gap between the two flip-flops that judge one crossing moved from 5.67 to 6.69 ps in ss_cold sample 2. Step errors, widest brackets and stops (the side-by-side runs below):
+
+   ============  ========================  ========================  ===========  ===========
+   Sample        Step error, whole (LSB)   Step error, now (LSB)     Stops        Widest (ps)
+   ============  ========================  ========================  ===========  ===========
+   ss_cold 1     0.0646                    0.0638                    60 → 56      0.93
+   ss_cold 2     0.0796                    0.0782                    55 → 58      0.94
+   ss_hot 1      0.0568                    0.0593                    60 → 51      0.93
+   ss_hot 2      0.0795                    0.0830                    64 → 54      0.81
+   ============  ========================  ========================  ===========  ===========
+
+   The largest change, 0.0035 LSB, is inside the 0.01 LSB that the step error moves from run to run. With only the keepers of the output stages replaced and the other stand-ins in (a run of ss_cold sample 2), the step error read 0.0815.
+
+2. Rounds at an 8 ps time step in place of 10 ps. Round 4 of ss_cold sample 10: 2,682 iterations in place of 2,851, 105 rejected steps in place of 199. Two samples run together with the 10 ps version: 123.7 s against 134.1 s (ss_cold 2), step errors 0.0855 and 0.0872.
+
+3. At the slow corners the ring is slower than the target at code 0, so the bench first settles the fixture at code 0 and takes that as the trim, without the separate run of the core; it reads the crossings over 3 settled periods in place of 5, and settles at the 8 ps step.
+
+Tried and not kept: holding each stop high for 600, 550 or 500 ps in place of 650 ps. At ss_cold sample 2 more flip-flops were left unresolved and the bench took 65, 68 and 70 stops in place of 58, and more CPU (118 and 122 s against 106 s for 600 and 550 ps).
+
+The capture bench
+~~~~~~~~~~~~~~~~~
+
+The counter is 36 kit flip-flops and their logic. A deck of the macro without it took 4.1 ms an iteration against 17.2 ms with it (the sweep at tt, 14,358 and 15,111 iterations, 59 s and 261 s run together). Two changes were kept.
+
+1. Each whole-macro run is split at the counter's two inputs. The macro runs with the counter's measured input capacitance on c1b and cclk in its place (tt: 4.50 and 67.3 fF), then the counter runs alone in a deck of its own from the c1b and cclk that the macro made, replayed through B sources that follow the macro's record within 2 mV, and the two records are merged on the union of their time points, the supply current summed. The counter keeps the presets and the uic start of the whole run. The sweep at tt: 59 s for the macro and 85 s for the counter (at its 20 ps step) against 261 s whole.
+
+   The macro without the counter ran 0.025% faster at ss_hot (628.26 ps against 628.42 ps; two dnl runs that differ only in their time step differ by up to 0.09% in period), and the sweep's timed stops, 14 ns long, landed up to 5 ps later against the ring. One of them (the ninth) then decided 0.3 ps past the start of slot 3, where no sampling delay common to the other captures fits, and the bench stopped: the whole run's common interval was 4.4 ps wide there (301.1 to 305.5 ps), and the eight phase flip-flops do not decide at one delay after the stop. The bench now widens each capture's interval by 1 ps either side (DELAY_SPREAD); the split run of ss_hot then reads 301.2 to 302.9 ps.
+
+2. The counter's deck steps at up to 20 ps (4,876 iterations for the sweep at ss_hot against 7,354 at 10 ps; 50 and 100 ps gave more rejected steps), its input loads are measured with both inputs swung at once (18 s in place of 44 s), and the trim's runs of the core stop at 5 ns in place of 7 ns.
+
+Figures at every corner, this tree against commit a17e397 (its runs of 04:07 and the CI run of commit 1996738):
+
+============  ==============  ==============  ===============  ============  ========
+Corner        error_lsb       source margin   power (mW)       trim code     bubbles,
+              (whole → now)   (LSB)                                          reversals
+============  ==============  ==============  ===============  ============  ========
+tt            0.623 → 0.536   1.467 → 1.465   5.3596 → 5.3604  13            0, 0
+ss_cold       0.531 → 0.531   1.051 → 1.029   2.8980 → 2.8981  0             0, 0
+ss_hot        0.536 → 0.628   1.298 → 1.259   2.8228 → 2.8225  0             0, 0
+ff_cold       0.516 → 0.526   0.943 → 0.943   9.1152 → 9.1163  52            0, 0
+ff_hot        0.533 → 0.544   0.948 → 0.948   8.7574 → 8.7588  43            0, 0
+============  ==============  ==============  ===============  ============  ========
+
+Boundary bubbles, reversals and wrong sides stay 0 at every corner. error_lsb is the worst of 34 captures' quantisation errors, so a few picoseconds of landing move it by up to 0.1 LSB either way; its row holds it below 1 LSB at tt.
+
+Tried and not kept:
+
+- The tspc_load dummies of the macro as stand-ins: 2% less CPU at tt (780.8 s against 796.0 s, run together), with the figures unchanged to 0.0015 LSB.
+- The sweep's stops in the order that comes soonest, which takes 21 periods in place of 25. At ss_hot, stop sweep04 (phase 2.125 LSB) left q3 at 0.445 V when it was read 0.8 ns later: a stop within about a picosecond of a phase flip-flop's decision at ss_hot can leave that output between the rails for longer than a read allows, and the capture reads as a bubble. The order was put back. The bench's own order has not landed a stop there at any corner, and how often the macro meets such a stop in use has not been estimated.

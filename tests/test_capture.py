@@ -177,7 +177,7 @@ def test_sampling_delay_brackets_a_known_delay(delay_lsb):
     starts = capture.slot_starts(ring_waves())
     low, high = capture.sampling_delay(sweep_records(delay_lsb * LSB), starts)
     assert low <= delay_lsb * LSB < high
-    assert high - low <= LSB / 16 + 0.02 * PS
+    assert high - low <= LSB / 16 + 2 * capture.DELAY_SPREAD + 0.02 * PS
 
 
 def test_sampling_delay_skips_bubbles_and_rejects_a_wrong_slot():
@@ -188,6 +188,23 @@ def test_sampling_delay_skips_bubbles_and_rejects_a_wrong_slot():
     records[5]["q"] = run(sampled(records[5]["stop"], 2.3 * LSB) - 1, 4)
     with pytest.raises(MeasureError):
         capture.sampling_delay(records, starts)
+
+
+def test_sampling_delay_allows_the_flip_flops_spread_and_no_more():
+    starts = capture.slot_starts(ring_waves())
+    low, high = capture.sampling_delay(sweep_records(2.3 * LSB), starts)
+    common_low = low + capture.DELAY_SPREAD
+    entered = starts[3][starts[3] > 9e-9][0]
+    # a capture still in slot 2 although slot 3 began a little less than the common delay after
+    # its stop: a flip-flop deciding a little early fits, three spreads early does not
+    for early, fits in ((0.5 * capture.DELAY_SPREAD, True), (3 * capture.DELAY_SPREAD, False)):
+        records = sweep_records(2.3 * LSB)
+        records.append({"name": "early", "stop": entered - (common_low - early), "q": run(2 - 3, 4)})
+        if fits:
+            assert capture.sampling_delay(records, starts)[0] >= low
+        else:
+            with pytest.raises(MeasureError):
+                capture.sampling_delay(records, starts)
 
 
 def test_sampling_delay_needs_a_capture():
@@ -695,3 +712,94 @@ def test_trim_code_stays_at_zero_for_a_ring_slow_at_every_code():
     (code, period), calls = trim_with(lambda code: 540 + code)
     assert code == 0 and period == pytest.approx(540e-12)
     assert sorted(calls) == [0, 1, 2, 4, 8, 16, 32]
+
+
+# bench_macro
+
+def macro_source():
+    from rebtick import sim
+    return sim.source_path("cells/rebtick.sp").read_text()
+
+
+def test_bench_macro_keeps_the_counter_or_drops_its_lines_only():
+    source = macro_source()
+    whole = capture.bench_macro(source, True)
+    assert ".subckt rebtick_bench " in whole and "xcount " in whole
+    assert whole.count("\n") == source.rstrip("\n").count("\n")
+    text = capture.bench_macro(source, False)
+    lines = text.splitlines()
+    assert ".subckt rebtick_phases " in text and not any(line.startswith("xcount") for line in lines)
+    assert not any("coarse_counter" in line for line in lines)
+    assert "xcapture " in text and "xdiv " in text and text.count(" tspc_load\n") == 12
+
+
+# the split run: replay, merge, split macro
+
+def test_replay_keeps_an_edge_and_drops_the_flat():
+    time = np.arange(0, 2001) * PS
+    value = np.clip((time - 1000 * PS) / (40 * PS), 0, 1) * VDD
+    expression, kept = capture.replay_pwl(time, value, 2e-3)
+    assert expression.startswith("pwl(time, ") and 4 <= kept <= 6
+    numbers = [float(word) for word in expression[len("pwl(time, "):-1].split(",")]
+    points = np.array(numbers).reshape(-1, 2)
+    assert np.max(np.abs(np.interp(time, points[:, 0], points[:, 1]) - value)) <= 2e-3
+    # a swapped edge is not a flat line: the rise stays where it was
+    assert np.interp(1020 * PS, points[:, 0], points[:, 1]) == pytest.approx(VDD / 2, abs=2e-3)
+
+
+def test_replay_follows_a_wiggle_beyond_tolerance():
+    time = np.arange(0, 1001) * PS
+    value = VDD + 0.01 * np.sin(2 * np.pi * time / (200 * PS))
+    _, loose = capture.replay_pwl(time, value, 0.02)
+    _, tight = capture.replay_pwl(time, value, 1e-3)
+    assert loose == 2 and tight > 10
+
+
+@pytest.mark.parametrize("case", ["short", "backwards", "nan", "lengths"])
+def test_replay_rejects_garbled_records(case):
+    time, value = np.arange(0, 100) * PS, np.zeros(100)
+    if case == "short":
+        time, value = time[:1], value[:1]
+    elif case == "backwards":
+        time = time[::-1]
+    elif case == "nan":
+        value[5] = np.nan
+    else:
+        value = value[:-1]
+    with pytest.raises(MeasureError):
+        capture.replay_pwl(time, value)
+
+
+def test_merge_puts_both_records_on_one_axis_and_sums_the_supply():
+    macro = {"time": np.array([0.0, 2.0, 4.0]) * PS, "v(q0)": np.array([0.0, 1.0, 2.0]),
+             "i(vsupply)": np.array([-1.0, -1.0, -1.0])}
+    counter = {"time": np.array([0.0, 1.0, 4.0]) * PS, "v(a_cap0)": np.array([0.0, 3.0, 3.0]),
+               "i(vcount)": np.array([0.0, -2.0, 0.0])}
+    merged = capture.merge_records(macro, counter)
+    assert list(merged["time"] / PS) == pytest.approx([0, 1, 2, 4])
+    assert list(merged["v(q0)"]) == pytest.approx([0, 0.5, 1, 2])
+    assert list(merged["v(a_cap0)"]) == pytest.approx([0, 3, 3, 3])
+    assert list(merged["i(vsupply)"]) == pytest.approx([-1, -3, -1 - 4 / 3, -1])
+    assert "i(vcount)" not in merged
+
+
+def test_merge_refuses_records_of_other_spans_or_shared_names():
+    macro = {"time": np.array([0.0, 2.0]) * PS, "v(x)": np.zeros(2), "i(vsupply)": np.zeros(2)}
+    with pytest.raises(MeasureError):
+        capture.merge_records(macro, {"time": np.array([0.0, 3.0]) * PS, "i(vcount)": np.zeros(2)})
+    with pytest.raises(MeasureError):
+        capture.merge_records(macro, {"time": np.array([1.5, 2.0]) * PS, "i(vcount)": np.zeros(2)})
+    # records that start and end a hair apart merge over the span they share
+    close = capture.merge_records(macro, {"time": np.array([0.2, 1.0, 2.1]) * PS, "v(y)": np.ones(3), "i(vcount)": np.zeros(3)})
+    assert close["time"][0] == pytest.approx(0.2 * PS) and close["time"][-1] == pytest.approx(2.0 * PS)
+    with pytest.raises(MeasureError):
+        capture.merge_records(macro, {"time": np.array([0.0, 2.0]) * PS, "v(x)": np.zeros(2), "i(vcount)": np.zeros(2)})
+
+
+def test_split_macro_puts_the_counter_inputs_in_its_place():
+    text = capture.split_macro(macro_source(), {"c1b": 4.5e-15, "cclk": 67e-15})
+    lines = text.splitlines()
+    assert ".subckt rebtick_split " in text and text.rstrip().endswith(".ends rebtick_split")
+    assert not any(line.startswith("xcount") for line in lines)
+    assert "ccount_c1b c1b vss 4.5e-15" in lines and "ccount_cclk cclk vss 6.7e-14" in lines
+    assert all(f"rcount_{pin} {pin} vss 1g" in lines for pin in capture.COUNTER_OUTPUTS)

@@ -131,8 +131,8 @@ Each bench is a Python script under benches/ that writes plain ngspice decks aro
 | tune | core, phase buffers and their loads | tune_range, tune_monotonic, tune_step | all 64 codes up and then down in one transient, worse sweep printed | 2.8 to 5.5 min |
 | startup | same | startup, startup_mismatch | eight initial states at a corner, the three sticky ones in a mismatch sample; a short record first, lengthened only when the ring has not settled | up to 1 min a corner, 0.4 to 0.6 min a sample |
 | drift | same | lsb_drift | trims at the corner, then holds the code at -40 and 85 C | about 1 min |
-| capture | the whole macro | capture_no_bubble, capture_monotonic, capture_error, power, source_margin, boundary_bubbles, boundary_reversals, boundary_placement | trims on the core, sweeps 16 stops across one period, then stops fired by the ring 0.1 LSB either side of every decode switch and of the wrap | 9 to 14 min |
-| dnl | core, buffers, phase flip-flops and every buffer load | step_error, step_error_fine | one mismatch sample: rounds of stops fired by the ring narrow each of the sixteen flip-flop decisions to a bracket of at most 0.95 ps; also prints how far apart the two flip-flops that judge one crossing decide | 2.5 to 4.2 min |
+| capture | the whole macro, run in two decks split at the counter's inputs (the macro with the counter's measured input capacitance, then the counter from the macro's c1b and cclk), merged on one time axis | capture_no_bubble, capture_monotonic, capture_error, power, source_margin, boundary_bubbles, boundary_reversals, boundary_placement | trims on the core, sweeps 16 stops across one period, then stops fired by the ring 0.1 LSB either side of every decode switch and of the wrap | 9 to 14 min |
+| dnl | core, buffers, the phase flip-flops' StrongARMs and every buffer load; the flip-flops' output stages, the dummy loads and the counter's clock gates as capacitances measured at the corner, keeping each sample's mismatch (benches/stand_ins.py) | step_error, step_error_fine | one mismatch sample: rounds of stops fired by the ring narrow each of the sixteen flip-flop decisions to a bracket of at most 0.95 ps; also prints how far apart the two flip-flops that judge one crossing decide | 2.5 to 4.2 min |
 | divider | a clock through the real phase buffers, the dividers and their flip-flops | divider_speed | clocks the dividers at 0.85 of the corner's own code-0 period | under 1 min |
 | trim | core, phase buffers and their loads, then the model | lsb_trimmed, trim_search, model_agreement, lsb_trimmed_met_corners | fits the model to the core at code 0, each single bit, a supply and a temperature step; runs trim_search on the model for the fitted ring and 200 seeds in Icarus; simulates the core at the code it kept | 1.3 to 2.3 min |
 | logic | trim_search, timestamp_decode and rebtick_logic around the model | logic_bench, logic_reset | the search on the five corners' fitted parameter sets and four moved rings each, 200 reads across every decode switch and the wrap at 4 and 480 ns, and the reset test | 0.2 min |
