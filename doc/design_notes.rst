@@ -1403,7 +1403,7 @@ own stop), and the last one at the end of the record, 623 ps after it. The recor
 Captures of the deck at tt
 --------------------------
 
-Run: ``signoff sim benches/capture_tt.toml capture_tt --corner tt ``,
+Run: ``signoff sim benches/capture_tt.toml capture_tt --corner tt``,
 working tree on top of commit 07458a3, extracted core with schematic buffers, flip-flops,
 dividers and kit-cell counter. The fresh-copy run below printed exactly the same lines.
 The error is the timestamp less the stop time in LSB, with the median of the sixteen taken
@@ -1532,23 +1532,23 @@ The capture bench
 
 The counter is 36 kit flip-flops and their logic. A deck of the macro without it took 4.1 ms an iteration against 17.2 ms with it (the sweep at tt, 14,358 and 15,111 iterations, 59 s and 261 s run together). Two changes were kept.
 
-1. Each whole-macro run is split at the counter's two inputs. The macro runs with the counter's measured input capacitance on c1b and cclk in its place (tt: 4.50 and 67.3 fF), then the counter runs alone in a deck of its own from the c1b and cclk that the macro made, replayed through B sources that follow the macro's record within 2 mV, and the two records are merged on the union of their time points, the supply current summed. The counter keeps the presets and the uic start of the whole run. The sweep at tt: 59 s for the macro and 85 s for the counter (at its 20 ps step) against 261 s whole.
+1. Each whole-macro run is split at the counter's two inputs. The macro runs with the counter's measured input capacitance on c1b and cclk in its place (tt: 4.45 and 66.4 fF), then the counter runs alone in a deck of its own from the c1b and cclk that the macro made, replayed through B sources that follow the macro's record within 2 mV, and the two records are merged on the union of their time points, the supply current summed. The counter keeps the presets and the uic start of the whole run. The sweep deck at tt took 59 s for the macro against 261 s whole, run together; the counter's deck of the sweep at ss_hot took 85 s at its 20 ps step and 124 s at 10 ps.
 
-   The macro without the counter ran 0.025% faster at ss_hot (628.26 ps against 628.42 ps; two dnl runs that differ only in their time step differ by up to 0.09% in period), and the sweep's timed stops, 14 ns long, landed up to 5 ps later against the ring. One of them (the ninth) then decided 0.3 ps past the start of slot 3, where no sampling delay common to the other captures fits, and the bench stopped: the whole run's common interval was 4.4 ps wide there (301.1 to 305.5 ps), and the eight phase flip-flops do not decide at one delay after the stop. The bench now widens each capture's interval by 1 ps either side (DELAY_SPREAD); the split run of ss_hot then reads 301.2 to 302.9 ps.
+   The macro without the counter ran 0.025% faster at ss_hot (628.26 ps against 628.42 ps; two dnl runs that differ only in their time step differ by up to 0.09% in period), and the sweep's timed stops, 14 ns long, landed up to 5 ps later against the ring. One of them (the ninth) then decided 0.3 ps past the start of slot 3, where no sampling delay common to the other captures fits, and the bench stopped: the whole run's common interval was 4.4 ps wide there (301.1 to 305.5 ps), and the eight phase flip-flops do not decide at one delay after the stop. The bench now widens each capture's interval by 1 ps either side (DELAY_SPREAD). With the changes below the sweep at ss_hot lands elsewhere again and reads 291.1 to 316.4 ps.
 
-2. The counter's deck steps at up to 20 ps (4,876 iterations for the sweep at ss_hot against 7,354 at 10 ps; 50 and 100 ps gave more rejected steps), its input loads are measured with both inputs swung at once (18 s in place of 44 s), and the trim's runs of the core stop at 5 ns in place of 7 ns.
+2. The counter's deck steps at up to 20 ps (4,876 iterations for the sweep at ss_hot against 7,354 at 10 ps; 50 and 100 ps gave more rejected steps), the macro's decks at up to 8 ps (ss_cold: 12,751 iterations for the sweep and 13,811 for the placement run against 13,898 and 15,057 at 10 ps), the counter's input loads are measured with both inputs swung at once (18 s in place of 44 s, loads within 1%), and the trim's runs of the core stop at 5 ns in place of 7 ns (the same codes at every corner).
 
-Figures at every corner, this tree against commit a17e397 (its runs of 04:07 and the CI run of commit 1996738):
+Figures at every corner, whole against split: commit a17e397 against this tree, from the side-by-side runs below (ff_hot: the CI run of commit 1996738 against a run of this tree alone):
 
 ============  ==============  ==============  ===============  ============  ========
 Corner        error_lsb       source margin   power (mW)       trim code     bubbles,
               (whole → now)   (LSB)                                          reversals
 ============  ==============  ==============  ===============  ============  ========
-tt            0.623 → 0.536   1.467 → 1.465   5.3596 → 5.3604  13            0, 0
-ss_cold       0.531 → 0.531   1.051 → 1.029   2.8980 → 2.8981  0             0, 0
-ss_hot        0.536 → 0.628   1.298 → 1.259   2.8228 → 2.8225  0             0, 0
-ff_cold       0.516 → 0.526   0.943 → 0.943   9.1152 → 9.1163  52            0, 0
-ff_hot        0.533 → 0.544   0.948 → 0.948   8.7574 → 8.7588  43            0, 0
+tt            0.623 → 0.524   1.467 → 1.468   5.3596 → 5.3591  13            0, 0
+ss_cold       0.531 → 0.560   1.051 → 1.016   2.8980 → 2.8987  0             0, 0
+ss_hot        0.536 → 0.520   1.298 → 1.260   2.8228 → 2.8237  0             0, 0
+ff_cold       0.516 → 0.523   0.943 → 0.941   9.1152 → 9.1167  52            0, 0
+ff_hot        0.533 → 0.535   0.948 → 0.949   8.7574 → 8.7610  43            0, 0
 ============  ==============  ==============  ===============  ============  ========
 
 Boundary bubbles, reversals and wrong sides stay 0 at every corner. error_lsb is the worst of 34 captures' quantisation errors, so a few picoseconds of landing move it by up to 0.1 LSB either way; its row holds it below 1 LSB at tt.
@@ -1557,3 +1557,42 @@ Tried and not kept:
 
 - The tspc_load dummies of the macro as stand-ins: 2% less CPU at tt (780.8 s against 796.0 s, run together), with the figures unchanged to 0.0015 LSB.
 - The sweep's stops in the order that comes soonest, which takes 21 periods in place of 25. At ss_hot, stop sweep04 (phase 2.125 LSB) left q3 at 0.445 V when it was read 0.8 ns later: a stop within about a picosecond of a phase flip-flop's decision at ss_hot can leave that output between the rails for longer than a read allows, and the capture reads as a bubble. The order was put back. The bench's own order has not landed a stop there at any corner, and how often the macro meets such a stop in use has not been estimated.
+
+Side by side against commit a17e397
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A worktree of commit a17e397 (its own extraction, identical to this tree's) beside this tree; each pair of runs of one bench, corner and sample started together on this 8-core machine, with the other pairs of its batch and nothing else running. CPU is the bench's own cpu_s (ngspice's user and system time). The figures of these runs are those in the tables above.
+
+dnl, four pairs at once (8 runs). The same code was run in two batches, which disagree by more than the ratio's margin:
+
+============  ============================  ============================
+Sample        Batch of 02:58 (new / old s)  Batch of 04:07 (new / old s)
+============  ============================  ============================
+ss_cold 1     77.4 / 190.9 = 0.41           93.9 / 187.1 = 0.50
+ss_cold 2     76.0 / 178.6 = 0.43           106.6 / 181.7 = 0.59
+ss_hot 1      68.0 / 175.5 = 0.39           79.4 / 171.7 = 0.46
+ss_hot 2      64.8 / 178.1 = 0.36           81.2 / 175.1 = 0.46
+all four      286.2 / 723.1 = 0.40          361.2 / 715.6 = 0.505
+============  ============================  ============================
+
+The first batch shared the machine with one capture run for its first two minutes. In the second the new runs took more CPU for the same decks while the old ones took about the same, so a single pair moves by a fifth from batch to batch. The halving is met in the first batch and missed by 1% in the second.
+
+capture, four pairs at once (8 runs, and one more run of this tree at ff_hot):
+
+============  ==================  =====
+Corner        New / old (s)       Ratio
+============  ==================  =====
+tt            483.3 / 787.9       0.61
+ss_cold       459.1 / 701.8       0.65
+ss_hot        414.7 / 633.0       0.66
+ff_cold       608.2 / 966.8       0.63
+============  ==================  =====
+
+An earlier batch of the same pairs, with the macro at a 10 ps step, read 0.60, 0.67, 0.65 and 0.59.
+
+The clean-clone CI run of commit d1b0210
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``git clone`` of commit d1b0210 into an empty folder with ../shared beside it, then ``bash .ci/run`` with an empty HOME and CI=true, on this 8-core machine: 1,984 s, 546 pytest tests passed, SIGNOFF PASS for core and SIGNOFF OPEN for rebtick with only lsb_trimmed and tune_range open, every fault (3 of 3) caught. Its benches reported 208.9 CPU-minutes against 338.9 in the run of commit 1996738: dnl 92.8 against 188.9 (1.55 against 3.15 a sample, 0.49), capture 40.0 against 64.3 (8.0 against 12.9 a corner, 0.62). The capture figures at every corner are those of the table above.
+
+Against the run of commit 1996738, sample by sample, the dnl bench's step error moved by 0.0001 LSB on average and 0.0062 LSB rms. Seven of the 60 samples moved by more than the 0.01 LSB that the step error moves from run to run, at most 0.0129 LSB (ss_hot sample 19, 0.0804 to 0.0675) and 0.0127 LSB (ss_cold sample 4, 0.1302 to 0.1428). The worst of the 60 went from 0.1526 LSB (ss_hot sample 28) to 0.1577 LSB (ss_cold sample 28), against the row's 0.25 LSB, and three samples now stand above the stretch row's 0.15 LSB, where one did. Two runs of this bench that differ only in their time step differ by 0.0017 LSB (ss_cold sample 2, 8 and 10 ps), so most of this is the stand-ins: the flip-flops' output stages as a fixed capacitance lose their own mismatch and their memory of the last state, which move single decisions by up to a picosecond. Keeping the output stages whole costs about two fifths more CPU in every round (46.6 s against 32.9 s for one deck, above).
