@@ -41,10 +41,6 @@ WRAP_READ = 4e-9
 # cycle, and p = 0, 16 and 32 are the B + 1/A halves at the major carry.
 SWITCHES = (("L3_slot4", -36), ("L1_slot0", -24), ("L2_slot4", -12), ("p0", 0), ("p16", 16), ("p32", 32),
             ("L1_slot4", 44), ("L3_slot0", 56), ("L0_slot4", 68))
-# The eight phase flip-flops do not decide at one delay after the stop: at ss_hot a sweep stop
-# whose decision fell 0.3 ps past a slot start decoded on the side that no delay common to the
-# other fifteen captures fits. Each capture's interval is widened by this much either side.
-DELAY_SPREAD = 1e-12
 # ring-fired stops take their time from this node, the core's ph0 inside the macro
 REFERENCE = "xmacro.ph0"
 # placement stops alternate between the two switch slots, 1.5 periods apart from the first switch
@@ -106,31 +102,29 @@ def macro_lines(corner, code, stop_deck, counter=True):
     return lines
 
 
-def bench_macro(text, counter):
-    """The macro of cells/rebtick.sp as subcircuit rebtick_bench, or without its counter as
-    rebtick_phases.
+def phase_macro(text):
+    """The macro of cells/rebtick.sp without its counter, as subcircuit rebtick_phases.
 
     The counter loads only c1 and the capture clock, so without it the ring and the phase
     flip-flops run exactly as in the macro at a quarter of the cost.
     """
     lines, inside = [], False
     for line in text.splitlines():
-        if not counter and line.startswith("xcount"):
+        if line.startswith("xcount"):
             inside = True
             continue
         if inside and line.startswith("+"):
             continue
         inside = False
         lines.append(line)
-    name = "rebtick_bench" if counter else "rebtick_phases"
     text = "\n".join(lines)
-    return text.replace(".subckt rebtick ", f".subckt {name} ").replace(".ends rebtick", f".ends {name}")
+    return text.replace(".subckt rebtick ", ".subckt rebtick_phases ").replace(".ends rebtick", ".ends rebtick_phases")
 
 
 def split_macro(text, loads):
     """The macro without its counter as subcircuit rebtick_split, with the counter's measured input
     capacitance (farads in loads, by input net) in its place and its output pins held to ground."""
-    body = bench_macro(text, False).replace(".subckt rebtick_phases ", ".subckt rebtick_split ")
+    body = phase_macro(text).replace(".subckt rebtick_phases ", ".subckt rebtick_split ")
     extra = [f"ccount_{net} {net} vss {loads[net]:.4g}" for net in COUNTER_INPUTS]
     extra += [f"rcount_{pin} {pin} vss 1g" for pin in COUNTER_OUTPUTS]
     if body.count(".ends rebtick_phases") != 1:
@@ -162,14 +156,14 @@ def counter_loads(corner, name="capture_counter_loads"):
 
 
 def write_macro(corner, name="capture_macro"):
-    """The macros of bench_macro() and split_macro(), with the counter's input loads measured at
+    """The macros of phase_macro() and split_macro(), with the counter's input loads measured at
     the corner, in the run folder."""
     loads = counter_loads(corner)
     macro = sim.source_path("cells/rebtick.sp").read_text()
     parts = ["* The macro for the capture bench, written by benches/capture.py for one run: do not edit.",
              "* the counter's input loads measured at this corner: "
              + ", ".join(f"{key} {value * 1e15:.3f} fF" for key, value in loads.items())]
-    parts += [bench_macro(macro, False), split_macro(macro, loads)]
+    parts += [phase_macro(macro), split_macro(macro, loads)]
     path = corner.folder / f"{name}.sp"
     path.write_text("\n".join(parts) + "\n")
     return path, loads
@@ -204,9 +198,7 @@ def replay_pwl(time, value, tolerance=REPLAY_TOLERANCE):
 def counter_run(corner, name, waves, tstop):
     """The counter alone from the c1b and cclk of a macro record, as a record with the macro's names."""
     vdd = corner.vdd
-    inputs, kept = {}, {}
-    for net in COUNTER_INPUTS:
-        inputs[net], kept[net] = replay_pwl(waves["time"], waves[f"v(xmacro.{net})"])
+    inputs = {net: replay_pwl(waves["time"], waves[f"v(xmacro.{net})"])[0] for net in COUNTER_INPUTS}
     names = [f"v({pin})" for pin in COUNTER_OUTPUTS] + [f"v(xcount.{bank}{k})" for bank in "ab" for k in range(COUNT_BITS)]
     names.append("i(vcount)")
     sources = [f"bin_{net} {net} 0 v={inputs[net]}" for net in COUNTER_INPUTS]
@@ -307,8 +299,7 @@ def sweep_schedule(origin, period):
 def sampling_delay(records, starts):
     """Interval of delays from the stop to the phase flip-flops' decision that fits every capture.
 
-    Each record's fine code places its decision inside one slot, between two measured slot starts,
-    widened by DELAY_SPREAD either side because the flip-flops do not all decide at one delay.
+    Each record's fine code places its decision inside one slot, between two measured slot starts.
     """
     period = ring_period(starts)
     candidates = [(0.0, period)]
@@ -324,7 +315,7 @@ def sampling_delay(records, starts):
         for entered in starts[fine][(starts[fine] > stop - period) & (starts[fine] < stop + 1.2 * period)]:
             later = following[following > entered]
             if len(later):
-                fits.append((entered - stop - DELAY_SPREAD, later[0] - stop + DELAY_SPREAD))
+                fits.append((entered - stop, later[0] - stop))
         candidates = [(max(low, fit_low), min(high, fit_high)) for low, high in candidates for fit_low, fit_high in fits
                       if min(high, fit_high) > max(low, fit_low)]
         if not candidates:

@@ -186,10 +186,10 @@ def ramp_pwl(vdd, edge, first_high):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")", windows, at
 
 
-def measure_loads(corner, texts, name="dnl_loads", only=None):
+def measure_loads(corner, texts, name="dnl_loads"):
     """Capacitance that each replaced part puts on its judged input at the corner, in farads:
     the flip-flop's output stage on oa (and by symmetry ob), one tspc_load on its clock and one
-    saff_clock_load on the flip-flop clock, or only those named. Mismatch is off in this deck (mm_ok=0)."""
+    saff_clock_load on the flip-flop clock. Mismatch is off in this deck (mm_ok=0)."""
     from rebtick import sim
     vdd = corner.vdd
     saff = subckt_lines(texts[SAFF], "saff")
@@ -199,8 +199,6 @@ def measure_loads(corner, texts, name="dnl_loads", only=None):
         "tspc": ([line for line in subckt_lines(texts[TSPC_LOAD], "tspc_load")[1:-1] if device(line)], "clk", INPUT_EDGE, False),
         "clock": ([line for line in subckt_lines(texts[FIXTURE], "saff_clock_load")[1:-1] if device(line)], "clk", INPUT_EDGE, False),
     }
-    if only is not None:
-        parts = {part: parts[part] for part in only}
     lines, signals, windows, tstop = [f"vsupply vdd 0 {vdd}"], [], {}, 0.0
     for part, (devices, node, edge, high) in parts.items():
         if not devices:
@@ -232,7 +230,8 @@ def stand_in_text(texts, loads):
         words = line.split()
         renamed.append(" ".join(words[:-1] + ["saff_judged"]) if words and words[-1] == "saff" else line)
     renamed.append(".ends phase_flops_judged")
-    tspc = tspc_stand_in(texts, loads["tspc"])
+    tspc = reduce_cell(subckt_lines(texts[TSPC_LOAD], "tspc_load"), "tspc_load_stand_in", lambda found: False,
+                       [("clk", loads["tspc"])])
     clock = reduce_cell(subckt_lines(texts[FIXTURE], "saff_clock_load"), "saff_clock_stand_in", lambda found: False,
                         [("clk", loads["clock"])])
     tree = merge_parallel(subckt_lines(texts[SAFF_BANK], "stop_tree"), "stop_tree_merged")
@@ -240,12 +239,6 @@ def stand_in_text(texts, loads):
             f"* loads measured at this corner: output stage {loads['output'] * 1e15:.3f} fF on oa and on ob, "
             f"tspc_load {loads['tspc'] * 1e15:.3f} fF, saff_clock_load {loads['clock'] * 1e15:.3f} fF"]
     return "\n".join(head + draws_subckt() + flip_flop + renamed + tspc + clock + tree) + "\n"
-
-
-def tspc_stand_in(texts, load):
-    """Subcircuit tspc_load_stand_in: a tspc_load's draws and its measured load on clk."""
-    return reduce_cell(subckt_lines(texts[TSPC_LOAD], "tspc_load"), "tspc_load_stand_in", lambda found: False,
-                       [("clk", load)])
 
 
 def check_draws(corner, name="dnl_draws"):

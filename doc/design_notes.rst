@@ -1534,7 +1534,7 @@ The counter is 36 kit flip-flops and their logic. A deck of the macro without it
 
 1. Each whole-macro run is split at the counter's two inputs. The macro runs with the counter's measured input capacitance on c1b and cclk in its place (tt: 4.45 and 66.4 fF), then the counter runs alone in a deck of its own from the c1b and cclk that the macro made, replayed through B sources that follow the macro's record within 2 mV, and the two records are merged on the union of their time points, the supply current summed. The counter keeps the presets and the uic start of the whole run. The sweep deck at tt took 59 s for the macro against 261 s whole, run together; the counter's deck of the sweep at ss_hot took 85 s at its 20 ps step and 124 s at 10 ps.
 
-   The macro without the counter ran 0.025% faster at ss_hot (628.26 ps against 628.42 ps; two dnl runs that differ only in their time step differ by up to 0.09% in period), and the sweep's timed stops, 14 ns long, landed up to 5 ps later against the ring. One of them (the ninth) then decided 0.3 ps past the start of slot 3, where no sampling delay common to the other captures fits, and the bench stopped: the whole run's common interval was 4.4 ps wide there (301.1 to 305.5 ps), and the eight phase flip-flops do not decide at one delay after the stop. The bench now widens each capture's interval by 1 ps either side (DELAY_SPREAD). With the changes below the sweep at ss_hot lands elsewhere again and reads 291.1 to 316.4 ps.
+   The macro without the counter ran 0.025% faster at ss_hot (628.26 ps against 628.42 ps; two dnl runs that differ only in their time step differ by up to 0.09% in period), and the sweep's timed stops, 14 ns long, landed up to 5 ps later against the ring. One of them (the ninth) then decided 0.3 ps past the start of slot 3, where no sampling delay common to the other captures fits, and the bench stopped: the whole run's common interval was 4.4 ps wide there (301.1 to 305.5 ps), and the eight phase flip-flops do not decide at one delay after the stop. Commit d1b0210 widened each capture's interval by 1 ps either side to let that run through. That loosened the bench's own check, and the widening was taken out again on the final read of the change: with the changes below, the sweep at ss_hot lands elsewhere and the unwidened interval is wide at every corner (in the CI run of commit d1b0210, with the widening, 3.97 ps at tt and 5.69 to 25.36 ps at the others, so 1.97 ps and more without it). The cause is not removed: a sweep stop that lands within the flip-flops' spread of a slot start still stops the bench with this message, and the sweep's timed stops drift against the ring by a few picoseconds with any change to the macro or to the simulator's steps.
 
 2. The counter's deck steps at up to 20 ps (4,876 iterations for the sweep at ss_hot against 7,354 at 10 ps; 50 and 100 ps gave more rejected steps), the macro's decks at up to 8 ps (ss_cold: 12,751 iterations for the sweep and 13,811 for the placement run against 13,898 and 15,057 at 10 ps), the counter's input loads are measured with both inputs swung at once (18 s in place of 44 s, loads within 1%), and the trim's runs of the core stop at 5 ns in place of 7 ns (the same codes at every corner).
 

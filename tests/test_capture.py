@@ -177,7 +177,7 @@ def test_sampling_delay_brackets_a_known_delay(delay_lsb):
     starts = capture.slot_starts(ring_waves())
     low, high = capture.sampling_delay(sweep_records(delay_lsb * LSB), starts)
     assert low <= delay_lsb * LSB < high
-    assert high - low <= LSB / 16 + 2 * capture.DELAY_SPREAD + 0.02 * PS
+    assert high - low <= LSB / 16 + 0.02 * PS
 
 
 def test_sampling_delay_skips_bubbles_and_rejects_a_wrong_slot():
@@ -188,23 +188,6 @@ def test_sampling_delay_skips_bubbles_and_rejects_a_wrong_slot():
     records[5]["q"] = run(sampled(records[5]["stop"], 2.3 * LSB) - 1, 4)
     with pytest.raises(MeasureError):
         capture.sampling_delay(records, starts)
-
-
-def test_sampling_delay_allows_the_flip_flops_spread_and_no_more():
-    starts = capture.slot_starts(ring_waves())
-    low, high = capture.sampling_delay(sweep_records(2.3 * LSB), starts)
-    common_low = low + capture.DELAY_SPREAD
-    entered = starts[3][starts[3] > 9e-9][0]
-    # a capture still in slot 2 although slot 3 began a little less than the common delay after
-    # its stop: a flip-flop deciding a little early fits, three spreads early does not
-    for early, fits in ((0.5 * capture.DELAY_SPREAD, True), (3 * capture.DELAY_SPREAD, False)):
-        records = sweep_records(2.3 * LSB)
-        records.append({"name": "early", "stop": entered - (common_low - early), "q": run(2 - 3, 4)})
-        if fits:
-            assert capture.sampling_delay(records, starts)[0] >= low
-        else:
-            with pytest.raises(MeasureError):
-                capture.sampling_delay(records, starts)
 
 
 def test_sampling_delay_needs_a_capture():
@@ -714,23 +697,22 @@ def test_trim_code_stays_at_zero_for_a_ring_slow_at_every_code():
     assert sorted(calls) == [0, 1, 2, 4, 8, 16, 32]
 
 
-# bench_macro
+# phase_macro
 
 def macro_source():
     from rebtick import sim
     return sim.source_path("cells/rebtick.sp").read_text()
 
 
-def test_bench_macro_keeps_the_counter_or_drops_its_lines_only():
+def test_phase_macro_drops_the_counter_lines_only():
     source = macro_source()
-    whole = capture.bench_macro(source, True)
-    assert ".subckt rebtick_bench " in whole and "xcount " in whole
-    assert whole.count("\n") == source.rstrip("\n").count("\n")
-    text = capture.bench_macro(source, False)
+    text = capture.phase_macro(source)
     lines = text.splitlines()
     assert ".subckt rebtick_phases " in text and not any(line.startswith("xcount") for line in lines)
     assert not any("coarse_counter" in line for line in lines)
     assert "xcapture " in text and "xdiv " in text and text.count(" tspc_load\n") == 12
+    # only the counter's instance and its continuation line are gone
+    assert len(lines) == len(source.rstrip("\n").splitlines()) - 2
 
 
 # the split run: replay, merge, split macro
