@@ -1596,3 +1596,34 @@ The clean-clone CI run of commit d1b0210
 ``git clone`` of commit d1b0210 into an empty folder with ../shared beside it, then ``bash .ci/run`` with an empty HOME and CI=true, on this 8-core machine: 1,984 s, 546 pytest tests passed, SIGNOFF PASS for core and SIGNOFF OPEN for rebtick with only lsb_trimmed and tune_range open, every fault (3 of 3) caught. Its benches reported 208.9 CPU-minutes against 338.9 in the run of commit 1996738: dnl 92.8 against 188.9 (1.55 against 3.15 a sample, 0.49), capture 40.0 against 64.3 (8.0 against 12.9 a corner, 0.62). The capture figures at every corner are those of the table above.
 
 Against the run of commit 1996738, sample by sample, the dnl bench's step error moved by 0.0001 LSB on average and 0.0062 LSB rms. Seven of the 60 samples moved by more than the 0.01 LSB that the step error moves from run to run, at most 0.0129 LSB (ss_hot sample 19, 0.0804 to 0.0675) and 0.0127 LSB (ss_cold sample 4, 0.1302 to 0.1428). The worst of the 60 went from 0.1526 LSB (ss_hot sample 28) to 0.1577 LSB (ss_cold sample 28), against the row's 0.25 LSB, and three samples now stand above the stretch row's 0.15 LSB, where one did. Two runs of this bench that differ only in their time step differ by 0.0017 LSB (ss_cold sample 2, 8 and 10 ps), so most of this is the stand-ins: the flip-flops' output stages as a fixed capacitance lose their own mismatch and their memory of the last state, which move single decisions by up to a picosecond. Keeping the output stages whole costs about two fifths more CPU in every round (46.6 s against 32.9 s for one deck, above).
+
+The clean-clone CI run of commit 9e5ff16
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit 9e5ff16 puts the capture bench's sampling-delay check back as it was and changes nothing else that simulates. Its clean-clone CI run, made as above: 2,120 s, 545 pytest tests passed, SIGNOFF PASS for core, SIGNOFF OPEN for rebtick with only lsb_trimmed and tune_range open, 3 of 3 faults caught, 227.3 CPU-minutes (dnl 100.7, capture 41.8; the unchanged trim and tune benches took 10.5 and 23.3 against 8.2 and 17.9 in the run of commit d1b0210). Every dnl figure is the same as in the run of commit d1b0210. The capture sweep's unwidened sampling-delay intervals: tt 192.7 to 194.7 ps (2.0 ps wide), ss_cold 306.9 to 320.5, ss_hot 292.1 to 315.4, ff_cold 131.6 to 137.7 and ff_hot 137.9 to 141.6 ps. The capture figures are those of the run of commit d1b0210 except ss_hot's least source margin, 1.261 LSB, error_lsb at ss_cold, 0.556, ss_hot, 0.518, ff_cold, 0.522, and ff_hot, 0.537.
+
+Failures met while making the benches cheaper
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flip-flop without its output stage had floating outputs
+    The first stand-in flip-flop left q and qb with nothing but the fixture's 5 fF on them.
+    ngspice's operating point went into gmin and source stepping and failed. Fix: q and qb are
+    held to ground through 1 Gohm inside the stand-in (saff_judged).
+
+A measuring deck with two copies of one device
+    The load-measuring deck first used the cells' own device names for the output stage, the
+    tspc_load and the counter's clock gates, and ngspice stopped on "device already exists".
+    Fix: each part's devices are renamed with the part's name (device_with).
+
+The counter replayed through PWL sources cost as much as before
+    The counter's deck at first drove c1b and cclk from PWL sources of the macro's record,
+    kept within 1 mV. Every PWL corner is a breakpoint, and the deck for the sweep at tt was
+    stopped after more than 1.5 minutes. B sources with pwl() of time, which set no breakpoints,
+    took 84 s, and a 20 mV version 93 s (1,532 time points): the steps were capped by the 10 ps
+    time step, not set by the inputs. Fix: B sources, kept within 2 mV, and a 20 ps step (the
+    sweep's counter deck at ss_hot: 85 s against 124 s at 10 ps).
+
+The macro's and the counter's records started apart
+    With the counter at a 20 ps step, its record began at 0.2 ps and the macro's at 0.1 ps. The
+    merge first demanded equal first times and stopped at every corner. Fix: the two records may
+    start and end up to 1 ps apart (MERGE_SLACK), and the merged record covers the span they share.

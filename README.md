@@ -50,7 +50,7 @@ layout/core.py draws the core from the kit's PCells in 7,753 um2 (52.5 by 147.8 
 
 ## Results
 
-Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. The trim rows run the real-number model fitted to that extraction, and the logic rows the SystemVerilog in Icarus and through the OpenROAD flow. The figures come from the clean-clone run of `.ci/run` with an empty HOME on commit 1996738 (the circuits and logic of this version; the dnl and capture benches were made cheaper after it, and the design notes, section CI within two cores, compare their figures in the run of commit d1b0210 with these), which took 2,951 s on an 8-core machine and ended in SIGNOFF PASS for core and SIGNOFF OPEN for rebtick, with only lsb_trimmed and tune_range open. Every figure matches the run of commit 965477e, which failed only in two fault builds (design notes, two layout builds at once).
+Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. The trim rows run the real-number model fitted to that extraction, and the logic rows the SystemVerilog in Icarus and through the OpenROAD flow. The figures come from the clean-clone run of `.ci/run` with an empty HOME on commit 1996738 (the circuits and logic of this version; the dnl and capture benches were made cheaper after it, and the design notes, section CI within two cores, compare their figures in the runs of commits d1b0210 and 9e5ff16 with these), which took 2,951 s on an 8-core machine and ended in SIGNOFF PASS for core and SIGNOFF OPEN for rebtick, with only lsb_trimmed and tune_range open. Every figure matches the run of commit 965477e, which failed only in two fault builds (design notes, two layout builds at once).
 
 | Row | Limit | Netlist | Worst figure | Where (other corners) | Status |
 |---|---|---|---|---|---|
@@ -102,24 +102,24 @@ The tests, as CI runs them (the bank netlist, the drawn core and its extraction,
 
 Other targets: `make layout` and `make extract` build the core's GDS and extraction under build/, `make plot` redraws doc/core_layout.png, `make logic` runs the Icarus benches of the trim search and decoder, `make flow` the OpenROAD flow of the logic, `make linearity` the code-density record on the model, `make jitter` the jitter estimate from .noise, `make recovery` the plate recovery run at ss_cold, `make curves` the datasheet's curves from a whole signoff run, and `make crossed` each block's shortest bench at the corners beyond the locked ones (results in the design notes).
 
-The clean-clone CI run of commit d1b0210 (`git clone` into an empty folder with ../shared beside it, then `bash .ci/run` with an empty HOME and CI=true) took 1,984 s of wall time on 8 cores: 546 pytest tests passed, SIGNOFF PASS for core, SIGNOFF OPEN for rebtick with only lsb_trimmed and tune_range open, and all three planted faults caught. Its benches reported 208.9 CPU-minutes, counted while up to eight runs shared the machine, against 338.9 in the run of commit 1996738:
+The clean-clone CI run of commit 9e5ff16 (`git clone` into an empty folder with ../shared beside it, then `bash .ci/run` with an empty HOME and CI=true) took 2,120 s of wall time on 8 cores: 545 pytest tests passed, SIGNOFF PASS for core, SIGNOFF OPEN for rebtick with only lsb_trimmed and tune_range open, and all three planted faults caught. Its benches reported 227.3 CPU-minutes, counted while up to eight runs shared the machine, against 338.9 in the run of commit 1996738 (the run of commit d1b0210, with the same dnl bench and the capture bench before its last read, reported 208.9 in 1,984 s; the trim and tune benches, unchanged, took a fifth more in the later run, which is how much the machine moves):
 
 | Bench | Runs | CPU a run (min) | CPU in all (min) | Commit 1996738 (min) |
 |---|---|---|---|---|
-| dnl | 60 | 1.16 to 1.98, 1.55 on average | 92.8 | 188.9 |
-| capture | 5 | 6.1 to 9.8 | 40.0 | 64.3 |
-| startup | 35 | 0.4 to 1.0 | 19.0 | 22.5 |
-| tune | 5 | 2.3 to 5.1 | 17.9 | 20.9 |
-| flow | 1 | 8.9 | 8.9 | 9.1 |
-| trim | 5 | 1.6 to 1.8 | 8.2 | 10.8 |
-| drift | 5 | 0.6 | 3.0 | 3.5 |
-| divider | 3 | 0.3 to 0.5 | 1.1 | 1.4 |
+| dnl | 60 | 1.22 to 2.05, 1.68 on average | 100.7 | 188.9 |
+| capture | 5 | 6.3 to 10.3 | 41.8 | 64.3 |
+| tune | 5 | 3.2 to 6.5 | 23.3 | 20.9 |
+| startup | 35 | 0.4 to 1.1 | 20.2 | 22.5 |
+| trim | 5 | 2.0 to 2.3 | 10.5 | 10.8 |
+| flow | 1 | 9.1 | 9.1 | 9.1 |
+| drift | 5 | 0.6 to 0.7 | 3.2 | 3.5 |
+| divider | 3 | 0.2 to 0.4 | 1.0 | 1.4 |
 | logic | 1 | 0.2 | 0.2 | 0.2 |
-| step (signoff/core.toml) | 6 | 0.5 to 0.8 | 3.9 | 3.8 |
-| faults: weak keeper, halved MSB, reversed search | 5, 3, 1 | | 7.3, 6.3, 0.2 | 7.4, 5.9, 0.2 |
-| total | | | 208.9 | 338.9 |
+| step (signoff/core.toml) | 6 | 0.6 to 0.9 | 4.3 | 3.8 |
+| faults: weak keeper, halved MSB, reversed search | 5, 3, 1 | | 6.8, 5.9, 0.2 | 7.4, 5.9, 0.2 |
+| total | | | 227.3 | 338.9 |
 
-A run alone costs about 1.25 times less than with eight sharing the machine (dnl ss_cold samples 1 and 2 at commit a17e397: 291 and 243 CPU-s alone, 342 and 328 in its CI run), so this run is about 167 CPU-minutes counted one run at a time. On 2 cores that is about 84 minutes of benches, and with the layout, extraction, tests and the last runs finishing one at a time CI needs about 90 minutes: 2 cores are enough to finish within 120 minutes on this machine, 1 is not. The trim, logic and flow benches stay within their 3, 2 and 10 CPU-minute budgets. Side by side against commit a17e397 (Design notes, section CI within two cores) the dnl bench took 0.40 and 0.505 of the old CPU a sample in two batches of the same four samples, and the capture bench 0.61 to 0.66 of it at four corners. The dnl bench's stand-ins for the flip-flops' output stages move 7 of the 60 samples' step errors by more than the 0.01 LSB asked against the whole fixture, at most 0.013 LSB, so the item stays open in signoff/pending (ci_two_cores). Earlier runs: the first circuit (commit 683e067) took 3,027 s, the first drawn core (commit 206c321) 3,699 s, commit 28d3701 2,582 s and commit 1996738 2,951 s.
+A run alone costs about 1.25 times less than with eight sharing the machine (dnl ss_cold samples 1 and 2 at commit a17e397: 291 and 243 CPU-s alone, 342 and 328 in its CI run), so this run is about 182 CPU-minutes counted one run at a time. On 2 cores that is about 91 minutes of benches, and with the layout, extraction, tests and the last runs finishing one at a time CI needs about 100 minutes: 2 cores are enough to finish within 120 minutes on this machine, 1 is not. The trim, logic and flow benches stay within their 3, 2 and 10 CPU-minute budgets. Side by side against commit a17e397 (Design notes, section CI within two cores) the dnl bench took 0.40 and 0.505 of the old CPU a sample in two batches of the same four samples, and the capture bench 0.61 to 0.66 of it at four corners. The dnl bench's stand-ins for the flip-flops' output stages move 7 of the 60 samples' step errors by more than the 0.01 LSB asked against the whole fixture, at most 0.013 LSB, so the item stays open in signoff/pending (ci_two_cores). Earlier runs: the first circuit (commit 683e067) took 3,027 s, the first drawn core (commit 206c321) 3,699 s, commit 28d3701 2,582 s, commit 1996738 2,951 s and commit d1b0210 1,984 s.
 
 `signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45, KLayout, Magic, netgen, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
