@@ -25,6 +25,7 @@ SETTLE = 1.5e-9
 SEEDS = 200
 RING_PERIODS = 2048
 REF_CLK_PS = 25000.0
+CORNER_STREAM = 1
 
 KEYS = (["t0_ps"] + [f"w{k}" for k in range(CODE_BITS)]
         + ["kv_per_v", "v0_v", "kt_per_c", "temp0_c", "vdd_v", "temp_c"]
@@ -167,19 +168,34 @@ def read_params(path):
 
 # search on the model
 
-def seed_draws(params, seeds=SEEDS):
-    """One row a seed: label, T0, w0..w5, ring phase in periods and ref_clk offset in ps.
-
-    Each bit's weight gets the mismatch of its 2^k units, and T0 is drawn so that the
-    target lies between that seed's code 0 and code 63.
-    """
+def mismatched_weights(params, rng):
+    """The fitted bit weights, each with the mismatch of its 2^k units."""
     nominal = np.array([params[f"w{k}"] for k in range(CODE_BITS)])
+    return nominal * (1 + UNIT_SIGMA * rng.standard_normal(CODE_BITS) / np.sqrt(2.0 ** np.arange(CODE_BITS)))
+
+
+def seed_draws(params, seeds=SEEDS):
+    """One row a seed about the corner's fitted ring: label, T0, w0..w5, ring phase in periods
+    and ref_clk offset in ps. T0 is the fitted one, and each bit's weight gets its units' mismatch."""
+    rows = []
+    for seed in range(seeds):
+        rng = np.random.default_rng([CORNER_STREAM, seed])
+        weights = mismatched_weights(params, rng)
+        rows.append([f"seed{seed}", params["t0_ps"], *weights, rng.uniform(0, RING_PERIODS), rng.uniform(0, REF_CLK_PS)])
+    return rows
+
+
+def bank_draws(params, seeds=SEEDS):
+    """As seed_draws, but T0 is drawn so that the target lies between that seed's code 0 and code 63.
+
+    These try the search logic across the whole bank, whatever the corner's ring reaches.
+    """
     rows = []
     for seed in range(seeds):
         rng = np.random.default_rng(seed)
-        weights = nominal * (1 + UNIT_SIGMA * rng.standard_normal(CODE_BITS) / np.sqrt(2.0 ** np.arange(CODE_BITS)))
+        weights = mismatched_weights(params, rng)
         t0 = rng.uniform(TARGET_PS / (1 + weights.sum()), TARGET_PS)
-        rows.append([f"seed{seed}", t0, *weights, rng.uniform(0, RING_PERIODS), rng.uniform(0, REF_CLK_PS)])
+        rows.append([f"bank{seed}", t0, *weights, rng.uniform(0, RING_PERIODS), rng.uniform(0, REF_CLK_PS)])
     return rows
 
 
@@ -288,9 +304,12 @@ def main():
     write_params(params_path, params, f"Fitted by benches/trim.py at corner {corner.name} on the extracted core")
 
     nominal = ["fit", params["t0_ps"], *[params[f"w{k}"] for k in range(CODE_BITS)], 0.0, 0.0]
-    rows = [nominal] + seed_draws(params)
-    results = run_search(corner.folder, params_path, rows)
-    search_error, worst = worst_landing([results[row[0]][2] for row in rows[1:]])
+    seeds = seed_draws(params)
+    bank = bank_draws(params)
+    results = run_search(corner.folder, params_path, [nominal] + seeds + bank)
+    search_error, worst = worst_landing([results[row[0]][2] for row in seeds])
+    bank_error, bank_worst = worst_landing([results[row[0]][2] for row in bank])
+    seed_codes = [results[row[0]][0] for row in seeds]
 
     code, count, _ = results["fit"]
     extracted = periods[code] if code in periods else core_period(corner, code, f"trim_kept{code}")
@@ -305,6 +324,10 @@ def main():
         "lsb_ps": extracted / 8 * 1e12,
         "search_error_pct": search_error,
         "search_worst_seed": worst,
+        "search_code_min": min(seed_codes),
+        "search_code_max": max(seed_codes),
+        "bank_search_error_pct": bank_error,
+        "bank_search_worst_seed": bank_worst,
         "model_error_pct": round(abs(model / extracted - 1) * 100, 6),
         "model_error_code63_pct": round(abs(top_model / top_extracted - 1) * 100, 6),
         "code": code,

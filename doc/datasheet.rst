@@ -159,6 +159,8 @@ trim_search (rtl/trim_search.sv) counts cnt_clk, the ring divided by 16, over a 
 
 The tester holds ref_clk running, sets target, pulses start, and waits for done. It then reads code and count, and the code is written into the part's trim storage. The count N gives the part's own LSB, W / (128 N), to one count in N (0.03% at the target). For example, at tt the logic bench kept code 13 with a count of 3206, which gives 62.38 ps.
 
+That LSB holds at the supply and temperature at which the search ran. At a fixed code the period falls by about 1.4% for each 10 mV of supply (kv_per_v of -1.40 per volt, the trim bench's fit at tt on the extracted core in the run named in Results), and moves with temperature by up to 9.18% from -40 to 85 C (lsb_drift, Results). A part run at another supply or temperature than its search's has another LSB, which the latched count does not show.
+
 Clearing a bank bit while its node is high pumps the floating plates below ground, and the period stays long for a short while. On the extracted core at ss_cold a step from code 63 to 0 stays more than 0.05% long for 11.9 ns, and then the period falls slowly by about 0.046% a decade of time as the plates charge back through their off switches (recovery bench, design notes). The search waits 100 ns after every code change, which removes the fast part. The slow part moves a count by about 0.12% after a full clear whatever the wait, which is a tenth of half a bank step.
 
 When the search ends at a bank end, the target is out of the bank's reach. At code 0 the ring is slower than the target even with no capacitance switched in. This happens at ss (1.08 V), where the trim bench gives an LSB of 75.8 ps at ss_cold and 78.3 ps at ss_hot. The macro still captures correctly, and firmware must scale every timestamp by W / (128 N) from the latched count, not by 62.5 ps. At ss_cold the count is 2638, so the LSB is 75.8 ps. A search that ends at code 63 means the ring is faster than the target with every unit switched in, which no simulated corner shows (ff_cold keeps 11 codes at the top). Firmware treats it the same way, by scaling with the measured LSB. In both cases the test program should log the part, because its LSB is outside 62.5 ps within 3%.
@@ -186,7 +188,7 @@ Every figure below comes from the clean-clone CI run of commit 1996738 (``.ci/ru
      - at least 2 codes
      - ext.
      - -8.84 codes at ss_hot, out of reach
-     - ss_cold -7.28, tt 13.43, ff_cold 11.06, ff_hot 20.42
+     - ss_cold -7.28, tt 13.43 (1.2 V, 27 C), ff_cold 11.06, ff_hot 20.42. Typical devices at 1.08 V, at -40 and at 85 C, also miss the two codes, because the target lies near the bank's fast end there.
    * - Monotonic in code (tune_monotonic)
      - 0 reversals
      - ext.
@@ -235,8 +237,8 @@ Every figure below comes from the clean-clone CI run of commit 1996738 (``.ci/ru
    * - Trim search on the model, 200 seeds (trim_search)
      - within 1.5%
      - model fitted to ext.
-     - 1.17% at ss_cold
-     - tt 1.02, ss_hot 1.15, ff_cold 0.90, ff_hot 0.87
+     - 25.35% at ss_hot, unmet
+     - ss_cold 21.31 (unmet), tt 0.35, ff_cold 0.50, ff_hot 0.51. The search ends at code 0 at ss. Each seed is the corner's fitted ring with its own unit mismatch in the bank, ring phase and ref_clk offset.
    * - Model against core at the picked code (model_agreement)
      - within 1.5%
      - model and ext.
@@ -270,7 +272,7 @@ Every figure below comes from the clean-clone CI run of commit 1996738 (``.ci/ru
 
 The kept code and its count from the logic bench, which firmware reads after the search, are 13 and 3206 at tt, 0 and 2638 at ss_cold, 0 and 2553 at ss_hot, 52 and 3214 at ff_cold, and 43 and 3214 at ff_hot.
 
-At ss (1.08 V) the ring is slower than the target at code 0, so the trimmed LSB and the tuning range are out of reach there. The ring's own spread from ss_hot to ff_cold is 2.41 on the drawn core, wider than the 1.98 that the bank can span with its step under 2.5%. The part still converts correctly with its longer LSB, and the capture, dnl and drift benches run there at code 0, with their margins in LSB taken against that LSB (76 to 78 ps).
+At ss (1.08 V) the ring is slower than the target at code 0, so the trimmed LSB, the tuning range and the trim search's landing are out of reach there. The ring's own spread from ss_hot to ff_cold is 2.41 on the drawn core, wider than the 1.98 that the bank can span with its step under 2.5%. The part still converts correctly with its longer LSB, and the capture, dnl and drift benches run there at code 0, with their margins in LSB taken against that LSB (76 to 78 ps). The tuning range's two-code margin also fails at typical devices at 1.08 V, at -40 and at 85 C, because the target lies near the bank's fast end there.
 
 Power and area
 --------------

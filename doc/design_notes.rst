@@ -910,7 +910,7 @@ benches/trim.py runs at its corner:
 - code 0 at the supply 0.06 V and the temperature 20 C away from the corner, each toward the middle of the specification's range, giving kv and kt (the first version stepped both ways, and its run at -60 C had not finished after more than 2 CPU-minutes when it was stopped, against 4 s for the others)
 - e_k as the mean displacement of each rising crossing of bp(k) over bp(k+4) from k T/8 against boundary 0
 - the decode switch positions from the capture bench's table of c0/c1 settling and A's change per corner and from the retime latch runs in the design notes, as the bench's comment says, and the recovery from the run above
-- params.txt in its run folder, then one Icarus run of trim_tb.sv with the model and trim_search: the corner's fitted model first, then 200 seeds, each with T0 uniform between 500 ps/(1 + sum of its weights) and 500 ps, each weight scaled by 1 + 0.87 % N(0,1)/sqrt(2^k) (the kit's cap_cmim mismatch of 1 % over the square root of the area in um2, for a 1.15 um unit, switches and wiring left out), a ring phase uniform over 2048 periods and a ref_clk offset uniform over 25 ns
+- params.txt in its run folder, then one Icarus run of trim_tb.sv with the model and trim_search: the corner's fitted model first, then 200 seeds about that ring and 200 seeds across the whole bank. Every seed scales each weight by 1 + 0.87 % N(0,1)/sqrt(2^k) (the kit's cap_cmim mismatch of 1 % over the square root of the area in um2, for a 1.15 um unit, switches and wiring left out) and draws a ring phase uniform over 2048 periods and a ref_clk offset uniform over 25 ns. The seeds about the ring keep its fitted T0 and give trim_search. The seeds across the bank draw T0 uniform between 500 ps/(1 + sum of their weights) and 500 ps, so the target always lies inside the bank, and give the project row trim_search_bank
 - the core at the code the fitted search keeps (reused when it was already simulated), and at code 63, where all six weights add up, as a second check of the model.
 
 ``signoff sim signoff/rebtick.toml trim --corner C --out build/signoff/model_trim_C`` (working tree on top of 07458a3, trim_search with WAIT = 4, two runs sharing the machine with other simulations):
@@ -922,7 +922,7 @@ benches/trim.py runs at its corner:
      - Code
      - Count
      - lsb_ps
-     - search_error_pct
+     - search across the bank, %
      - model_error_pct
      - at code 63
      - T0
@@ -991,7 +991,7 @@ benches/trim.py runs at its corner:
      - 0.00077
      - 100 s
 
-lsb_trimmed is met at tt, ff_cold and ff_hot and missed at ss_cold and ss_hot, where the target is out of the bank's reach and the search ends at code 0 (LSB 75.8 and 78.3 ps). model_error_pct is 0 at ss because code 0 is the point the fit is taken at, which is why code 63 is printed as well. trim_search and model_agreement are met at every corner. The largest phase displacement is 0.37 to 0.87 ps. The first round of runs (trim_search with WAIT = 64, before the code 63 check was added) gave the same codes, counts and figures, at 96 to 117 CPU-s.
+lsb_trimmed is met at tt, ff_cold and ff_hot and missed at ss_cold and ss_hot, where the target is out of the bank's reach and the search ends at code 0 (LSB 75.8 and 78.3 ps). model_error_pct is 0 at ss because code 0 is the point the fit is taken at, which is why code 63 is printed as well. model_agreement is met at every corner. The search column is the bench's first draw, whose T0 put the target inside the bank, and is now row trim_search_bank (section Trim search at the slow corners). The largest phase displacement is 0.37 to 0.87 ps. The first round of runs (trim_search with WAIT = 64, before the code 63 check was added) gave the same codes, counts and figures, at 96 to 117 CPU-s.
 
 The model runs 0.4 to 0.8 % short of the extracted core at the kept codes of tt, ff_cold and ff_hot, with each weight fitted from one bit alone, so the search on the model lands 0.3 to 0.6 % away from where the same code puts the core.
 
@@ -1013,7 +1013,7 @@ tests/faults/halved_msb.patch draws bank bit 5 with 16 units and a 16-finger swi
      - lsb_ps
      - w5 (clean)
      - T0 (clean)
-     - search_error_pct
+     - search across the bank, %
      - model_error_pct
      - CPU
    * - ff_cold
@@ -1627,3 +1627,28 @@ The macro's and the counter's records started apart
     With the counter at a 20 ps step, its record began at 0.2 ps and the macro's at 0.1 ps. The
     merge first demanded equal first times and stopped at every corner. Fix: the two records may
     start and end up to 1 ps apart (MERGE_SLACK), and the merged record covers the span they share.
+
+Trim search at the slow corners
+-------------------------------
+
+The trim bench first judged trim_search on 200 seeds whose T0 was drawn between 500 ps/(1 + sum of the weights) and 500 ps, so the target lay inside the bank at every corner. The corner's own fitted ring was searched as the "fit" row but not judged. At ss_cold and ss_hot that ring is slower than the target even at code 0 (606.5 and 626.8 ps on the model fitted to the extracted core), so the search ends at code 0 and lands 21.3 and 25.4% long, while the bench printed 1.17 and 1.15%.
+
+Fix: the 200 seeds behind trim_search are now drawn about the corner's fitted ring, with its T0, its weights with the units' mismatch, and a ring phase and ref_clk offset as before. The draw across the whole bank stays as project row trim_search_bank, which tries the search logic at every code whatever the corner's ring reaches. trim_search now fails at ss_cold and ss_hot, and project row trim_search_met_corners holds it at tt, ff_cold and ff_hot.
+
+``signoff sim signoff/rebtick.toml trim --corner C --out build/signoff/trim_C`` on the working tree on top of commit 06f1262 (extracted core, five runs at once):
+
+=========  ===============  ============  =================  ======
+Corner     Codes kept       trim_search   trim_search_bank   CPU
+=========  ===============  ============  =================  ======
+tt         13               0.349 %       1.020 %            121 s
+ss_cold    0                21.306 %      1.166 %            99 s
+ss_hot     0                25.354 %      1.150 %            97 s
+ff_cold    52 and 53        0.497 %       0.904 %            134 s
+ff_hot     43 and 44        0.507 %       0.874 %            127 s
+=========  ===============  ============  =================  ======
+
+Every seed at ss keeps code 0 with the same count, so the 200 landings there are equal. The other figures of the bench (lsb_ps, model_error_pct, the fit) are those of the Trim bench section.
+
+Whether the bank can reach the target at ss was worked through on the fitted model. For the search to land within 1.5% at ss_hot, code 0 must run at 507.5 ps or less there, 19% faster than it does, while code 63 at ff_cold must stay at 492.5 ps or more. The ring's own spread T0(ss_hot)/T0(ff_cold) is 626.8 / 260.4 = 2.41, and the bank spans T(63)/T(0) = 2.11 at ff_cold, so it covers a spread of at most 2.11 x 507.5 / 492.5 = 2.17.
+
+Closing the gap with the bank alone needs 21% more weight in every bit, so that the span at ff_cold reaches 2.34. With the smallest cap_cmim unit kept, that means about a sixth less fixed capacitance on each node (the ring's devices, the buffer's input and the wiring). Every step grows by the same factor, and the largest step at ss_cold (2.43% on the tune bench, clean-clone CI run of commit 1996738) would become about 2.9%, beyond the 2.5% of tune_step. Closing it with the ring means a spread of 2.17 in place of 2.41. That is what the three recorded tune_range attempts and the keeper attempts 6 to 8 address (Ring balance). The keepers slide the range without widening it, and reaching 490 ps at ss_hot by width alone takes about four times the width and 18 to 20 mW at tt, against the 8 mW of the power row. No change to the ring or bank was made, and trim_search stands in signoff/pending as unmet at ss_cold and ss_hot with 21.3 and 25.4%, beside lsb_trimmed and tune_range.

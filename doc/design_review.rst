@@ -227,3 +227,13 @@ The first circuit was read as netlists, together with the logs and figures of a 
      - minor
      - The model puts out L as the circuit's Gray count and the decoder reads it so.
      - pytest check of the SystemVerilog decoder against the capture bench's captures; logic bench
+   * - 41
+     - trim_search was judged on seeds that put the target inside the bank, so the ss rings, which end at code 0, 21 to 25% long, went unjudged.
+     - serious
+     - Seeds drawn about each corner's fitted ring. Unmet at ss, pending.
+     - trim bench
+   * - 42
+     - tune_range's two-code margin also fails for typical devices at 1.08 V, and the latched count gives the LSB only at the search's supply and temperature.
+     - minor
+     - Both stated in the README, datasheet and pending list.
+     - documents

@@ -148,10 +148,29 @@ def test_read_params_needs_the_file(tmp_path):
 
 # search draws and results
 
-def test_seed_draws_are_fixed_and_inside_the_tunable_range():
+def test_seed_draws_are_fixed_and_about_the_fitted_ring():
     rows = trim.seed_draws(params(), 50)
     assert rows == trim.seed_draws(params(), 50)
     assert len(rows) == 50 and len({row[0] for row in rows}) == 50
+    for row in rows:
+        assert row[1] == 400.0
+        assert np.array(row[2:8]) == pytest.approx(WEIGHTS, rel=0.05)
+        assert 0 <= row[8] < 2048 and 0 <= row[9] < 25000
+    spread = np.std([row[7] for row in rows]) / WEIGHTS[5]
+    assert 0.3 * trim.UNIT_SIGMA / math.sqrt(32) < spread < 3 * trim.UNIT_SIGMA / math.sqrt(32)
+
+
+def test_seed_draws_follow_a_ring_out_of_the_banks_reach():
+    # a ring slower than the target at code 0 stays so in every draw
+    rows = trim.seed_draws(params(t0_ps=606.5), 20)
+    assert all(row[1] == 606.5 for row in rows)
+
+
+def test_bank_draws_are_fixed_and_inside_the_tunable_range():
+    rows = trim.bank_draws(params(t0_ps=606.5), 50)
+    assert rows == trim.bank_draws(params(t0_ps=606.5), 50)
+    assert len(rows) == 50 and len({row[0] for row in rows}) == 50
+    assert not {row[0] for row in rows} & {row[0] for row in trim.seed_draws(params(), 50)}
     for row in rows:
         weights = np.array(row[2:8])
         assert trim.TARGET_PS / (1 + weights.sum()) <= row[1] <= trim.TARGET_PS

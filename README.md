@@ -56,9 +56,11 @@ Every row of the specification marked "extracted" runs on the drawn core's extra
 |---|---|---|---|---|---|
 | lsb_trimmed | 60.625 to 64.375 ps | ext. core at the model's code | 78.35 ps | ss_hot (ss_cold 75.82, tt 62.13, ff_cold 62.54, ff_hot 62.75) | unmet at ss, pending |
 | lsb_trimmed_met_corners (project row) | 60.625 to 64.375 ps | same | 62.13 to 62.75 ps | tt, ff_cold, ff_hot | met |
-| trim_search | within 1.5 % | model fitted to ext. core, 200 seeds | 1.17 % | ss_cold (tt 1.02, ss_hot 1.15, ff_cold 0.90, ff_hot 0.87) | met |
+| trim_search | within 1.5 % | model fitted to ext. core, 200 seeds | 25.35 % | ss_hot (ss_cold 21.31, tt 0.35, ff_cold 0.50, ff_hot 0.51); the search ends at code 0 at ss | unmet at ss, pending |
+| trim_search_met_corners (project row) | within 1.5 % | same | 0.51 % | ff_hot (tt 0.35, ff_cold 0.50) | met |
+| trim_search_bank (project row) | within 1.5 % | same, 200 seeds with the target inside the bank | 1.17 % | ss_cold (tt 1.02, ss_hot 1.15, ff_cold 0.90, ff_hot 0.87) | met |
 | model_agreement | within 1.5 % | model against ext. core | 0.82 % | ff_hot (tt 0.41, ff_cold 0.51, ss 0 at the fit point code 0) | met |
-| tune_range | at least 2 codes | ext. core | -8.84 codes | ss_hot (ss_cold -7.28, tt 13.43, ff_cold 11.06, ff_hot 20.42) | out of reach, pending |
+| tune_range | at least 2 codes | ext. core | -8.84 codes | ss_hot (ss_cold -7.28, tt 13.43 at 1.2 V and 27 C, ff_cold 11.06, ff_hot 20.42); typical devices at 1.08 V, at -40 and at 85 C, also miss the two codes, because the target lies near the bank's fast end there | out of reach, pending |
 | tune_range_met_corners (project row) | at least 2 codes | ext. core | 11.06 codes | ff_cold (tt 13.43, ff_hot 20.42) | met |
 | tune_monotonic | at most 0 codes | ext. core | 0 | every corner | met |
 | tune_step | at most 2.5 % | ext. core | 2.43 % | ss_cold (tt 2.14, ss_hot 2.38, ff_cold 1.93, ff_hot 1.92) | met |
@@ -84,7 +86,7 @@ Every row of the specification marked "extracted" runs on the drawn core's extra
 
 At ss_cold and ss_hot the ring is slower than the target even at code 0, so the search ends at code 0 there, and the capture, drift and dnl benches run at code 0 with an LSB of 76 to 78 ps, their margins in LSB taken against that LSB. Firmware reads the kept code's count and scales by it (datasheet, trim procedure). The logic bench kept code 13 with a count of 3206 at tt, 0 and 2638 at ss_cold, 0 and 2553 at ss_hot, 52 and 3214 at ff_cold, and 43 and 3214 at ff_hot.
 
-tune_range and lsb_trimmed are out of reach at the slow corners. The ring's own spread T(0, ss_hot)/T(0, ff_cold) is 2.41 on the drawn core, while the bank spans 1.98 from code 2 at ss_hot to code 61 at ff_cold with its step held under 2.5%. The lock names the records of three attempts at no extra power (doc/attempts/), and the design notes hold the fit and the keeper attempts 6 to 8 that set today's balance. Both rows stay printed as unmet, and the project rows tune_range_met_corners and lsb_trimmed_met_corners hold the corners where they are met.
+tune_range, lsb_trimmed and trim_search are out of reach at the slow corners. The ring's own spread T(0, ss_hot)/T(0, ff_cold) is 2.41 on the drawn core, while the bank spans 1.98 from code 2 at ss_hot to code 61 at ff_cold with its step held under 2.5%. The lock names the records of three attempts at no extra power (doc/attempts/), and the design notes hold the fit and the keeper attempts 6 to 8 that set today's balance. The three rows stay printed as unmet, and the project rows tune_range_met_corners, lsb_trimmed_met_corners and trim_search_met_corners hold the corners where they are met. tune_range's two-code margin also fails at typical devices at 1.08 V, at -40 and at 85 C, because the target lies near the bank's fast end there.
 
 The planted faults are a ring whose keepers are four times too weak (row startup), a missing via on bank bit 0's switch (the core's LVS), a bank MSB drawn with half its units (row lsb_trimmed_met_corners, caught at ff_cold, where the halved bank trims to 57.4 ps), and the trim search's comparison reversed (row logic_bench). Every row and part not met or not built stands in signoff/pending with its reason, which CI prints before the run.
 
@@ -135,7 +137,7 @@ Each bench is a Python script under benches/ that writes plain ngspice decks aro
 | capture | the whole macro, run in two decks split at the counter's inputs (the macro with the counter's measured input capacitance, then the counter from the macro's c1b and cclk), merged on one time axis | capture_no_bubble, capture_monotonic, capture_error, power, source_margin, boundary_bubbles, boundary_reversals, boundary_placement | trims on the core, sweeps 16 stops across one period, then stops fired by the ring 0.1 LSB either side of every decode switch and of the wrap | 9 to 14 min |
 | dnl | core, buffers, the phase flip-flops' StrongARMs and every buffer load; the flip-flops' output stages, the dummy loads and the counter's clock gates as capacitances measured at the corner, keeping each sample's mismatch (benches/stand_ins.py) | step_error, step_error_fine | one mismatch sample: rounds of stops fired by the ring narrow each of the sixteen flip-flop decisions to a bracket of at most 0.95 ps; also prints how far apart the two flip-flops that judge one crossing decide | 2.5 to 4.2 min |
 | divider | a clock through the real phase buffers, the dividers and their flip-flops | divider_speed | clocks the dividers at 0.85 of the corner's own code-0 period | under 1 min |
-| trim | core, phase buffers and their loads, then the model | lsb_trimmed, trim_search, model_agreement, lsb_trimmed_met_corners | fits the model to the core at code 0, each single bit, a supply and a temperature step; runs trim_search on the model for the fitted ring and 200 seeds in Icarus; simulates the core at the code it kept | 1.3 to 2.3 min |
+| trim | core, phase buffers and their loads, then the model | lsb_trimmed, trim_search, model_agreement, lsb_trimmed_met_corners, trim_search_met_corners, trim_search_bank | fits the model to the core at code 0, each single bit, a supply and a temperature step; runs trim_search on the model in Icarus for the fitted ring, 200 seeds about it (its T0, each weight with its units' mismatch, a ring phase and a ref_clk offset) and 200 seeds whose T0 puts the target inside the bank; simulates the core at the code it kept | 1.6 to 2.3 min |
 | logic | trim_search, timestamp_decode and rebtick_logic around the model | logic_bench, logic_reset | the search on the five corners' fitted parameter sets and four moved rings each, 200 reads across every decode switch and the wrap at 4 and 480 ns, and the reset test | 0.2 min |
 | flow | rebtick_logic | logic_routed, logic_slack | the stock OpenROAD flow, then timing at the slow and fast libraries one at a time with 5% derate | 7.0 to 9.1 min |
 | step (signoff/core.toml) | core alone | core_step | the first step and every carry of the bank | about 1 min |
