@@ -1652,3 +1652,5 @@ Every seed at ss keeps code 0 with the same count, so the 200 landings there are
 Whether the bank can reach the target at ss was worked through on the fitted model. For the search to land within 1.5% at ss_hot, code 0 must run at 507.5 ps or less there, 19% faster than it does, while code 63 at ff_cold must stay at 492.5 ps or more. The ring's own spread T0(ss_hot)/T0(ff_cold) is 626.8 / 260.4 = 2.41, and the bank spans T(63)/T(0) = 2.11 at ff_cold, so it covers a spread of at most 2.11 x 507.5 / 492.5 = 2.17.
 
 Closing the gap with the bank alone needs 21% more weight in every bit, so that the span at ff_cold reaches 2.34. With the smallest cap_cmim unit kept, that means about a sixth less fixed capacitance on each node (the ring's devices, the buffer's input and the wiring). Every step grows by the same factor, and the largest step at ss_cold (2.43% on the tune bench, clean-clone CI run of commit 1996738) would become about 2.9%, beyond the 2.5% of tune_step. Closing it with the ring means a spread of 2.17 in place of 2.41. That is what the three recorded tune_range attempts and the keeper attempts 6 to 8 address (Ring balance). The keepers slide the range without widening it, and reaching 490 ps at ss_hot by width alone takes about four times the width and 18 to 20 mW at tt, against the 8 mW of the power row. No change to the ring or bank was made, and trim_search stands in signoff/pending as unmet at ss_cold and ss_hot with 21.3 and 25.4%, beside lsb_trimmed and tune_range.
+
+The clean-clone CI run of commit ed6ea90, made as the earlier ones (``git clone`` into an empty folder with ../shared beside it, ``bash .ci/run`` with an empty HOME and CI=true, on this 8-core machine): 2,386 s, 547 pytest tests passed, SIGNOFF PASS for core, SIGNOFF OPEN for rebtick with only lsb_trimmed, tune_range and trim_search open, 3 of 3 faults caught. Its trim figures are those of the table above. Every other figure is that of the run of commit 9e5ff16. The benches reported 249.9 CPU-minutes against 227.3. The trim bench took 14.8 against 10.5 (3.41, 3.11 and 3.10 CPU-minutes at ff_cold, ff_hot and tt, over the 3 that it is allowed, and 2.64 and 2.59 at ss_cold and ss_hot), the halved-MSB fault, which runs it at three corners, 9.6 against 5.9, and the unchanged dnl bench 111.7 against 100.7.
