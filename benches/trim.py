@@ -233,6 +233,16 @@ def worst_landing(periods, target=TARGET_PS):
     return float(errors[index]), index
 
 
+def search_figures(results, seeds, bank):
+    """trim_search's figures from the seeds about the fitted ring, trim_search_bank's from the bank draws."""
+    search_error, worst = worst_landing([results[row[0]][2] for row in seeds])
+    bank_error, bank_worst = worst_landing([results[row[0]][2] for row in bank])
+    codes = [results[row[0]][0] for row in seeds]
+    return {"search_error_pct": search_error, "search_worst_seed": worst,
+            "search_code_min": min(codes), "search_code_max": max(codes),
+            "bank_search_error_pct": bank_error, "bank_search_worst_seed": bank_worst}
+
+
 def tool(name):
     path = shutil.which(name)
     if not path:
@@ -307,9 +317,6 @@ def main():
     seeds = seed_draws(params)
     bank = bank_draws(params)
     results = run_search(corner.folder, params_path, [nominal] + seeds + bank)
-    search_error, worst = worst_landing([results[row[0]][2] for row in seeds])
-    bank_error, bank_worst = worst_landing([results[row[0]][2] for row in bank])
-    seed_codes = [results[row[0]][0] for row in seeds]
 
     code, count, _ = results["fit"]
     extracted = periods[code] if code in periods else core_period(corner, code, f"trim_kept{code}")
@@ -322,12 +329,7 @@ def main():
     top_extracted = core_period(corner, top, "trim_code63", record=SETTLE + 5 * top_model)
     figures = {
         "lsb_ps": extracted / 8 * 1e12,
-        "search_error_pct": search_error,
-        "search_worst_seed": worst,
-        "search_code_min": min(seed_codes),
-        "search_code_max": max(seed_codes),
-        "bank_search_error_pct": bank_error,
-        "bank_search_worst_seed": bank_worst,
+        **search_figures(results, seeds, bank),
         "model_error_pct": round(abs(model / extracted - 1) * 100, 6),
         "model_error_code63_pct": round(abs(top_model / top_extracted - 1) * 100, 6),
         "code": code,

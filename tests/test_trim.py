@@ -208,3 +208,21 @@ def test_worst_landing_in_either_order(periods, worst, index):
 def test_worst_landing_rejects_bad_lists(periods):
     with pytest.raises(MeasureError):
         trim.worst_landing(periods)
+
+
+@pytest.mark.parametrize("seed_period, bank_period", [(606.5, 505.0), (505.0, 606.5)])
+def test_search_figures_keep_the_seeds_and_the_bank_apart(seed_period, bank_period):
+    seeds = [["seed0"], ["seed1"]]
+    bank = [["bank0"], ["bank1"]]
+    results = {"seed0": (13, 3206, 499.0), "seed1": (0, 2638, seed_period),
+               "bank0": (40, 3200, 500.0), "bank1": (63, 3190, bank_period)}
+    figures = trim.search_figures(results, seeds, bank)
+    assert figures["search_error_pct"] == pytest.approx(abs(seed_period / 500 - 1) * 100)
+    assert figures["bank_search_error_pct"] == pytest.approx(abs(bank_period / 500 - 1) * 100)
+    assert (figures["search_worst_seed"], figures["bank_search_worst_seed"]) == (1, 1)
+    assert (figures["search_code_min"], figures["search_code_max"]) == (0, 13)
+
+
+def test_search_figures_need_every_result():
+    with pytest.raises(KeyError):
+        trim.search_figures({"seed0": (13, 3206, 499.0)}, [["seed0"]], [["bank0"]])
