@@ -168,7 +168,7 @@ When the search ends at a bank end, the target is out of the bank's reach. At co
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 1996738 (``.ci/run``, which runs ``signoff run`` on every configuration), except the trim search's, which come from the clean-clone CI run of commit ed6ea90, where the seeds took their present draw. "ext." is the drawn core's extraction with the phase buffers, flip-flops, dividers and counter as schematics, and the trim rows run the real-number model fitted by the trim bench to that extraction at each corner.
+Every figure below comes from the clean-clone CI run of commit 1996738 (``.ci/run``, which runs ``signoff run`` on every configuration), except the trim search's, which come from the clean-clone CI runs of commits ed6ea90, where the seeds took their present draw, and f54ba4a, which gave the same figures. "ext." is the drawn core's extraction with the phase buffers, flip-flops, dividers and counter as schematics, and the trim rows run the real-number model fitted by the trim bench to that extraction at each corner.
 
 .. list-table::
    :header-rows: 1

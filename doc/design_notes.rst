@@ -1654,3 +1654,5 @@ Whether the bank can reach the target at ss was worked through on the fitted mod
 Closing the gap with the bank alone needs 21% more weight in every bit, so that the span at ff_cold reaches 2.34. With the smallest cap_cmim unit kept, that means about a sixth less fixed capacitance on each node (the ring's devices, the buffer's input and the wiring). Every step grows by the same factor, and the largest step at ss_cold (2.43% on the tune bench, clean-clone CI run of commit 1996738) would become about 2.9%, beyond the 2.5% of tune_step. Closing it with the ring means a spread of 2.17 in place of 2.41. That is what the three recorded tune_range attempts and the keeper attempts 6 to 8 address (Ring balance). The keepers slide the range without widening it, and reaching 490 ps at ss_hot by width alone takes about four times the width and 18 to 20 mW at tt, against the 8 mW of the power row. No change to the ring or bank was made, and trim_search stands in signoff/pending as unmet at ss_cold and ss_hot with 21.3 and 25.4%, beside lsb_trimmed and tune_range.
 
 The clean-clone CI run of commit ed6ea90, made as the earlier ones (``git clone`` into an empty folder with ../shared beside it, ``bash .ci/run`` with an empty HOME and CI=true, on this 8-core machine): 2,386 s, 547 pytest tests passed, SIGNOFF PASS for core, SIGNOFF OPEN for rebtick with only lsb_trimmed, tune_range and trim_search open, 3 of 3 faults caught. Its trim figures are those of the table above. Every other figure is that of the run of commit 9e5ff16. The benches reported 249.9 CPU-minutes against 227.3. The trim bench took 14.8 against 10.5 (3.41, 3.11 and 3.10 CPU-minutes at ff_cold, ff_hot and tt, over the 3 that it is allowed, and 2.64 and 2.59 at ss_cold and ss_hot), the halved-MSB fault, which runs it at three corners, 9.6 against 5.9, and the unchanged dnl bench 111.7 against 100.7.
+
+Commit f54ba4a puts the trim bench's search figures in one function with its own tests and changes nothing that simulates. Its clean-clone CI run, made as above: 2,263 s, 550 pytest tests passed, the same verdicts and faults, and every figure equal to those of the run of commit ed6ea90. The benches reported 232.8 CPU-minutes (dnl 100.9, trim 14.6, halved-MSB fault 10.7). The trim bench took 3.64 and 3.14 CPU-minutes at ff_cold and ff_hot, over its 3, and 3.00, 2.44 and 2.39 at tt, ss_cold and ss_hot.

@@ -50,7 +50,7 @@ layout/core.py draws the core from the kit's PCells in 7,753 um2 (52.5 by 147.8 
 
 ## Results
 
-Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. The trim rows run the real-number model fitted to that extraction, and the logic rows the SystemVerilog in Icarus and through the OpenROAD flow. The figures come from the clean-clone run of `.ci/run` with an empty HOME on commit 1996738 (the circuits and logic of this version; the dnl and capture benches were made cheaper after it, and the design notes, section CI within two cores, compare their figures in the runs of commits d1b0210 and 9e5ff16 with these), which took 2,951 s on an 8-core machine and ended in SIGNOFF PASS for core and SIGNOFF OPEN for rebtick, with only lsb_trimmed and tune_range open. Every figure matches the run of commit 965477e, which failed only in two fault builds (design notes, two layout builds at once). The rows trim_search, trim_search_met_corners and trim_search_bank come from the clean-clone CI run of commit ed6ea90, which gave the trim bench's seeds their present draw. Its other trim figures are those of commit 1996738.
+Every row of the specification marked "extracted" runs on the drawn core's extraction, with the phase buffers, flip-flops, dividers and counter as schematics with estimated wire loads. The trim rows run the real-number model fitted to that extraction, and the logic rows the SystemVerilog in Icarus and through the OpenROAD flow. The figures come from the clean-clone run of `.ci/run` with an empty HOME on commit 1996738 (the circuits and logic of this version; the dnl and capture benches were made cheaper after it, and the design notes, section CI within two cores, compare their figures in the runs of commits d1b0210 and 9e5ff16 with these), which took 2,951 s on an 8-core machine and ended in SIGNOFF PASS for core and SIGNOFF OPEN for rebtick, with only lsb_trimmed and tune_range open. Every figure matches the run of commit 965477e, which failed only in two fault builds (design notes, two layout builds at once). The rows trim_search, trim_search_met_corners and trim_search_bank come from the clean-clone CI runs of commits ed6ea90, which gave the trim bench's seeds their present draw, and f54ba4a, which gave the same figures. Its other trim figures are those of commit 1996738.
 
 | Row | Limit | Netlist | Worst figure | Where (other corners) | Status |
 |---|---|---|---|---|---|
@@ -104,24 +104,24 @@ The tests, as CI runs them (the bank netlist, the drawn core and its extraction,
 
 Other targets: `make layout` and `make extract` build the core's GDS and extraction under build/, `make plot` redraws doc/core_layout.png, `make logic` runs the Icarus benches of the trim search and decoder, `make flow` the OpenROAD flow of the logic, `make linearity` the code-density record on the model, `make jitter` the jitter estimate from .noise, `make recovery` the plate recovery run at ss_cold, `make curves` the datasheet's curves from a whole signoff run, and `make crossed` each block's shortest bench at the corners beyond the locked ones (results in the design notes).
 
-The clean-clone CI run of commit ed6ea90 (`git clone` into an empty folder with ../shared beside it, then `bash .ci/run` with an empty HOME and CI=true) took 2,386 s of wall time on 8 cores: 547 pytest tests passed, SIGNOFF PASS for core, SIGNOFF OPEN for rebtick with only lsb_trimmed, tune_range and trim_search open, and all three planted faults caught. Its benches reported 249.9 CPU-minutes, counted while up to eight runs shared the machine, against 227.3 in the run of commit 9e5ff16 and 338.9 in the run of commit 1996738. The trim bench runs 200 more searches a corner since commit ed6ea90, which added about 4 CPU-minutes to it and 4 to the halved-MSB fault. The dnl bench did not change and took 11 more, which is how much the machine moves between runs:
+The clean-clone CI run of commit f54ba4a (`git clone` into an empty folder with ../shared beside it, then `bash .ci/run` with an empty HOME and CI=true) took 2,263 s of wall time on 8 cores: 550 pytest tests passed, SIGNOFF PASS for core, SIGNOFF OPEN for rebtick with only lsb_trimmed, tune_range and trim_search open, and all three planted faults caught. Its benches reported 232.8 CPU-minutes, counted while up to eight runs shared the machine, against 227.3 in the run of commit 9e5ff16 and 338.9 in the run of commit 1996738. The trim bench runs 200 more searches a corner since commit ed6ea90, which added about 4 CPU-minutes to it and 5 to the halved-MSB fault. The run of commit ed6ea90, with the same figures, reported 249.9 CPU-minutes in 2,386 s, 11 of them in the unchanged dnl bench, which is how much the machine moves between runs:
 
 | Bench | Runs | CPU a run (min) | CPU in all (min) | Commit 9e5ff16 (min) | Commit 1996738 (min) |
 |---|---|---|---|---|---|
-| dnl | 60 | 1.28 to 2.58, 1.86 on average | 111.7 | 100.7 | 188.9 |
-| capture | 5 | 7.3 to 11.1 | 45.2 | 41.8 | 64.3 |
-| tune | 5 | 3.0 to 6.2 | 22.0 | 23.3 | 20.9 |
-| startup | 35 | 0.5 to 1.2 | 21.8 | 20.2 | 22.5 |
-| trim | 5 | 2.6 to 3.4 | 14.8 | 10.5 | 10.8 |
-| flow | 1 | 9.1 | 9.1 | 9.1 | 9.1 |
-| drift | 5 | 0.6 to 0.7 | 3.1 | 3.2 | 3.5 |
-| divider | 3 | 0.3 to 0.4 | 1.1 | 1.0 | 1.4 |
+| dnl | 60 | 1.01 to 2.22, 1.68 on average | 100.9 | 100.7 | 188.9 |
+| capture | 5 | 6.5 to 9.4 | 39.0 | 41.8 | 64.3 |
+| tune | 5 | 3.5 to 6.7 | 24.1 | 23.3 | 20.9 |
+| startup | 35 | 0.4 to 1.1 | 19.5 | 20.2 | 22.5 |
+| trim | 5 | 2.4 to 3.6 | 14.6 | 10.5 | 10.8 |
+| flow | 1 | 7.9 | 7.9 | 9.1 | 9.1 |
+| drift | 5 | 0.5 to 0.7 | 2.9 | 3.2 | 3.5 |
+| divider | 3 | 0.3 to 0.4 | 1.0 | 1.0 | 1.4 |
 | logic | 1 | 0.2 | 0.2 | 0.2 | 0.2 |
-| step (signoff/core.toml) | 6 | 0.6 to 0.9 | 4.0 | 4.3 | 3.8 |
-| faults: weak keeper, halved MSB, reversed search | 5, 3, 1 | | 7.1, 9.6, 0.2 | 6.8, 5.9, 0.2 | 7.4, 5.9, 0.2 |
-| total | | | 249.9 | 227.3 | 338.9 |
+| step (signoff/core.toml) | 6 | 0.5 to 0.7 | 3.7 | 4.3 | 3.8 |
+| faults: weak keeper, halved MSB, reversed search | 5, 3, 1 | | 8.1, 10.7, 0.2 | 6.8, 5.9, 0.2 | 7.4, 5.9, 0.2 |
+| total | | | 232.8 | 227.3 | 338.9 |
 
-A run alone costs about 1.25 times less than with eight sharing the machine (dnl ss_cold samples 1 and 2 at commit a17e397: 291 and 243 CPU-s alone, 342 and 328 in its CI run), so this run is about 200 CPU-minutes counted one run at a time. On 2 cores that is about 100 minutes of benches, and with the layout, extraction, tests and the last runs finishing one at a time CI needs about 110 minutes: 2 cores are enough to finish within 120 minutes on this machine, with little to spare, and 1 is not. The logic and flow benches stay within their 2 and 10 CPU-minute budgets. The trim bench took 3.41, 3.11 and 3.10 CPU-minutes at ff_cold, ff_hot and tt, over its 3, and 2.64 and 2.59 at ss_cold and ss_hot, with eight runs sharing the machine (about 2.1 to 2.7 alone). Side by side against commit a17e397 (Design notes, section CI within two cores) the dnl bench took 0.40 and 0.505 of the old CPU a sample in two batches of the same four samples, and the capture bench 0.61 to 0.66 of it at four corners. The dnl bench's stand-ins for the flip-flops' output stages move 7 of the 60 samples' step errors by more than the 0.01 LSB asked against the whole fixture, at most 0.013 LSB, so the item stays open in signoff/pending (ci_two_cores). Earlier runs: the first circuit (commit 683e067) took 3,027 s, the first drawn core (commit 206c321) 3,699 s, commit 28d3701 2,582 s, commit 1996738 2,951 s, commit d1b0210 1,984 s and commit 9e5ff16 2,120 s.
+A run alone costs about 1.25 times less than with eight sharing the machine (dnl ss_cold samples 1 and 2 at commit a17e397: 291 and 243 CPU-s alone, 342 and 328 in its CI run), so this run is about 186 CPU-minutes counted one run at a time (200 for the run of commit ed6ea90). On 2 cores that is about 93 to 100 minutes of benches, and with the layout, extraction, tests and the last runs finishing one at a time CI needs about 100 to 110 minutes: 2 cores are enough to finish within 120 minutes on this machine, with little to spare, and 1 is not. The logic and flow benches stay within their 2 and 10 CPU-minute budgets. The trim bench took 3.64 and 3.14 CPU-minutes at ff_cold and ff_hot, over its 3, and 3.00, 2.44 and 2.39 at tt, ss_cold and ss_hot, with eight runs sharing the machine (about 1.9 to 2.9 alone). Side by side against commit a17e397 (Design notes, section CI within two cores) the dnl bench took 0.40 and 0.505 of the old CPU a sample in two batches of the same four samples, and the capture bench 0.61 to 0.66 of it at four corners. The dnl bench's stand-ins for the flip-flops' output stages move 7 of the 60 samples' step errors by more than the 0.01 LSB asked against the whole fixture, at most 0.013 LSB, so the item stays open in signoff/pending (ci_two_cores). Earlier runs: the first circuit (commit 683e067) took 3,027 s, the first drawn core (commit 206c321) 3,699 s, commit 28d3701 2,582 s, commit 1996738 2,951 s, commit d1b0210 1,984 s, commit 9e5ff16 2,120 s and commit ed6ea90 2,386 s.
 
 `signoff` is the project's sign-off tool and must be on the PATH, with ngspice 45, KLayout, Magic, netgen, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
@@ -137,7 +137,7 @@ Each bench is a Python script under benches/ that writes plain ngspice decks aro
 | capture | the whole macro, run in two decks split at the counter's inputs (the macro with the counter's measured input capacitance, then the counter from the macro's c1b and cclk), merged on one time axis | capture_no_bubble, capture_monotonic, capture_error, power, source_margin, boundary_bubbles, boundary_reversals, boundary_placement | trims on the core, sweeps 16 stops across one period, then stops fired by the ring 0.1 LSB either side of every decode switch and of the wrap | 9 to 14 min |
 | dnl | core, buffers, the phase flip-flops' StrongARMs and every buffer load; the flip-flops' output stages, the dummy loads and the counter's clock gates as capacitances measured at the corner, keeping each sample's mismatch (benches/stand_ins.py) | step_error, step_error_fine | one mismatch sample: rounds of stops fired by the ring narrow each of the sixteen flip-flop decisions to a bracket of at most 0.95 ps; also prints how far apart the two flip-flops that judge one crossing decide | 2.5 to 4.2 min |
 | divider | a clock through the real phase buffers, the dividers and their flip-flops | divider_speed | clocks the dividers at 0.85 of the corner's own code-0 period | under 1 min |
-| trim | core, phase buffers and their loads, then the model | lsb_trimmed, trim_search, model_agreement, lsb_trimmed_met_corners, trim_search_met_corners, trim_search_bank | fits the model to the core at code 0, each single bit, a supply and a temperature step; runs trim_search on the model in Icarus for the fitted ring, 200 seeds about it (its T0, each weight with its units' mismatch, a ring phase and a ref_clk offset) and 200 seeds whose T0 puts the target inside the bank; simulates the core at the code it kept | 2.6 to 3.4 min |
+| trim | core, phase buffers and their loads, then the model | lsb_trimmed, trim_search, model_agreement, lsb_trimmed_met_corners, trim_search_met_corners, trim_search_bank | fits the model to the core at code 0, each single bit, a supply and a temperature step; runs trim_search on the model in Icarus for the fitted ring, 200 seeds about it (its T0, each weight with its units' mismatch, a ring phase and a ref_clk offset) and 200 seeds whose T0 puts the target inside the bank; simulates the core at the code it kept | 2.4 to 3.6 min |
 | logic | trim_search, timestamp_decode and rebtick_logic around the model | logic_bench, logic_reset | the search on the five corners' fitted parameter sets and four moved rings each, 200 reads across every decode switch and the wrap at 4 and 480 ns, and the reset test | 0.2 min |
 | flow | rebtick_logic | logic_routed, logic_slack | the stock OpenROAD flow, then timing at the slow and fast libraries one at a time with 5% derate | 7.0 to 9.1 min |
 | step (signoff/core.toml) | core alone | core_step | the first step and every carry of the bank | about 1 min |
